@@ -1,0 +1,3 @@
+// Filler, no logic.
+module FILL ();
+endmodule

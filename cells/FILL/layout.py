@@ -1,0 +1,2 @@
+SITES = 1
+SOLID = True

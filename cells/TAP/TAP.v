@@ -1,0 +1,3 @@
+// Well and substrate tap, no logic.
+module TAP ();
+endmodule

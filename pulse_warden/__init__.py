@@ -1,0 +1,1 @@
+"""Radiation-hardening checks for standard cell layouts in KLayout."""

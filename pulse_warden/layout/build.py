@@ -1,0 +1,204 @@
+"""Builds build/gds/CELL.gds from cells/CELL/layout.py."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import magic
+from . import recipe as rc
+from . import template as tp
+
+PAD = 0.30                   # GatPoly square around a gate contact
+PAD_METAL = 0.26
+PAD_GAP = 0.16               # Activ edge to gate contact, with Metal1 clear of the column metal
+COLUMN_METAL = 0.26
+
+
+def activ_edges(device, generated):
+    """Bottom and top of the device's Activ in um, after placement."""
+    height = generated.activ.height() * tp.DBU
+    if device.kind == "nmos":
+        bottom = tp.NMOS_BOTTOM if device.y is None else device.y
+        return bottom, bottom + height
+    top = tp.PMOS_TOP if device.y is None else device.y
+    return top - height, top
+
+
+def contact_band(device, edges):
+    """y of the bottom and top of the gate contact of a device."""
+    bottom, top = edges
+    toward_top = (device.kind == "nmos") == (device.side == "in")
+    if toward_top:
+        return top + PAD_GAP, top + PAD_GAP + tp.CONT_SIZE
+    return bottom - PAD_GAP - tp.CONT_SIZE, bottom - PAD_GAP
+
+
+class Builder:
+    def __init__(self, recipe, device_folder):
+        self.recipe = recipe
+        self.layout = db.Layout()
+        self.layout.dbu = tp.DBU
+        self.cell = self.layout.create_cell(recipe.cell)
+        self.template = tp.Template(self.layout, self.cell, recipe.sites, solid=recipe.solid)
+        self.device_folder = Path(device_folder)
+        self.placed = {}
+
+    def add(self, spec, shape):
+        self.cell.shapes(self.layout.layer(*spec)).insert(shape)
+
+    def build(self):
+        self.template.draw()
+        self.place_devices()
+        for bar in self.recipe.bars:
+            self.draw_bar(bar)
+        for strap in self.recipe.straps:
+            self.draw_strap(strap)
+        for tap in self.recipe.taps:
+            self.draw_tap(tap)
+        for wire in self.recipe.wires:
+            self.draw_wire(wire)
+        self.draw_pins()
+        self.merge()
+        return self.layout
+
+    # DEVICES
+    def place_devices(self):
+        wanted = [(d.kind, d.w, d.nf) for d in self.recipe.devices]
+        if not wanted:
+            return
+        paths = magic.generate(wanted, self.device_folder)
+        for device in self.recipe.devices:
+            generated = magic.Device(paths[magic.device_key(device.kind, device.w, device.nf)], device.nf)
+            edges = activ_edges(device, generated)
+            shift = db.Trans(tp.um(device.x) - generated.gates[0], tp.um(edges[0]) - generated.activ.bottom)
+            for spec, region in generated.regions.items():
+                self.cell.shapes(self.layout.layer(*spec)).insert(region.transformed(shift))
+            self.placed[device.name] = edges
+            if device.pad is not None:
+                self.draw_pad(device, edges)
+
+    def poly_band(self, device, edges):
+        low, high = contact_band(device, edges)
+        return low - tp.CONT_OVER_POLY, high + tp.CONT_OVER_POLY
+
+    def draw_pad(self, device, edges):
+        low, high = contact_band(device, edges)
+        band = self.poly_band(device, edges)
+        gates = [device.gate(index) for index in range(device.nf)]
+        left = min(gates + [device.pad]) - 0.065
+        right = max(gates + [device.pad]) + 0.065
+        self.add(tp.GATPOLY, tp.box(min(left, device.pad - PAD / 2), band[0],
+                                    max(right, device.pad + PAD / 2), band[1]))
+        self.join_gates(device, edges, band)
+        half = tp.CONT_SIZE / 2
+        centre = (low + high) / 2
+        self.add(tp.CONT, tp.box(device.pad - half, low, device.pad + half, high))
+        metal = PAD_METAL / 2
+        self.add(tp.METAL1, tp.box(device.pad - metal, centre - metal, device.pad + metal, centre + metal))
+
+    def join_gates(self, device, edges, band):
+        """Extends each gate finger from its Activ to the poly band."""
+        bottom, top = edges
+        for index in range(device.nf):
+            x = device.gate(index)
+            if band[0] >= top:
+                self.add(tp.GATPOLY, tp.box(x - 0.065, top, x + 0.065, band[1]))
+            else:
+                self.add(tp.GATPOLY, tp.box(x - 0.065, band[0], x + 0.065, bottom))
+
+    def draw_bar(self, bar):
+        devices = [self.recipe.device(name) for name in bar.devices]
+        padded = [d for d in devices if d.pad is not None]
+        if len(padded) != 1:
+            raise rc.RecipeError(f"{self.recipe.path}: a poly bar needs exactly one device with a pad")
+        band = self.poly_band(padded[0], self.placed[padded[0].name])
+        gates = [d.gate(i) for d in devices for i in range(d.nf)]
+        self.add(tp.GATPOLY, tp.box(min(gates) - 0.065, band[0], max(gates) + 0.065, band[1]))
+        for device in devices:
+            self.join_gates(device, self.placed[device.name], band)
+
+    # METAL1
+    def draw_strap(self, strap):
+        device = self.recipe.device(strap.device)
+        bottom, top = self.placed[device.name]
+        x = device.column(strap.column)
+        half = COLUMN_METAL / 2
+        if strap.rail == "VSS":
+            self.add(tp.METAL1, tp.box(x - half, 0, x + half, bottom + 0.2))
+        else:
+            self.add(tp.METAL1, tp.box(x - half, top - 0.2, x + half, tp.HEIGHT))
+
+    def draw_tap(self, tap):
+        half = tp.CONT_SIZE / 2
+        if tap.rail == "VSS":
+            centres = [0.42 + 0.34 * index for index in range(5)]
+            reach = (0, centres[-1] + half + tp.METAL1_ENDCAP)
+        else:
+            centres = [tp.NTAP_INNER[0] + 0.15 + 0.34 * index for index in range(7)]
+            reach = (centres[0] - half - tp.METAL1_ENDCAP, tp.HEIGHT)
+        for y in centres:
+            self.add(tp.CONT, tp.box(tap.x - half, y - half, tap.x + half, y + half))
+        metal = COLUMN_METAL / 2
+        self.add(tp.METAL1, tp.box(tap.x - metal, reach[0], tap.x + metal, reach[1]))
+
+    def draw_wire(self, wire):
+        half = wire.width / 2
+        for (x1, y1), (x2, y2) in zip(wire.points, wire.points[1:]):
+            self.add(tp.METAL1, tp.box(min(x1, x2) - half, min(y1, y2) - half,
+                                       max(x1, x2) + half, max(y1, y2) + half))
+
+    def draw_pins(self):
+        width = self.recipe.width
+        rails = {"VSS": 0.0, "VDD": tp.HEIGHT}
+        for net, y in rails.items():
+            shape = tp.box(0, y - tp.RAIL_WIDTH / 2, width, y + tp.RAIL_WIDTH / 2)
+            self.add(tp.METAL1_PIN, shape)
+            self.label(net, width / 2, y)
+        for pin in self.recipe.pins:
+            shape = tp.box(pin.x - pin.width / 2, pin.y1, pin.x + pin.width / 2, pin.y2)
+            self.add(tp.METAL1, shape)
+            self.add(tp.METAL1_PIN, shape)
+            self.label(pin.net, pin.x, (pin.y1 + pin.y2) / 2)
+
+    def label(self, net, x, y):
+        text = db.Text(net, db.Trans(tp.um(x), tp.um(y)))
+        self.cell.shapes(self.layout.layer(*tp.METAL1_TEXT)).insert(text)
+
+    def merge(self):
+        for spec in (tp.ACTIV, tp.GATPOLY, tp.CONT, tp.METAL1, tp.METAL1_PIN, tp.PSD, tp.NWELL):
+            index = self.layout.layer(*spec)
+            shapes = self.cell.shapes(index)
+            region = db.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(region)
+
+
+def build(cell, root=Path("."), out=None):
+    root = Path(root)
+    recipe = rc.load(root / "cells" / cell / "layout.py", cell)
+    builder = Builder(recipe, root / "build" / "magic" / cell)
+    layout = builder.build()
+    out = Path(out) if out else root / "build" / "gds" / f"{cell}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build hlib cell layouts from their recipes")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        try:
+            print(build(cell, args.root))
+        except (rc.RecipeError, magic.MagicError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

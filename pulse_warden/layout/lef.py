@@ -1,0 +1,149 @@
+"""LEF abstracts written from the cell layouts and the CDL port directions."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as tp
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def pin_directions(cdl_path, cell):
+    """Port directions from the *.PININFO line of the cell's subcircuit."""
+    text = Path(cdl_path).read_text()
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+([^\n]*)\n((?:\*[^\n]*\n)*)", text,
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise LefError(f"{cdl_path}: no .SUBCKT {cell}")
+    ports = match.group(1).split()
+    info = re.search(r"\*\.PININFO\s+([^\n]*)", match.group(2), re.IGNORECASE)
+    if not info:
+        raise LefError(f"{cdl_path}: {cell} has no *.PININFO line")
+    directions = {}
+    for item in info.group(1).split():
+        name, _, code = item.partition(":")
+        if code not in DIRECTIONS:
+            raise LefError(f"{cdl_path}: PININFO {item!r} has no direction I, O or B")
+        directions[name] = DIRECTIONS[code]
+    if sorted(directions) != sorted(ports):
+        raise LefError(f"{cdl_path}: PININFO {sorted(directions)} differs from the ports {sorted(ports)}")
+    return [(port, directions[port]) for port in ports]
+
+
+def rectangles(region):
+    pieces = region.decompose_trapezoids_to_region(db.Region.TD_simple) if hasattr(db.Region, "TD_simple") \
+        else region.decompose_trapezoids_to_region()
+    boxes = []
+    for polygon in pieces.each():
+        if not polygon.is_box():
+            raise LefError(f"a Metal1 shape is not Manhattan: {polygon}")
+        boxes.append(polygon.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def number(value):
+    text = f"{value * tp.DBU:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def rect_line(box):
+    return f"        RECT {number(box.left)} {number(box.bottom)} {number(box.right)} {number(box.top)} ;"
+
+
+def pin_shapes(layout, cell):
+    """Metal1 pin shapes of each labelled net."""
+    pins = db.Region(cell.begin_shapes_rec(layout.layer(*tp.METAL1_PIN)))
+    shapes = {}
+    texts = cell.begin_shapes_rec(layout.layer(*tp.METAL1_TEXT))
+    while not texts.at_end():
+        shape = texts.shape()
+        if shape.is_text():
+            point = texts.trans() * shape.text.trans.disp
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            touched = pins.interacting(probe)
+            if touched.is_empty():
+                raise LefError(f"{cell.name}: label {shape.text_string} lies on no Metal1 pin shape")
+            shapes.setdefault(shape.text_string, db.Region()).insert(touched)
+        texts.next()
+    return {net: region.merged() for net, region in shapes.items()}
+
+
+def write_macro(gds_path, cdl_path, cell_name):
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"{gds_path}: no cell {cell_name}")
+    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*tp.BOUNDARY))).bbox()
+    if boundary.empty():
+        raise LefError(f"{gds_path}: {cell_name} has no boundary shape")
+    ports = pin_directions(cdl_path, cell_name)
+    shapes = pin_shapes(layout, cell)
+    missing = [port for port, _ in ports if port not in shapes]
+    if missing:
+        raise LefError(f"{gds_path}: ports {missing} have no labelled Metal1 pin")
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*tp.METAL1))).merged()
+    covered = db.Region()
+    for region in shapes.values():
+        covered += region
+    lines = [f"MACRO {cell_name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell_name} 0 0 ;",
+             f"  SIZE {number(boundary.width())} BY {number(boundary.height())} ;",
+             "  SYMMETRY X Y ;", "  SITE hlib_site ;"]
+    for port, direction in ports:
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;"]
+        lines.append(f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;")
+        if port in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [rect_line(box) for box in rectangles(shapes[port])]
+        lines += ["    END", f"  END {port}"]
+    obstruction = metal - covered
+    if not obstruction.is_empty():
+        lines += ["  OBS", "      LAYER Metal1 ;"]
+        lines += [rect_line(box) for box in rectangles(obstruction)]
+        lines.append("  END")
+    lines.append(f"END {cell_name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(cell, root=Path("."), out=None):
+    root = Path(root)
+    gds = root / "build" / "gds" / f"{cell}.gds"
+    cdl = root / "cells" / cell / f"{cell}.cdl"
+    for path in (gds, cdl):
+        if not path.is_file():
+            raise LefError(f"{path}: missing")
+    header = [f"# Generated by pulse_warden.layout.lef from the layout of {cell} and its CDL.",
+              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    text = "\n".join(header) + write_macro(gds, cdl, cell) + "\nEND LIBRARY\n"
+    out = Path(out) if out else root / "build" / "lef" / f"{cell}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write LEF abstracts of hlib cells from their layouts")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        try:
+            print(write(cell, args.root))
+        except (LefError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+"""Placement recipes: the devices of a cell, their columns and the wires between them."""
+
+import importlib.util
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import template as tp
+
+GATE_PITCH = 0.51            # gate to gate through a shared contact column
+COLUMN_OFFSET = 0.255        # gate centre to contact column centre
+
+
+class RecipeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    kind: str                # nmos or pmos
+    x: float                 # centre of the first gate
+    w: float                 # width of one finger
+    nf: int = 1
+    pad: float | None = None     # x of the gate contact; None for a gate joined by poly only
+    side: str = "in"         # gate contact toward the other row ("in") or toward the rail ("out")
+    y: float | None = None   # Activ edge nearest the rail; default from the template
+
+    def column(self, index):
+        return self.x - COLUMN_OFFSET + index * GATE_PITCH
+
+    def gate(self, index):
+        return self.x + index * GATE_PITCH
+
+
+@dataclass(frozen=True)
+class Wire:
+    net: str
+    width: float
+    points: tuple
+
+
+@dataclass(frozen=True)
+class Strap:
+    device: str
+    column: int
+    rail: str                # VDD or VSS
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    x: float
+    y1: float
+    y2: float
+    width: float = 0.29
+
+
+@dataclass(frozen=True)
+class TapColumn:
+    """Contacts up a solid tap, tied by Metal1 to the rail of its well."""
+    x: float
+    rail: str                # VSS for the ptap, VDD for the ntap
+
+
+@dataclass(frozen=True)
+class PolyBar:
+    """GatPoly joining gates of one row on the side of their gate contacts."""
+    devices: tuple
+
+
+@dataclass
+class Recipe:
+    cell: str
+    sites: int
+    devices: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    bars: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+    solid: bool = False
+    path: Path | None = None
+
+    @property
+    def width(self):
+        return self.sites * tp.SITE_WIDTH
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise RecipeError(f"{self.path}: no device {name!r}")
+
+
+REQUIRED = {"SITES": int}
+OPTIONAL = {"DEVICES": list, "WIRES": list, "STRAPS": list, "PINS": list, "BARS": list, "TAPS": list,
+            "SOLID": bool}
+
+
+def load(path, cell=None):
+    """Read cells/CELL/layout.py; every problem is a RecipeError naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecipeError(f"{path}: no such recipe")
+    spec = importlib.util.spec_from_file_location(f"recipe_{path.parent.name}", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except Exception as error:                      # a recipe is user code: report any failure
+        raise RecipeError(f"{path}: cannot be read: {type(error).__name__}: {error}") from error
+    values = {}
+    for name, kind in {**REQUIRED, **OPTIONAL}.items():
+        if not hasattr(module, name):
+            if name in REQUIRED:
+                raise RecipeError(f"{path}: {name} is missing")
+            continue
+        value = getattr(module, name)
+        if not isinstance(value, kind) or (kind is int and isinstance(value, bool)):
+            raise RecipeError(f"{path}: {name} must be {kind.__name__}, not {type(value).__name__}")
+        values[name] = value
+    recipe = Recipe(cell=cell or path.parent.name, sites=values["SITES"],
+                    devices=list(values.get("DEVICES", [])), wires=list(values.get("WIRES", [])),
+                    straps=list(values.get("STRAPS", [])), pins=list(values.get("PINS", [])),
+                    bars=list(values.get("BARS", [])), taps=list(values.get("TAPS", [])), solid=values.get("SOLID", False), path=path)
+    check(recipe)
+    return recipe
+
+
+def check(recipe):
+    where = recipe.path
+    if recipe.sites < 1:
+        raise RecipeError(f"{where}: SITES must be at least 1")
+    kinds = {"DEVICES": Mos, "WIRES": Wire, "STRAPS": Strap, "PINS": Pin, "BARS": PolyBar, "TAPS": TapColumn}
+    for name, items in (("DEVICES", recipe.devices), ("WIRES", recipe.wires), ("STRAPS", recipe.straps),
+                        ("PINS", recipe.pins), ("BARS", recipe.bars), ("TAPS", recipe.taps)):
+        for item in items:
+            if not isinstance(item, kinds[name]):
+                raise RecipeError(f"{where}: {name} holds {item!r}, not a {kinds[name].__name__}")
+    names = [device.name for device in recipe.devices]
+    if len(names) != len(set(names)):
+        raise RecipeError(f"{where}: device names repeat")
+    for device in recipe.devices:
+        if device.kind not in ("nmos", "pmos"):
+            raise RecipeError(f"{where}: {device.name} has kind {device.kind!r}")
+        if device.side not in ("in", "out"):
+            raise RecipeError(f"{where}: {device.name} has side {device.side!r}")
+        if device.nf < 1 or not 0.15 <= device.w <= 1.5:
+            raise RecipeError(f"{where}: {device.name} has w={device.w} nf={device.nf}")
+        for value in (device.x, device.w) + (() if device.pad is None else (device.pad,)):
+            if not math.isfinite(value) or not tp.on_grid(value):
+                raise RecipeError(f"{where}: {device.name} has {value} off the 5 nm grid")
+    for strap in recipe.straps:
+        if strap.rail not in ("VDD", "VSS"):
+            raise RecipeError(f"{where}: strap to {strap.rail!r}")
+        device = recipe.device(strap.device)
+        if not 0 <= strap.column <= device.nf:
+            raise RecipeError(f"{where}: {strap.device} has no column {strap.column}")
+    for wire in recipe.wires:
+        if len(wire.points) < 2:
+            raise RecipeError(f"{where}: wire of {wire.net} needs two points")
+        for (x1, y1), (x2, y2) in zip(wire.points, wire.points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise RecipeError(f"{where}: wire of {wire.net} bends off 90 degrees at {(x2, y2)}")
+    for pin in recipe.pins:
+        if abs(pin.x / tp.SITE_WIDTH - round(pin.x / tp.SITE_WIDTH)) > 1e-6:
+            raise RecipeError(f"{where}: pin {pin.net} at x={pin.x} is off the {tp.SITE_WIDTH} um grid")
+        if not 0 < pin.x < recipe.width:
+            raise RecipeError(f"{where}: pin {pin.net} at x={pin.x} is outside the cell")
+    for tap in recipe.taps:
+        if tap.rail not in ("VDD", "VSS"):
+            raise RecipeError(f"{where}: tap column to {tap.rail!r}")
+        if not recipe.solid:
+            raise RecipeError(f"{where}: tap columns need SOLID = True")
+    for bar in recipe.bars:
+        for name in bar.devices:
+            recipe.device(name)
