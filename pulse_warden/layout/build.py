@@ -12,7 +12,6 @@ from . import template as tp
 
 PAD = 0.30                   # GatPoly square around a gate contact
 PAD_METAL = 0.26
-PAD_GAP = 0.16               # Activ edge to gate contact, with Metal1 clear of the column metal
 COLUMN_METAL = 0.26
 
 
@@ -31,8 +30,8 @@ def contact_band(device, edges):
     bottom, top = edges
     toward_top = (device.kind == "nmos") == (device.side == "in")
     if toward_top:
-        return top + PAD_GAP, top + PAD_GAP + tp.CONT_SIZE
-    return bottom - PAD_GAP - tp.CONT_SIZE, bottom - PAD_GAP
+        return top + device.gap, top + device.gap + tp.CONT_SIZE
+    return bottom - device.gap - tp.CONT_SIZE, bottom - device.gap
 
 
 class Builder:
@@ -57,6 +56,8 @@ class Builder:
             self.draw_strap(strap)
         for tap in self.recipe.taps:
             self.draw_tap(tap)
+        for jumper in self.recipe.jumpers:
+            self.draw_jumper(jumper)
         for wire in self.recipe.wires:
             self.draw_wire(wire)
         self.draw_pins()
@@ -129,6 +130,15 @@ class Builder:
             self.add(tp.METAL1, tp.box(x - half, 0, x + half, bottom + 0.2))
         else:
             self.add(tp.METAL1, tp.box(x - half, top - 0.2, x + half, tp.HEIGHT))
+
+    def draw_jumper(self, jumper):
+        half = PAD / 2
+        self.add(tp.GATPOLY, tp.box(jumper.x1 - half, jumper.y - half, jumper.x2 + half, jumper.y + half))
+        for x in (jumper.x1, jumper.x2):
+            cont = tp.CONT_SIZE / 2
+            metal = PAD_METAL / 2
+            self.add(tp.CONT, tp.box(x - cont, jumper.y - cont, x + cont, jumper.y + cont))
+            self.add(tp.METAL1, tp.box(x - metal, jumper.y - metal, x + metal, jumper.y + metal))
 
     def draw_tap(self, tap):
         half = tp.CONT_SIZE / 2

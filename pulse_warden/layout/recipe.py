@@ -25,6 +25,7 @@ class Mos:
     pad: float | None = None     # x of the gate contact; None for a gate joined by poly only
     side: str = "in"         # gate contact toward the other row ("in") or toward the rail ("out")
     y: float | None = None   # Activ edge nearest the rail; default from the template
+    gap: float = 0.16        # Activ edge to gate contact; more leaves a Metal1 track between them
 
     def column(self, index):
         return self.x - COLUMN_OFFSET + index * GATE_PITCH
@@ -64,6 +65,15 @@ class TapColumn:
 
 
 @dataclass(frozen=True)
+class Jumper:
+    """GatPoly between the two inner ring sides, so that a Metal1 net can pass under others."""
+    net: str
+    x1: float
+    x2: float
+    y: float = 2.21
+
+
+@dataclass(frozen=True)
 class PolyBar:
     """GatPoly joining gates of one row on the side of their gate contacts."""
     devices: tuple
@@ -79,6 +89,7 @@ class Recipe:
     pins: list = field(default_factory=list)
     bars: list = field(default_factory=list)
     taps: list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)
     solid: bool = False
     path: Path | None = None
 
@@ -95,7 +106,7 @@ class Recipe:
 
 REQUIRED = {"SITES": int}
 OPTIONAL = {"DEVICES": list, "WIRES": list, "STRAPS": list, "PINS": list, "BARS": list, "TAPS": list,
-            "SOLID": bool}
+            "JUMPERS": list, "SOLID": bool}
 
 
 def load(path, cell=None):
@@ -122,7 +133,8 @@ def load(path, cell=None):
     recipe = Recipe(cell=cell or path.parent.name, sites=values["SITES"],
                     devices=list(values.get("DEVICES", [])), wires=list(values.get("WIRES", [])),
                     straps=list(values.get("STRAPS", [])), pins=list(values.get("PINS", [])),
-                    bars=list(values.get("BARS", [])), taps=list(values.get("TAPS", [])), solid=values.get("SOLID", False), path=path)
+                    bars=list(values.get("BARS", [])), taps=list(values.get("TAPS", [])),
+                    jumpers=list(values.get("JUMPERS", [])), solid=values.get("SOLID", False), path=path)
     check(recipe)
     return recipe
 
@@ -131,9 +143,11 @@ def check(recipe):
     where = recipe.path
     if recipe.sites < 1:
         raise RecipeError(f"{where}: SITES must be at least 1")
-    kinds = {"DEVICES": Mos, "WIRES": Wire, "STRAPS": Strap, "PINS": Pin, "BARS": PolyBar, "TAPS": TapColumn}
+    kinds = {"DEVICES": Mos, "WIRES": Wire, "STRAPS": Strap, "PINS": Pin, "BARS": PolyBar, "TAPS": TapColumn,
+             "JUMPERS": Jumper}
     for name, items in (("DEVICES", recipe.devices), ("WIRES", recipe.wires), ("STRAPS", recipe.straps),
-                        ("PINS", recipe.pins), ("BARS", recipe.bars), ("TAPS", recipe.taps)):
+                        ("PINS", recipe.pins), ("BARS", recipe.bars), ("TAPS", recipe.taps),
+                        ("JUMPERS", recipe.jumpers)):
         for item in items:
             if not isinstance(item, kinds[name]):
                 raise RecipeError(f"{where}: {name} holds {item!r}, not a {kinds[name].__name__}")
@@ -145,9 +159,12 @@ def check(recipe):
             raise RecipeError(f"{where}: {device.name} has kind {device.kind!r}")
         if device.side not in ("in", "out"):
             raise RecipeError(f"{where}: {device.name} has side {device.side!r}")
+        if device.gap < 0.14:                        # Cnt.e
+            raise RecipeError(f"{where}: {device.name} has its gate contact {device.gap} um from Activ")
         if device.nf < 1 or not 0.15 <= device.w <= 1.5:
             raise RecipeError(f"{where}: {device.name} has w={device.w} nf={device.nf}")
-        for value in (device.x, device.w) + (() if device.pad is None else (device.pad,)):
+        optional = tuple(value for value in (device.pad, device.y) if value is not None)
+        for value in (device.x, device.w, device.gap) + optional:
             if not math.isfinite(value) or not tp.on_grid(value):
                 raise RecipeError(f"{where}: {device.name} has {value} off the 5 nm grid")
     for strap in recipe.straps:
@@ -157,12 +174,18 @@ def check(recipe):
         if not 0 <= strap.column <= device.nf:
             raise RecipeError(f"{where}: {strap.device} has no column {strap.column}")
     for wire in recipe.wires:
+        for value in (wire.width / 2,) + tuple(v for point in wire.points for v in point):
+            if not tp.on_grid(value):
+                raise RecipeError(f"{where}: wire of {wire.net} has {value} off the 5 nm grid")
         if len(wire.points) < 2:
             raise RecipeError(f"{where}: wire of {wire.net} needs two points")
         for (x1, y1), (x2, y2) in zip(wire.points, wire.points[1:]):
             if x1 != x2 and y1 != y2:
                 raise RecipeError(f"{where}: wire of {wire.net} bends off 90 degrees at {(x2, y2)}")
     for pin in recipe.pins:
+        for value in (pin.x - pin.width / 2, pin.x + pin.width / 2, pin.y1, pin.y2):
+            if not tp.on_grid(value):
+                raise RecipeError(f"{where}: pin {pin.net} has an edge at {value}, off the 5 nm grid")
         if abs(pin.x / tp.SITE_WIDTH - round(pin.x / tp.SITE_WIDTH)) > 1e-6:
             raise RecipeError(f"{where}: pin {pin.net} at x={pin.x} is off the {tp.SITE_WIDTH} um grid")
         if not 0 < pin.x < recipe.width:
@@ -172,6 +195,14 @@ def check(recipe):
             raise RecipeError(f"{where}: tap column to {tap.rail!r}")
         if not recipe.solid:
             raise RecipeError(f"{where}: tap columns need SOLID = True")
+    low = tp.PTAP_INNER[1] + 0.07 + 0.15                 # Gat.d to both inner ring sides
+    high = tp.NTAP_INNER[0] - 0.07 - 0.15
+    for jumper in recipe.jumpers:
+        for value in (jumper.x1, jumper.x2, jumper.y):
+            if not tp.on_grid(value):
+                raise RecipeError(f"{where}: jumper of {jumper.net} has {value} off the 5 nm grid")
+        if not low - 1e-9 <= jumper.y <= high + 1e-9:
+            raise RecipeError(f"{where}: jumper of {jumper.net} at y={jumper.y} touches a ring")
     for bar in recipe.bars:
         for name in bar.devices:
             recipe.device(name)

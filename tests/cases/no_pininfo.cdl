@@ -1,0 +1,5 @@
+* HINV_X1: Y = !A
+.SUBCKT HINV_X1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+.ENDS
