@@ -1,0 +1,95 @@
+# pulse-warden
+
+pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
+
+This first step holds the hlib row template and its first five cells. The decks, Liberty, the routed block and the critical-charge runs are not built yet; `signoff/pending` lists each of them.
+
+## The hlib template
+
+Every cell puts a closed ptap1 ring around its NMOS and a closed ntap1 ring around its PMOS, so that each device sits inside a tap of its own well. The kit's 3.78 um row has no room for two rings, so hlib has a row of its own.
+
+| item | value |
+| --- | --- |
+| height | 5.04 um (12 Metal1 tracks of 0.42 um) |
+| site | `hlib_site`, 0.48 x 5.04 um, symmetry Y |
+| rails | VSS at y = 0 and VDD at y = 5.04, Metal1, 0.44 um wide |
+| outer ring sides | 0.30 um of tap Activ centred under each rail, one contact per site |
+| ptap1 ring | sides and inner side 0.25 um (pSD.a needs 0.31 um of pSD over them), inner side at y = 1.74 to 1.99 um |
+| ntap1 ring | sides and inner side 0.15 um, inner side at y = 2.47 to 2.62 um |
+| NWell | y = 2.23 to 5.43 um in every cell, 0.24 um past each side |
+| NMOS band | Activ from y = 0.48 um, at most 0.80 um per finger with its gate contact above it |
+| PMOS band | Activ up to y = 4.56 um, at most 1.48 um per finger with its gate contact below it |
+| pins | Metal1, centred on multiples of 0.48 um |
+| Metal2 | none in any cell; it is left to the router |
+
+GatPoly cannot cross a ring, because poly over tap Activ would be a gate. Each transistor therefore has its own poly contact inside its ring, and Metal1 joins the NMOS and PMOS gates over the two inner ring sides. The inner sides carry no contacts, so signal Metal1 is free to cross them. Two abutting cells put their ring sides together, which then merge into one wider tap of the same net.
+
+## Cells
+
+| cell | function | devices (W per finger) | sites | area (um2) |
+| --- | --- | --- | --- | --- |
+| HINV_X1 | Y = !A | NMOS 0.80, PMOS 1.20 | 4 | 9.68 |
+| HBUF_X2 | X = A | first stage 0.80 / 1.20, output two fingers of 0.80 / 1.20 | 7 | 16.93 |
+| HMAJ3_X1 | X = A&B \| B&C \| A&C | AOI222 of 0.42 / 0.80, output inverter 0.80 / 1.20 | 14 | 33.87 |
+| TAP | solid ptap1 and ntap1, each with a column of contacts to its rail | none | 2 | 4.84 |
+| FILL | solid uncontacted tap Activ | none | 1 | 2.42 |
+
+HINV_X1 and HBUF_X2 are at least as wide as sg13g2_inv_1 (0.74 / 1.12 um) and the output stage of sg13g2_buf_2 (two fingers of 0.74 / 1.12 um). HMAJ3_X1's A, B and C pins lie 1.44 um apart. Its input A reaches both ends of the AOI222 through a short GatPoly crossing between the two inner ring sides, under the B and C wires. The areas are those that signoff's lvs check reports.
+
+Each cell folder holds its sources.
+
+| file | content |
+| --- | --- |
+| `cells/CELL/CELL.cdl` | the schematic, written as a netlist |
+| `cells/CELL/layout.py` | the placement recipe: devices, gate contacts, poly bars, straps, wires and pins |
+| `cells/CELL/CELL.guard.toml` | the side file: ring supplies (no cell here has a critical group yet) |
+| `cells/CELL/CELL.v` | the functional Verilog model |
+
+## How a cell is drawn
+
+`pulse_warden.layout.build` writes one Magic Tcl script per cell that calls the kit's device generators (`sg13g2::sg13_lv_nmos` and `sg13_lv_pmos`) in batch, with gate contacts and vias turned off. klayout.db then takes Activ, GatPoly, Cont and Metal1 of each transistor, places it, and adds the template, the gate contacts, the wires and the pins, and writes `build/gds/CELL.gds`. Devices in series share a contact column by overlapping their Magic layouts. The rings, TAP and FILL are drawn by klayout.db directly, because Magic's guard-ring generator contacts every side of a ring, which leaves no room for signal Metal1 over the inner sides. The kit's KLayout PCells are not used, and no kit cell is copied.
+
+LEF views are written from the layout by `pulse_warden.layout.lef`. The labelled Metal1 pin shapes become pins and every other piece of Metal1 becomes OBS. The port directions come from the `*.PININFO` line of the CDL. The Verilog views are the functional models with a generated first line. The specify blocks will be added once the cells have Liberty.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/hlib.toml` configures it for the library and includes the locked specification `signoff/hlib.limits.toml`. Everything that fails today is listed in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. The same file lists every cell, rule, fault and figure of the plan that is not built yet, and no release is cut while it holds a row.
+
+| check | state |
+| --- | --- |
+| lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt | pass for all five cells |
+| spec | the two supply-current rows of TAP and FILL pass; the six deck rows are open |
+| liberty, arcs | open, no Liberty yet |
+| routed | open, no block yet |
+| faults | nothing listed yet; the six faults of the plan are pending |
+
+TAP and FILL have no logic. The bench `benches/supply_current.sp` stands in for logic and arcs. It measures the VDD to VSS current of each extracted cell at tt and ss, bounded at 1 uA, which any short below about 1 MOhm exceeds.
+
+## Use
+
+Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice, netgen, KLayout, signoff and the kit come with the machine; `scripts/setup.sh` checks them and installs the rest).
+
+| job | command |
+| --- | --- |
+| build hlib and print the sign-off summary | `bash scripts/setup.sh && make signoff` |
+| run the tests | `bash scripts/setup.sh && make test` |
+
+`make test` prints the pending list, runs the unit tests and then `signoff run signoff/hlib.toml`, whole, and fails when signoff fails. CI runs `.ci/run`, which calls the same set-up and `make test` and prints the time of each step.
+
+| make target | what it does |
+| --- | --- |
+| `cells` | `build/gds/CELL.gds` from each recipe |
+| `extract` | `signoff extract`, into `build/extracted/` |
+| `views` | `build/lef/` and `build/verilog/` |
+| `update-views` | copies the built views over the committed `lef/` and `verilog/` |
+| `signoff` | the whole sign-off run |
+| `block`, `decks`, `qcrit` | not built yet; they stop with a message |
+
+After a change to a cell, run `make update-views` and commit the views, because signoff's rebuilt check holds the committed LEF and Verilog equal to the ones just built.
+
+## Build times
+
+| step | 8 cores | two cores |
+| --- | --- | --- |
+| cells | 6 s | not measured yet |
+| signoff run, whole | 20 s | not measured yet |
