@@ -1,11 +1,11 @@
 """Builds build/gds/CELL.gds from cells/CELL/layout.py."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from .. import cli
 from . import magic
 from . import recipe as rc
 from . import template as tp
@@ -74,11 +74,44 @@ class Builder:
             generated = magic.Device(paths[magic.device_key(device.kind, device.w, device.nf)], device.nf)
             edges = activ_edges(device, generated)
             shift = db.Trans(tp.um(device.x) - generated.gates[0], tp.um(edges[0]) - generated.activ.bottom)
+            placed = generated.activ.transformed(shift)
+            self.check_fit(device, edges, (placed.left * tp.DBU, placed.right * tp.DBU))
             for spec, region in generated.regions.items():
                 self.cell.shapes(self.layout.layer(*spec)).insert(region.transformed(shift))
             self.placed[device.name] = edges
             if device.pad is not None:
                 self.draw_pad(device, edges)
+
+    def check_fit(self, device, edges, span):
+        """Stops a device or gate contact that would reach its tap ring."""
+        width = self.recipe.width
+        where = f"{self.recipe.path}: {device.name}"
+        activ_left, activ_right = span
+        if device.kind == "nmos":
+            side, low, high = tp.NMOS_LEFT, tp.NMOS_BOTTOM, tp.NMOS_TOP
+            poly_low = tp.PTAP_OUTER[1] + tp.POLY_TO_TAP
+            poly_high = tp.PTAP_INNER[0] - tp.POLY_TO_TAP
+            poly_side = tp.PTAP_SIDE + tp.POLY_TO_TAP
+        else:
+            side, low, high = tp.PMOS_LEFT, tp.PMOS_BOTTOM, tp.PMOS_TOP
+            poly_low = tp.NTAP_INNER[1] + tp.POLY_TO_TAP
+            poly_high = tp.NTAP_OUTER[0] - tp.POLY_TO_TAP
+            poly_side = tp.NTAP_SIDE + tp.POLY_TO_TAP
+        eps = 1e-6
+        if activ_left < side - eps or activ_right > width - side + eps:
+            raise rc.RecipeError(f"{where} Activ spans x {activ_left:.3f} to {activ_right:.3f}, "
+                                 f"outside {side:.3f} to {width - side:.3f}")
+        if edges[0] < low - eps or edges[1] > high + eps:
+            raise rc.RecipeError(f"{where} Activ spans y {edges[0]:.3f} to {edges[1]:.3f}, "
+                                 f"outside {low:.3f} to {high:.3f}")
+        if device.pad is None:
+            return
+        band = self.poly_band(device, edges)
+        if band[0] < poly_low - eps or band[1] > poly_high + eps:
+            raise rc.RecipeError(f"{where} gate contact GatPoly spans y {band[0]:.3f} to {band[1]:.3f}, "
+                                 f"outside {poly_low:.3f} to {poly_high:.3f}")
+        if device.pad - PAD / 2 < poly_side - eps or device.pad + PAD / 2 > width - poly_side + eps:
+            raise rc.RecipeError(f"{where} gate contact at x {device.pad} reaches the ring side")
 
     def poly_band(self, device, edges):
         low, high = contact_band(device, edges)
@@ -197,18 +230,8 @@ def build(cell, root=Path("."), out=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Build hlib cell layouts from their recipes")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--root", default=".")
-    args = parser.parse_args(argv)
-    for cell in args.cells:
-        try:
-            print(build(cell, args.root))
-        except (rc.RecipeError, magic.MagicError, ValueError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-    return 0
-
+    return cli.per_cell("Build hlib cell layouts from their recipes", build,
+                        (rc.RecipeError, magic.MagicError, ValueError), argv=argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,12 +1,12 @@
 """LEF abstracts written from the cell layouts and the CDL port directions."""
 
-import argparse
 import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from .. import cli
 from . import template as tp
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -143,19 +143,8 @@ def write_site(root=Path("."), out=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write LEF abstracts of hlib cells from their layouts")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--root", default=".")
-    args = parser.parse_args(argv)
-    print(write_site(args.root))
-    for cell in args.cells:
-        try:
-            print(write(cell, args.root))
-        except (LefError, OSError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-    return 0
-
+    return cli.per_cell("Write LEF abstracts of hlib cells from their layouts", write, (LefError, OSError),
+                        before=write_site, argv=argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -44,6 +44,9 @@ PMOS_TOP = 4.56                     # pSD.i inside the PMOS pSD
 PMOS_PAD_LIMIT = 2.69               # lowest GatPoly above the ntap inner side (Gat.d)
 NMOS_LEFT = PTAP_SIDE + PSD_OVER_PTAP + 0.18   # pSD.d
 PMOS_LEFT = NTAP_SIDE + PSD_TO_NTAP + 0.18     # pSD.c
+NMOS_TOP = PTAP_INNER[0] - PSD_OVER_PTAP - 0.30              # pSD.j
+PMOS_BOTTOM = NTAP_INNER[1] + PSD_TO_NTAP + 0.30             # pSD.i
+POLY_TO_TAP = 0.07                                           # Gat.d
 
 # CONTACTS
 CONT_SIZE = 0.16

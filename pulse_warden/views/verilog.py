@@ -1,8 +1,10 @@
 """Verilog views of the hlib cells, written from each cell's functional model."""
 
-import argparse
+import re
 import sys
 from pathlib import Path
+
+from .. import cli
 
 
 def write(cell, root=Path("."), out=None):
@@ -11,7 +13,7 @@ def write(cell, root=Path("."), out=None):
     if not source.is_file():
         raise FileNotFoundError(f"{source}: missing")
     text = source.read_text()
-    if f"module {cell}" not in text:
+    if not re.search(rf"\bmodule\s+{re.escape(cell)}\b", text):
         raise ValueError(f"{source}: no module {cell}")
     out = Path(out) if out else root / "build" / "verilog" / f"{cell}.v"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -21,18 +23,7 @@ def write(cell, root=Path("."), out=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the Verilog views of hlib cells")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--root", default=".")
-    args = parser.parse_args(argv)
-    for cell in args.cells:
-        try:
-            print(write(cell, args.root))
-        except (OSError, ValueError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-    return 0
-
+    return cli.per_cell("Write the Verilog views of hlib cells", write, (OSError, ValueError), argv=argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,0 +1,143 @@
+Design review
+=============
+
+Each row is a failing case found against the plan, with what was done about it and what covers it now.
+Rows 1 to 12 come from the first review of the plan, rows 13 to 16 from the second, and rows 17 to 22
+were found while the template and the first five cells were drawn. Where nothing covers a row yet,
+its key in ``signoff/pending`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 1
+     - TAP.a can never fail in a template cell, so a fault that moves a device within its ring is not caught.
+     - serious
+     - The fault is a test cell with a ring hole over 2.4 um high. From the template's numbers, no point of a
+       device can lie farther from its ring than 0.795 um (NMOS, hole from y = 0.15 to 1.74 um) or
+       1.135 um (PMOS, hole from y = 2.62 to 4.89 um), both under 1.2 um.
+     - not built yet: ``plan:fault:tap_distance``
+   * - 2
+     - Square sizing passes an active corner 1.27 um from a tap, and a cell with no tap returns the bracket.
+     - serious
+     - Minkowski sum with a 64-point inscribed circle, and a well with no tap as a finding of its own.
+     - not built yet: ``hlib:spec:tap_findings``
+   * - 3
+     - ORFS removes the chain's buffers and adds nets that no group pattern matches.
+     - serious
+     - Flow settings that keep the netlist, dont_touch, and a net-list check of the final DEF.
+     - not built yet: ``hlib:routed``
+   * - 4
+     - The router runs the three copies of a voted net side by side into the voter.
+     - serious
+     - Non-default spacing on group nets and voter pins at least 1.0 um apart. HMAJ3_X1's A, B and C pins
+       are 1.44 um apart.
+     - pin spacing: ``lef/HMAJ3_X1.lef``, checked by signoff's lef check; routing: ``hlib:spec:separation_findings``
+   * - 5
+     - Group nodes looked up by label fail on unlabelled nets and measure the wrong wire under a misplaced label.
+     - serious
+     - Nodes mapped through the kit LVS cross-reference against the CDL.
+     - not built yet: ``hlib:spec:spacing_findings``
+   * - 6
+     - The critical-charge search reports its upper bracket as a figure, and HTAG2_X1's held state is undefined.
+     - serious
+     - Both bracket ends simulated first and reported as outcomes, and the held level set by a transient.
+     - not built yet: ``plan:qcrit``
+   * - 7
+     - A triplicated group cannot pass COL.a within one row.
+     - serious
+     - Confirmed on the template: the NMOS band runs from y = 0.48 to 1.28 um, so a line at y = 0.88 um lies
+       within 0.40 um of every NMOS junction in the row. Release 2's triplicated cells use a double-height
+       variant.
+     - not built yet: ``plan:template:double_height``
+   * - 8
+     - CI overruns 60 minutes on two cores.
+     - serious
+     - One ngspice process per search and table, faults that rebuild only their own cell, a measured
+       release-1 budget before release 2. CI prints each step's time.
+     - ``.ci/run`` timing lines; release-1 budget: ``plan:budget:release1``
+   * - 9
+     - A ring wholly inside the cell puts its contacts beyond a 0.44 um rail.
+     - minor
+     - The outer ring sides are 0.30 um of Activ centred on the cell edge, with their contacts under the rail.
+     - ``tests/test_template.py`` (every tap contact lies inside its rail); signoff drc on all five cells
+   * - 10
+     - A one-contact gap also breaks Act.b, and a poly line across a ring opens it for LVS but not for the deck.
+     - minor
+     - Tap layers derived as the kit's LVS derives them, and tests with a 0.21 um gap and a poly crossing.
+     - not built yet: ``hlib:spec:ring_findings``
+   * - 11
+     - Activ read from a wrong datatype gives zero findings.
+     - minor
+     - Each rule prints its checked count, and the rings deck holds its MOS count to the CDL's.
+     - not built yet: ``hlib:spec:ring_findings``
+   * - 12
+     - Peak current times 45 ps reads the injected charge 30% low.
+     - minor
+     - The charge is compared with the EXP amplitude times (fall - rise).
+     - not built yet: ``plan:qcrit``
+   * - 13
+     - CRIT.a and COL.a are never run on the routed block, and their rows pass with nothing checked.
+     - serious
+     - Both decks are to run on the block's GDS against a block CDL, and the bench fails when it checks
+       fewer groups than the generator wrote.
+     - not built yet: ``plan:decks:block_groups``
+   * - 14
+     - A group of one node per copy misses an ion that upsets two copies through unlike nodes.
+     - serious
+     - A group is to be a list of copies, each with every node between two votes, and both decks compare
+       every node of one copy with every node of the others.
+     - not built yet: ``plan:decks:copies``
+   * - 15
+     - Nothing shows that HTSFF_X1 rejects a transient on D, so a shared sampling phase ships.
+     - serious
+     - A gating bench with running clocks that moves a D transient across each sampling edge, and a
+       shared-phase fault.
+     - not built yet: ``plan:htsff:transient``
+   * - 16
+     - Setup and hold found on Q let one of the three samples of a voted cell be wrong.
+     - serious
+     - A constraint step of a voted cell passes only when all three sampling latches hold the right value.
+     - not built yet: ``plan:htsff:constraints``
+   * - 17
+     - The template leaves Wn + Wp of about 2.1 to 2.3 um.
+     - note
+     - Measured on the template: 0.80 um of NMOS and 1.48 um of PMOS per finger, 2.28 um in all, with each
+       gate contact between its device and the inner ring side. HINV_X1 uses 0.80 and 1.20 um.
+     - ``tests/test_fit.py`` (0.80 and 1.48 um fit, 0.81 and 1.49 um are refused); signoff drc on HINV_X1 and HBUF_X2
+   * - 18
+     - A ptap ring side of 0.15 um carries only 0.21 um of pSD, under pSD.a (0.31 um).
+     - minor
+     - ptap sides are 0.25 um of Activ. ntap sides need no pSD and stay at 0.15 um.
+     - signoff drc on all five cells
+   * - 19
+     - A one-site cell leaves a ring hole narrower than Act.b, and an open notch in the tap.
+     - minor
+     - A cell too narrow for a hole, and TAP, gets solid tap Activ.
+     - signoff drc and abutment on FILL and TAP
+   * - 20
+     - A mirror majority gate cannot be wired in Metal1 alone in this row, because its internal nets and its
+       inputs cross.
+     - minor
+     - HMAJ3_X1 is an AOI222 and an inverter. Its internal nodes run under the gate contacts, and input A
+       crosses under B and C in GatPoly between the two inner ring sides.
+     - signoff lvs and logic on HMAJ3_X1
+   * - 21
+     - The supply-current bench of TAP and FILL reads 0 nA on any layout that passes LVS, because the
+       extraction holds only rail capacitance, and signoff's extraction refuses a cell whose supplies are
+       shorted.
+     - minor
+     - None. A short is caught by signoff's extraction before the bench runs, and the bench stays as the
+       stated stand-in for logic.
+     - signoff spec rows ``tap_supply`` and ``fill_supply``
+   * - 22
+     - HMAJ3_X1's AOI222 stage is small (0.42 um NMOS, 0.80 um PMOS), so the critical charge of its inner
+       node XN may fall below HINV_X1's.
+     - open
+     - Sizing waits for the critical-charge runs.
+     - not built yet: ``plan:qcrit:HMAJ3_X1``
