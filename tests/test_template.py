@@ -55,6 +55,13 @@ def test_boundary(hinv):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_no_metal2_or_via1(root, cell):
+    gds = Gds(root / "build" / "gds" / f"{cell}.gds", cell)
+    assert gds.region(10).is_empty()
+    assert gds.region(19).is_empty()
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_nwell_bottom(root, cell):
     nwell = Gds(root / "build" / "gds" / f"{cell}.gds", cell).region(31)
     assert nwell.bbox().bottom == nm(2.23)

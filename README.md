@@ -89,7 +89,12 @@ After a change to a cell, run `make update-views` and commit the views, because 
 
 ## Build times
 
+These are the step times that `.ci/run` printed on a clean clone on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`.
+
 | step | 8 cores | two cores |
 | --- | --- | --- |
-| cells | 6 s | not measured yet |
-| signoff run, whole | 20 s | not measured yet |
+| setup | 10 s | 14 s |
+| cells | 4 s | 5 s |
+| views | 1 s | 0 s |
+| test (unit tests and the whole signoff run) | 25 s | 63 s |
+| total | 40 s | 83 s |
