@@ -3,6 +3,7 @@ CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 TAP FILL
 CONFIG := signoff/hlib.toml
 LAYOUT_CODE := $(wildcard pulse_warden/layout/*.py)
 
+.SECONDEXPANSION:
 .PHONY: all cells extract views update-views block decks qcrit signoff test pending clean
 
 all: views
@@ -18,9 +19,16 @@ extract: cells
 	signoff extract $(CONFIG)
 
 # VIEWS
-views: cells
-	$(PYTHON) -m pulse_warden.layout.lef $(CELLS)
-	$(PYTHON) -m pulse_warden.views.verilog $(CELLS)
+views: build/lef/hlib_site.lef $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v)
+
+build/lef/hlib_site.lef: pulse_warden/layout/template.py pulse_warden/layout/lef.py
+	$(PYTHON) -c 'from pulse_warden.layout.lef import write_site; print(write_site())'
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl pulse_warden/layout/lef.py
+	$(PYTHON) -m pulse_warden.layout.lef $*
+
+build/verilog/%.v: cells/$$*/$$*.v pulse_warden/views/verilog.py
+	$(PYTHON) -m pulse_warden.views.verilog $*
 
 update-views: views
 	cp build/lef/*.lef lef/

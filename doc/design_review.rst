@@ -37,7 +37,7 @@ its key in ``signoff/pending`` is named.
      - serious
      - Non-default spacing on group nets and voter pins at least 1.0 um apart. HMAJ3_X1's A, B and C pins
        are 1.44 um apart.
-     - pin spacing: ``lef/HMAJ3_X1.lef``, checked by signoff's lef check; routing: ``hlib:spec:separation_findings``
+     - pin spacing: ``tests/test_voter_pins.py`` on ``lef/HMAJ3_X1.lef``; routing: ``hlib:spec:separation_findings``
    * - 5
      - Group nodes looked up by label fail on unlabelled nets and measure the wrong wire under a misplaced label.
      - serious

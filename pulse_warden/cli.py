@@ -4,15 +4,13 @@ import argparse
 import sys
 
 
-def per_cell(description, step, errors, before=None, argv=None):
+def per_cell(description, step, errors, argv=None):
     """Runs step(cell, root) for each cell named; the first error stops with exit 1."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     try:
-        if before:
-            print(before(args.root))
         for cell in args.cells:
             print(step(cell, args.root))
     except errors as error:

@@ -10,7 +10,7 @@ from . import magic
 from . import recipe as rc
 from . import template as tp
 
-PAD = 0.30                   # GatPoly square around a gate contact
+PAD = tp.CONTACT_POLY
 PAD_METAL = 0.26
 COLUMN_METAL = 0.26
 

@@ -40,8 +40,7 @@ def pin_directions(cdl_path, cell):
 
 
 def rectangles(region):
-    pieces = region.decompose_trapezoids_to_region(db.Region.TD_simple) if hasattr(db.Region, "TD_simple") \
-        else region.decompose_trapezoids_to_region()
+    pieces = region.decompose_trapezoids_to_region()
     boxes = []
     for polygon in pieces.each():
         if not polygon.is_box():
@@ -144,7 +143,7 @@ def write_site(root=Path("."), out=None):
 
 def main(argv=None):
     return cli.per_cell("Write LEF abstracts of hlib cells from their layouts", write, (LefError, OSError),
-                        before=write_site, argv=argv)
+                        argv=argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -104,9 +104,12 @@ class Recipe:
         raise RecipeError(f"{self.path}: no device {name!r}")
 
 
+# recipe name: (Recipe field, class of its items)
+ITEMS = {"DEVICES": ("devices", Mos), "WIRES": ("wires", Wire), "STRAPS": ("straps", Strap),
+         "PINS": ("pins", Pin), "BARS": ("bars", PolyBar), "TAPS": ("taps", TapColumn),
+         "JUMPERS": ("jumpers", Jumper)}
 REQUIRED = {"SITES": int}
-OPTIONAL = {"DEVICES": list, "WIRES": list, "STRAPS": list, "PINS": list, "BARS": list, "TAPS": list,
-            "JUMPERS": list, "SOLID": bool}
+OPTIONAL = {**{name: list for name in ITEMS}, "SOLID": bool}
 
 
 def load(path, cell=None):
@@ -130,11 +133,9 @@ def load(path, cell=None):
         if not isinstance(value, kind) or (kind is int and isinstance(value, bool)):
             raise RecipeError(f"{path}: {name} must be {kind.__name__}, not {type(value).__name__}")
         values[name] = value
-    recipe = Recipe(cell=cell or path.parent.name, sites=values["SITES"],
-                    devices=list(values.get("DEVICES", [])), wires=list(values.get("WIRES", [])),
-                    straps=list(values.get("STRAPS", [])), pins=list(values.get("PINS", [])),
-                    bars=list(values.get("BARS", [])), taps=list(values.get("TAPS", [])),
-                    jumpers=list(values.get("JUMPERS", [])), solid=values.get("SOLID", False), path=path)
+    items = {field_name: list(values.get(name, [])) for name, (field_name, _) in ITEMS.items()}
+    recipe = Recipe(cell=cell or path.parent.name, sites=values["SITES"], solid=values.get("SOLID", False),
+                    path=path, **items)
     check(recipe)
     return recipe
 
@@ -143,14 +144,10 @@ def check(recipe):
     where = recipe.path
     if recipe.sites < 1:
         raise RecipeError(f"{where}: SITES must be at least 1")
-    kinds = {"DEVICES": Mos, "WIRES": Wire, "STRAPS": Strap, "PINS": Pin, "BARS": PolyBar, "TAPS": TapColumn,
-             "JUMPERS": Jumper}
-    for name, items in (("DEVICES", recipe.devices), ("WIRES", recipe.wires), ("STRAPS", recipe.straps),
-                        ("PINS", recipe.pins), ("BARS", recipe.bars), ("TAPS", recipe.taps),
-                        ("JUMPERS", recipe.jumpers)):
-        for item in items:
-            if not isinstance(item, kinds[name]):
-                raise RecipeError(f"{where}: {name} holds {item!r}, not a {kinds[name].__name__}")
+    for name, (field_name, kind) in ITEMS.items():
+        for item in getattr(recipe, field_name):
+            if not isinstance(item, kind):
+                raise RecipeError(f"{where}: {name} holds {item!r}, not a {kind.__name__}")
     names = [device.name for device in recipe.devices]
     if len(names) != len(set(names)):
         raise RecipeError(f"{where}: device names repeat")
@@ -195,8 +192,8 @@ def check(recipe):
             raise RecipeError(f"{where}: tap column to {tap.rail!r}")
         if not recipe.solid:
             raise RecipeError(f"{where}: tap columns need SOLID = True")
-    low = tp.PTAP_INNER[1] + 0.07 + 0.15                 # Gat.d to both inner ring sides
-    high = tp.NTAP_INNER[0] - 0.07 - 0.15
+    low = tp.PTAP_INNER[1] + tp.POLY_TO_TAP + tp.CONTACT_POLY / 2
+    high = tp.NTAP_INNER[0] - tp.POLY_TO_TAP - tp.CONTACT_POLY / 2
     for jumper in recipe.jumpers:
         for value in (jumper.x1, jumper.x2, jumper.y):
             if not tp.on_grid(value):

@@ -52,6 +52,7 @@ POLY_TO_TAP = 0.07                                           # Gat.d
 CONT_SIZE = 0.16
 CONT_OVER_ACTIV = 0.07              # Cnt.c
 CONT_OVER_POLY = 0.07               # Cnt.d
+CONTACT_POLY = CONT_SIZE + 2 * CONT_OVER_POLY   # GatPoly square of a gate contact
 METAL1_ENDCAP = 0.05                # M1.c1
 
 
