@@ -1,4 +1,4 @@
-"""Command lines shared by the per-cell build steps."""
+"""Command lines: the per-cell build steps and pulse-warden itself."""
 
 import argparse
 import sys
@@ -17,3 +17,58 @@ def per_cell(description, step, errors, argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+# PULSE-WARDEN
+def parser():
+    from .decks import run
+    from . import rules
+
+    top = argparse.ArgumentParser(prog="pulse-warden", description="Radiation-hardening decks for IHP SG13G2 cells")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("check", help="run decks on the cells of a GDS")
+    check.add_argument("gds", help="layout, one GDS file that may hold many cells")
+    check.add_argument("--cell", action="append", dest="cells", help="cell to check (default: every top cell)")
+    check.add_argument("--decks", default=",".join(run.DECKS), help="comma-separated, from: " + ", ".join(run.DECKS))
+    check.add_argument("--cdl", help="schematic; {cell} stands for the cell name")
+    side = check.add_mutually_exclusive_group()
+    side.add_argument("--sidefile", help="side file; {cell} stands for the cell name")
+    side.add_argument("--default-sidefiles", action="store_true",
+                      help="ptap1 ring on VSS and ntap1 ring on VDD, for cells with no side file of their own")
+    check.add_argument("--rules", default=str(rules.DEFAULT), help="rule table")
+    check.add_argument("--out", default="build/reports", help="folder of the reports")
+    check.add_argument("--jobs", type=int, help="KLayout LVS runs at once (default: all cores)")
+    check.add_argument("--fail-on-findings", action="store_true", help="exit 1 when any rule has a finding")
+
+    summary = commands.add_parser("summary", help="merge deck reports and print the bench figures")
+    summary.add_argument("reports", nargs="+", help="DECK.json files of check runs")
+    summary.add_argument("--out", default="build/reports", help="folder of the merged reports and summary.txt")
+    return top
+
+
+def main(argv=None):
+    from .decks import run
+
+    args = parser().parse_args(argv)
+    try:
+        if args.command == "check":
+            decks = [deck for deck in args.decks.split(",") if deck]
+            records = run.check(args.gds, args.out, decks, cells=args.cells, cdl=args.cdl,
+                                sidefile_pattern=args.sidefile, default_sidefiles=args.default_sidefiles,
+                                rule_table=args.rules, jobs=args.jobs)
+            found = sum(len(record["findings"]) for record in records.values())
+            for deck, record in records.items():
+                print(f"{deck}: {len(record['findings'])} findings in {len(record['cells'])} cells, report {args.out}/{deck}.json")
+            return 1 if found and args.fail_on_findings else 0
+        figures = run.summarise(args.reports, args.out)
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+        return 0
+    except run.ERRORS as error:
+        print(f"pulse-warden: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

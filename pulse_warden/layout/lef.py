@@ -1,15 +1,13 @@
 """LEF abstracts written from the cell layouts and the CDL port directions."""
 
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import cli
+from .. import cdl, cli
 from . import template as tp
 
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -19,24 +17,15 @@ class LefError(ValueError):
 
 def pin_directions(cdl_path, cell):
     """Port directions from the *.PININFO line of the cell's subcircuit."""
-    text = Path(cdl_path).read_text()
-    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+([^\n]*)\n((?:\*[^\n]*\n)*)", text,
-                      re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise LefError(f"{cdl_path}: no .SUBCKT {cell}")
-    ports = match.group(1).split()
-    info = re.search(r"\*\.PININFO\s+([^\n]*)", match.group(2), re.IGNORECASE)
-    if not info:
+    try:
+        subckt = cdl.read(cdl_path).subckt(cell)
+    except cdl.CdlError as error:
+        raise LefError(str(error)) from None
+    if subckt.pininfo is None:
         raise LefError(f"{cdl_path}: {cell} has no *.PININFO line")
-    directions = {}
-    for item in info.group(1).split():
-        name, _, code = item.partition(":")
-        if code not in DIRECTIONS:
-            raise LefError(f"{cdl_path}: PININFO {item!r} has no direction I, O or B")
-        directions[name] = DIRECTIONS[code]
-    if sorted(directions) != sorted(ports):
-        raise LefError(f"{cdl_path}: PININFO {sorted(directions)} differs from the ports {sorted(ports)}")
-    return [(port, directions[port]) for port in ports]
+    if sorted(subckt.pininfo) != sorted(subckt.ports):
+        raise LefError(f"{cdl_path}: PININFO {sorted(subckt.pininfo)} differs from the ports {sorted(subckt.ports)}")
+    return [(port, subckt.pininfo[port]) for port in subckt.ports]
 
 
 def rectangles(region):

@@ -1,0 +1,164 @@
+"""Deck reports: JSON, KLayout marker databases and the summary lines."""
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+# BENCH FIGURES: deck name, prefix of its figures
+FIGURES = {"rings": "ring", "supply": "supply", "taps": "tap"}
+
+
+class ReportError(ValueError):
+    pass
+
+
+@dataclass
+class Finding:
+    rule: str
+    cell: str
+    location: list                  # x1, y1, x2, y2 in um
+    value: float | None
+    limit: float | str
+    objects: list
+    message: str
+    polygons: list = field(default_factory=list, repr=False)     # DPolygon in um, for the markers
+
+    def record(self):
+        return {"rule": self.rule, "cell": self.cell, "location": self.location, "value": self.value,
+                "limit": self.limit, "objects": self.objects, "message": self.message}
+
+    def line(self):
+        value = "-" if self.value is None else f"{self.value:g}"
+        where = "({:g}, {:g}; {:g}, {:g})".format(*self.location)
+        return (f"{self.rule} {self.cell} {where} value {value} limit {self.limit} "
+                f"[{', '.join(self.objects)}] {self.message}")
+
+
+@dataclass
+class CellResult:
+    """One deck on one cell: what it checked, what it found and what it could not check."""
+    deck: str
+    cell: str
+    rules: dict                     # rule id: {"limit": ..., "unit": ...}
+    checked: dict = field(default_factory=dict)
+    findings: list = field(default_factory=list)
+    not_checked: dict = field(default_factory=dict)     # rule id: reason
+    worst: dict = field(default_factory=dict)           # rule id: greatest measured value
+    notes: list = field(default_factory=list)
+
+    def count(self, rule):
+        return sum(finding.rule == rule for finding in self.findings)
+
+
+def deck_record(deck, layout_path, results):
+    rules = {}
+    for result in results:
+        rules.update(result.rules)
+    return {
+        "deck": deck,
+        "layout": str(layout_path),
+        "rules": rules,
+        "cells": [{"cell": result.cell,
+                   "checked": result.checked,
+                   "findings": {rule: result.count(rule) for rule in result.rules},
+                   "worst": result.worst,
+                   "not_checked": result.not_checked,
+                   "notes": result.notes} for result in results],
+        "findings": [finding.record() for result in results for finding in result.findings],
+    }
+
+
+def write_markers(path, deck, layout_path, results):
+    database = rdb.ReportDatabase(f"pulse-warden {deck}")
+    database.generator = f"pulse-warden check --decks {deck}"
+    database.original_file = str(Path(layout_path).resolve())
+    if len(results) == 1:
+        database.top_cell_name = results[0].cell
+    categories = {}
+    for result in results:
+        cell = database.create_cell(result.cell)
+        for rule, limits in result.rules.items():
+            if rule not in categories:
+                categories[rule] = database.create_category(rule)
+                categories[rule].description = f"limit {limits['limit']} {limits['unit']}"
+        for finding in result.findings:
+            item = database.create_item(cell.rdb_id(), categories[finding.rule].rdb_id())
+            shapes = finding.polygons or [db.DPolygon(db.DBox(*finding.location))]
+            for polygon in shapes:
+                item.add_value(polygon)
+            item.add_value(finding.line())
+    database.save(str(path))
+
+
+def write(out, deck, layout_path, results):
+    """DECK.json, DECK.lyrdb and DECK.txt in the folder out."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    record = deck_record(deck, layout_path, results)
+    (out / f"{deck}.json").write_text(json.dumps(record, indent=1) + "\n")
+    write_markers(out / f"{deck}.lyrdb", deck, layout_path, results)
+    (out / f"{deck}.txt").write_text("".join(line + "\n" for line in summary_lines(record)))
+    return record
+
+
+def summary_lines(record):
+    lines = []
+    for finding in record["findings"]:
+        lines.append(Finding(**finding).line())
+    for cell in record["cells"]:
+        for rule in sorted(cell["findings"]):
+            if rule in cell["not_checked"]:
+                lines.append(f"{rule} {cell['cell']}: not checked, {cell['not_checked'][rule]}")
+                continue
+            worst = cell["worst"].get(rule)
+            extra = "" if worst is None else f", greatest {worst:g} {record['rules'][rule]['unit']}"
+            lines.append(f"{rule} {cell['cell']}: {cell['findings'][rule]} findings of "
+                         f"{cell['checked'].get(rule, 0)} checked{extra}")
+        lines += [f"{cell['cell']}: note: {note}" for note in cell.get("notes", [])]
+    return lines
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such deck report")
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path}: cannot be read: {error}") from None
+    for key in ("deck", "rules", "cells", "findings"):
+        if key not in record:
+            raise ReportError(f"{path}: has no {key}")
+    if record["deck"] not in FIGURES:
+        raise ReportError(f"{path}: unknown deck {record['deck']!r}")
+    return record
+
+
+def merge(paths):
+    """The records of several reports, by deck, and the bench's figures."""
+    decks = {}
+    for path in paths:
+        record = read(path)
+        merged = decks.setdefault(record["deck"], {"deck": record["deck"], "layout": [], "rules": {},
+                                                   "cells": [], "findings": []})
+        merged["layout"].append(record["layout"])
+        merged["rules"].update(record["rules"])
+        merged["cells"] += record["cells"]
+        merged["findings"] += record["findings"]
+    return decks
+
+
+def figures(decks):
+    """Count of findings and of objects checked, per deck."""
+    values = {}
+    for deck, prefix in FIGURES.items():
+        if deck not in decks:
+            raise ReportError(f"no report of the {deck} deck")
+        record = decks[deck]
+        checked = sum(count for cell in record["cells"] for count in cell["checked"].values())
+        values[f"{prefix}_findings"] = len(record["findings"])
+        values[f"{prefix}_checked"] = checked
+    return values

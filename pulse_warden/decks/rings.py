@@ -1,0 +1,51 @@
+"""RING.a and RING.b: every MOS active inside a closed tap ring of its kind."""
+
+import klayout.db as db
+
+from .report import CellResult, Finding
+
+# rule, MOS kind, ring layer, ring name
+KINDS = [("RING.a", "nmos", "ptap_rings", "ptap1"), ("RING.b", "pmos", "ntap", "ntap1")]
+
+
+def rings(region):
+    """Merged tap polygons that have a hole."""
+    return [polygon for polygon in region.merged().each() if polygon.holes() > 0]
+
+
+def ring_holes(region):
+    holes = db.Region()
+    for polygon in rings(region):
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    return holes
+
+
+def has_rings(layers):
+    return {name: bool(rings(getattr(layers, layer))) for _, _, layer, name in KINDS}
+
+
+def check(layers, netlist, cell, table):
+    result = CellResult("rings", cell, {rule: {"limit": table.limit(rule), "unit": table.rule(rule).unit}
+                                        for rule, *_ in KINDS})
+    for rule, kind, layer, name in KINDS:
+        actives = getattr(layers, kind)
+        gates = getattr(layers, "ngate" if kind == "nmos" else "pgate").count()
+        wanted = netlist.mos_fingers(cell, kind)
+        result.checked[rule] = actives.count()
+
+        # COUNT AGAINST THE CDL
+        if gates != wanted:
+            box = (actives.bbox() if not actives.is_empty() else layers.cell.bbox())
+            result.findings.append(Finding(
+                rule, cell, layers.box_um(box), gates, wanted, [f"{kind} gates"],
+                f"the layout has {gates} {kind.upper()} gates and the CDL {wanted}, so the layers were not read as drawn"))
+
+        # ENCLOSURE
+        holes = ring_holes(getattr(layers, layer))
+        for polygon in actives.not_inside(holes).each():
+            result.findings.append(Finding(
+                rule, cell, layers.box_um(polygon.bbox()), 1, table.limit(rule), [f"{kind} active"],
+                f"{kind.upper()} active is not inside a closed {name} ring",
+                [polygon.to_dtype(layers.dbu)]))
+    return result

@@ -1,0 +1,183 @@
+"""RING.c: each tap ring on the supply that the side file names, as the kit's LVS connects it."""
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+
+from . import layers as ly
+from .report import CellResult, Finding
+
+RULE = "RING.c"
+LVS_MINUTES = 10                  # hang guard for one KLayout LVS run
+
+# Runs the kit's LVS deck as it is, then records which of its layers hold the two tap kinds,
+# because the database names derived layers only by number.
+RUNSET = """# %include {deck}
+
+require 'json'
+File.write($tap_layers, JSON.generate({{
+  "ptap1" => l2n_data.layer_name(ptap.data),
+  "ntap1" => l2n_data.layer_name(ntap.data),
+}}))
+"""
+
+
+class LvsError(RuntimeError):
+    pass
+
+
+def kit_deck():
+    deck = ly.kit_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "sg13g2.lvs"
+    if not deck.is_file():
+        raise LvsError(f"{deck}: the kit's LVS deck is missing")
+    return deck
+
+
+def run_lvs(gds, cell, cdl, folder):
+    """The kit's LVS on one cell in deep mode; returns the LVS database and the tap layer names."""
+    if shutil.which("klayout") is None:
+        raise LvsError("klayout is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runset = folder / "supply.lvs"
+    runset.write_text(RUNSET.format(deck=kit_deck()))
+    database, names, log = folder / f"{cell}.lvsdb", folder / "tap_layers.json", folder / "lvs.log"
+    for stale in (database, names):
+        stale.unlink(missing_ok=True)
+    command = ["klayout", "-b", "-r", str(runset), "-rd", "run_mode=deep",
+               "-rd", f"input={Path(gds).resolve()}", "-rd", f"topcell={cell}",
+               "-rd", f"schematic={Path(cdl).resolve()}", "-rd", f"report={database}",
+               "-rd", f"target_netlist={folder / (cell + '_extracted.cir')}",
+               "-rd", f"log={folder / 'kit.log'}", "-rd", f"tap_layers={names}"]
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder,
+                                  timeout=LVS_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise LvsError(f"{cell}: the kit LVS ran over {LVS_MINUTES} minutes; see {log}") from None
+    if done.returncode != 0 or not database.is_file() or not names.is_file():
+        raise LvsError(f"{cell}: the kit LVS failed (exit {done.returncode}); see {log}")
+    return database, json.loads(names.read_text())
+
+
+def inside_point(polygon):
+    """A point strictly inside a polygon: the centre of its first trapezoid."""
+    piece = polygon.decompose_trapezoids()[0]
+    points = list(piece.each_point())
+    return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
+
+
+def kit_taps(database, names, cell):
+    """(kind, polygon, ports on its net, net name) of every tap in the kit's LVS database, or None
+    when the database has no circuit for the cell."""
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(database))
+    except RuntimeError as error:
+        raise LvsError(f"{database}: cannot be read: {str(error).splitlines()[0]}") from None
+    circuit = lvs.netlist().circuit_by_name(cell)
+    if circuit is None:
+        return None
+    ports = {}
+    for pin in circuit.each_pin():
+        net = circuit.net_for_pin(pin)
+        if net is not None:
+            ports.setdefault(net.cluster_id, set()).add(pin.name())
+    taps = []
+    for kind, name in names.items():
+        region = lvs.layer_by_name(name)
+        if region is None:
+            raise LvsError(f"{database}: no layer {name} for {kind}")
+        for polygon in region.merged().each():
+            net = lvs.probe_net(region, inside_point(polygon))
+            found = ports.get(net.cluster_id, set()) if net is not None else set()
+            taps.append((kind, polygon, found, net.expanded_name() if net is not None else "no net"))
+    return taps
+
+
+# OWN CONNECTIVITY
+# GDS layer of each conductor above the taps, and of the labels on it
+CONDUCTORS = [("cont", (6, 0), None), ("metal1", (8, 0), (8, 25)), ("via1", (19, 0), None),
+              ("metal2", (10, 0), (10, 25)), ("via2", (29, 0), None), ("metal3", (30, 0), (30, 25)),
+              ("via3", (49, 0), None), ("metal4", (50, 0), (50, 25)), ("via4", (66, 0), None),
+              ("metal5", (67, 0), (67, 25)), ("topvia1", (125, 0), None), ("topmetal1", (126, 0), (126, 25)),
+              ("topvia2", (133, 0), None), ("topmetal2", (134, 0), (134, 25))]
+
+
+def own_taps(layers, cell):
+    """The same tap nets through klayout.db's own extraction: taps, wells, contacts, metals and their labels."""
+    layout = layers.layout
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layers.cell, []))
+    regions = {"ptap1": layers.ptap_all, "ntap1": layers.ntap}
+    for name, region in (("ptap1", layers.ptap_all), ("ntap1", layers.ntap), ("pwell", layers.pwell),
+                         ("nwell", layers.nwell), ("poly", layers.gatpoly)):
+        l2n.register(region, name)
+    l2n.connect(layers.pwell, layers.ptap_all)
+    l2n.connect(layers.nwell, layers.ntap)
+    below, labels = None, []
+    for name, spec, text in CONDUCTORS:
+        index = layout.find_layer(*spec)
+        conductor = l2n.make_layer(index if index is not None else layout.layer(*spec), name)
+        l2n.connect(conductor)
+        if below is None:
+            for tap in (layers.ptap_all, layers.ntap, layers.gatpoly):
+                l2n.connect(tap, conductor)
+        else:
+            l2n.connect(below, conductor)
+        if text is not None:
+            label = l2n.make_text_layer(layout.layer(*text), f"{name}_label")
+            l2n.connect(conductor, label)
+            labels.append(label)
+        below = conductor
+    l2n.extract_netlist()
+
+    taps = []
+    for kind, region in regions.items():
+        for polygon in region.merged().each():
+            net = l2n.probe_net(region, inside_point(polygon))
+            found = set()
+            if net is not None:
+                for label in labels:
+                    found |= {text.string for text in l2n.shapes_of_net(net, label, True).each()}
+            taps.append((kind, polygon, found, net.expanded_name() if net is not None else "no net"))
+    return taps
+
+
+def check(gds, cdl, sidefile, layers, cell, table, folder, has_rings):
+    result = CellResult("supply", cell, {RULE: {"limit": table.limit(RULE), "unit": table.rule(RULE).unit}})
+    if not any(has_rings.values()) and sidefile.path is None:
+        result.not_checked[RULE] = "no closed tap ring, and a default side file names no taps of its own"
+        result.checked[RULE] = 0
+        return result
+    database, names = run_lvs(gds, cell, cdl, folder)
+    taps = kit_taps(database, names, cell)
+    if taps is None:
+        # The kit's LVS purges a circuit with no devices (TAP, FILL), so its database holds no tap nets.
+        taps = own_taps(layers, cell)
+        result.notes.append("tap nets from klayout.db's own extraction, because the kit LVS keeps no circuit "
+                            "for a cell without devices")
+    checked = 0
+    for kind, supply in sidefile.rings.items():
+        mine = [(polygon, ports, name) for tap_kind, polygon, ports, name in taps if tap_kind == kind]
+        others = {port for other, port in sidefile.rings.items() if port.upper() != supply.upper()}
+        if not mine:
+            result.findings.append(Finding(
+                RULE, cell, layers.box_um(layers.cell.bbox()), None, supply, [kind],
+                f"the side file names a {kind} ring on {supply}, and there is no {kind} tap"))
+            continue
+        for polygon, ports, name in mine:
+            checked += 1
+            upper = {port.upper() for port in ports}
+            wrong = []
+            if supply.upper() not in upper:
+                wrong.append(f"it is on net {name}, not on {supply}")
+            wrong += [f"it is also on {other}" for other in sorted(others) if other.upper() in upper]
+            if wrong:
+                result.findings.append(Finding(
+                    RULE, cell, layers.box_um(polygon.bbox()), None, supply, [kind, name],
+                    f"{kind} tap: " + ", ".join(wrong), [polygon.to_dtype(layers.dbu)]))
+    result.checked[RULE] = checked
+    return result

@@ -1,0 +1,206 @@
+"""Side files: the ring supplies and critical node groups of a cell or a routed block."""
+
+import fnmatch
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cdl
+
+COPIES = {"redundant": 2, "triplicated": 3}
+DEFAULT_RINGS = {"ptap1": "VSS", "ntap1": "VDD"}
+GROUP_KEYS = ("name", "kind", "copies")
+
+
+class SideFileError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    kind: str                # redundant or triplicated
+    copies: tuple            # per copy, its node names (cell) or instance patterns (block)
+
+
+@dataclass(frozen=True)
+class SideFile:
+    path: Path | None        # None for a kit cell's default
+    cell: str
+    rings: dict              # ptap1 and ntap1 to their supply port
+    groups: tuple
+    instance_names: tuple | None = None     # X instances of a block's top, None for a cell
+
+    def instances(self, group):
+        """Per copy, the sorted instances of the block that its patterns match."""
+        name = group if isinstance(group, str) else group.name
+        found = [entry for entry in self.groups if entry.name == name]
+        if not found:
+            raise SideFileError(f"{self.path}: no group {name}")
+        if self.instance_names is None:
+            raise SideFileError(f"{self.path}: {self.cell} is a cell, so its copies name nodes, not instances")
+        copies = []
+        for copy in found[0].copies:
+            matched = {instance for pattern in copy for instance in matching(self.instance_names, pattern)}
+            copies.append(tuple(sorted(matched)))
+        return tuple(copies)
+
+
+# HELPERS
+def fail(path, key, problem):
+    raise SideFileError(f"{path}: {key}: {problem}")
+
+
+def text(path, key, value):
+    if not isinstance(value, str) or not value.strip():
+        fail(path, key, f"must be a non-empty string, not {value!r}")
+    return value
+
+
+def check_keys(path, prefix, table, required, optional=()):
+    for key in table:
+        if key not in required and key not in optional:
+            fail(path, f"{prefix}.{key}" if prefix else key, "unknown key")
+    for key in required:
+        if key not in table:
+            fail(path, f"{prefix}.{key}" if prefix else key, "missing")
+
+
+def matching(names, pattern):
+    return [name for name in names if fnmatch.fnmatchcase(name.upper(), pattern.upper())]
+
+
+# READING
+def load(path):
+    if not path.is_file():
+        raise SideFileError(f"{path}: no such side file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SideFileError(f"{path}: cannot be read as TOML: {error}") from None
+    if not data:
+        raise SideFileError(f"{path}: holds no settings")
+    return data
+
+
+def find_subckt(path, netlist, name):
+    try:
+        return netlist.subckt(name)
+    except cdl.CdlError as error:
+        raise SideFileError(f"{path}: {error}") from None
+
+
+def read_rings(path, table, subckt, netlist):
+    if not isinstance(table, dict):
+        fail(path, "rings", "must be a table")
+    check_keys(path, "rings", table, tuple(DEFAULT_RINGS))
+    for tap in DEFAULT_RINGS:
+        supply = text(path, f"rings.{tap}", table[tap])
+        if not subckt.has_port(supply):
+            fail(path, f"rings.{tap}", f"{supply} is not a port of {subckt.name} in {netlist.path}")
+    return {tap: table[tap] for tap in DEFAULT_RINGS}
+
+
+def read_groups(path, entries):
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        fail(path, "group", "must be an array of tables ([[group]])")
+    groups = []
+    for index, entry in enumerate(entries):
+        key = f"group[{index}]"
+        check_keys(path, key, entry, GROUP_KEYS)
+
+        name = text(path, f"{key}.name", entry["name"])
+        if any(group.name == name for group in groups):
+            fail(path, f"{key}.name", f"another group is already named {name}")
+
+        kind = text(path, f"{key}.kind", entry["kind"])
+        if kind not in COPIES:
+            fail(path, f"{key}.kind", f"{kind!r} is neither redundant nor triplicated")
+
+        copies = entry["copies"]
+        if not isinstance(copies, list) or not all(isinstance(copy, list) for copy in copies):
+            fail(path, f"{key}.copies", "must be a list of lists of names")
+        if len(copies) != COPIES[kind]:
+            fail(path, f"{key}.copies", f"a {kind} group needs exactly {COPIES[kind]} copies, not {len(copies)}")
+        for number, copy in enumerate(copies):
+            if not copy:
+                fail(path, f"{key}.copies[{number}]", "is empty")
+            for item in copy:
+                text(path, f"{key}.copies[{number}]", item)
+
+        groups.append(Group(name, kind, tuple(tuple(copy) for copy in copies)))
+    return tuple(groups)
+
+
+def check_nodes(path, groups, subckt, netlist):
+    for index, group in enumerate(groups):
+        owner = {}
+        for number, copy in enumerate(group.copies):
+            key = f"group[{index}].copies[{number}]"
+            for node in copy:
+                if not subckt.has_net(node):
+                    fail(path, key, f"{node} is not a net of {subckt.name} in {netlist.path}")
+                if node.upper() in owner:
+                    other = owner[node.upper()]
+                    fail(path, key, f"{node} is named twice in this copy" if other == number
+                         else f"{node} is also in copy {other}")
+                owner[node.upper()] = number
+
+
+def check_instances(path, groups, names, subckt, netlist):
+    for index, group in enumerate(groups):
+        owner = {}
+        for number, copy in enumerate(group.copies):
+            key = f"group[{index}].copies[{number}]"
+            for pattern in copy:
+                matched = matching(names, pattern)
+                if not matched:
+                    fail(path, key, f"{pattern} matches no instance of {subckt.name} in {netlist.path}")
+                for instance in matched:
+                    other = owner.setdefault(instance, number)
+                    if other != number:
+                        fail(path, key, f"instance {instance} ({pattern}) is also in copy {other}")
+
+
+# ENTRY POINTS
+def read_cell(path, netlist, cell):
+    path = Path(path)
+    data = load(path)
+    check_keys(path, "", data, ("rings",), ("group",))
+    subckt = find_subckt(path, netlist, cell)
+    rings = read_rings(path, data["rings"], subckt, netlist)
+    groups = read_groups(path, data.get("group", []))
+    check_nodes(path, groups, subckt, netlist)
+    return SideFile(path, cell, rings, groups)
+
+
+def read_block(path, netlist, top):
+    path = Path(path)
+    data = load(path)
+    if "rings" in data:
+        fail(path, "rings", "a block takes no rings, because its rings are those of its cells")
+    check_keys(path, "", data, ("group",))
+    subckt = find_subckt(path, netlist, top)
+
+    # CDL instance names carry the element letter X, which the block's Verilog and DEF names lack
+    names = tuple(device.name[1:] for device in subckt.devices if device.name[0].upper() == "X")
+    groups = read_groups(path, data["group"])
+    if not groups:
+        fail(path, "group", "a block side file needs at least one group")
+    check_instances(path, groups, names, subckt, netlist)
+    return SideFile(path, top, {}, groups, names)
+
+
+def default(netlist, cell):
+    """Side file of a kit cell that has none of its own: rings on VSS and VDD, no groups."""
+    try:
+        subckt = netlist.subckt(cell)
+    except cdl.CdlError as error:
+        raise SideFileError(f"{cell}: has no side file and cannot take the default one: {error}") from None
+    rings = {}
+    for tap, supply in DEFAULT_RINGS.items():
+        ports = [port for port in subckt.ports if port.upper() == supply]
+        if not ports:
+            raise SideFileError(f"{cell}: has no side file and no {supply} port in {netlist.path} for its {tap} ring")
+        rings[tap] = ports[0]
+    return SideFile(None, cell, rings, ())
