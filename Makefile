@@ -1,10 +1,16 @@
-PYTHON ?= python3
+PYTHON ?= $(shell scripts/python.sh)
 CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 TAP FILL
 CONFIG := signoff/hlib.toml
 LAYOUT_CODE := $(wildcard pulse_warden/layout/*.py)
+RULES := rules/rule_table.toml
+DECK_CODE := $(wildcard pulse_warden/*.py pulse_warden/decks/*.py)
+DECK_CELLS ?= $(CELLS)
+DECK_REPORTS = $(foreach deck,rings supply taps,$(DECK_CELLS:%=build/reports/cells/%/$(deck).json))
+CHECK = $(PYTHON) -m pulse_warden.cli check
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .SECONDEXPANSION:
-.PHONY: all cells extract views update-views block decks qcrit signoff test pending clean
+.PHONY: all cells extract views update-views decks kit-report update-kit-report block qcrit signoff test pending clean
 
 all: views
 
@@ -34,13 +40,38 @@ update-views: views
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
+# DECKS
+decks: $(DECK_REPORTS)
+	$(PYTHON) -m pulse_warden.cli summary $(DECK_REPORTS) --out build/reports
+
+build/reports/cells/%/rings.json: build/gds/%.gds cells/$$*/$$*.cdl $(RULES) $(DECK_CODE)
+	$(CHECK) $< --decks rings --cdl cells/$*/$*.cdl --out $(@D)
+
+build/reports/cells/%/supply.json: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.guard.toml $(RULES) $(DECK_CODE)
+	$(CHECK) $< --decks supply --cdl cells/$*/$*.cdl --sidefile cells/$*/$*.guard.toml --jobs 1 --out $(@D)
+
+build/reports/cells/%/taps.json: build/gds/%.gds $(RULES) $(DECK_CODE)
+	$(CHECK) $< --decks taps --out $(@D)
+
+kit-report: build/reports/kit/sg13g2_stdcell.txt
+
+build/reports/kit/sg13g2_stdcell.txt: $(RULES) $(DECK_CODE)
+	$(CHECK) $(KIT_CELLS)/gds/sg13g2_stdcell.gds --cdl $(KIT_CELLS)/cdl/sg13g2_stdcell.cdl --default-sidefiles --out $(@D)
+	{ echo "The pulse-warden decks on the kit's sg13g2_stdcell library, made by make kit-report:"; \
+	  echo "pulse-warden check with default side files on its GDS and CDL, then pulse-warden table."; \
+	  echo "Each entry gives findings of objects checked, and TAP.a also the greatest distance."; echo; \
+	  $(PYTHON) -m pulse_warden.cli table $(@D)/rings.json $(@D)/supply.json $(@D)/taps.json; } > $@
+
+update-kit-report: kit-report
+	cp build/reports/kit/sg13g2_stdcell.txt doc/reports/
+
 # NOT BUILT YET
-block decks qcrit:
+block qcrit:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 
 # SIGN-OFF
-signoff: views
+signoff: views decks kit-report
 	signoff run $(CONFIG)
 
 pending:

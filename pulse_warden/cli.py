@@ -44,6 +44,8 @@ def parser():
     summary = commands.add_parser("summary", help="merge deck reports and print the bench figures")
     summary.add_argument("reports", nargs="+", help="DECK.json files of check runs")
     summary.add_argument("--out", default="build/reports", help="folder of the merged reports and summary.txt")
+    table = commands.add_parser("table", help="print one row a cell of findings and checked objects per rule")
+    table.add_argument("reports", nargs="+", help="DECK.json files of check runs")
     return top
 
 
@@ -61,6 +63,9 @@ def main(argv=None):
             for deck, record in records.items():
                 print(f"{deck}: {len(record['findings'])} findings in {len(record['cells'])} cells, report {args.out}/{deck}.json")
             return 1 if found and args.fail_on_findings else 0
+        if args.command == "table":
+            print(run.table(args.reports))
+            return 0
         figures = run.summarise(args.reports, args.out)
         for name, value in figures.items():
             print(f"{name} = {value}")

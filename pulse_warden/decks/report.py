@@ -162,3 +162,43 @@ def figures(decks):
         values[f"{prefix}_findings"] = len(record["findings"])
         values[f"{prefix}_checked"] = checked
     return values
+
+
+def table_lines(decks):
+    """One row a cell: findings of checked objects per rule, and the greatest value where one is measured."""
+    rules, rows = [], {}
+    for record in decks.values():
+        for rule in record["rules"]:
+            rules.append(rule)
+        for cell in record["cells"]:
+            row = rows.setdefault(cell["cell"], {})
+            for rule in cell["findings"]:
+                if rule in cell["not_checked"]:
+                    row[rule] = "not checked"
+                    continue
+                text = f"{cell['findings'][rule]} of {cell['checked'].get(rule, 0)}"
+                if rule in cell["worst"]:
+                    text += f", {cell['worst'][rule]:g} {record['rules'][rule]['unit']}"
+                row[rule] = text
+    rules = sorted(dict.fromkeys(rules))
+    width = max(len(name) for name in rows) if rows else 4
+    columns = [max(len(rule), *(len(row.get(rule, "")) for row in rows.values())) for rule in rules]
+    lines = [("cell".ljust(width) + "".join(f"  {rule.ljust(size)}" for rule, size in zip(rules, columns))).rstrip()]
+    for name in sorted(rows):
+        lines.append(name.ljust(width) + "".join(f"  {rows[name].get(rule, '-').ljust(size)}"
+                                                 for rule, size in zip(rules, columns)).rstrip())
+
+    # TOTALS AND REASONS
+    lines.append("")
+    for record in decks.values():
+        for rule in sorted(record["rules"]):
+            found = sum(finding["rule"] == rule for finding in record["findings"])
+            checked = sum(cell["checked"].get(rule, 0) for cell in record["cells"] if rule not in cell["not_checked"])
+            reasons = {}
+            for cell in record["cells"]:
+                if rule in cell["not_checked"]:
+                    reasons.setdefault(cell["not_checked"][rule], []).append(cell["cell"])
+            lines.append(f"{rule}: {found} findings of {checked} objects checked in "
+                         f"{len(record['cells']) - sum(map(len, reasons.values()))} cells")
+            lines += [f"{rule}: not checked in {len(cells)} cells, {reason}" for reason, cells in reasons.items()]
+    return lines

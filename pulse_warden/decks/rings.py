@@ -30,7 +30,8 @@ def check(layers, netlist, cell, table):
                                         for rule, *_ in KINDS})
     for rule, kind, layer, name in KINDS:
         actives = getattr(layers, kind)
-        gates = getattr(layers, "ngate" if kind == "nmos" else "pgate").count()
+        # Poly across a tap is a gate with no source or drain, so only gates on MOS active count.
+        gates = (getattr(layers, "ngate" if kind == "nmos" else "pgate") & actives).count()
         wanted = netlist.mos_fingers(cell, kind)
         result.checked[rule] = actives.count()
 

@@ -93,3 +93,7 @@ def summarise(paths, out):
     lines += [f"{name} = {value}" for name, value in figures.items()]
     (out / "summary.txt").write_text("".join(line + "\n" for line in lines))
     return figures
+
+
+def table(paths):
+    return "\n".join(report.table_lines(report.merge(paths)))

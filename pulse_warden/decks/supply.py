@@ -40,7 +40,7 @@ def run_lvs(gds, cell, cdl, folder):
     """The kit's LVS on one cell in deep mode; returns the LVS database and the tap layer names."""
     if shutil.which("klayout") is None:
         raise LvsError("klayout is not on PATH")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runset = folder / "supply.lvs"
     runset.write_text(RUNSET.format(deck=kit_deck()))

@@ -1,0 +1,3 @@
+[rings]
+ptap1 = "VSS"
+ntap1 = "VDD"

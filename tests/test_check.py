@@ -1,0 +1,113 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pulse_warden import cli
+from pulse_warden.decks import run
+from tests.cases import layouts
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+HINV = REPO / "cells" / "HINV_X1"
+INPUTS = {"gds": REPO / "build" / "gds" / "HINV_X1.gds", "cdl": HINV / "HINV_X1.cdl",
+          "sidefile": HINV / "HINV_X1.guard.toml", "rules": REPO / "rules" / "rule_table.toml"}
+GARBLED = {
+    "cdl": ".SUBCKT HINV_X1 A Y VDD VSS\nMN0 Y A VSS\n.ENDS\n",
+    "sidefile": '[rings\nptap1 = "VSS"\n',
+    "rules": '[[rule]]\nid = "TAP.a"\nvalue =\n',
+}
+
+
+def reports(folder):
+    return sorted(path.name for path in folder.glob("*") if path.suffix in (".json", ".lyrdb", ".txt"))
+
+
+def stale(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for deck in run.DECKS:
+        for suffix in ("json", "lyrdb", "txt"):
+            (folder / f"{deck}.{suffix}").write_text("from an earlier run\n")
+
+
+def check(inputs, out, *extra):
+    return cli.main(["check", str(inputs["gds"]), "--cdl", str(inputs["cdl"]), "--sidefile", str(inputs["sidefile"]),
+                     "--rules", str(inputs["rules"]), "--out", str(out), *extra])
+
+
+# BAD INPUT FILES
+def bad_file(kind, fault, folder):
+    path = folder / f"bad{INPUTS[kind].suffix}"
+    if fault == "empty":
+        path.write_text("")
+    elif fault == "garbled" and kind == "gds":
+        path.write_bytes(INPUTS["gds"].read_bytes()[:300])
+    elif fault == "garbled":
+        path.write_text(GARBLED[kind])
+    return path
+
+
+@pytest.mark.parametrize("fault", ["missing", "empty", "garbled"])
+@pytest.mark.parametrize("kind", ["gds", "cdl", "sidefile", "rules"])
+def test_bad_input(tmp_path, capsys, kind, fault):
+    path = bad_file(kind, fault, tmp_path)
+    out = tmp_path / "reports"
+    stale(out)
+    assert check(INPUTS | {kind: path}, out) == 2
+    assert str(path) in capsys.readouterr().err
+    assert reports(out) == []
+
+
+def test_layer_unknown_to_kit(tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(INPUTS["gds"]))
+    layout.top_cell().shapes(layout.layer(250, 250)).insert(db.Box(0, 0, 480, 480))
+    gds = tmp_path / "HINV_X1.gds"
+    layout.write(str(gds))
+    out = tmp_path / "reports"
+    stale(out)
+
+    assert check(INPUTS | {"gds": gds}, out) == 2
+    assert "250/250" in capsys.readouterr().err
+    assert reports(out) == []
+
+
+def test_unknown_deck(tmp_path, capsys):
+    assert check(INPUTS, tmp_path, "--decks", "rings,nodeck") == 2
+    assert "nodeck" in capsys.readouterr().err
+    assert reports(tmp_path) == []
+
+
+# SUMMARY
+@pytest.fixture(scope="module")
+def two_cells(tmp_path_factory):
+    """Reports of two check runs: DIAGONAL with no ring, and SUPPLY_VDD with its ptap1 ring on VDD."""
+    folder = tmp_path_factory.mktemp("summary")
+    gds = layouts.write(["diagonal", "supply_vdd"], folder / "cells.gds")
+    cdl = str(CASES / "supply.cdl")
+    assert cli.main(["check", str(gds), "--cell", "DIAGONAL", "--cdl", cdl, "--default-sidefiles",
+                     "--out", str(folder / "diagonal")]) == 0
+    assert cli.main(["check", str(gds), "--cell", "SUPPLY_VDD", "--cdl", cdl,
+                     "--sidefile", str(CASES / "supply.guard.toml"), "--out", str(folder / "supply_vdd")]) == 0
+    return sorted(folder.glob("*/*.json"))
+
+
+def test_summary_figures(two_cells, tmp_path, capsys):
+    capsys.readouterr()
+    assert cli.main(["summary", *map(str, two_cells), "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["ring_findings = 1", "ring_checked = 3", "supply_findings = 1", "supply_checked = 2",
+                       "tap_findings = 1", "tap_checked = 3"]
+    assert (tmp_path / "summary.txt").read_text().splitlines()[-6:] == printed
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled"])
+def test_summary_bad_report(two_cells, tmp_path, capsys, fault):
+    path = tmp_path / "taps.json"
+    if fault == "garbled":
+        path.write_text(two_cells[0].read_text()[:100])
+    (tmp_path / "summary.txt").write_text("from an earlier run\n")
+
+    assert cli.main(["summary", *map(str, two_cells[1:]), str(path), "--out", str(tmp_path)]) == 2
+    assert str(path) in capsys.readouterr().err
+    assert not (tmp_path / "summary.txt").exists()

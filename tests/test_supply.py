@@ -1,0 +1,70 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from pulse_warden import cli
+from pulse_warden.decks import run
+from tests.cases import layouts
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+
+
+def findings(report, cell):
+    return [finding for finding in report["findings"] if finding["cell"] == cell]
+
+
+def entry(report, cell):
+    found, = [entry for entry in report["cells"] if entry["cell"] == cell]
+    return found
+
+
+# Both cells go into one run, so that their two kit LVS runs share the cores.
+@pytest.fixture(scope="module")
+def rails(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("supply")
+    gds = layouts.write(["supply_vdd", "supply_vss"], folder / "supply.gds")
+    return run.check(gds, folder / "reports", ["supply"], cdl=CASES / "supply.cdl",
+                     sidefile_pattern=CASES / "supply.guard.toml", jobs=2)["supply"]
+
+
+@pytest.fixture(scope="module")
+def tap_cell(tmp_path_factory):
+    cells = REPO / "cells" / "TAP"
+    return run.check(REPO / "build" / "gds" / "TAP.gds", tmp_path_factory.mktemp("tap"), ["supply"],
+                     cdl=cells / "TAP.cdl", sidefile_pattern=cells / "TAP.guard.toml")["supply"]
+
+
+# RING ON A PORT
+def test_ptap_ring_on_vdd(rails):
+    found, = findings(rails, "SUPPLY_VDD")
+    assert (found["rule"], found["limit"], found["objects"][0]) == ("RING.c", "VSS", "ptap1")
+    assert "VDD" in found["message"]
+    assert entry(rails, "SUPPLY_VDD")["checked"] == {"RING.c": 2}
+
+
+def test_ptap_ring_on_vss(rails):
+    assert findings(rails, "SUPPLY_VSS") == []
+    assert entry(rails, "SUPPLY_VSS")["checked"] == {"RING.c": 2}
+
+
+# NO DEVICE
+def test_cell_without_devices(tap_cell):
+    assert tap_cell["findings"] == []
+    cell = entry(tap_cell, "TAP")
+    assert cell["checked"] == {"RING.c": 2}
+    assert any("own extraction" in note for note in cell["notes"])
+
+
+# NO RING
+def test_default_side_file_without_rings(tmp_path):
+    gds = layouts.write(["diagonal"], tmp_path / "diagonal.gds")
+    argv = ["check", str(gds), "--decks", "supply", "--cdl", str(CASES / "supply.cdl"), "--default-sidefiles",
+            "--out", str(tmp_path / "reports")]
+    assert cli.main(argv) == 0
+
+    cell = entry(json.loads((tmp_path / "reports" / "supply.json").read_text()), "DIAGONAL")
+    assert cell["checked"] == {"RING.c": 0}
+    assert "no closed tap ring" in cell["not_checked"]["RING.c"]
+    assert not (tmp_path / "reports" / "lvs").exists()

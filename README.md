@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This first step holds the hlib row template and its first five cells. The decks, Liberty, the routed block and the critical-charge runs are not built yet; `signoff/pending` lists each of them.
+This step holds the hlib row template, its first five cells, the rule table and the ring, supply and tap decks. The spacing, collinear and separation decks, Liberty, the routed block and the critical-charge runs are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -51,6 +51,35 @@ Each cell folder holds its sources.
 
 LEF views are written from the layout by `pulse_warden.layout.lef`. The labelled Metal1 pin shapes become pins and every other piece of Metal1 becomes OBS. The port directions come from the `*.PININFO` line of the CDL. The Verilog views are the functional models with a generated first line. The specify blocks will be added once the cells have Liberty.
 
+## The decks
+
+Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db, takes its limits from `rules/rule_table.toml`, and writes a report. Tap layers are derived as the kit's LVS derives them (`general_derivations.lvs`): ptap is Activ under pSD outside NWell, ntap is Activ without pSD inside NWell, and GatPoly and nSD:block are taken out of both, so a poly line across a ring opens it for the deck as it does for LVS. A MOS active is a piece of n or p Activ that holds a gate.
+
+| deck | rule | limit | method |
+| --- | --- | --- | --- |
+| rings | RING.a, RING.b | no opening | every NMOS active must lie inside a hole of a ptap ring, and every PMOS active inside a hole of an ntap ring, in the cell alone; the gate count of each kind must equal the CDL's fingers (ng times m) |
+| supply | RING.c | the side file's supply | the kit's LVS deck (`sg13g2.lvs`, deep mode, one KLayout process a cell) extracts and compares the cell, and the net of each tap polygon is read from its LVS database; it must carry the named port and no other supply |
+| taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by bisection over Minkowski sums with a 64-point circle |
+
+Notes on the methods:
+- The 64-point circle is inscribed and its vertices are rounded toward the centre, and the bisection returns the upper end of its bracket. A distance is therefore read at most 0.12% and about 2 nm long, never short. A well with MOS actives and no contacted tap is a finding of its own, with no value.
+- The kit's LVS deck purges every circuit that holds no device, so its database has no nets for TAP and FILL. For such a cell the supply deck extracts the tap nets with klayout.db itself (taps, wells, contacts, metals and their labels, connected as the kit connects them), and the report says so in a note.
+- Each cell is checked flat. Only the kit LVS of the supply deck runs in deep mode.
+- A deck that cannot read its GDS, CDL, side file or rule table, or that meets a layer the kit does not know, stops with exit 2 and leaves no report.
+
+Each run writes, per deck, `DECK.json` (one record a finding with rule, cell, location in um, value, limit and objects, and per cell the objects checked), `DECK.lyrdb` (a marker database that opens over the GDS in KLayout) and `DECK.txt`. `make decks` checks every cell into `build/reports/cells/CELL/` and merges them into `build/reports/summary.txt`, which ends with the counts that the `decks` bench prints.
+
+```
+python -m pulse_warden.cli check my_lib.gds --cdl my_lib.cdl --sidefile 'sides/{cell}.guard.toml' --out build/reports
+python -m pulse_warden.cli check my_lib.gds --cdl my_lib.cdl --default-sidefiles --decks rings,taps
+```
+
+The package also installs the same command as `pulse-warden`. `--cell` limits the run to some cells, `{cell}` in a path stands for the cell name, and `--fail-on-findings` turns any finding into exit 1. `--default-sidefiles` puts the ptap1 ring on VSS and the ntap1 ring on VDD of every cell, and a cell with no closed ring is then listed for RING.c as not checked, with no LVS run.
+
+### The kit's cells
+
+`make kit-report` runs the three decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. No kit cell has a closed ring, so all 84 are findings for RING.a and RING.b and none is checked for RING.c. 207 of their 327 MOS actives lie farther than TAP.a from a contacted tap, at up to 1.57 um.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/hlib.toml` configures it for the library and includes the locked specification `signoff/hlib.limits.toml`. Everything that fails today is listed in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. The same file lists every cell, rule, fault and figure of the plan that is not built yet, and no release is cut while it holds a row.
@@ -58,10 +87,20 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | check | state |
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt | pass for all five cells |
-| spec | the two supply-current rows of TAP and FILL pass; the six deck rows are open |
+| spec | the two supply-current rows of TAP and FILL and the ring, supply and tap rows pass; the spacing, collinear and separation rows are open |
 | liberty, arcs | open, no Liberty yet |
 | routed | open, no block yet |
-| faults | nothing listed yet; the six faults of the plan are pending |
+| faults | ring_gap, ring_supply and tap_distance are caught; the other three faults of the plan are pending |
+
+The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and prints `ring_findings`, `supply_findings` and `tap_findings` with their `_checked` counts. The locked spec rows bind the findings to zero.
+
+| fault | planted by | caught by |
+| --- | --- | --- |
+| ring_gap | `tests/faults/ring_gap.patch`: HINV_X1's recipe cuts a 0.16 um gap through the inner side of its ptap1 ring | spec row ring_findings |
+| ring_supply | `tests/faults/ring_supply.patch`: HINV_X1's recipe moves its ptap1 ring contacts from VSS to a wire to VDD | spec row supply_findings |
+| tap_distance | `tests/faults/tap_distance.patch`: the test cell FAR_NMOS of `tests/cases/layouts.py`, whose ring hole is 2.6 um high, joins the taps deck with an NMOS 1.205 um from its ring | spec row tap_findings |
+
+Each patch rebuilds only its own cell and that cell's deck reports.
 
 TAP and FILL have no logic. The bench `benches/supply_current.sp` stands in for logic and arcs. It measures the VDD to VSS current of each extracted cell at tt and ss, bounded at 1 uA, which any short below about 1 MOhm exceeds.
 
@@ -82,8 +121,11 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `extract` | `signoff extract`, into `build/extracted/` |
 | `views` | `build/lef/` and `build/verilog/` |
 | `update-views` | copies the built views over the committed `lef/` and `verilog/` |
+| `decks` | the ring, supply and tap decks on every cell, into `build/reports/` |
+| `kit-report` | the decks on the kit's cells, into `build/reports/kit/` |
+| `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
 | `signoff` | the whole sign-off run |
-| `block`, `decks`, `qcrit` | not built yet; they stop with a message |
+| `block`, `qcrit` | not built yet; they stop with a message |
 
 After a change to a cell, run `make update-views` and commit the views, because signoff's rebuilt check holds the committed LEF and Verilog equal to the ones just built.
 
