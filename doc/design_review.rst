@@ -2,8 +2,9 @@ Design review
 =============
 
 Each row is a failing case found against the plan, with what was done about it and what covers it now.
-Rows 1 to 12 come from the first review of the plan, rows 13 to 16 from the second, and rows 17 to 22
-were found while the template and the first five cells were drawn. Where nothing covers a row yet,
+Rows 1 to 12 come from the first review of the plan, rows 13 to 16 from the second, rows 17 to 22
+were found while the template and the first five cells were drawn, and rows 23 and 24 while the ring,
+supply and tap decks were built. Where nothing covers a row yet,
 its key in ``signoff/pending`` is named.
 
 .. list-table::
@@ -21,12 +22,15 @@ its key in ``signoff/pending`` is named.
      - The fault is a test cell with a ring hole over 2.4 um high. From the template's numbers, no point of a
        device can lie farther from its ring than 0.795 um (NMOS, hole from y = 0.15 to 1.74 um) or
        1.135 um (PMOS, hole from y = 2.62 to 4.89 um), both under 1.2 um.
-     - not built yet: ``plan:fault:tap_distance``
+     - signoff fault ``tap_distance`` (FAR_NMOS, 1.205 um); ``tests/test_taps.py::test_one_step_inside`` and
+       ``test_one_step_outside_from_command_line``; ``test_template_pmos_bound`` (the taps deck reads
+       1.135 um on HBUF_X2); the written bound in ``doc/rules.rst``: ``plan:rules:study``
    * - 2
      - Square sizing passes an active corner 1.27 um from a tap, and a cell with no tap returns the bracket.
      - serious
      - Minkowski sum with a 64-point inscribed circle, and a well with no tap as a finding of its own.
-     - not built yet: ``hlib:spec:tap_findings``
+     - ``tests/test_taps.py::test_diagonal_corner`` (1.273 um against the hand calculation, where square
+       sizing by 1.2 um covers the corner) and ``test_well_without_tap``
    * - 3
      - ORFS removes the chain's buffers and adds nets that no group pattern matches.
      - serious
@@ -70,12 +74,14 @@ its key in ``signoff/pending`` is named.
      - A one-contact gap also breaks Act.b, and a poly line across a ring opens it for LVS but not for the deck.
      - minor
      - Tap layers derived as the kit's LVS derives them, and tests with a 0.21 um gap and a poly crossing.
-     - not built yet: ``hlib:spec:ring_findings``
+     - ``tests/test_rings.py::test_gap_opens_ring`` (0.16 and 0.21 um) and ``test_poly_across_opens_ring``;
+       signoff fault ``ring_gap``
    * - 11
      - Activ read from a wrong datatype gives zero findings.
      - minor
      - Each rule prints its checked count, and the rings deck holds its MOS count to the CDL's.
-     - not built yet: ``hlib:spec:ring_findings``
+     - ``tests/test_rings.py::test_cdl_with_extra_nmos``; the ``_checked`` counts of the ``decks`` bench,
+       ``tests/test_check.py::test_summary_figures``
    * - 12
      - Peak current times 45 ps reads the injected charge 30% low.
      - minor
@@ -141,3 +147,16 @@ its key in ``signoff/pending`` is named.
      - open
      - Sizing waits for the critical-charge runs.
      - not built yet: ``plan:qcrit:HMAJ3_X1``
+   * - 23
+     - The kit's LVS deck purges every circuit without devices, so its database has no tap nets for TAP and
+       FILL, and RING.c could not be read there.
+     - minor
+     - For a cell whose LVS database has no circuit, the supply deck extracts the tap nets with klayout.db
+       (taps, wells, contacts, metals and labels) and says so in the report.
+     - ``tests/test_supply.py::test_cell_without_devices``
+   * - 24
+     - Poly across a ptap ring is a gate over p Activ, and it was counted as a PMOS, so a ring break also
+       gave a false RING.b count.
+     - minor
+     - Only gates on MOS active are counted against the CDL.
+     - ``tests/test_rings.py::test_poly_across_ptap_ring_is_no_pmos``

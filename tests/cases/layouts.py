@@ -2,6 +2,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 from functools import partial
+from pathlib import Path
 
 import klayout.db as db
 
@@ -287,6 +288,7 @@ def build(cases):
 
 
 def write(cases, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     build(cases).write(str(path))
     return path
 
