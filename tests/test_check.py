@@ -111,3 +111,31 @@ def test_summary_bad_report(two_cells, tmp_path, capsys, fault):
     assert cli.main(["summary", *map(str, two_cells[1:]), str(path), "--out", str(tmp_path)]) == 2
     assert str(path) in capsys.readouterr().err
     assert not (tmp_path / "summary.txt").exists()
+
+
+# MARKERS AND COMMAND
+def test_markers_open_over_layout(two_cells):
+    import klayout.rdb as rdb
+
+    folder = two_cells[0].parent.parent / "supply_vdd"
+    for deck in run.DECKS:
+        record = run.report.read(folder / f"{deck}.json")
+        markers = rdb.ReportDatabase("")
+        markers.load(str(folder / f"{deck}.lyrdb"))
+        assert markers.num_items() == len(record["findings"])
+        assert markers.top_cell_name == "SUPPLY_VDD"
+        assert Path(markers.original_file).name == "cells.gds"
+
+
+def test_fail_on_findings(tmp_path):
+    gds = layouts.write(["diagonal"], tmp_path / "diagonal.gds")
+    arguments = ["check", str(gds), "--decks", "taps", "--out", str(tmp_path / "reports")]
+    assert cli.main(arguments) == 0
+    assert cli.main(arguments + ["--fail-on-findings"]) == 1
+
+
+def test_console_script():
+    from importlib.metadata import entry_points
+
+    script, = [entry for entry in entry_points(group="console_scripts") if entry.name == "pulse-warden"]
+    assert script.load() is cli.main
