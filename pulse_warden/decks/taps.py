@@ -29,8 +29,8 @@ def covered(active, taps, radius):
 def farthest(active, taps):
     """Upper bound in dbu of the largest distance from a point of active to taps.
 
-    The inscribed 64-gon reads a distance at most 0.12% and one dbu long, and the bracket's upper end
-    is returned, so the error is always toward a longer distance.
+    The inscribed 64-gon, with its vertices rounded inward, reads a distance at most 0.12% and about
+    two dbu long, and the bracket's upper end is returned, so the error is always toward a longer distance.
     """
     low = 0
     box = active.bbox() + taps.bbox()

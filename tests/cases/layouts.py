@@ -6,17 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-DBU = 0.001
-GRID = 5                        # dbu
+from pulse_warden.layout.template import ACTIV, CONT, DBU, GATPOLY, METAL1, NWELL, PSD
+from pulse_warden.layout.template import METAL1_TEXT as METAL1_LABEL
 
-# KIT LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
+GRID = 5                        # dbu
 
 # DRAWING SIZES, um
 SIDE = 0.30                     # ring side, one row of contacts
