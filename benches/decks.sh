@@ -9,6 +9,12 @@ if [ -z "${cells// /}" ]; then
   exit 1
 fi
 
+# signoff runs the bench once for each corner at the same time, and two makes in one tree would
+# remove and write the same reports under each other, so the runs take turns.
+mkdir -p build/reports
+exec 9> build/reports/decks.lock
+flock 9
+
 # A make above signoff would hand its job server down, which this make cannot reach.
 unset MAKEFLAGS MAKELEVEL MFLAGS
 make -s -j"$(nproc)" DECK_CELLS="$cells" decks

@@ -8,8 +8,8 @@ export PIP_DISABLE_PIP_VERSION_CHECK=1
 
 # DEBIAN PACKAGES
 missing=()
-for tool in make; do
-  command -v "$tool" >/dev/null || missing+=("$tool")
+for pair in make:make flock:util-linux; do
+  command -v "${pair%%:*}" >/dev/null || missing+=("${pair##*:}")
 done
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq

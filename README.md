@@ -78,7 +78,7 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 
 ### The kit's cells
 
-`make kit-report` runs the three decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. No kit cell has a closed ring, so all 84 are findings for RING.a and RING.b and none is checked for RING.c. 207 of their 327 MOS actives lie farther than TAP.a from a contacted tap, at up to 1.57 um.
+`make kit-report` runs the three decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1).
 
 ## Sign-off
 
