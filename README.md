@@ -131,12 +131,14 @@ After a change to a cell, run `make update-views` and commit the views, because 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`.
+These are the step times that `.ci/run` printed on a clean clone of the commit that added the decks, on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`.
 
 | step | 8 cores | two cores |
 | --- | --- | --- |
-| setup | 10 s | 14 s |
+| setup | 10 s | 10 s |
 | cells | 4 s | 5 s |
-| views | 1 s | 0 s |
-| test (unit tests and the whole signoff run) | 25 s | 63 s |
-| total | 40 s | 83 s |
+| views | 3 s | 3 s |
+| decks (hlib, with five kit LVS runs) | 10 s | 27 s |
+| kit (the decks on 84 kit cells, no LVS) | 15 s | 22 s |
+| test (unit tests and the whole signoff run, three faults) | 77 s | 116 s |
+| total | 120 s | 183 s |
