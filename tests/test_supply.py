@@ -68,3 +68,15 @@ def test_default_side_file_without_rings(tmp_path):
     assert cell["checked"] == {"RING.c": 0}
     assert "no closed tap ring" in cell["not_checked"]["RING.c"]
     assert not (tmp_path / "reports" / "lvs").exists()
+
+
+# LOST CIRCUIT
+def test_lost_circuit_of_cell_with_devices(tmp_path, monkeypatch):
+    from pulse_warden.decks import supply
+
+    monkeypatch.setattr(supply, "kit_taps", lambda database, names, cell: None)
+    cells = REPO / "cells" / "HINV_X1"
+    with pytest.raises(supply.LvsError, match="holds MOS devices"):
+        run.check(REPO / "build" / "gds" / "HINV_X1.gds", tmp_path, ["supply"], cdl=cells / "HINV_X1.cdl",
+                  sidefile_pattern=cells / "HINV_X1.guard.toml")
+    assert not (tmp_path / "supply.json").exists()

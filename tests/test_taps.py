@@ -44,7 +44,7 @@ def test_one_step_inside(report):
 
 def test_one_step_outside_from_command_line(tmp_path):
     gds = tmp_path / "far_nmos.gds"
-    subprocess.run([sys.executable, "tests/cases/layouts.py", "far_nmos", str(gds)], cwd=REPO, check=True)
+    subprocess.run([sys.executable, "-m", "tests.cases.layouts", "far_nmos", str(gds)], cwd=REPO, check=True)
     assert cli.main(["check", str(gds), "--decks", "taps", "--out", str(tmp_path)]) == 0
 
     report = json.loads((tmp_path / "taps.json").read_text())

@@ -40,7 +40,6 @@ class Finding:
 @dataclass
 class CellResult:
     """One deck on one cell: what it checked, what it found and what it could not check."""
-    deck: str
     cell: str
     rules: dict                     # rule id: {"limit": ..., "unit": ...}
     checked: dict = field(default_factory=dict)
@@ -48,6 +47,10 @@ class CellResult:
     not_checked: dict = field(default_factory=dict)     # rule id: reason
     worst: dict = field(default_factory=dict)           # rule id: greatest measured value
     notes: list = field(default_factory=list)
+
+    @classmethod
+    def of(cls, cell, table, rule_ids):
+        return cls(cell, {rule: {"limit": table.limit(rule), "unit": table.rule(rule).unit} for rule in rule_ids})
 
     def count(self, rule):
         return sum(finding.rule == rule for finding in self.findings)

@@ -26,8 +26,7 @@ def has_rings(layers):
 
 
 def check(layers, netlist, cell, table):
-    result = CellResult("rings", cell, {rule: {"limit": table.limit(rule), "unit": table.rule(rule).unit}
-                                        for rule, *_ in KINDS})
+    result = CellResult.of(cell, table, [rule for rule, *_ in KINDS])
     for rule, kind, layer, name in KINDS:
         actives = getattr(layers, kind)
         # Poly across a tap is a gate with no source or drain, so only gates on MOS active count.

@@ -112,8 +112,7 @@ def own_taps(layers, cell):
     layout = layers.layout
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layers.cell, []))
     regions = {"ptap1": layers.ptap_all, "ntap1": layers.ntap}
-    for name, region in (("ptap1", layers.ptap_all), ("ntap1", layers.ntap), ("pwell", layers.pwell),
-                         ("nwell", layers.nwell), ("poly", layers.gatpoly)):
+    for name, region in (*regions.items(), ("pwell", layers.pwell), ("nwell", layers.nwell), ("poly", layers.gatpoly)):
         l2n.register(region, name)
     l2n.connect(layers.pwell, layers.ptap_all)
     l2n.connect(layers.nwell, layers.ntap)
@@ -147,7 +146,7 @@ def own_taps(layers, cell):
 
 
 def check(gds, cdl, sidefile, layers, cell, table, folder, has_rings):
-    result = CellResult("supply", cell, {RULE: {"limit": table.limit(RULE), "unit": table.rule(RULE).unit}})
+    result = CellResult.of(cell, table, [RULE])
     if not any(has_rings.values()) and sidefile.path is None:
         result.not_checked[RULE] = "no closed tap ring, and a default side file names no taps of its own"
         result.checked[RULE] = 0
@@ -156,6 +155,10 @@ def check(gds, cdl, sidefile, layers, cell, table, folder, has_rings):
     taps = kit_taps(database, names, cell)
     if taps is None:
         # The kit's LVS purges a circuit with no devices (TAP, FILL), so its database holds no tap nets.
+        # A cell with transistors must never lose its circuit, so that is an error and not a case for this.
+        if not (layers.nmos.is_empty() and layers.pmos.is_empty()):
+            raise LvsError(f"{cell}: the kit LVS database {database} has no circuit {cell}, "
+                           "although the cell holds MOS devices")
         taps = own_taps(layers, cell)
         result.notes.append("tap nets from klayout.db's own extraction, because the kit LVS keeps no circuit "
                             "for a cell without devices")

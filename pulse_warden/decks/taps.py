@@ -64,7 +64,7 @@ def wells(layers, kind):
 
 def check(layers, cell, table):
     limit = table.limit(RULE)
-    result = CellResult("taps", cell, {RULE: {"limit": limit, "unit": table.rule(RULE).unit}})
+    result = CellResult.of(cell, table, [RULE])
     checked = 0
     worst = None
     for kind in ("nmos", "pmos"):
