@@ -10,7 +10,7 @@ CHECK = $(PYTHON) -m pulse_warden.cli check
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .SECONDEXPANSION:
-.PHONY: all cells extract views update-views decks kit-report update-kit-report block qcrit signoff test pending clean
+.PHONY: all cells extract lib views update-views decks kit-report update-kit-report block qcrit signoff test pending clean
 
 all: views
 
@@ -21,11 +21,30 @@ build/gds/%.gds: cells/%/layout.py $(LAYOUT_CODE)
 	$(PYTHON) -m pulse_warden.layout.build $*
 
 # EXTRACTION
-extract: cells
-	signoff extract $(CONFIG)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract $(CONFIG) $*
+
+# CHARACTERISATION
+CORNERS := tt ss
+LIBRARIES := hlib_tt_1p20V_25C hlib_ss_1p08V_125C
+CHAR_CODE := $(addprefix pulse_warden/views/,characterise.py measure.py spice.py function.py)
+RECORDS = $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.json))
+BUILT_LIBS = $(LIBRARIES:%=build/lib/%.lib)
+
+lib: $(BUILT_LIBS)
+
+$(RECORDS) &: $(EXTRACTED) $(CHAR_CODE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) signoff/hlib.limits.toml
+	$(PYTHON) -m pulse_warden.views.characterise $(CELLS)
+
+$(BUILT_LIBS) &: $(RECORDS) $(CELLS:%=build/lef/%.lef) pulse_warden/views/liberty.py
+	$(PYTHON) -m pulse_warden.views.liberty $(CELLS)
 
 # VIEWS
-views: build/lef/hlib_site.lef $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v)
+views: build/lef/hlib_site.lef $(CELLS:%=build/lef/%.lef) $(BUILT_LIBS) $(CELLS:%=build/verilog/%.v)
 
 build/lef/hlib_site.lef: pulse_warden/layout/template.py pulse_warden/layout/lef.py
 	$(PYTHON) -c 'from pulse_warden.layout.lef import write_site; print(write_site())'
@@ -33,11 +52,12 @@ build/lef/hlib_site.lef: pulse_warden/layout/template.py pulse_warden/layout/lef
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl pulse_warden/layout/lef.py
 	$(PYTHON) -m pulse_warden.layout.lef $*
 
-build/verilog/%.v: cells/$$*/$$*.v pulse_warden/views/verilog.py
+build/verilog/%.v: cells/$$*/$$*.v build/lib/hlib_tt_1p20V_25C.lib pulse_warden/views/verilog.py
 	$(PYTHON) -m pulse_warden.views.verilog $*
 
 update-views: views
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 # DECKS

@@ -1,0 +1,292 @@
+"""Timing, energy, capacitance and leakage of the hlib cells from ngspice on their extracted netlists."""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import function, measure, spice
+
+# GRID
+SLEWS = (10e-12, 1e-9)       # s, first and last input transition
+LOADS = (1e-15, 100e-15)     # F for a drive of 1, scaled by the cell's drive
+FINE = 9                     # points an axis; the even ones form the 5 x 5 grid
+BEND = (0.02, 1e-12)         # a midpoint joins the grid when interpolation misses it by both
+SETTLE = 40e3                # ohm for a drive of 1; sets the window after each edge
+START = 50e-12               # s, first input edge
+CAPACITANCE_POINT = (4, 0)   # fine indices of slew and load where pin capacitance is read
+
+WORK = Path("build/char/work")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def geometric(low, high, count):
+    ratio = (high / low) ** (1 / (count - 1))
+    return [float(f"{low * ratio ** step:.4g}") for step in range(count)]
+
+
+def drive(cell):
+    found = re.search(r"_X(\d+)$", cell)
+    return int(found.group(1)) if found else 1
+
+
+def window(slew, load, strength):
+    ramp = float(f"{measure.THRESHOLDS.ramp(slew):.6g}")
+    half = float(f"{2 * ramp + 400e-12 + load * SETTLE / strength:.4g}")
+    step = float(f"{min(10e-12, max(1e-12, half / 400)):.3g}")
+    return ramp, half, step
+
+
+# JOBS
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: spice.Corner
+    pin: str | None              # None for the leakage job
+    netlist: str
+    root: str
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.pin or 'leakage'} at {self.corner.name}"
+
+
+def worker_folder():
+    folder = Path(WORK_ROOT) / f"worker-{os.getpid()}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+WORK_ROOT = str(WORK)
+
+
+def start_worker(work_root):
+    global WORK_ROOT
+    WORK_ROOT = work_root
+
+
+def run_job(job):
+    try:
+        return run_leakage(job) if job.pin is None else run_arcs(job)
+    except (measure.MeasureError, spice.SpiceError, function.FunctionError) as error:
+        raise CharacteriseError(f"{job.name}: {error}") from None
+
+
+def run_leakage(job):
+    logic = function.read(job.cell, job.root)
+    vectors = list(logic.vectors())
+    deck = spice.leakage_deck(job.cell, job.netlist, job.corner, logic.inputs, vectors)
+    text = spice.run(deck, worker_folder(), "leakage")
+    values = {int(index): float(value) for index, value in re.findall(r"^leak_(\d+)\s*=\s*(\S+)", text, re.M)}
+    if sorted(values) != list(range(len(vectors))):
+        raise measure.MeasureError(f"ngspice printed {len(values)} of {len(vectors)} leakage currents")
+    states = []
+    for index, vector in enumerate(vectors):
+        power = values[index]
+        if not math.isfinite(power) or power < 0:
+            raise measure.MeasureError(f"leakage of state {index} is {power:g} W")
+        states.append({"when": {name: int(value) for name, value in vector.items()}, "power": power})
+    return {"kind": "leakage", "states": states}
+
+
+def run_arcs(job):
+    logic = function.read(job.cell, job.root)
+    arcs = [arc for arc in logic.arcs() if arc.pin == job.pin]
+    if not arcs:
+        raise measure.MeasureError(f"{job.pin} switches no output")
+    strength = drive(job.cell)
+    slews = geometric(*SLEWS, FINE)
+    loads = geometric(LOADS[0] * strength, LOADS[1] * strength, FINE)
+    results = []
+    for arc in arcs:
+        folder = worker_folder()
+        vectors = [f"v({job.pin.lower()})", *(f"v({name.lower()})" for name in logic.outputs), "i(vdd)",
+                   f"i(v{job.pin.lower()})"]
+        points = []
+        for state_index, state in enumerate(arc.states):
+            for slew_index, slew in enumerate(slews):
+                for load_index, load in enumerate(loads):
+                    ramp, half, step = window(slew, load, strength)
+                    params = {"ramp": ramp, "cload": load, "t1": START, "half": half}
+                    params.update({f"v_{name}": int(value) for name, value in state.items()})
+                    points.append({"params": params, "step": step, "stop": START + 2 * half,
+                                   "file": f"p{len(points)}.txt", "key": (state_index, slew_index, load_index)})
+        deck = spice.transient_deck(job.cell, job.netlist, job.corner, job.pin, logic.inputs, list(logic.outputs),
+                                    points, vectors)
+        spice.run(deck, folder, f"{job.pin}_{arc.output}")
+
+        # MEASURE EVERY POINT
+        vdd = job.corner.vdd
+        edges = {}
+        for point in points:
+            state_index = point["key"][0]
+            state = arc.states[state_index]
+            rises_with_input = logic.value(arc.output, {**state, job.pin: True})
+            wave = measure.read_wave(folder / point["file"], vectors)
+            half, load = point["params"]["half"], point["params"]["cload"]
+            common = dict(vdd=vdd, load=load, source_current=vectors[-1])
+            output = f"v({arc.output.lower()})"
+            try:
+                first = measure.edge(wave, vectors[0], output, start=START, stop=START + half,
+                                     output_rising=rises_with_input, input_rising=True, **common)
+                second = measure.edge(wave, vectors[0], output, start=START + half, stop=START + 2 * half,
+                                      output_rising=not rises_with_input, input_rising=False, **common)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"state {state}, slew {point['params']['ramp']:.3g} s ramp, "
+                                           f"load {load:.3g} F: {error}") from None
+            rise, fall = (first, second) if rises_with_input else (second, first)
+            edges[point["key"]] = {"rise": rise, "fall": fall, "input_rise": first, "input_fall": second}
+        results.append(tables(arc, slews, loads, edges))
+        shutil.rmtree(folder)
+    return {"kind": "arcs", "pin": job.pin, "arcs": results}
+
+
+def tables(arc, slews, loads, edges):
+    """Slowest side state at every point, per output edge, and the grid with its bends."""
+    found = {"pin": arc.pin, "output": arc.output, "sense": arc.sense,
+             "states": [{name: int(value) for name, value in state.items()} for state in arc.states],
+             "slews": slews, "loads": loads}
+    for sense in ("rise", "fall"):
+        delay, transition, energy, chosen = [], [], [], []
+        for slew_index in range(len(slews)):
+            rows = [[], [], [], []]
+            for load_index in range(len(loads)):
+                candidates = [(state_index, edges[(state_index, slew_index, load_index)][sense])
+                              for state_index in range(len(arc.states))]
+                state_index, edge = measure.slowest(candidates)
+                for row, value in zip(rows, (edge.delay, edge.transition, edge.energy, state_index)):
+                    row.append(value)
+            for table, row in zip((delay, transition, energy, chosen), rows):
+                table.append(row)
+        found[sense] = {"delay": delay, "transition": transition, "energy": energy, "state": chosen}
+
+    # PIN CAPACITANCE
+    slew_index, load_index = CAPACITANCE_POINT
+    charges = {"rise": [], "fall": []}
+    for state_index in range(len(arc.states)):
+        point = edges[(state_index, slew_index, load_index)]
+        charges["rise"].append(point["input_rise"].charge)
+        charges["fall"].append(-point["input_fall"].charge)
+    found["charge"] = {sense: max(values) for sense, values in charges.items()}
+    found["grid_slews"] = bends([found["rise"]["delay"], found["fall"]["delay"]], slews, axis=0)
+    found["grid_loads"] = bends([found["rise"]["delay"], found["fall"]["delay"]], loads, axis=1)
+    return found
+
+
+def bends(tables, index, axis):
+    """Even fine points, and each odd one where linear interpolation of its neighbours misses."""
+    chosen = list(range(0, len(index), 2))
+    for middle in range(1, len(index) - 1, 2):
+        share = (index[middle] - index[middle - 1]) / (index[middle + 1] - index[middle - 1])
+        worst = False
+        for table in tables:
+            for other in range(0, len(table[0] if axis == 0 else table), 2):
+                pick = (lambda k: table[k][other]) if axis == 0 else (lambda k: table[other][k])
+                low, mid, high = pick(middle - 1), pick(middle), pick(middle + 1)
+                miss = abs(low + (high - low) * share - mid)
+                if miss > BEND[0] * abs(mid) and miss > BEND[1]:
+                    worst = True
+        if worst:
+            chosen.append(middle)
+    return sorted(chosen)
+
+
+# WHOLE LIBRARY
+def jobs_of(cells, corners, root, netlists):
+    found = []
+    for corner in corners:
+        for cell in cells:
+            netlist = str(Path(root) / netlists.format(cell=cell))
+            logic = function.read(cell, root)
+            found.append(Job(cell, corner, None, netlist, str(root)))
+            pins = dict.fromkeys(arc.pin for arc in logic.arcs())
+            found += [Job(cell, corner, pin, netlist, str(root)) for pin in pins]
+    return found
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def characterise(cells, root=".", out="build/char", netlists="build/extracted/{cell}.spice", limits=None,
+                 processes=None):
+    root = Path(root)
+    corners = spice.corners(limits or root / spice.LIMITS)
+    for cell in cells:
+        spice.ports(root / netlists.format(cell=cell), cell)
+    jobs = jobs_of(cells, corners, root, netlists)
+    work = Path(out) / "work"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    results = {}
+    with ProcessPoolExecutor(max_workers=processes or workers(), initializer=start_worker,
+                             initargs=(str(work.resolve()),)) as pool:
+        futures = {pool.submit(run_job, job): job for job in jobs}
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        if pending:
+            pool.shutdown(wait=False, cancel_futures=True)
+        for future in done:
+            error = future.exception()
+            if error:
+                raise CharacteriseError(str(error))
+        for future, job in futures.items():
+            results[job] = future.result()
+
+    written = []
+    for corner in corners:
+        for cell in cells:
+            record = {"cell": cell, "corner": vars(corner), "library": corner.library,
+                      "netlist": netlists.format(cell=cell), "thresholds": vars(measure.THRESHOLDS),
+                      "arcs": [], "leakage": None}
+            for job, result in results.items():
+                if job.cell != cell or job.corner != corner:
+                    continue
+                if result["kind"] == "leakage":
+                    record["leakage"] = result["states"]
+                else:
+                    record["arcs"] += result["arcs"]
+            record["arcs"].sort(key=lambda arc: (arc["output"], arc["pin"]))
+            path = Path(out) / corner.name / f"{cell}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(record, indent=1) + "\n")
+            written.append(path)
+    shutil.rmtree(work)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise hlib cells with ngspice at the corners of the limits file")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--netlists", default="build/extracted/{cell}.spice", help="{cell} stands for the cell name")
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores this process may use)")
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        written = characterise(args.cells, args.root, args.out, args.netlists, processes=args.jobs)
+    except (CharacteriseError, spice.SpiceError, function.FunctionError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    print(f"characterisation took {time.monotonic() - began:.0f} s on {args.jobs or workers()} processes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
