@@ -160,3 +160,10 @@ its key in ``signoff/pending`` is named.
      - minor
      - Only gates on MOS active are counted against the CDL.
      - ``tests/test_rings.py::test_poly_across_ptap_ring_is_no_pmos``
+   * - 25
+     - Leakage read from VDD alone gave HMAJ3_X1 with every input high 54 pW at tt, where VDD and the
+       input drivers together give 119 pW, because gate leakage is fed through the inputs.
+     - minor
+     - The characteriser counts the power of every source, VDD and each held input, as signoff's arcs
+       check does.
+     - ``tests/test_characterise.py::test_leakage_against_a_held_transient``; signoff arcs, leakage items

@@ -21,7 +21,6 @@ FINE = 9                     # points an axis; the even ones form the 5 x 5 grid
 BEND = (0.02, 1e-12)         # a midpoint joins the grid when interpolation misses it by both
 SETTLE = 40e3                # ohm for a drive of 1; sets the window after each edge
 START = 50e-12               # s, first input edge
-CAPACITANCE_POINT = (4, 0)   # fine indices of slew and load where pin capacitance is read
 
 WORK = Path("build/char/work")
 
@@ -55,6 +54,7 @@ class Job:
     pin: str | None              # None for the leakage job
     netlist: str
     root: str
+    fine: int = FINE
 
     @property
     def name(self):
@@ -107,8 +107,8 @@ def run_arcs(job):
     if not arcs:
         raise measure.MeasureError(f"{job.pin} switches no output")
     strength = drive(job.cell)
-    slews = geometric(*SLEWS, FINE)
-    loads = geometric(LOADS[0] * strength, LOADS[1] * strength, FINE)
+    slews = geometric(*SLEWS, job.fine)
+    loads = geometric(LOADS[0] * strength, LOADS[1] * strength, job.fine)
     results = []
     for arc in arcs:
         folder = worker_folder()
@@ -173,7 +173,7 @@ def tables(arc, slews, loads, edges):
         found[sense] = {"delay": delay, "transition": transition, "energy": energy, "state": chosen}
 
     # PIN CAPACITANCE
-    slew_index, load_index = CAPACITANCE_POINT
+    slew_index, load_index = len(slews) // 2, 0
     charges = {"rise": [], "fall": []}
     for state_index in range(len(arc.states)):
         point = edges[(state_index, slew_index, load_index)]
@@ -204,15 +204,15 @@ def bends(tables, index, axis):
 
 
 # WHOLE LIBRARY
-def jobs_of(cells, corners, root, netlists):
+def jobs_of(cells, corners, root, netlists, fine=FINE):
     found = []
     for corner in corners:
         for cell in cells:
             netlist = str(Path(root) / netlists.format(cell=cell))
             logic = function.read(cell, root)
-            found.append(Job(cell, corner, None, netlist, str(root)))
+            found.append(Job(cell, corner, None, netlist, str(root), fine))
             pins = dict.fromkeys(arc.pin for arc in logic.arcs())
-            found += [Job(cell, corner, pin, netlist, str(root)) for pin in pins]
+            found += [Job(cell, corner, pin, netlist, str(root), fine) for pin in pins]
     return found
 
 
@@ -221,12 +221,17 @@ def workers():
 
 
 def characterise(cells, root=".", out="build/char", netlists="build/extracted/{cell}.spice", limits=None,
-                 processes=None):
+                 processes=None, fine=FINE):
     root = Path(root)
     corners = spice.corners(limits or root / spice.LIMITS)
     for cell in cells:
         spice.ports(root / netlists.format(cell=cell), cell)
-    jobs = jobs_of(cells, corners, root, netlists)
+    if fine < 3 or fine % 2 == 0:
+        raise CharacteriseError(f"an axis needs an odd count of at least 3 points, not {fine}")
+    jobs = jobs_of(cells, corners, root, netlists, fine)
+    for corner in corners:
+        for cell in cells:
+            (Path(out) / corner.name / f"{cell}.json").unlink(missing_ok=True)
     work = Path(out) / "work"
     if work.exists():
         shutil.rmtree(work)

@@ -1,0 +1,226 @@
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from pulse_warden.views import characterise, function, liberty, spice, verilog
+
+CASES = Path(__file__).parent / "cases" / "char"
+CELL = "TINV_X1"
+POINT = (1, 1)               # fine indices of the 3 x 3 test grid: 100 ps and 10 fF
+
+
+def make_root(path):
+    (path / "cells" / CELL).mkdir(parents=True)
+    shutil.copy(CASES / f"{CELL}.v", path / "cells" / CELL)
+    (path / "signoff").mkdir()
+    shutil.copy(CASES / "limits.toml", path / spice.LIMITS)
+    (path / "build" / "lef").mkdir(parents=True)
+    (path / "build" / "lef" / f"{CELL}.lef").write_text(f"MACRO {CELL}\n  SIZE 1.92 BY 5.04 ;\nEND {CELL}\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory):
+    root = make_root(tmp_path_factory.mktemp("char"))
+    written = characterise.characterise([CELL], root, root / "build" / "char", str(CASES / "{cell}.spice"),
+                                        processes=2, fine=3)
+    assert [path.name for path in written] == [f"{CELL}.json"]
+    return root, json.loads(written[0].read_text())
+
+
+# LOGIC
+def test_majority_arcs_and_side_states():
+    logic = function.parse("module M (A, B, C, X);\n input A, B, C;\n output X;\n"
+                           " assign X = (A & B) | (B & C) | (A & C);\nendmodule\n", "M")
+    arcs = {arc.pin: arc for arc in logic.arcs()}
+    assert arcs["A"].sense == "positive_unate"
+    assert arcs["A"].states == [{"B": False, "C": True}, {"B": True, "C": False}]
+    assert arcs["A"].quiet == [{"B": False, "C": False}, {"B": True, "C": True}]
+    assert logic.functions["X"] == "(A&B)|(B&C)|(A&C)"
+
+
+def test_exclusive_or_is_non_unate():
+    logic = function.parse("module X2 (A, B, Y);\n input A;\n input B;\n output Y;\n assign Y = A ^ B;\nendmodule", "X2")
+    assert {arc.sense for arc in logic.arcs()} == {"non_unate"}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("input A;\n output Y;\n assign Y = ~Q;", "not an input"),
+    ("input A;\n output Y;\n", "has no assign"),
+    ("input A;\n output Y;\n assign Y = A +;", "not read"),
+    ("input A;\n output Y;\n assign Y = (A;", "does not parse"),
+])
+def test_garbled_models_fail(body, message):
+    with pytest.raises(function.FunctionError, match=message):
+        function.parse(f"module T (A, Y);\n {body}\nendmodule\n", "T")
+
+
+# GRID
+def test_linear_table_gets_no_extra_point():
+    index = [1.0, 2.0, 3.0, 4.0, 5.0]
+    table = [[row * 1e-10 + column * 1e-11 for column in index] for row in index]
+    assert characterise.bends([table], index, axis=0) == [0, 2, 4]
+    assert characterise.bends([table], index, axis=1) == [0, 2, 4]
+
+
+def test_bend_just_past_the_limit_adds_its_midpoint():
+    index = [1.0, 2.0, 3.0]
+    for miss, added in ((0.0199, False), (0.0201, True)):
+        # the midpoint lies `miss` of itself off the line through its neighbours, and far above 1 ps
+        middle = 100e-12 / (1 - miss)
+        table = [[0.0], [middle], [200e-12]]
+        assert (1 in characterise.bends([table], index, axis=0)) is added
+
+
+def test_geometric_grid_by_count():
+    assert characterise.geometric(10e-12, 1e-9, 5) == [1e-11, 3.162e-11, 1e-10, 3.162e-10, 1e-9]
+
+
+# NETLISTS AND NGSPICE
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.ports(tmp_path / "none.spice", CELL)
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt OTHER A Y VDD VSS\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="no .subckt"):
+        spice.ports(path, CELL)
+
+
+def test_truncated_netlist_fails(tmp_path):
+    path = tmp_path / "cut.spice"
+    path.write_text((CASES / f"{CELL}.spice").read_text().replace(".ends TINV_X1\n", ""))
+    with pytest.raises(spice.SpiceError, match="no .ends"):
+        spice.ports(path, CELL)
+
+
+def test_ngspice_failure_stops_the_run(tmp_path):
+    root = make_root(tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="ngspice failed"):
+        characterise.characterise([CELL], root, root / "build" / "char", str(CASES / "garbled.spice"),
+                                  processes=2, fine=3)
+    assert not list((root / "build" / "char").glob("*/*.json"))
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run("* empty\n.end\n", tmp_path / "run")
+
+
+def test_wrong_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.spiceinit()
+
+
+def test_library_name_of_a_corner():
+    assert spice.Corner("ss", "ss", 1.08, 125).library == "hlib_ss_1p08V_125C"
+
+
+def test_makefile_names_the_libraries_of_the_limits():
+    root = Path(__file__).parents[1]
+    names = re.search(r"^LIBRARIES := (.*)$", (root / "Makefile").read_text(), re.M).group(1).split()
+    assert names == [corner.library for corner in spice.corners(root / spice.LIMITS)]
+
+
+# A WHOLE RUN
+def test_record_of_the_test_inverter(characterised):
+    root, record = characterised
+    arc, = record["arcs"]
+    assert (arc["pin"], arc["output"], arc["sense"]) == ("A", "Y", "negative_unate")
+    for sense in ("rise", "fall"):
+        delay = arc[sense]["delay"]
+        assert all(value > 0 for row in delay for value in row)
+        assert delay[0][2] > delay[0][0] and delay[2][0] > delay[0][0]
+    assert 2e-15 < arc["charge"]["rise"] / 1.2 < 6e-15
+    assert len(record["leakage"]) == 2
+
+
+def test_liberty_of_the_test_inverter(characterised):
+    root, record = characterised
+    corner, = spice.corners(root / spice.LIMITS)
+    path = liberty.write([CELL], corner, root)
+    text = path.read_text()
+    assert text.startswith("/* Generated by pulse_warden.views.liberty")
+    cell = parse_liberty(text).get_group("cell", CELL)
+    assert float(cell["area"]) == pytest.approx(1.92 * 5.04)
+    timing = cell.get_group("pin", "Y").get_group("timing")
+    values = timing.get_group("cell_fall").get_array("values")
+    arc = record["arcs"][0]
+    rows, columns = arc["grid_slews"], arc["grid_loads"]
+    assert values[0][0] == pytest.approx(arc["fall"]["delay"][rows[0]][columns[0]] * 1e9, rel=1e-5)
+
+    block = verilog.specify(verilog.paths(parse_liberty(text), CELL, path))
+    rise, fall = (float(value) for value in re.search(r"= \(([\d.]+), ([\d.]+)\)", block).groups())
+    table = timing.get_group("cell_rise").get_array("values")
+    assert table.min() <= rise <= table.max()
+
+
+def test_record_missing_a_part_fails(characterised, tmp_path):
+    root, record = characterised
+    record = dict(record)
+    del record["leakage"]
+    path = tmp_path / "tt" / f"{CELL}.json"
+    path.parent.mkdir()
+    path.write_text(json.dumps(record))
+    with pytest.raises(liberty.LibertyError, match="no leakage"):
+        liberty.read_record(path)
+
+
+# SECOND SIMULATIONS
+def own_deck(body, corner):
+    return "\n".join([f"* second simulation of {CELL}", *spice.header(corner),
+                      f".include {CASES / (CELL + '.spice')}", "vdd vdd 0 {vdd}", "vss vss 0 0",
+                      f"xdut a y vdd vss {CELL}", *body, ".end"]) + "\n"
+
+
+def measured(text, name):
+    return float(re.search(rf"^{name}\s*=\s*(\S+)", text, re.M).group(1))
+
+
+def test_energy_against_ngspice_integration(characterised, tmp_path):
+    """ngspice integrates the supply current itself, and the load's CV^2 is taken off by hand."""
+    root, record = characterised
+    corner, = spice.corners(root / spice.LIMITS)
+    arc = record["arcs"][0]
+    slew, load = arc["slews"][POINT[0]], arc["loads"][POINT[1]]
+    ramp = slew / 0.6
+    energies = {}
+    for edge, levels in (("fall", "0 1.2"), ("rise", "1.2 0")):
+        low, high = levels.split()
+        body = [f"va a 0 pwl(0 {low} 100p {low} {100e-12 + ramp:.6g} {high})", f"cl y 0 {load:g}",
+                ".control", "tran 1p 2.1n",
+                "meas tran charge integ i(vdd) from=100p to=2.1n",
+                "meas tran before find i(vdd) at=100p", "meas tran after find i(vdd) at=2.1n", ".endc"]
+        text = spice.run(own_deck(body, corner), tmp_path / edge)
+        drawn = -measured(text, "charge") * 1.2
+        leakage = -(measured(text, "before") + measured(text, "after")) / 2 * 1.2 * 2e-9
+        energies[edge] = drawn - leakage - (load * 1.2 ** 2 if edge == "rise" else 0.0)
+    for edge in ("rise", "fall"):
+        own = arc[edge]["energy"][POINT[0]][POINT[1]]
+        assert own == pytest.approx(energies[edge], rel=0.03, abs=0.05e-15)
+    # a rising output draws C V^2 = 14.4 fJ for the 10 fF load besides its own few fJ
+    assert 0 < arc["rise"]["energy"][POINT[0]][POINT[1]] < 0.5 * load * 1.2 ** 2
+
+
+def test_leakage_against_a_held_transient(characterised, tmp_path):
+    root, record = characterised
+    corner, = spice.corners(root / spice.LIMITS)
+    for state in record["leakage"]:
+        level = 1.2 * state["when"]["A"]
+        body = [f"va a 0 {level:g}", ".control", "tran 10p 1n",
+                "meas tran supply avg i(vdd) from=0.5n to=1n", "meas tran gate avg i(va) from=0.5n to=1n", ".endc"]
+        text = spice.run(own_deck(body, corner), tmp_path / f"held{state['when']['A']}")
+        power = -(1.2 * measured(text, "supply") + level * measured(text, "gate"))
+        assert state["power"] == pytest.approx(power, rel=0.02)
+    path = liberty.write([CELL], corner, root)
+    cell = parse_liberty(path.read_text()).get_group("cell", CELL)
+    mean = sum(state["power"] for state in record["leakage"]) / 2
+    assert float(cell["cell_leakage_power"]) == pytest.approx(mean * 1e12, rel=1e-4)
