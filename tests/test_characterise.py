@@ -201,7 +201,8 @@ def test_energy_against_ngspice_integration(characterised, tmp_path):
                 "meas tran before find i(vdd) at=100p", "meas tran after find i(vdd) at=2.1n", ".endc"]
         text = spice.run(own_deck(body, corner), tmp_path / edge)
         drawn = -measured(text, "charge") * 1.2
-        leakage = -(measured(text, "before") + measured(text, "after")) / 2 * 1.2 * 2e-9
+        switch = 100e-12 + ramp / 2
+        leakage = -(measured(text, "before") * (switch - 100e-12) + measured(text, "after") * (2.1e-9 - switch)) * 1.2
         energies[edge] = drawn - leakage - (load * 1.2 ** 2 if edge == "rise" else 0.0)
     for edge in ("rise", "fall"):
         own = arc[edge]["energy"][POINT[0]][POINT[1]]

@@ -65,6 +65,17 @@ def test_edge_by_hand():
     assert edge.charge == pytest.approx(1e-5 * 100e-12, rel=1e-3)
 
 
+def test_leakage_switches_with_the_input():
+    wave = inverter_wave()
+    time = wave["time"]
+    wave["i(vdd)"] = np.where(time < 150e-12, -2e-9, -1e-9)
+    edge = measure.edge(wave, "v(a)", "v(y)", VDD, 50e-12, 1e-9, output_rising=False, input_rising=True, load=0.0)
+    # the old state's 2 nA until the input crosses 50 % at 150 ps, the new one's 1 nA after
+    assert edge.energy == pytest.approx(0.0, abs=1e-21)
+    assert measure.leakage(wave["i(vdd)"], time, VDD, 50e-12, 150e-12, 1e-9) == pytest.approx(
+        VDD * (2e-9 * 100e-12 + 1e-9 * 850e-12), rel=1e-9)
+
+
 def test_rising_output_owes_the_load():
     time = np.linspace(0, 1e-9, 2001)
     wave = {"time": time, "v(a)": ramp(time, 100e-12, 200e-12, VDD, 0),

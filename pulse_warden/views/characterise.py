@@ -1,6 +1,7 @@
 """Timing, energy, capacitance and leakage of the hlib cells from ngspice on their extracted netlists."""
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -150,7 +151,59 @@ def run_arcs(job):
             edges[point["key"]] = {"rise": rise, "fall": fall, "input_rise": first, "input_fall": second}
         results.append(tables(arc, slews, loads, edges))
         shutil.rmtree(folder)
-    return {"kind": "arcs", "pin": job.pin, "arcs": results}
+    return {"kind": "arcs", "pin": job.pin, "arcs": results, "quiet": run_quiet(job, logic, slews, loads[0])}
+
+
+def run_quiet(job, logic, slews, load):
+    """Energy of input edges that switch no output, per slew, in the state that costs most."""
+    side = [name for name in logic.inputs if name != job.pin]
+    states = []
+    for bits in itertools.product((False, True), repeat=len(side)):
+        state = dict(zip(side, bits))
+        if all(logic.value(output, {**state, job.pin: False}) == logic.value(output, {**state, job.pin: True})
+               for output in logic.outputs):
+            states.append(state)
+    if not states:
+        return None
+
+    folder = worker_folder()
+    strength = drive(job.cell)
+    vectors = [f"v({job.pin.lower()})", *(f"v({name.lower()})" for name in logic.outputs), "i(vdd)",
+               f"i(v{job.pin.lower()})"]
+    points = []
+    for state_index, state in enumerate(states):
+        for slew_index, slew in enumerate(slews):
+            ramp, half, step = window(slew, load, strength)
+            params = {"ramp": ramp, "cload": load, "t1": START, "half": half}
+            params.update({f"v_{name}": int(value) for name, value in state.items()})
+            points.append({"params": params, "step": step, "stop": START + 2 * half,
+                           "file": f"q{len(points)}.txt", "key": (state_index, slew_index)})
+    deck = spice.transient_deck(job.cell, job.netlist, job.corner, job.pin, logic.inputs, list(logic.outputs),
+                                points, vectors)
+    spice.run(deck, folder, f"{job.pin}_quiet")
+
+    energies = {}
+    outputs = [f"v({name.lower()})" for name in logic.outputs]
+    for point in points:
+        wave = measure.read_wave(folder / point["file"], vectors)
+        half = point["params"]["half"]
+        try:
+            rise, _ = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START, START + half, True)
+            fall, _ = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START + half, START + 2 * half, False)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"quiet state {states[point['key'][0]]}: {error}") from None
+        energies[point["key"]] = (rise, fall)
+    shutil.rmtree(folder)
+
+    # COSTLIEST STATE PER SLEW
+    rise, fall = [], []
+    for slew_index in range(len(slews)):
+        pairs = [energies[(state_index, slew_index)] for state_index in range(len(states))]
+        worst = max(pairs, key=sum)
+        rise.append(worst[0])
+        fall.append(worst[1])
+    return {"states": [{name: int(value) for name, value in state.items()} for state in states],
+            "slews": slews, "load": load, "rise": rise, "fall": fall}
 
 
 def tables(arc, slews, loads, edges):
@@ -256,7 +309,7 @@ def characterise(cells, root=".", out="build/char", netlists="build/extracted/{c
         for cell in cells:
             record = {"cell": cell, "corner": vars(corner), "library": corner.library,
                       "netlist": netlists.format(cell=cell), "thresholds": vars(measure.THRESHOLDS),
-                      "arcs": [], "leakage": None}
+                      "arcs": [], "quiet": {}, "leakage": None}
             for job, result in results.items():
                 if job.cell != cell or job.corner != corner:
                     continue
@@ -264,6 +317,8 @@ def characterise(cells, root=".", out="build/char", netlists="build/extracted/{c
                     record["leakage"] = result["states"]
                 else:
                     record["arcs"] += result["arcs"]
+                    if result["quiet"]:
+                        record["quiet"][result["pin"]] = result["quiet"]
             record["arcs"].sort(key=lambda arc: (arc["output"], arc["pin"]))
             path = Path(out) / corner.name / f"{cell}.json"
             path.parent.mkdir(parents=True, exist_ok=True)

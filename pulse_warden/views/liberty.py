@@ -102,6 +102,17 @@ def cell_group(record, logic, cell_area):
                              Attribute("rise_capacitance", figure(rise * PF)),
                              Attribute("fall_capacitance", figure(fall * PF)),
                              Attribute("max_transition", figure(max(own[0]["slews"]) * NS))]
+        quiet = record.get("quiet", {}).get(pin)
+        if quiet:
+            rows = own[0]["grid_slews"]
+            power = Group("internal_power")
+            power.attributes.append(Attribute("when", text("|".join(f"({when(state)})" for state in quiet["states"]))))
+            for kind in ("rise", "fall"):
+                energy = Group(f"{kind}_power", args=[f"passive_{len(rows)}"])
+                energy.attributes += [Attribute("index_1", [text(row([quiet["slews"][i] for i in rows], NS))]),
+                                      Attribute("values", [text(row([quiet[kind][i] for i in rows], PJ))])]
+                power.groups.append(energy)
+            group.groups.append(power)
         cell.groups.append(group)
 
     # OUTPUTS
@@ -175,6 +186,11 @@ def library_group(corner, records, logics, areas):
         energy.attributes += [Attribute("variable_1", "input_transition_time"),
                               Attribute("variable_2", "total_output_net_capacitance")]
         library.groups += [delay, energy]
+
+    for size in sorted({len(record["arcs"][0]["grid_slews"]) for record in records if record.get("quiet")}):
+        passive = Group("power_lut_template", args=[f"passive_{size}"])
+        passive.attributes.append(Attribute("variable_1", "input_transition_time"))
+        library.groups.append(passive)
 
     for record in records:
         cell = record["cell"]

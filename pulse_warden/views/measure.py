@@ -87,6 +87,13 @@ def integral(time, value, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
 
 
+def leakage(current, time, vdd, start, switch, stop):
+    """Static energy of a window: the old state's current up to the input's switching point, the new one's after."""
+    before = -sample(time, current, start)
+    after = -sample(time, current, stop)
+    return vdd * (before * (switch - start) + after * (stop - switch))
+
+
 # ONE EDGE
 @dataclass
 class Edge:
@@ -114,10 +121,8 @@ def edge(wave, source, output, vdd, start, stop, output_rising, input_rising, lo
     if abs(sample(time, drive, stop) - (vdd if input_rising else 0.0)) > SETTLED * vdd:
         raise MeasureError(f"{source} has not reached its rail at the end of the window")
 
-    current = wave[supply]
-    drawn = -integral(time, current, start, stop) * vdd
-    leakage = -(sample(time, current, start) + sample(time, current, stop)) / 2 * vdd * (stop - start)
-    energy = drawn - leakage - (load * vdd * vdd if output_rising else 0.0)
+    drawn = -integral(time, wave[supply], start, stop) * vdd
+    energy = drawn - leakage(wave[supply], time, vdd, start, t_in, stop) - (load * vdd * vdd if output_rising else 0.0)
 
     charge = float("nan")
     if source_current:
@@ -136,13 +141,12 @@ def quiet_energy(wave, source, outputs, vdd, start, stop, input_rising, supply="
         swing = float(np.max(level[inside]) - np.min(level[inside]))
         if swing > 0.1 * vdd:
             raise MeasureError(f"{output} moves {swing:.3g} V while it should hold")
-    current = wave[supply]
-    drawn = -integral(time, current, start, stop) * vdd
-    leakage = -(sample(time, current, start) + sample(time, current, stop)) / 2 * vdd * (stop - start)
+    t_in = crossing(time, wave[source], 0.5 * vdd, input_rising, start, stop, source)
+    drawn = -integral(time, wave[supply], start, stop) * vdd
     charge = float("nan")
     if source_current:
         charge = -integral(time, wave[source_current], start, stop)
-    return drawn - leakage, charge
+    return drawn - leakage(wave[supply], time, vdd, start, t_in, stop), charge
 
 
 # SIDE STATES
