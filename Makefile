@@ -10,7 +10,7 @@ CHECK = $(PYTHON) -m pulse_warden.cli check
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .SECONDEXPANSION:
-.PHONY: all cells extract lib views update-views decks kit-report update-kit-report block qcrit signoff test pending clean
+.PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report block qcrit signoff test pending clean
 
 all: views
 
@@ -60,6 +60,24 @@ update-views: views
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# DOCUMENTS
+LIBS = $(LIBRARIES:%=lib/%.lib)
+DOC_CODE := $(addprefix pulse_warden/views/,datasheet.py kit_compare.py libtables.py render.py)
+DATASHEETS = $(CELLS:%=build/datasheets/%.md)
+SIDE_FILES = $(foreach cell,$(CELLS),cells/$(cell)/$(cell).guard.toml)
+
+docs: $(DATASHEETS) build/reports/kit_compare.md
+
+$(DATASHEETS) &: $(LIBS) $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds) $(SIDE_FILES) $(DECK_REPORTS) $(DOC_CODE)
+	$(PYTHON) -m pulse_warden.views.datasheet $(CELLS) $(LIBS:%=--lib %) --out build/datasheets --reports build/reports/cells
+
+build/reports/kit_compare.md: $(LIBS) $(DOC_CODE)
+	$(PYTHON) -m pulse_warden.views.kit_compare --tt $(word 1,$(LIBS)) --ss $(word 2,$(LIBS)) --out $@
+
+update-docs: docs
+	cp build/datasheets/*.md build/datasheets/*.png doc/datasheets/
+	cp build/reports/kit_compare.md doc/reports/
+
 # DECKS
 decks: $(DECK_REPORTS)
 	$(PYTHON) -m pulse_warden.cli summary $(DECK_REPORTS) --out build/reports
@@ -91,7 +109,7 @@ block qcrit:
 	@exit 1
 
 # SIGN-OFF
-signoff: views decks kit-report
+signoff: views decks kit-report docs
 	signoff run $(CONFIG)
 
 pending:

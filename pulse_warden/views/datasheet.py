@@ -1,0 +1,446 @@
+"""One-page datasheets of the hlib cells, from their Liberty, LEF, side file, deck reports and layout."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .. import cdl, sidefile
+from ..decks import report
+from . import libtables as lt
+from . import render
+
+CORNER_WORDS = ("tt", "ss", "ff", "sf", "fs", "typ", "slow", "fast")
+FLAGS = ("dont_touch", "dont_use", "is_filler_cell")
+ERRORS = (ValueError, OSError)
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# FORMATTING
+def markdown_table(header, rows, numeric_from=None):
+    align = ["---" if numeric_from is None or column < numeric_from else "---:" for column in range(len(header))]
+    lines = ["| " + " | ".join(header) + " |", "| " + " | ".join(align) + " |"]
+    # A Liberty function holds "|", which would end the cell, even within backquotes.
+    lines += ["| " + " | ".join(cell.replace("|", "\\|") for cell in row) + " |" for row in rows]
+    return lines
+
+
+def pico(value):
+    return lt.significant(value * 1e12)
+
+
+def femto(value):
+    return lt.significant(value * 1e15)
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def rules_named(rules):
+    return ("Rule " if len(rules) == 1 else "Rules ") + listing(rules)
+
+
+def um(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+# LEF
+def read_lef(path, cell):
+    """SIZE and the pins (direction, use) of one macro of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such LEF file")
+    size, pins, pin, inside, closed = None, [], None, False, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.replace(";", " ; ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "MACRO":
+            inside = len(words) > 1 and words[1] == cell
+        elif not inside:
+            continue
+        elif words[0] == "SIZE":
+            if len(words) < 4 or words[2] != "BY":
+                raise DatasheetError(f"{path}: line {number}: SIZE is not 'SIZE width BY height'")
+            try:
+                size = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise DatasheetError(f"{path}: line {number}: SIZE {words[1]} BY {words[3]} is not numeric") from None
+        elif words[0] == "PIN" and pin is None:
+            pin = {"name": words[1], "direction": None, "use": None}
+        elif words[0] in ("DIRECTION", "USE") and pin is not None and len(words) > 1:
+            pin[words[0].lower()] = words[1].upper()
+        elif words[0] == "END" and len(words) > 1:
+            if pin is not None and words[1] == pin["name"]:
+                pins.append(pin)
+                pin = None
+            elif words[1] == cell:
+                closed = True
+                break
+    if not closed:
+        raise DatasheetError(f"{path}: no complete MACRO {cell}")
+    if size is None:
+        raise DatasheetError(f"{path}: MACRO {cell} has no SIZE")
+    for entry in pins:
+        for key in ("direction", "use"):
+            if entry[key] is None:
+                raise DatasheetError(f"{path}: pin {entry['name']} of {cell} has no {key.upper()}")
+    return size, pins
+
+
+# DECK REPORTS
+def deck_results(folder, cell):
+    """Per rule of each deck: rule, deck, limit, findings, checked, greatest; and the findings' messages."""
+    rows, messages, found, unchecked, empty = [], [], 0, [], []
+    for deck in report.FIGURES:
+        path = Path(folder) / cell / f"{deck}.json"
+        record = report.read(path)
+        entries = [entry for entry in record["cells"] if entry["cell"] == cell]
+        if len(entries) != 1:
+            raise DatasheetError(f"{path}: holds {len(entries)} results of {cell}, needs exactly one")
+        entry = entries[0]
+        for rule in sorted(entry["findings"]):
+            if rule not in record["rules"]:
+                raise DatasheetError(f"{path}: rule {rule} has no limit")
+            limit = record["rules"][rule]
+            value = limit["limit"]
+            limit_text = f"{value:g} {limit['unit']}" if isinstance(value, (int, float)) else f"{value} {limit['unit']}"
+            if rule in entry["not_checked"]:
+                rows.append([rule, deck, limit_text, f"not checked, {entry['not_checked'][rule]}", "-", "-"])
+                unchecked.append(rule)
+                continue
+            if rule not in entry["checked"]:
+                raise DatasheetError(f"{path}: rule {rule} has findings but no count of objects checked")
+            worst = entry["worst"].get(rule)
+            greatest = "-" if worst is None else f"{worst:g} {limit['unit']}"
+            rows.append([rule, deck, limit_text, str(entry["findings"][rule]), str(entry["checked"][rule]), greatest])
+            found += entry["findings"][rule]
+            if entry["checked"][rule] == 0:
+                empty.append(rule)
+        messages += [f"{finding['rule']}: {finding['message']}" for finding in record["findings"]
+                     if finding["cell"] == cell]
+    return rows, messages, found, unchecked, empty
+
+
+# LIBERTY
+def corner_label(library):
+    for word in library.name.split("_"):
+        if word.lower() in CORNER_WORDS:
+            return word
+    return library.name
+
+
+def matched(corners, items, what, cell):
+    """The items of each corner by key, refusing corners that differ in their keys."""
+    first = list(items[0])
+    for (label, _), keys in zip(corners[1:], items[1:]):
+        if set(keys) != set(first):
+            raise DatasheetError(f"{cell}: the {corners[0][0]} and {label} Liberty differ in their {what}: "
+                                 f"{sorted(first)} against {sorted(keys)}")
+    return first
+
+
+def arcs(cell):
+    found = {}
+    for pin in cell.pins():
+        for timing in pin.timings():
+            when = timing.text("when") if timing.has("when") else ""
+            key = (timing.text("related_pin"), pin.name, when)
+            if key in found:
+                timing.fail("is a second timing group of the same arc")
+            found[key] = timing
+    return found
+
+
+def energies(cell):
+    found = {}
+    for pin in cell.pins():
+        for power in pin.internal_power():
+            related = power.text("related_pin") if power.has("related_pin") else ""
+            when = power.text("when") if power.has("when") else ""
+            key = (related, pin.name, when)
+            if key in found:
+                power.fail("is a second internal_power group of the same arc")
+            found[key] = power
+    return found
+
+
+def arc_label(key):
+    related, pin, when = key
+    label = f"{related} to {pin}" if related else f"{pin} input"
+    return label + (f" when {when}" if when else "")
+
+
+def leakage_states(cell):
+    found = {}
+    for when, value in cell.leakage_states():
+        if when in found:
+            cell.fail(f"has two leakage_power groups when {when or 'no condition'}")
+        found[when] = value
+    return found
+
+
+# SHEET
+def sheet(name, corners, root, reports=None):
+    """Text of the datasheet of one cell; corners is a list of (label, Library)."""
+    root = Path(root)
+    lef_path = root / "lef" / f"{name}.lef"
+    side_path = root / "cells" / name / f"{name}.guard.toml"
+    cdl_path = root / "cells" / name / f"{name}.cdl"
+    gds_path = root / "build" / "gds" / f"{name}.gds"
+    if not gds_path.is_file():
+        raise DatasheetError(f"{gds_path}: no such layout")
+
+    size, lef_pins = read_lef(lef_path, name)
+    side = sidefile.read_cell(side_path, cdl.read(cdl_path), name)
+    cells = [(label, library.cell(name)) for label, library in corners]
+    labels = [label for label, _ in corners]
+
+    # PINS AGAINST THE LEF
+    pin_sets = [[(pin.name, pin.direction) for pin in cell.pins()] for _, cell in cells]
+    matched(corners, pin_sets, "pins", name)
+    liberty_pins = dict(pin_sets[0])
+    signals = [pin for pin in lef_pins if pin["use"] == "SIGNAL"]
+    for pin in signals:
+        if pin["name"] not in liberty_pins:
+            raise DatasheetError(f"{corners[0][1].path}: cell {name} has no pin {pin['name']}, which its LEF has")
+        if liberty_pins[pin["name"]] != pin["direction"].lower():
+            raise DatasheetError(f"{name}: pin {pin['name']} is {pin['direction']} in {lef_path} but "
+                                 f"{liberty_pins[pin['name']]} in {corners[0][1].path}")
+    extra = sorted(set(liberty_pins) - {pin["name"] for pin in signals})
+    if extra:
+        raise DatasheetError(f"{corners[0][1].path}: cell {name} has pins {extra}, which its LEF has not as signals")
+    logic = bool(liberty_pins)
+
+    sources = [lt.shown(library.path, root, Path.cwd()) for _, library in corners]
+    sources += [lt.shown(path, root) for path in (lef_path, side_path)]
+    if reports is not None:
+        sources.append(lt.shown(Path(reports) / name, root, Path.cwd()))
+    sources.append(lt.shown(gds_path, root))
+    lines = [f"<!-- Generated by pulse_warden.views.datasheet from {', '.join(sources)}; do not edit. -->",
+             f"# {name}", ""]
+
+    # INTRODUCTION
+    rings = f"Its ptap1 ring is tied to {side.rings['ptap1']} and its ntap1 ring to {side.rings['ntap1']}."
+    flags = []
+    for flag in FLAGS:
+        values = {cell.flag(flag) for _, cell in cells}
+        if len(values) > 1:
+            raise DatasheetError(f"{name}: the corners differ in {flag}")
+        if values.pop():
+            flags.append(flag)
+    functions = {}
+    for pin in cells[0][1].pins():
+        if pin.direction == "output":
+            texts = {cell.pin(pin.name).text("function") for _, cell in cells}
+            if len(texts) > 1:
+                raise DatasheetError(f"{name}: the corners differ in the function of {pin.name}: {sorted(texts)}")
+            functions[pin.name] = texts.pop()
+    if logic and not functions:
+        raise DatasheetError(f"{corners[0][1].path}: cell {name} has pins but no output")
+    if logic:
+        drives = listing(f"{pin} = {function}" for pin, function in functions.items())
+        lines.append(f"{name} drives {drives}. {rings}")
+    else:
+        lines.append(f"{name} has no logic. {rings}")
+    if flags:
+        lines.append(f"The Liberty marks it {listing(flags)}.")
+    lines.append("")
+
+    # FUNCTION
+    if logic:
+        lines += ["## Function", ""]
+        lines += markdown_table(["Output", "Function"], [[pin, f"`{function}`"] for pin, function in functions.items()])
+        lines.append("")
+
+    # PORTS
+    lines += ["## Ports", ""]
+    rows = []
+    for pin in lef_pins:
+        row = [pin["name"], pin["direction"].lower(), pin["use"].lower()]
+        if logic:
+            if pin["use"] == "SIGNAL" and liberty_pins[pin["name"]] == "input":
+                row += [femto(cell.pin(pin["name"]).number("capacitance", "capacitance")) for _, cell in cells]
+            else:
+                row += ["-"] * len(cells)
+        rows.append(row)
+    header = ["Port", "Direction", "Use"]
+    if logic:
+        header += [f"Capacitance {label} (fF)" for label in labels]
+    lines += markdown_table(header, rows, numeric_from=3)
+    if logic:
+        lines += ["", "Capacitance is the Liberty `capacitance` of each input."]
+    lines.append("")
+
+    # SIZE
+    width, height = size
+    areas = [cell.number("area") for _, cell in cells]
+    lines += ["## Size", ""]
+    rows = [["Width", f"{um(width)} um"], ["Height", f"{um(height)} um"], ["Area", f"{um(width * height)} um²"]]
+    rows += [[f"Liberty area, {label}", f"{um(area)} um²"] for label, area in zip(labels, areas)]
+    lines += markdown_table(["Figure", "Value"], rows, numeric_from=1)
+    lines.append("")
+
+    # GUARD RINGS
+    lines += ["## Guard rings", ""]
+    lines += markdown_table(["Ring", "Supply"], [[tap, supply] for tap, supply in side.rings.items()])
+    lines.append("")
+    if side.groups:
+        lines += ["Critical groups:", ""]
+        lines += markdown_table(["Group", "Kind", "Copies"],
+                                [[group.name, group.kind, "; ".join(", ".join(copy) for copy in group.copies)]
+                                 for group in side.groups])
+    else:
+        lines.append("Critical groups: none.")
+    lines.append("")
+
+    # CORNERS
+    lines += ["## Corners", ""]
+    rows = []
+    for label, library in corners:
+        voltage = library.top.number("nom_voltage", "voltage")
+        temperature = library.top.number("nom_temperature")
+        rows.append([label, f"`{lt.shown(library.path, root, Path.cwd())}`", f"{voltage:g}", f"{temperature:g}"])
+    lines += markdown_table(["Corner", "Liberty", "Voltage (V)", "Temperature (°C)"], rows, numeric_from=2)
+    lines.append("")
+
+    if logic:
+        point = f"an input transition of {lt.SLEW * 1e12:g} ps and a load of {lt.LOAD * 1e15:g} fF"
+
+        # TIMING
+        timing = [arcs(cell) for _, cell in cells]
+        keys = matched(corners, timing, "timing arcs", name)
+        if not keys:
+            raise DatasheetError(f"{corners[0][1].path}: cell {name} has pins but no timing arc")
+        lines += ["## Timing", "",
+                  f"Every figure is read at {point}, interpolated bilinearly in its table as a static timing tool "
+                  "does.", ""]
+        rows = []
+        for key in keys:
+            for label, found in zip(labels, timing):
+                arc = found[key]
+                figures = [arc.table(kind, "time").at(lt.SLEW, lt.LOAD)
+                           for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+                rows.append([arc_label(key), label] + [pico(value) for value in figures])
+        lines += markdown_table(["Arc", "Corner", "Rise delay (ps)", "Fall delay (ps)", "Rise transition (ps)",
+                                 "Fall transition (ps)"], rows, numeric_from=2)
+        lines.append("")
+
+        # INTERNAL ENERGY
+        power = [energies(cell) for _, cell in cells]
+        keys = matched(corners, power, "internal_power groups", name)
+        lines += ["## Internal energy", ""]
+        if keys:
+            lines += [f"Energy per edge from the rise_power and fall_power tables, at {point}.", ""]
+            rows = []
+            for key in keys:
+                for label, found in zip(labels, power):
+                    figures = [found[key].table(kind, "energy").at(lt.SLEW, lt.LOAD)
+                               for kind in ("rise_power", "fall_power")]
+                    rows.append([arc_label(key), label] + [femto(value) for value in figures])
+            lines += markdown_table(["Arc", "Corner", "Rise (fJ)", "Fall (fJ)"], rows, numeric_from=2)
+        else:
+            lines.append("The Liberty has no internal_power groups for this cell.")
+        lines.append("")
+
+    # LEAKAGE
+    states = [leakage_states(cell) for _, cell in cells]
+    keys = matched(corners, states, "leakage states", name)
+    lines += ["## Leakage", ""]
+    rows = [["Cell (cell_leakage_power)"] + [pico(cell.leakage()) for _, cell in cells]]
+    rows += [[f"when `{when}`" if when else "default state"] + [pico(found[when]) for found in states]
+             for when in keys]
+    lines += markdown_table(["State"] + [f"{label} (pW)" for label in labels], rows, numeric_from=1)
+    lines.append("")
+
+    # DECK RESULTS
+    lines += ["## Deck results", ""]
+    if reports is None:
+        lines += ["No deck reports were given to this run.", ""]
+    else:
+        rows, messages, found, unchecked, empty = deck_results(reports, name)
+        if found:
+            lines.append(f"The decks report {found} finding{'' if found == 1 else 's'} in {name}.")
+        else:
+            lines.append(f"The decks found nothing in {name}.")
+        if unchecked:
+            lines.append(f"{rules_named(unchecked)} could not be checked, so the decks prove nothing for them here.")
+        if empty:
+            lines.append(f"{rules_named(empty)} had no object to check in {name}.")
+        lines.append("")
+        lines += markdown_table(["Rule", "Deck", "Limit", "Findings", "Checked", "Greatest"], rows)
+        lines.append("")
+        if messages:
+            lines += [f"- {message}" for message in messages]
+            lines.append("")
+
+    # LAYOUT
+    lines += ["## Layout", "", f"![{name} layout]({name}.png)", ""]
+    return "\n".join(lines), gds_path
+
+
+# WRITING
+def replace(path, write):
+    """Writes through a temporary file beside path, so that a failure leaves no partial file."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.stem}.tmp{path.suffix}")
+    try:
+        write(temporary)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return path
+
+
+def load_corners(libraries, cells):
+    corners = []
+    for path in libraries:
+        library = lt.load(path, cells=cells)
+        label = corner_label(library)
+        if label in [known for known, _ in corners]:
+            raise DatasheetError(f"{path}: a second Liberty of corner {label}")
+        corners.append((label, library))
+    return corners
+
+
+def write(cells, libraries, out, root=".", reports=None, properties=None):
+    """Datasheets and pictures of the cells; nothing is written until every sheet has been read."""
+    if not libraries:
+        raise DatasheetError("no Liberty given")
+    corners = load_corners(libraries, cells)
+    sheets = [(name, *sheet(name, corners, root, reports)) for name in cells]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text, gds in sheets:
+        written.append(replace(out / f"{name}.png", lambda path: render.render(gds, name, path, properties)))
+        written.append(replace(out / f"{name}.md", lambda path: path.write_text(text + "\n", encoding="utf-8")))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write one-page datasheets of hlib cells")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib", action="append", required=True, dest="libraries",
+                        help="Liberty of one corner; give one per corner, in the order of the columns")
+    parser.add_argument("--out", default="doc/datasheets", help="folder of CELL.md and CELL.png")
+    parser.add_argument("--reports", help="folder of the deck reports, one subfolder a cell")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    try:
+        for path in write(args.cells, args.libraries, args.out, root=args.root, reports=args.reports):
+            print(path)
+    except ERRORS as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
