@@ -19,7 +19,13 @@ Contact columns lie 0.255 um either side of a gate and gates of one strip 0.51 u
 
 The builder refuses a device or gate contact that would reach its tap ring (pSD.c, pSD.d, pSD.i, pSD.j, Gat.d), with the rule's limit in the message. Everything else is left to the kit's DRC, which signoff runs on every cell.
 
-After a change, run `make update-views` and commit `lef/` and `verilog/` with the sources, then `make test`.
+After a change, run `make update-views` and `make update-docs`, commit `lef/`, `lib/`, `verilog/`, `doc/datasheets/` and `doc/reports/kit_compare.md` with the sources, then run `make test`.
+
+## Characterisation
+
+The characteriser takes a cell's logic from the `assign` lines of `cells/CELL/CELL.v`, which may use `~`, `&`, `|`, `^` and parentheses over the module's inputs. A cell whose name ends in `_X2` gets twice the load index of an `_X1` cell, and a cell without that suffix counts as drive 1. `make lib` writes one record a cell and corner into `build/char/CORNER/CELL.json` (every simulated point, the chosen grid and the side state picked at each point), and `pulse_warden.views.liberty` writes the Liberty from those records and the LEF's size.
+
+Each worker of the pool runs in `build/char/work/worker-PID/`, which keeps the decks (`PIN_OUTPUT.sp`), the ngspice logs and, until the arc is measured, the waveforms. A failed run leaves its folder in place for a look, and `make lib` removes the whole work folder once every arc has passed.
 
 ## Open items
 

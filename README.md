@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first five cells, the rule table and the ring, supply and tap decks. The spacing, collinear and separation decks, Liberty, the routed block and the critical-charge runs are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table and the ring, supply and tap decks. The spacing, collinear and separation decks, the routed block and the critical-charge runs are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -43,13 +43,44 @@ Each cell folder holds its sources.
 | `cells/CELL/CELL.cdl` | the schematic, written as a netlist |
 | `cells/CELL/layout.py` | the placement recipe: devices, gate contacts, poly bars, straps, wires and pins |
 | `cells/CELL/CELL.guard.toml` | the side file: ring supplies (no cell here has a critical group yet) |
-| `cells/CELL/CELL.v` | the functional Verilog model |
+| `cells/CELL/CELL.v` | the functional Verilog model, from which the characteriser also reads the function |
 
 ## How a cell is drawn
 
 `pulse_warden.layout.build` writes one Magic Tcl script per cell that calls the kit's device generators (`sg13g2::sg13_lv_nmos` and `sg13_lv_pmos`) in batch, with gate contacts and vias turned off. klayout.db then takes Activ, GatPoly, Cont and Metal1 of each transistor, places it, and adds the template, the gate contacts, the wires and the pins, and writes `build/gds/CELL.gds`. Devices in series share a contact column by overlapping their Magic layouts. The rings, TAP and FILL are drawn by klayout.db directly, because Magic's guard-ring generator contacts every side of a ring, which leaves no room for signal Metal1 over the inner sides. The kit's KLayout PCells are not used, and no kit cell is copied.
 
-LEF views are written from the layout by `pulse_warden.layout.lef`. The labelled Metal1 pin shapes become pins and every other piece of Metal1 becomes OBS. The port directions come from the `*.PININFO` line of the CDL. The Verilog views are the functional models with a generated first line. The specify blocks will be added once the cells have Liberty.
+LEF views are written from the layout by `pulse_warden.layout.lef`. The labelled Metal1 pin shapes become pins and every other piece of Metal1 becomes OBS. The port directions come from the `*.PININFO` line of the CDL.
+
+## Characterisation and views
+
+The Liberty of each corner of the locked limits file, `lib/hlib_tt_1p20V_25C.lib` (1.2 V, 25 C) and `lib/hlib_ss_1p08V_125C.lib` (1.08 V, 125 C), comes from our own ngspice runs on the netlists that `signoff extract` writes into `build/extracted/`, with the kit's `cornerMOSlv.lib` section of the corner and its OSDI models, as signoff loads them. `pulse_warden.views.characterise` reads each cell's function from the `assign` lines of its Verilog model, finds every arc and the side states that sensitise it, and writes one ngspice deck an arc. The deck runs every point of the table in one ngspice process, with `alterparam` and `reset` between points, and each point's waveform is measured in Python (`pulse_warden/views/measure.py`). The arcs run in a process pool of as many workers as the process may use cores (`nproc`), one ngspice thread each, each worker in its own run folder under `build/char/work/`. `make lib` prints the time that the characterisation took.
+
+| item | value |
+| --- | --- |
+| delay thresholds | 50 % of VDD at input and output |
+| transition thresholds | 20 % and 80 %, `slew_derate_from_library` 1 |
+| input | a straight ramp from rail to rail whose 20 to 80 % time is the index slew |
+| slew index | 10 ps to 1 ns, geometric |
+| load index | 1 fF to 100 fF times the drive (X2: 2 to 200 fF), geometric |
+| grid | 9 points an axis are simulated; every other one, the ends included, forms the 5 x 5 grid, and a midpoint joins it where linear interpolation of its neighbours misses its delay by more than 2 % and 1 ps |
+| side state | at each point and edge, the slowest of the states that sensitise the arc, because the arcs carry no `when` |
+| window | each edge is followed by 2 ramps + 400 ps + load x 40 kOhm / drive, and the output must end within 1 % of its rail |
+| pin capacitance | charge from the input source over a whole edge divided by VDD, at 100 ps and the least load, the greatest over the side states; `capacitance` is the mean of rise and fall |
+| leakage | power of every source at the operating point of each input vector, VDD and the held inputs, because gate leakage is fed through the inputs; `cell_leakage_power` is the mean |
+| internal energy | energy from VDD over the edge's window, less leakage and, for a rising output, the load's C V^2 |
+| quiet energy | an input edge that switches no output (HMAJ3_X1 with the other two inputs equal), in the costliest such state, as the input pin's `internal_power` with its `when` |
+
+Leakage is split at the input's 50 % point, the old state's current before it and the new state's after. The energy of an edge counts VDD alone, so the charge that a rising input pushes into VDD through the PMOS gate shows up as a small negative fall energy of HINV_X1 (about -0.5 fJ). Rise plus fall is the energy of a whole cycle, and that sum is what signoff's arcs check compares.
+
+Every failure stops the run with a message that names the cell, pin, corner and point: a missing or garbled netlist, an ngspice error line or exit code, a waveform that is missing or garbled, an output that does not cross a threshold or does not settle in its window, and a charge of the wrong sign. No table is written with a missing point.
+
+`pulse_warden.views.liberty` writes the Liberty with liberty-parser's group and attribute classes, and prints the tree with the same package. We chose it over a template engine because the same package reads Liberty back, so one library both writes ours and reads ours and the kit's for the specify blocks, the datasheets and the kit comparison, and because OpenSTA and Yosys read its output without a warning. The version is pinned in `pyproject.toml`, because its number format is part of the committed files.
+
+The Verilog views are the functional models with a specify block from the tt Liberty. Each path delay is the middle entry of its `cell_rise` and `cell_fall` tables, so it lies within the tables' range.
+
+Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file and the deck reports. `doc/reports/kit_compare.md` sets HINV_X1 against sg13g2_inv_1 and HBUF_X2 against sg13g2_buf_2 in area, delay at 50 ps and 10 fF, and leakage, at tt and ss, from the kit's Liberty of each corner. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
+
+In the kit comparison made by `make docs` from the Liberty of the commit that added the characteriser, HINV_X1 is 0.99 times sg13g2_inv_1's worse delay at tt and 0.96 times at ss, at 1.78 times its area, and HBUF_X2 is 0.89 and 0.90 times sg13g2_buf_2's, at 1.87 times its area. The leakage ratios lie between 0.99 and 1.11.
 
 ## The decks
 
@@ -86,9 +117,8 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 
 | check | state |
 | --- | --- |
-| lock, drc, abutment, lvs, pex, lef, original, logic, rebuilt | pass for all five cells |
+| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
 | spec | the two supply-current rows of TAP and FILL and the ring, supply and tap rows pass; the spacing, collinear and separation rows are open |
-| liberty, arcs | open, no Liberty yet |
 | routed | open, no block yet |
 | faults | ring_gap, ring_supply and tap_distance are caught; the other three faults of the plan are pending |
 
@@ -102,7 +132,7 @@ The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extr
 
 Each patch rebuilds only its own cell and that cell's deck reports.
 
-TAP and FILL have no logic. The bench `benches/supply_current.sp` stands in for logic and arcs. It measures the VDD to VSS current of each extracted cell at tt and ss, bounded at 1 uA, which any short below about 1 MOhm exceeds.
+TAP and FILL have no logic. Their Liberty holds area and leakage only, and the bench `benches/supply_current.sp` stands in for logic and arcs. It measures the VDD to VSS current of each extracted cell at tt and ss, bounded at 1 uA, which any short below about 1 MOhm exceeds.
 
 ## Use
 
@@ -119,15 +149,18 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | --- | --- |
 | `cells` | `build/gds/CELL.gds` from each recipe |
 | `extract` | `signoff extract`, into `build/extracted/` |
-| `views` | `build/lef/` and `build/verilog/` |
-| `update-views` | copies the built views over the committed `lef/` and `verilog/` |
+| `lib` | the characterisation, into `build/char/`, and the Liberty of each corner, into `build/lib/` |
+| `views` | `build/lef/`, `build/lib/` and `build/verilog/` |
+| `update-views` | copies the built views over the committed `lef/`, `lib/` and `verilog/` |
+| `docs` | the datasheets into `build/datasheets/` and the kit comparison into `build/reports/` |
+| `update-docs` | copies them over `doc/datasheets/` and `doc/reports/kit_compare.md` |
 | `decks` | the ring, supply and tap decks on every cell, into `build/reports/` |
 | `kit-report` | the decks on the kit's cells, into `build/reports/kit/` |
 | `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
 | `signoff` | the whole sign-off run |
 | `block`, `qcrit` | not built yet; they stop with a message |
 
-After a change to a cell, run `make update-views` and commit the views, because signoff's rebuilt check holds the committed LEF and Verilog equal to the ones just built.
+After a change to a cell, run `make update-views`, then `make update-docs`, and commit the views and documents, because signoff's rebuilt check holds them equal to the ones just built.
 
 ## Build times
 
