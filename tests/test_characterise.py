@@ -124,10 +124,14 @@ def test_library_name_of_a_corner():
     assert spice.Corner("ss", "ss", 1.08, 125).library == "hlib_ss_1p08V_125C"
 
 
-def test_makefile_names_the_libraries_of_the_limits():
+def test_makefile_names_the_corners_of_the_limits():
     root = Path(__file__).parents[1]
-    names = re.search(r"^LIBRARIES := (.*)$", (root / "Makefile").read_text(), re.M).group(1).split()
-    assert names == [corner.library for corner in spice.corners(root / spice.LIMITS)]
+    makefile = (root / "Makefile").read_text()
+    corners = spice.corners(root / spice.LIMITS)
+    names = re.search(r"^LIBRARIES := (.*)$", makefile, re.M).group(1).split()
+    assert names == [corner.library for corner in corners]
+    names = re.search(r"^CORNERS := (.*)$", makefile, re.M).group(1).split()
+    assert names == [corner.name for corner in corners]
 
 
 # A WHOLE RUN
@@ -186,7 +190,7 @@ def measured(text, name):
 
 
 def test_energy_against_ngspice_integration(characterised, tmp_path):
-    """ngspice integrates the supply current itself, and the load's CV^2 is taken off by hand."""
+    """ngspice integrates the supply current itself, and the test takes off the load's C V^2."""
     root, record = characterised
     corner, = spice.corners(root / spice.LIMITS)
     arc = record["arcs"][0]
@@ -225,3 +229,11 @@ def test_leakage_against_a_held_transient(characterised, tmp_path):
     cell = parse_liberty(path.read_text()).get_group("cell", CELL)
     mean = sum(state["power"] for state in record["leakage"]) / 2
     assert float(cell["cell_leakage_power"]) == pytest.approx(mean * 1e12, rel=1e-4)
+
+
+def test_record_without_arcs_fails(characterised, tmp_path):
+    root, record = characterised
+    corner, = spice.corners(root / spice.LIMITS)
+    logic = function.read(CELL, root)
+    with pytest.raises(liberty.LibertyError, match="no measured arc"):
+        liberty.cell_group(dict(record, arcs=[]), logic, 9.6768)

@@ -41,6 +41,15 @@ def test_cell_without_timing_gets_no_specify(tmp_path):
     assert "specify" not in text
 
 
+def test_cell_with_logic_but_no_timing_fails(tmp_path):
+    write_model(tmp_path, "HINV_X1", MODEL)
+    broken = tmp_path / "broken.lib"
+    text = LIBERTY.read_text()
+    broken.write_text(text.replace("timing ()", "timing_gone ()"))
+    with pytest.raises(verilog.VerilogError, match="no timing arc"):
+        verilog.write("HINV_X1", root=tmp_path, library_path=broken)
+
+
 def test_missing_model_fails(tmp_path):
     with pytest.raises(verilog.VerilogError, match="HINV_X1.v"):
         verilog.write("HINV_X1", root=tmp_path, library_path=LIBERTY)

@@ -47,6 +47,14 @@ def window(slew, load, strength):
     return ramp, half, step
 
 
+def transient(slew, load, strength, state, file, key):
+    """Parameters of one transient: the input rises at START and falls half a window later."""
+    ramp, half, step = window(slew, load, strength)
+    params = {"ramp": ramp, "cload": load, "t1": START, "half": half}
+    params.update({f"v_{name}": int(value) for name, value in state.items()})
+    return {"params": params, "step": step, "stop": START + 2 * half, "file": file, "key": key}
+
+
 # JOBS
 @dataclass(frozen=True)
 class Job:
@@ -119,11 +127,8 @@ def run_arcs(job):
         for state_index, state in enumerate(arc.states):
             for slew_index, slew in enumerate(slews):
                 for load_index, load in enumerate(loads):
-                    ramp, half, step = window(slew, load, strength)
-                    params = {"ramp": ramp, "cload": load, "t1": START, "half": half}
-                    params.update({f"v_{name}": int(value) for name, value in state.items()})
-                    points.append({"params": params, "step": step, "stop": START + 2 * half,
-                                   "file": f"p{len(points)}.txt", "key": (state_index, slew_index, load_index)})
+                    points.append(transient(slew, load, strength, state, f"p{len(points)}.txt",
+                                            (state_index, slew_index, load_index)))
         deck = spice.transient_deck(job.cell, job.netlist, job.corner, job.pin, logic.inputs, list(logic.outputs),
                                     points, vectors)
         spice.run(deck, folder, f"{job.pin}_{arc.output}")
@@ -173,11 +178,7 @@ def run_quiet(job, logic, slews, load):
     points = []
     for state_index, state in enumerate(states):
         for slew_index, slew in enumerate(slews):
-            ramp, half, step = window(slew, load, strength)
-            params = {"ramp": ramp, "cload": load, "t1": START, "half": half}
-            params.update({f"v_{name}": int(value) for name, value in state.items()})
-            points.append({"params": params, "step": step, "stop": START + 2 * half,
-                           "file": f"q{len(points)}.txt", "key": (state_index, slew_index)})
+            points.append(transient(slew, load, strength, state, f"q{len(points)}.txt", (state_index, slew_index)))
     deck = spice.transient_deck(job.cell, job.netlist, job.corner, job.pin, logic.inputs, list(logic.outputs),
                                 points, vectors)
     spice.run(deck, folder, f"{job.pin}_quiet")

@@ -118,6 +118,8 @@ def cell_group(record, logic, cell_area):
     # OUTPUTS
     for output in logic.outputs:
         own = [arc for arc in arcs if arc["output"] == output]
+        if logic.inputs and not own:
+            raise LibertyError(f"{record['cell']}: output {output} has no measured arc")
         group = Group("pin", args=[output])
         group.attributes += [Attribute("direction", "output"), Attribute("function", text(logic.functions[output]))]
         if own:

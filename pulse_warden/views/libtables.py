@@ -353,7 +353,7 @@ PARSED = {}                     # (file, mtime, size, cells): library group
 
 
 def load(path, cells=None):
-    """The library of a Liberty file; with cells given, the others are skipped while parsing."""
+    """The library of a Liberty file; with cells given, only those cells are kept."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such Liberty file")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import spice
+from . import function, spice
 
 
 class VerilogError(ValueError):
@@ -76,7 +76,11 @@ def write(cell, root=Path("."), out=None, library=None, library_path=None):
         raise VerilogError(f"{source}: no module {cell}")
     library_path = library_path or typical_library(root)
     library = library or load(library_path)
-    block = specify(paths(library, cell, library_path))
+    arcs = paths(library, cell, library_path)
+    logic = function.parse(text, cell, str(source))
+    if logic.inputs and logic.outputs and not arcs:
+        raise VerilogError(f"{library_path}: {cell} has outputs that depend on inputs but no timing arc")
+    block = specify(arcs)
     ends = list(re.finditer(r"^endmodule\b", text, re.M))
     if len(ends) != 1:
         raise VerilogError(f"{source}: {len(ends)} endmodule lines, expected one")
@@ -103,7 +107,7 @@ def main(argv=None):
         library = load(library_path)
         for cell in args.cells:
             print(write(cell, root, library=library, library_path=library_path))
-    except (OSError, VerilogError, spice.SpiceError) as error:
+    except (OSError, VerilogError, spice.SpiceError, function.FunctionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
