@@ -164,14 +164,17 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone of the commit that added the decks, on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`.
+These are the step times that `.ci/run` printed on clean clones of the commits that added the characterisation, on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores.
 
 | step | 8 cores | two cores |
 | --- | --- | --- |
-| setup | 10 s | 10 s |
-| cells | 4 s | 5 s |
-| views | 3 s | 3 s |
-| decks (hlib, with five kit LVS runs) | 10 s | 27 s |
-| kit (the decks on 84 kit cells, no LVS) | 15 s | 22 s |
-| test (unit tests and the whole signoff run, three faults) | 77 s | 116 s |
-| total | 120 s | 183 s |
+| setup | 9 s | 10 s |
+| cells | 4 s | 4 s |
+| extract | 9 s | 9 s |
+| characterisation (two corners) | 71 s | 207 s |
+| views | 6 s | 5 s |
+| decks (hlib, with five kit LVS runs) | 8 s | 17 s |
+| kit (the decks on 84 kit cells, no LVS) | 14 s | 12 s |
+| docs | 6 s | 6 s |
+| test (unit tests and the whole signoff run, three faults) | 66 s | 94 s |
+| total | 193 s | 364 s |
