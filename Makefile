@@ -41,7 +41,7 @@ $(RECORDS) &: $(EXTRACTED) $(CHAR_CODE) $(foreach cell,$(CELLS),cells/$(cell)/$(
 	$(PYTHON) -m pulse_warden.views.characterise $(CELLS)
 
 $(BUILT_LIBS) &: $(RECORDS) $(CELLS:%=build/lef/%.lef) pulse_warden/views/liberty.py
-	$(PYTHON) -m pulse_warden.views.liberty $(CELLS)
+	$(PYTHON) -m pulse_warden.views.liberty $(CELLS) --filler FILL
 
 # VIEWS
 views: build/lef/hlib_site.lef $(CELLS:%=build/lef/%.lef) $(BUILT_LIBS) $(CELLS:%=build/verilog/%.v)

@@ -39,7 +39,7 @@ def test_majority_arcs_and_side_states():
     arcs = {arc.pin: arc for arc in logic.arcs()}
     assert arcs["A"].sense == "positive_unate"
     assert arcs["A"].states == [{"B": False, "C": True}, {"B": True, "C": False}]
-    assert arcs["A"].quiet == [{"B": False, "C": False}, {"B": True, "C": True}]
+    assert logic.quiet("A") == [{"B": False, "C": False}, {"B": True, "C": True}]
     assert logic.functions["X"] == "(A&B)|(B&C)|(A&C)"
 
 
@@ -161,7 +161,7 @@ def test_liberty_of_the_test_inverter(characterised):
     rows, columns = arc["grid_slews"], arc["grid_loads"]
     assert values[0][0] == pytest.approx(arc["fall"]["delay"][rows[0]][columns[0]] * 1e9, rel=1e-5)
 
-    block = verilog.specify(verilog.paths(parse_liberty(text), CELL, path))
+    block = verilog.specify(verilog.paths(verilog.load(path), CELL))
     rise, fall = (float(value) for value in re.search(r"= \(([\d.]+), ([\d.]+)\)", block).groups())
     table = timing.get_group("cell_rise").get_array("values")
     assert table.min() <= rise <= table.max()
@@ -237,3 +237,9 @@ def test_record_without_arcs_fails(characterised, tmp_path):
     logic = function.read(CELL, root)
     with pytest.raises(liberty.LibertyError, match="no measured arc"):
         liberty.cell_group(dict(record, arcs=[]), logic, 9.6768)
+
+
+def test_filler_with_pins_fails(characterised):
+    root, record = characterised
+    with pytest.raises(liberty.LibertyError, match="filler"):
+        liberty.cell_group(record, function.read(CELL, root), 9.6768, filler=True)

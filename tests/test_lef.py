@@ -100,3 +100,28 @@ def test_missing_gds(tmp_path):
     with pytest.raises(lef.LefError, match=re.escape(f"{gds}: missing")):
         lef.write("HINV_X1", root=tmp_path)
     assert not (tmp_path / "build" / "lef").exists()
+
+
+# READING
+MACRO = "MACRO INV\n  SIZE 1.92 BY 5.04 ;\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n  END A\nEND INV\n"
+
+
+def test_read_macro_size_and_pins(tmp_path):
+    path = tmp_path / "INV.lef"
+    path.write_text(MACRO)
+    size, pins = lef.read_macro(path, "INV")
+    assert size == (1.92, 5.04)
+    assert pins == [{"name": "A", "direction": "INPUT", "use": "SIGNAL"}]
+
+
+@pytest.mark.parametrize("text, message", [
+    (MACRO.replace("END INV\n", ""), "no complete MACRO INV"),
+    (MACRO.replace("  SIZE 1.92 BY 5.04 ;\n", ""), "has no SIZE"),
+    (MACRO.replace("1.92", "wide"), "not numeric"),
+    (MACRO.replace("    USE SIGNAL ;\n", ""), "has no USE"),
+])
+def test_read_macro_refuses_a_broken_macro(tmp_path, text, message):
+    path = tmp_path / "INV.lef"
+    path.write_text(text)
+    with pytest.raises(lef.LefError, match=message):
+        lef.read_macro(path, "INV")

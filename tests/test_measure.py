@@ -116,6 +116,13 @@ def test_integral_by_hand():
         measure.integral(time, value, 0.0, 2.5)
 
 
+def test_quiet_edge_by_hand():
+    wave = inverter_wave(peak=0.0)
+    # 1 uA over 100 ps from VDD, less 0.1 nA of leakage over the whole window
+    energy = measure.quiet_energy(wave, "v(a)", ["v(y)"], VDD, 50e-12, 1e-9, input_rising=True)
+    assert energy == pytest.approx((1e-6 - 1e-10) * 100e-12 * VDD, rel=1e-3)
+
+
 def test_quiet_edge_must_hold():
     wave = inverter_wave()
     with pytest.raises(MeasureError, match="should hold"):

@@ -63,7 +63,7 @@ def test_missing_liberty_fails(tmp_path):
 
 def test_cell_missing_from_liberty_fails(tmp_path):
     write_model(tmp_path, "HMAJ3_X1", "module HMAJ3_X1 (A, B, C, X);\nendmodule\n")
-    with pytest.raises(verilog.VerilogError, match="0 cells named HMAJ3_X1"):
+    with pytest.raises(verilog.VerilogError, match="no cell HMAJ3_X1"):
         verilog.write("HMAJ3_X1", root=tmp_path, library_path=LIBERTY)
 
 
@@ -71,7 +71,7 @@ def test_arc_without_a_fall_table_fails(tmp_path):
     write_model(tmp_path, "HINV_X1", MODEL)
     broken = tmp_path / "broken.lib"
     broken.write_text(LIBERTY.read_text().replace("cell_fall", "cell_fell", 1))
-    with pytest.raises(verilog.VerilogError, match="0 cell_fall tables"):
+    with pytest.raises(verilog.VerilogError, match="has no cell_fall table"):
         verilog.write("HINV_X1", root=tmp_path, library_path=broken)
     assert not (tmp_path / "build" / "verilog" / "HINV_X1.v").exists()
 
@@ -80,7 +80,7 @@ def test_garbled_liberty_fails(tmp_path):
     write_model(tmp_path, "HINV_X1", MODEL)
     broken = tmp_path / "broken.lib"
     broken.write_text(LIBERTY.read_text()[:2000])
-    with pytest.raises(verilog.VerilogError, match="does not parse"):
+    with pytest.raises(verilog.VerilogError, match="not valid Liberty"):
         verilog.write("HINV_X1", root=tmp_path, library_path=broken)
 
 

@@ -15,6 +15,50 @@ class LefError(ValueError):
     pass
 
 
+# READING
+def read_macro(path, cell):
+    """SIZE and the pins (direction, use) of one macro of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such LEF file")
+    size, pins, pin, inside, closed = None, [], None, False, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.replace(";", " ; ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "MACRO":
+            inside = len(words) > 1 and words[1] == cell
+        elif not inside:
+            continue
+        elif words[0] == "SIZE":
+            if len(words) < 4 or words[2] != "BY":
+                raise LefError(f"{path}: line {number}: SIZE is not 'SIZE width BY height'")
+            try:
+                size = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise LefError(f"{path}: line {number}: SIZE {words[1]} BY {words[3]} is not numeric") from None
+        elif words[0] == "PIN" and pin is None:
+            pin = {"name": words[1], "direction": None, "use": None}
+        elif words[0] in ("DIRECTION", "USE") and pin is not None and len(words) > 1:
+            pin[words[0].lower()] = words[1].upper()
+        elif words[0] == "END" and len(words) > 1:
+            if pin is not None and words[1] == pin["name"]:
+                pins.append(pin)
+                pin = None
+            elif words[1] == cell:
+                closed = True
+                break
+    if not closed:
+        raise LefError(f"{path}: no complete MACRO {cell}")
+    if size is None:
+        raise LefError(f"{path}: MACRO {cell} has no SIZE")
+    for entry in pins:
+        for key in ("direction", "use"):
+            if entry[key] is None:
+                raise LefError(f"{path}: pin {entry['name']} of {cell} has no {key.upper()}")
+    return size, pins
+
+
 def pin_directions(cdl_path, cell):
     """Port directions from the *.PININFO line of the cell's subcircuit."""
     try:

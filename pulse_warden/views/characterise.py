@@ -1,7 +1,6 @@
 """Timing, energy, capacitance and leakage of the hlib cells from ngspice on their extracted netlists."""
 
 import argparse
-import itertools
 import json
 import math
 import os
@@ -22,9 +21,6 @@ FINE = 9                     # points an axis; the even ones form the 5 x 5 grid
 BEND = (0.02, 1e-12)         # a midpoint joins the grid when interpolation misses it by both
 SETTLE = 40e3                # ohm for a drive of 1; sets the window after each edge
 START = 50e-12               # s, first input edge
-
-WORK = Path("build/char/work")
-
 
 class CharacteriseError(RuntimeError):
     pass
@@ -55,6 +51,11 @@ def transient(slew, load, strength, state, file, key):
     return {"params": params, "step": step, "stop": START + 2 * half, "file": file, "key": key}
 
 
+def probes(pin, logic):
+    """Waveforms that a transient writes: the switching input, every output, the supply and the input's current."""
+    return [f"v({pin.lower()})", *(f"v({name.lower()})" for name in logic.outputs), "i(vdd)", f"i(v{pin.lower()})"]
+
+
 # JOBS
 @dataclass(frozen=True)
 class Job:
@@ -78,7 +79,7 @@ def worker_folder():
     return folder
 
 
-WORK_ROOT = str(WORK)
+WORK_ROOT = "build/char/work"                # set by each worker of the pool
 
 
 def start_worker(work_root):
@@ -121,8 +122,7 @@ def run_arcs(job):
     results = []
     for arc in arcs:
         folder = worker_folder()
-        vectors = [f"v({job.pin.lower()})", *(f"v({name.lower()})" for name in logic.outputs), "i(vdd)",
-                   f"i(v{job.pin.lower()})"]
+        vectors = probes(job.pin, logic)
         points = []
         for state_index, state in enumerate(arc.states):
             for slew_index, slew in enumerate(slews):
@@ -161,20 +161,13 @@ def run_arcs(job):
 
 def run_quiet(job, logic, slews, load):
     """Energy of input edges that switch no output, per slew, in the state that costs most."""
-    side = [name for name in logic.inputs if name != job.pin]
-    states = []
-    for bits in itertools.product((False, True), repeat=len(side)):
-        state = dict(zip(side, bits))
-        if all(logic.value(output, {**state, job.pin: False}) == logic.value(output, {**state, job.pin: True})
-               for output in logic.outputs):
-            states.append(state)
+    states = logic.quiet(job.pin)
     if not states:
         return None
 
     folder = worker_folder()
     strength = drive(job.cell)
-    vectors = [f"v({job.pin.lower()})", *(f"v({name.lower()})" for name in logic.outputs), "i(vdd)",
-               f"i(v{job.pin.lower()})"]
+    vectors = probes(job.pin, logic)
     points = []
     for state_index, state in enumerate(states):
         for slew_index, slew in enumerate(slews):
@@ -189,8 +182,8 @@ def run_quiet(job, logic, slews, load):
         wave = measure.read_wave(folder / point["file"], vectors)
         half = point["params"]["half"]
         try:
-            rise, _ = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START, START + half, True)
-            fall, _ = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START + half, START + 2 * half, False)
+            rise = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START, START + half, True)
+            fall = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START + half, START + 2 * half, False)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"quiet state {states[point['key'][0]]}: {error}") from None
         energies[point["key"]] = (rise, fall)

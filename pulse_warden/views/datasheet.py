@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .. import cdl, sidefile
+from ..layout import lef
 from ..decks import report
 from . import libtables as lt
 from . import render
@@ -48,50 +49,6 @@ def rules_named(rules):
 def um(value):
     text = f"{value:.4f}".rstrip("0").rstrip(".")
     return text or "0"
-
-
-# LEF
-def read_lef(path, cell):
-    """SIZE and the pins (direction, use) of one macro of a LEF file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such LEF file")
-    size, pins, pin, inside, closed = None, [], None, False, False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.replace(";", " ; ").split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] == "MACRO":
-            inside = len(words) > 1 and words[1] == cell
-        elif not inside:
-            continue
-        elif words[0] == "SIZE":
-            if len(words) < 4 or words[2] != "BY":
-                raise DatasheetError(f"{path}: line {number}: SIZE is not 'SIZE width BY height'")
-            try:
-                size = (float(words[1]), float(words[3]))
-            except ValueError:
-                raise DatasheetError(f"{path}: line {number}: SIZE {words[1]} BY {words[3]} is not numeric") from None
-        elif words[0] == "PIN" and pin is None:
-            pin = {"name": words[1], "direction": None, "use": None}
-        elif words[0] in ("DIRECTION", "USE") and pin is not None and len(words) > 1:
-            pin[words[0].lower()] = words[1].upper()
-        elif words[0] == "END" and len(words) > 1:
-            if pin is not None and words[1] == pin["name"]:
-                pins.append(pin)
-                pin = None
-            elif words[1] == cell:
-                closed = True
-                break
-    if not closed:
-        raise DatasheetError(f"{path}: no complete MACRO {cell}")
-    if size is None:
-        raise DatasheetError(f"{path}: MACRO {cell} has no SIZE")
-    for entry in pins:
-        for key in ("direction", "use"):
-            if entry[key] is None:
-                raise DatasheetError(f"{path}: pin {entry['name']} of {cell} has no {key.upper()}")
-    return size, pins
 
 
 # DECK REPORTS
@@ -197,7 +154,7 @@ def sheet(name, corners, root, reports=None):
     if not gds_path.is_file():
         raise DatasheetError(f"{gds_path}: no such layout")
 
-    size, lef_pins = read_lef(lef_path, name)
+    size, lef_pins = lef.read_macro(lef_path, name)
     side = sidefile.read_cell(side_path, cdl.read(cdl_path), name)
     cells = [(label, library.cell(name)) for label, library in corners]
     labels = [label for label, _ in corners]

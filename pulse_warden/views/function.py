@@ -19,7 +19,6 @@ class Arc:
     output: str
     sense: str                                  # positive_unate, negative_unate or non_unate
     states: list = field(default_factory=list)  # side inputs, one dict a sensitising state
-    quiet: list = field(default_factory=list)   # side inputs under which the output holds
 
 
 @dataclass
@@ -36,26 +35,31 @@ class Logic:
         for bits in itertools.product((False, True), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, bits))
 
+    def side_states(self, pin):
+        side = [name for name in self.inputs if name != pin]
+        for bits in itertools.product((False, True), repeat=len(side)):
+            yield dict(zip(side, bits))
+
+    def switches(self, output, pin, state):
+        return self.value(output, {**state, pin: False}) != self.value(output, {**state, pin: True})
+
     def arcs(self):
         found = []
         for output in self.outputs:
             for pin in self.inputs:
-                side = [name for name in self.inputs if name != pin]
-                states, quiet, senses = [], [], set()
-                for bits in itertools.product((False, True), repeat=len(side)):
-                    state = dict(zip(side, bits))
-                    low = self.value(output, {**state, pin: False})
-                    high = self.value(output, {**state, pin: True})
-                    if low == high:
-                        quiet.append(state)
-                        continue
-                    states.append(state)
-                    senses.add("positive_unate" if high else "negative_unate")
+                states = [state for state in self.side_states(pin) if self.switches(output, pin, state)]
                 if not states:
                     continue
+                senses = {"positive_unate" if self.value(output, {**state, pin: True}) else "negative_unate"
+                          for state in states}
                 sense = senses.pop() if len(senses) == 1 else "non_unate"
-                found.append(Arc(pin, output, sense, states, quiet))
+                found.append(Arc(pin, output, sense, states))
         return found
+
+    def quiet(self, pin):
+        """Side states under which an edge on pin switches no output."""
+        return [state for state in self.side_states(pin)
+                if not any(self.switches(output, pin, state) for output in self.outputs)]
 
 
 # VERILOG

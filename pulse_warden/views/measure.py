@@ -132,8 +132,8 @@ def edge(wave, source, output, vdd, start, stop, output_rising, input_rising, lo
     return Edge(t_out - t_in, transition, energy, charge)
 
 
-def quiet_energy(wave, source, outputs, vdd, start, stop, input_rising, supply="i(vdd)", source_current=None):
-    """Energy and input charge of an input edge that leaves every output where it was."""
+def quiet_energy(wave, source, outputs, vdd, start, stop, input_rising, supply="i(vdd)"):
+    """Energy from VDD of an input edge that leaves every output where it was."""
     time = wave["time"]
     for output in outputs:
         level = wave[output]
@@ -143,10 +143,7 @@ def quiet_energy(wave, source, outputs, vdd, start, stop, input_rising, supply="
             raise MeasureError(f"{output} moves {swing:.3g} V while it should hold")
     t_in = crossing(time, wave[source], 0.5 * vdd, input_rising, start, stop, source)
     drawn = -integral(time, wave[supply], start, stop) * vdd
-    charge = float("nan")
-    if source_current:
-        charge = -integral(time, wave[source_current], start, stop)
-    return drawn - leakage(wave[supply], time, vdd, start, t_in, stop), charge
+    return drawn - leakage(wave[supply], time, vdd, start, t_in, stop)
 
 
 # SIDE STATES

@@ -5,9 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from . import function, spice
+from . import function, libtables, spice
 
 
 class VerilogError(ValueError):
@@ -26,35 +24,28 @@ def load(path):
     if not path.is_file():
         raise VerilogError(f"{path}: missing; characterise first")
     try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise VerilogError(f"{path}: does not parse ({type(error).__name__})") from None
+        return libtables.load(path)
+    except libtables.LibertyError as error:
+        raise VerilogError(str(error)) from None
 
 
-def middle(group, path):
-    values = group.get_array("values")
-    if values.size == 0:
-        raise VerilogError(f"{path}: empty {group.group_name}")
-    return float(values[values.shape[0] // 2][values.shape[1] // 2])
+def middle(table):
+    """Middle entry of a table, in ns."""
+    values = table.values
+    return float(values[values.shape[0] // 2][values.shape[1] // 2]) * 1e9
 
 
-def paths(library, cell, where):
+def paths(library, cell):
     """(input, output, rise, fall) in ns for every timing arc of the cell, from the table middles."""
-    found = library.get_groups("cell", cell)
-    if len(found) != 1:
-        raise VerilogError(f"{where}: {len(found)} cells named {cell}")
-    arcs = []
-    for pin in found[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            related = str(timing["related_pin"]).strip('"')
-            tables = {}
-            for kind in ("cell_rise", "cell_fall"):
-                groups = timing.get_groups(kind)
-                if len(groups) != 1:
-                    raise VerilogError(f"{where}: {cell} {related} to {pin.args[0]} has {len(groups)} {kind} tables")
-                tables[kind] = middle(groups[0], where)
-            arcs.append((related, str(pin.args[0]), tables["cell_rise"], tables["cell_fall"]))
-    return arcs
+    try:
+        arcs = []
+        for pin in library.cell(cell).pins():
+            for timing in pin.timings():
+                rise, fall = (middle(timing.table(kind, "time")) for kind in ("cell_rise", "cell_fall"))
+                arcs.append((timing.text("related_pin"), pin.name, rise, fall))
+        return arcs
+    except libtables.LibertyError as error:
+        raise VerilogError(str(error)) from None
 
 
 def specify(arcs):
@@ -76,7 +67,7 @@ def write(cell, root=Path("."), out=None, library=None, library_path=None):
         raise VerilogError(f"{source}: no module {cell}")
     library_path = library_path or typical_library(root)
     library = library or load(library_path)
-    arcs = paths(library, cell, library_path)
+    arcs = paths(library, cell)
     logic = function.parse(text, cell, str(source))
     if logic.inputs and logic.outputs and not arcs:
         raise VerilogError(f"{library_path}: {cell} has outputs that depend on inputs but no timing arc")

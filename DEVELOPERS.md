@@ -23,7 +23,7 @@ After a change, run `make update-views` and `make update-docs`, commit `lef/`, `
 
 ## Characterisation
 
-The characteriser takes a cell's logic from the `assign` lines of `cells/CELL/CELL.v`, which may use `~`, `&`, `|`, `^` and parentheses over the module's inputs. A cell whose name ends in `_X2` gets twice the load index of an `_X1` cell, and a cell without that suffix counts as drive 1. `make lib` writes one record a cell and corner into `build/char/CORNER/CELL.json` (every simulated point, the chosen grid and the side state picked at each point), and `pulse_warden.views.liberty` writes the Liberty from those records and the LEF's size.
+The characteriser takes a cell's logic from the `assign` lines of `cells/CELL/CELL.v`, which may use `~`, `&`, `|`, `^` and parentheses over the module's inputs. A cell whose name ends in `_X2` gets twice the load index of an `_X1` cell, and a cell without that suffix counts as drive 1. `make lib` writes one record a cell and corner into `build/char/CORNER/CELL.json` (every simulated point, the chosen grid and the side state picked at each point), and `pulse_warden.views.liberty` writes the Liberty from those records and the LEF's size. A cell without logic is written with area and leakage only, and `--filler` (FILL in the Makefile) marks it as a filler.
 
 Each worker of the pool runs in `build/char/work/worker-PID/`, which keeps the decks (`PIN_OUTPUT.sp`), the ngspice logs and, until the arc is measured, the waveforms. A failed run leaves its folder in place for a look, and `make lib` removes the whole work folder once every arc has passed.
 
