@@ -103,13 +103,40 @@ build/reports/kit/sg13g2_stdcell.txt: $(RULES) $(DECK_CODE)
 update-kit-report: kit-report
 	cp build/reports/kit/sg13g2_stdcell.txt doc/reports/
 
+# ROUTED BLOCK
+BLOCK := tmr_chain
+BLOCK_SOURCE := block/$(BLOCK)
+BLOCK_RUN := build/block/$(BLOCK)
+BLOCK_FINAL := $(addprefix $(BLOCK_RUN)/6_final.,odb def gds v)
+FLOW_HOME ?= /opt/orfs/flow
+OR_SEED := 1
+PLATFORM := build/platform/hlib/config.mk
+
+block: $(BLOCK_FINAL)
+
+$(PLATFORM): scripts/platform.py lef/hlib_site.lef $(CELLS:%=lef/%.lef) $(LIBS) $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) scripts/platform.py
+
+# The regions are checked before the flow places anything, and the netlist after it.
+$(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(BLOCK_SOURCE)/*) $(wildcard pulse_warden/block/*.py) $(RULES)
+	$(PYTHON) -m pulse_warden.block.regions $(BLOCK_SOURCE)/$(BLOCK).regions.toml
+	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
+	@began=$$(date +%s); \
+	if ! $(MAKE) -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(BLOCK_SOURCE)/config.mk) \
+	    WORK_HOME=$(abspath $(BLOCK_RUN)) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$$(nproc) OR_SEED=$(OR_SEED) \
+	    > $(BLOCK_RUN)/flow.log 2>&1; then \
+	  tail -n 40 $(BLOCK_RUN)/flow.log; echo "block: the flow failed, see $(BLOCK_RUN)/flow.log"; exit 1; fi; \
+	echo "block: the flow took $$(( $$(date +%s) - began )) s on $$(nproc) cores (OR_SEED $(OR_SEED))"
+	cp $(addprefix $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.,odb def gds v) $(BLOCK_RUN)/
+	$(PYTHON) -m pulse_warden.block.netlist --list $(BLOCK_SOURCE)/$(BLOCK).list.toml --def $(BLOCK_RUN)/6_final.def
+
 # NOT BUILT YET
-block qcrit:
+qcrit:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 
 # SIGN-OFF
-signoff: views decks kit-report docs
+signoff: views decks kit-report docs block
 	signoff run $(CONFIG)
 
 pending:

@@ -1,0 +1,2 @@
+[[group]]
+name = "stage_1"

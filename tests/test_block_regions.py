@@ -1,0 +1,122 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from pulse_warden import rules
+from pulse_warden.block import regions
+from pulse_warden.block.regions import RegionError
+
+CASES = Path(__file__).resolve().parent / "cases" / "regions"
+TABLE = rules.load()
+CRIT = TABLE.limit("CRIT.a")
+COL = TABLE.limit("COL.a")
+
+TRIANGLE = {"a": (10.08, 30.24, 28.08, 45.36), "b": (41.28, 80.64, 59.28, 95.76), "c": (72.48, 30.24, 90.48, 45.36)}
+
+
+def raised(height):
+    """Unit squares at x = 0, 3 and 6, the middle one lifted so its bottom sits at height."""
+    return {"a": (0, 0, 1, 1), "b": (3, height, 4, height + 1), "c": (6, 0, 7, 1)}
+
+
+# SPACING
+@pytest.mark.parametrize("delta, passed", [(-0.01, False), (0.01, True)])
+def test_spacing_at_limit(delta, passed):
+    gap = CRIT + delta
+    result = regions.check({"a": (0, 0, 1, 1), "b": (1 + gap, 0, 2 + gap, 1)})
+    assert result.spacing == pytest.approx(gap, abs=1e-9)
+    assert result.margin is None
+    assert result.passed is passed
+
+
+@pytest.mark.parametrize("boxes, pair", [
+    ({"a": (0, 0, 1, 1), "b": (4, 0, 5, 1), "c": (10, 0, 11, 1)}, ("a", "b")),
+    ({"c": (10, 0, 11, 1), "b": (4, 0, 5, 1), "a": (0, 0, 1, 1)}, ("a", "b")),
+    ({"a": (10, 0, 11, 1), "b": (4, 0, 5, 1), "c": (0, 0, 1, 1)}, ("b", "c")),
+])
+def test_least_spacing_any_order(boxes, pair):
+    result = regions.check(boxes)
+    assert (result.spacing, result.pair) == (3.0, pair)
+
+
+def test_overlap():
+    result = regions.check({"a": (0, 0, 2, 2), "b": (1, 1, 3, 3), "c": (20, 0, 22, 2)})
+    assert result.spacing == 0.0
+    assert any("below CRIT.a" in failure for failure in result.failures)
+
+
+# COLLINEAR MARGIN
+@pytest.mark.parametrize("delta, passed", [(-0.01, False), (0.01, True)])
+def test_margin_at_limit(delta, passed):
+    # the best line is horizontal, halfway between the outer tops and the middle bottom
+    margin = COL + delta
+    result = regions.check(raised(1 + 2 * margin))
+    assert result.margin == pytest.approx(margin, abs=1e-4)
+    assert result.line.angle == pytest.approx(0.0, abs=0.01)
+    assert result.passed is passed
+
+
+def test_in_line():
+    result = regions.check({"a": (0, 0, 1, 1), "b": (5, 0, 6, 1), "c": (10, 0, 11, 1)})
+    assert result.margin == 0.0
+    assert any("at or below COL.a" in failure for failure in result.failures)
+
+
+def test_triangle():
+    result = regions.check(TRIANGLE)
+    assert result.passed
+    assert result.margin > 10 * COL
+    assert result.margin - result.bound < 1e-3 * 1e-3
+
+
+def test_diagonal():
+    # Along the normal (-1, 1)/sqrt 2 the end squares span [-1, 1]/sqrt 2 and the middle one [3, 5]/sqrt 2,
+    # so the best line is y = x + 2 and its margin is 1/sqrt 2.
+    result = regions.check({"a": (0, 0, 1, 1), "b": (3, 7, 4, 8), "c": (10, 10, 11, 11)})
+    assert result.margin == pytest.approx(1 / math.sqrt(2), abs=1e-4)
+    assert result.line.angle == pytest.approx(45.0, abs=0.01)
+    for x, y in result.line.points:
+        assert y - x == pytest.approx(2.0, abs=1e-4)
+    assert result.passed
+
+
+def test_undecided():
+    result = regions.check(raised(2.0), col=0.5 - 1e-7)
+    assert result.bound <= result.col < result.margin
+    assert not result.passed
+    assert "undecided" in result.failures[0]
+
+
+# BAD INPUT
+@pytest.mark.parametrize("boxes, reason", [
+    ({"a": (0, 0, 0, 1), "b": (5, 0, 6, 1), "c": (10, 0, 11, 1)}, "degenerate"),
+    ({"a": (0, 0, 1, 1)}, "not 1"),
+    ({name: (10 * index, 0, 10 * index + 1, 1) for index, name in enumerate("abcd")}, "not 4"),
+    ({"a": (0, 0, 1, 1), "b": (5, 0, 6), "c": (10, 0, 11, 1)}, "four numbers"),
+    ({"a": (0, 0, 1, 1), "b": (5, 0, 6, 1), "c": (2e5, 0, 2e5 + 1, 1)}, "beyond"),
+])
+def test_refused(boxes, reason):
+    with pytest.raises(RegionError, match=reason):
+        regions.check(boxes)
+
+
+def test_bound_not_met(monkeypatch):
+    monkeypatch.setattr(regions, "ROUNDS", 0)
+    with pytest.raises(RegionError, match="cannot be bounded"):
+        regions.check(TRIANGLE)
+
+
+# COMMAND LINE
+@pytest.mark.parametrize("name, code, lines", [("stage.toml", 0, 2), ("in_line.toml", 1, 2)])
+def test_command(capsys, name, code, lines):
+    assert regions.main([str(CASES / name)]) == code
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == lines
+    assert printed[0].startswith("stage_1: spacing") and printed[0].endswith(", pass")
+
+
+@pytest.mark.parametrize("name", ["missing.toml", "garbled.toml", "no_regions.toml"])
+def test_command_bad_file(capsys, name):
+    assert regions.main([str(CASES / name)]) == 2
+    assert capsys.readouterr().err.startswith("error: ")
