@@ -118,7 +118,7 @@ $(PLATFORM): scripts/platform.py lef/hlib_site.lef $(CELLS:%=lef/%.lef) $(LIBS) 
 	$(PYTHON) scripts/platform.py
 
 # The regions are checked before the flow places anything, and the netlist after it.
-$(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(BLOCK_SOURCE)/*) $(wildcard pulse_warden/block/*.py) $(RULES)
+$(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tcl toml mk)) $(wildcard pulse_warden/block/*.py) $(RULES)
 	$(PYTHON) -m pulse_warden.block.regions $(BLOCK_SOURCE)/$(BLOCK).regions.toml
 	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
 	@began=$$(date +%s); \

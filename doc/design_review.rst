@@ -3,9 +3,9 @@ Design review
 
 Each row is a failing case found against the plan, with what was done about it and what covers it now.
 Rows 1 to 12 come from the first review of the plan, rows 13 to 16 from the second, rows 17 to 22
-were found while the template and the first five cells were drawn, and rows 23 and 24 while the ring,
-supply and tap decks were built. Where nothing covers a row yet,
-its key in ``signoff/pending`` is named.
+were found while the template and the first five cells were drawn, rows 23 and 24 while the ring,
+supply and tap decks were built, row 25 while the cells were characterised and row 26 while tmr_chain
+was routed. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -34,14 +34,23 @@ its key in ``signoff/pending`` is named.
    * - 3
      - ORFS removes the chain's buffers and adds nets that no group pattern matches.
      - serious
-     - Flow settings that keep the netlist, dont_touch, and a net-list check of the final DEF.
-     - not built yet: ``hlib:routed``
+     - Flow settings that keep the netlist, dont_touch on every instance and net in the floorplan hook, no
+       tie insertion, and a net-list check of the final DEF that ``make block`` runs after the flow.
+     - ``make block`` on tmr_chain (the check's line "matches the generator's list", 28 instances, 29 nets);
+       signoff routed (every row cell used as drawn); ``tests/test_block_netlist.py`` (a renamed net, an
+       added buffer and a removed instance each fail; a missing or truncated DEF fails);
+       ``tests/test_block.py::test_flow_keeps_the_netlist``
    * - 4
      - The router runs the three copies of a voted net side by side into the voter.
      - serious
      - Non-default spacing on group nets and voter pins at least 1.0 um apart. HMAJ3_X1's A, B and C pins
-       are 1.44 um apart.
-     - pin spacing: ``tests/test_voter_pins.py`` on ``lef/HMAJ3_X1.lef``; routing: ``hlib:spec:separation_findings``
+       are 1.44 um apart. tmr_chain's 24 single-copy nets carry the rule ``sep`` (1.0 um hard spacing on
+       Metal2 to Metal5) from the hook before global routing, and the copies sit in separate regions.
+     - pin spacing: ``tests/test_voter_pins.py`` on ``lef/HMAJ3_X1.lef``; the rule on every group net: the
+       net-list check in ``make block`` and ``tests/test_block_netlist.py`` (rule dropped, rule added);
+       ``tests/test_block.py::test_rule_covers_every_net_of_one_copy_and_no_shared_net``; regions:
+       ``pulse_warden.block.regions`` in ``make block`` and ``tests/test_block_regions.py``; the measured
+       runs: ``hlib:spec:separation_findings`` (the separation deck is not built yet)
    * - 5
      - Group nodes looked up by label fail on unlabelled nets and measure the wrong wire under a misplaced label.
      - serious
@@ -167,3 +176,10 @@ its key in ``signoff/pending`` is named.
      - The characteriser counts the power of every source, VDD and each held input, as signoff's arcs
        check does.
      - ``tests/test_characterise.py::test_leakage_against_a_held_transient``; signoff arcs, leakage items
+   * - 26
+     - The floorplan hook set dont_touch before the PDN step, whose ``global_connect`` skips dont_touch
+       instances (ODB-0383), so no cell of tmr_chain had its VDD and VSS pins on the supply nets.
+     - serious
+     - The hook joins VDD and VSS with ``global_connect`` before it sets dont_touch.
+     - signoff routed, lvs item (128 devices match); ``tests/test_block.py::test_every_instance_and_net_is_dont_touch``
+       (the supplies are joined before the first dont_touch)

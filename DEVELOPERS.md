@@ -27,6 +27,12 @@ The characteriser takes a cell's logic from the `assign` lines of `cells/CELL/CE
 
 Each worker of the pool runs in `build/char/work/worker-PID/`, which keeps the decks (`PIN_OUTPUT.sp`), the ngspice logs and, until the arc is measured, the waveforms. A failed run leaves its folder in place for a look, and `make lib` removes the whole work folder once every arc has passed.
 
+## The routed block
+
+Change tmr_chain in `block/tmr_chain/generate.py` and run it, which rewrites every other file of the folder. Commit them together, because `tests/test_block.py` holds the committed files equal to the generator's. The flow's own files land in `build/block/tmr_chain/` (`logs/`, `reports/` and `results/` under `ihp-sg13g2/tmr_chain/base/`, and the whole output in `flow.log`), and `make block` removes that folder before each run, so a stale step is never reused.
+
+A flow setting that could touch the netlist belongs in the generator's `config.mk`, and a platform setting in `scripts/platform.py`. After any change to either, `make block` must still end with the net-list check's line "matches the generator's list". When it reports a difference, find the step in the flow log that made it, and keep the netlist as written rather than widening the list.
+
 ## Open items
 
 `signoff/pending` is the single list of what is not met. A row keyed `hlib:CHECK` or `hlib:CHECK:ITEM` covers a signoff item that fails today, and must go once nothing fails under it. A row keyed `plan:...` is the project's own and names a part of the plan that is not built yet.

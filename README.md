@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table and the ring, supply and tap decks. The spacing, collinear and separation decks, the routed block and the critical-charge runs are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table, the ring, supply and tap decks, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The spacing, collinear and separation decks and the critical-charge runs are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -111,6 +111,34 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 
 `make kit-report` runs the three decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1).
 
+## The routed block
+
+tmr_chain proves that the first five cells place, route and pass the kit's DRC and LVS in a real block. It holds three copies of a four-stage chain, each stage an HINV_X1 driving an HBUF_X2, and one HMAJ3_X1 after each stage votes the three copies and drives all three copies of the next stage. TAP and FILL are placed by the flow.
+
+| item | value |
+| --- | --- |
+| ports | `din` (input), `dout` (output), VDD and VSS |
+| instances | `u_S_inv_C` and `u_S_buf_C` for stage S = 1 to 4 and copy C = a, b, c; voters `u_S_vote` |
+| nets | `n_S_C` (inverter to buffer) and `x_S_C` (buffer to voter) belong to one copy; `y_S` and `din` are shared |
+| die and core | 141.12 um square die, 100.8 um square core (20 rows, 210 sites) 20.16 um inside it |
+| copy regions | a at x = 30.24 to 48.96 um and c at x = 92.16 to 110.88 um, rows 2 to 4; b at x = 61.44 to 80.16 um, rows 13 to 15; voters between them |
+| group rule | `sep`, 1.0 um hard spacing on Metal2 to Metal5, on the 24 nets of single copies |
+| taps | TAP every 20 um of row (the kit's latch-up distance LU.b), since every hlib cell taps its wells through its own rings |
+
+`block/tmr_chain/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_chain.list.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes. The side file names, for each stage, the instances of each copy between two voters (`u_1_*_a`).
+
+`scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the five cells), Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
+
+The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLIST_FILES`, and `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, `SKIP_INCREMENTAL_REPAIR = 1`, `SKIP_CTS_REPAIR_TIMING = 1` and `SKIP_REPAIR_TIE_FANOUT = 1` keep the later steps from adding, removing or resizing cells (hlib has no tie cells yet). The floorplan hook sets dont_touch on every instance and net before the floorplan's timing repair and creates the four placement regions. It joins the supplies first, because `global_connect` skips instances that are already dont_touch. The hook before global routing gives every net of a single copy the `sep` rule.
+
+`make block` runs three steps, and each one stops the build when it fails.
+
+1. `pulse_warden.block.regions` checks the copy regions before anything is placed. The boxes must stay at least CRIT.a apart, and no straight line may pass within COL.a of all three. The collinear margin is the least, over all lines, of the largest distance from the line to a box. It is found by sampling the line's direction and refining, with a bound on the sampling error, and a result inside that bound fails as undecided.
+2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time. The final ODB, DEF, GDS and Verilog are copied to `build/block/tmr_chain/`.
+3. `pulse_warden.block.netlist` compares the final DEF with the generator's list. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, and on a group net without its rule. TAP and FILL cells may be added. A missing, truncated or unreadable DEF is an error.
+
+signoff's routed check reads the final ODB and GDS named under `[routed]` in `signoff/hlib.toml`. It requires every row cell to be used as now drawn, and runs the kit's DRC and LVS on the block.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/hlib.toml` configures it for the library and includes the locked specification `signoff/hlib.limits.toml`. Everything that fails today is listed in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. The same file lists every cell, rule, fault and figure of the plan that is not built yet, and no release is cut while it holds a row.
@@ -119,7 +147,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
 | spec | the two supply-current rows of TAP and FILL and the ring, supply and tap rows pass; the spacing, collinear and separation rows are open |
-| routed | open, no block yet |
+| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, LVS matches 128 devices |
 | faults | ring_gap, ring_supply and tap_distance are caught; the other three faults of the plan are pending |
 
 The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and prints `ring_findings`, `supply_findings` and `tap_findings` with their `_checked` counts. The locked spec rows bind the findings to zero.
@@ -158,7 +186,8 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `kit-report` | the decks on the kit's cells, into `build/reports/kit/` |
 | `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
 | `signoff` | the whole sign-off run |
-| `block`, `qcrit` | not built yet; they stop with a message |
+| `block` | the platform, the region check, the flow on tmr_chain and the net-list check, into `build/block/tmr_chain/` |
+| `qcrit` | not built yet; it stops with a message |
 
 After a change to a cell, run `make update-views`, then `make update-docs`, and commit the views and documents, because signoff's rebuilt check holds them equal to the ones just built.
 
