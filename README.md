@@ -147,7 +147,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
 | spec | the two supply-current rows of TAP and FILL and the ring, supply and tap rows pass; the spacing, collinear and separation rows are open |
-| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, LVS matches 128 devices |
+| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of 01f2970 below) |
 | faults | ring_gap, ring_supply and tap_distance are caught; the other three faults of the plan are pending |
 
 The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and prints `ring_findings`, `supply_findings` and `tap_findings` with their `_checked` counts. The locked spec rows bind the findings to zero.
@@ -193,17 +193,18 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on clean clones of the commits that added the characterisation, on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores.
+These are the step times that `.ci/run` printed on clean clones of 01f2970, which added the routed block, on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute either way.
 
 | step | 8 cores | two cores |
 | --- | --- | --- |
-| setup | 9 s | 10 s |
+| setup | 10 s | 10 s |
 | cells | 4 s | 4 s |
-| extract | 9 s | 9 s |
-| characterisation (two corners) | 71 s | 207 s |
-| views | 6 s | 5 s |
-| decks (hlib, with five kit LVS runs) | 8 s | 17 s |
-| kit (the decks on 84 kit cells, no LVS) | 14 s | 12 s |
-| docs | 6 s | 6 s |
-| test (unit tests and the whole signoff run, three faults) | 66 s | 94 s |
-| total | 193 s | 364 s |
+| extract | 11 s | 9 s |
+| characterisation (two corners) | 88 s | 251 s |
+| views | 7 s | 7 s |
+| block (platform, region check, flow, net-list check) | 61 s | 63 s |
+| decks (hlib, with five kit LVS runs) | 11 s | 24 s |
+| kit (the decks on 84 kit cells, no LVS) | 13 s | 16 s |
+| docs | 5 s | 8 s |
+| test (unit tests and the whole signoff run, three faults) | 90 s | 141 s |
+| total | 300 s | 534 s |
