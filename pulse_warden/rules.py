@@ -3,10 +3,11 @@
 import inspect
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import MappingProxyType
+
+from . import tomlfile
 
 DEFAULT = Path(__file__).resolve().parents[1] / "rules" / "rule_table.toml"
 
@@ -87,12 +88,7 @@ def is_number(item):
 
 def load(path=DEFAULT):
     path = Path(path)
-    if not path.is_file():
-        raise RuleTableError(f"{path}: no such rule table")
-    try:
-        document = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RuleTableError(f"{path}: cannot be read: {error}") from error
+    document = tomlfile.read(path, RuleTableError, "rule table")
 
     extra = sorted(set(document) - {"rule"})
     if extra:

@@ -1,11 +1,10 @@
 """Side files: the ring supplies and critical node groups of a cell or a routed block."""
 
 import fnmatch
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cdl
+from . import cdl, tomlfile
 
 COPIES = {"redundant": 2, "triplicated": 3}
 DEFAULT_RINGS = {"ptap1": "VSS", "ntap1": "VDD"}
@@ -72,12 +71,7 @@ def matching(names, pattern):
 
 # READING
 def load(path):
-    if not path.is_file():
-        raise SideFileError(f"{path}: no such side file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SideFileError(f"{path}: cannot be read as TOML: {error}") from None
+    data = tomlfile.read(path, SideFileError, "side file")
     if not data:
         raise SideFileError(f"{path}: holds no settings")
     return data

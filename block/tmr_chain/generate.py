@@ -121,11 +121,10 @@ def block_cdl(placed, cells_folder):
         order[cell] = netlist.subckt(cell).ports
     lines = [f"* {HEADER}", f".SUBCKT {DESIGN} din dout VDD VSS", "*.PININFO din:I dout:O VDD:B VSS:B"]
     for name, cell, pins in placed:
-        supplies = {"VDD": "VDD", "VSS": "VSS"}
-        wired = " ".join(pins.get(port, supplies.get(port, "?")) for port in order[cell])
-        if "?" in wired.split():
-            raise ValueError(f"{cell}: a port of its CDL is neither a pin of the netlist nor a supply")
-        lines.append(f"X{name} {wired} {cell}")
+        unwired = [port for port in order[cell] if port not in pins and port not in ("VDD", "VSS")]
+        if unwired:
+            raise ValueError(f"{cell}: port {unwired[0]} of its CDL is neither wired in {name} nor a supply")
+        lines.append(f"X{name} {' '.join(pins.get(port, port) for port in order[cell])} {cell}")
     return "\n".join(lines + [".ENDS", ""])
 
 

@@ -1,9 +1,10 @@
 import argparse
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .. import tomlfile
 
 LIST_KEYS = ("design", "supplies", "physical", "ports", "instances", "nets")
 OPTIONAL_KEYS = ("rules",)
@@ -102,12 +103,7 @@ def table(path, key, value):
 
 def read_list(path):
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such list file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise NetlistError(f"{path}: cannot be read as TOML: {error}") from None
+    data = tomlfile.read(path, NetlistError, "list file")
 
     for key in data:
         if key not in LIST_KEYS + OPTIONAL_KEYS:

@@ -2,13 +2,12 @@ import argparse
 import itertools
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import rules
+from .. import rules, tomlfile
 
 STEPS = 16384            # coarse directions over half a turn
 ROUNDS = 40              # bisections of the intervals near the least margin
@@ -209,12 +208,7 @@ def report(result, name="regions", file=None):
 # GROUP FILE
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise RegionError(f"{path}: no such file")
-    try:
-        document = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise RegionError(f"{path}: cannot be read as TOML: {error}") from None
+    document = tomlfile.read(path, RegionError, "region file")
 
     extra = sorted(set(document) - {"group"})
     if extra:
