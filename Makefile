@@ -115,7 +115,7 @@ PLATFORM := build/platform/hlib/config.mk
 block: $(BLOCK_FINAL)
 
 $(PLATFORM): scripts/platform.py lef/hlib_site.lef $(CELLS:%=lef/%.lef) $(LIBS) $(CELLS:%=build/gds/%.gds)
-	$(PYTHON) scripts/platform.py
+	$(PYTHON) scripts/platform.py $(CELLS) --typ $(word 1,$(LIBS)) --slow $(word 2,$(LIBS))
 
 # The regions are checked before the flow places anything, and the netlist after it.
 $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tcl toml mk)) $(wildcard pulse_warden/block/*.py) $(RULES)

@@ -9,8 +9,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("HINV_X1", "HBUF_X2", "HMAJ3_X1", "TAP", "FILL")
-LIBRARIES = {"typ": "hlib_tt_1p20V_25C", "slow": "hlib_ss_1p08V_125C"}
 ROW_HEIGHT = 5.04
 SITE_WIDTH = 0.48
 
@@ -25,9 +23,9 @@ export PROCESS = ihp-sg13g2
 # CELLS
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/hlib.lef
-export LIB_FILES = $(PLATFORM_DIR)/lib/{typ}.lib
-export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/{typ}.lib
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/{slow}.lib
+export LIB_FILES = $(PLATFORM_DIR)/lib/{typ}
+export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/{typ}
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/{slow}
 export GDS_FILES = {gds}
 export DONT_USE_CELLS =
 export FILL_CELLS = FILL
@@ -105,12 +103,12 @@ class PlatformError(RuntimeError):
     pass
 
 
-def merged_lef(lef_folder):
+def merged_lef(lef_folder, cells):
     """One cell LEF: the site first, then each cell's MACRO, with one header and one END LIBRARY."""
     site = (lef_folder / "hlib_site.lef").read_text()
     header, body = split_header(site, lef_folder / "hlib_site.lef")
     parts = [header, "\n", body]
-    for cell in CELLS:
+    for cell in cells:
         path = lef_folder / f"{cell}.lef"
         if not path.is_file():
             raise PlatformError(f"{path}: no LEF of {cell}")
@@ -130,7 +128,7 @@ def split_header(text, path):
     return "\n".join(header) + "\n", "\n".join(body[:-1]).strip() + "\n"
 
 
-def build(flow_home, destination, lef_folder, lib_folder, gds_folder):
+def build(flow_home, destination, cells, lef_folder, libraries, gds_folder):
     source = Path(flow_home) / "platforms" / "ihp-sg13g2"
     if not source.is_dir():
         raise PlatformError(f"{source}: no ihp-sg13g2 platform under FLOW_HOME")
@@ -151,23 +149,23 @@ def build(flow_home, destination, lef_folder, lib_folder, gds_folder):
             shutil.copy2(path, target)
 
     # HLIB VIEWS
-    (destination / "lef" / "hlib.lef").write_text(merged_lef(lef_folder))
+    (destination / "lef" / "hlib.lef").write_text(merged_lef(lef_folder, cells))
     (destination / "lib").mkdir()
-    for library in LIBRARIES.values():
-        path = lib_folder / f"{library}.lib"
+    for path in libraries.values():
         if not path.is_file():
             raise PlatformError(f"{path}: no Liberty")
         shutil.copy2(path, destination / "lib" / path.name)
     (destination / "gds").mkdir()
-    for cell in CELLS:
+    for cell in cells:
         path = gds_folder / f"{cell}.gds"
         if not path.is_file():
             raise PlatformError(f"{path}: no GDS of {cell}; run make cells")
         shutil.copy2(path, destination / "gds" / path.name)
 
     # FLOW SETTINGS
-    gds = " ".join(f"$(PLATFORM_DIR)/gds/{cell}.gds" for cell in CELLS)
-    (destination / "config.mk").write_text(CONFIG.format(gds=gds, **LIBRARIES))
+    gds = " ".join(f"$(PLATFORM_DIR)/gds/{cell}.gds" for cell in cells)
+    names = {corner: path.name for corner, path in libraries.items()}
+    (destination / "config.mk").write_text(CONFIG.format(gds=gds, **names))
     (destination / "pdn.tcl").write_text(PDN.format(pitch=f"{2 * ROW_HEIGHT:.2f}"))
     (destination / "tapcell.tcl").write_text(TAPCELL)
     (destination / "make_tracks.tcl").write_text(TRACKS)
@@ -176,9 +174,11 @@ def build(flow_home, destination, lef_folder, lib_folder, gds_folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--typ", required=True, help="Liberty of the typical corner")
+    parser.add_argument("--slow", required=True, help="Liberty of the slow corner")
     parser.add_argument("--out", default=str(ROOT / "build" / "platform" / "hlib"))
     parser.add_argument("--lef", default=str(ROOT / "lef"))
-    parser.add_argument("--lib", default=str(ROOT / "lib"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     args = parser.parse_args(argv)
     flow_home = os.environ.get("FLOW_HOME")
@@ -186,7 +186,8 @@ def main(argv=None):
         print("error: FLOW_HOME is not set", file=sys.stderr)
         return 2
     try:
-        path = build(flow_home, Path(args.out), Path(args.lef), Path(args.lib), Path(args.gds))
+        libraries = {"typ": Path(args.typ), "slow": Path(args.slow)}
+        path = build(flow_home, Path(args.out), args.cells, Path(args.lef), libraries, Path(args.gds))
     except (PlatformError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -96,3 +96,19 @@ def test_core_leaves_room_for_the_power_ring(generator):
     assert core[2] - core[0] >= 100 and core[3] - core[1] >= 100
     assert min(core[0] - die[0], core[1] - die[1], die[2] - core[2], die[3] - core[3]) >= 20
     assert round((core[3] - core[1]) / 5.04, 6).is_integer() and round((core[2] - core[0]) / 0.48, 6).is_integer()
+
+
+def test_hook_places_copies_in_the_checked_regions(generator):
+    from pulse_warden import tomlfile
+
+    text = (SOURCE / "floorplan.tcl").read_text()
+    created = {}
+    for name, box in re.findall(r"dbRegion_create \$block (\w+)\]\nodb::dbBox_create \$region (.*)", text):
+        created[name] = tuple(float(value) for value in re.findall(r"round\(([\d.]+) \* \$units\)", box))
+    checked = tomlfile.read(SOURCE / "tmr_chain.regions.toml", ValueError, "region file")["group"]
+    assert len(checked) == 4
+    for group in checked:
+        assert {f"copy_{copy}": tuple(box) for copy, box in group["regions"].items()} == \
+            {name: box for name, box in created.items() if name != "voters"}
+    members = re.findall(r"\$group addInst \[\$block findInst (\w+)\]", text)
+    assert sorted(members) == sorted(name for name, _, _ in generator.instances())
