@@ -117,7 +117,8 @@ block: $(BLOCK_FINAL)
 $(PLATFORM): scripts/platform.py lef/hlib_site.lef $(CELLS:%=lef/%.lef) $(LIBS) $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) scripts/platform.py $(CELLS) --typ $(word 1,$(LIBS)) --slow $(word 2,$(LIBS))
 
-# The regions are checked before the flow places anything, and the netlist after it.
+# The regions are checked before the flow places anything, and the netlist after it. The final
+# files are copied into place only once the netlist check passes, so a failed check leaves no block.
 $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tcl toml mk)) $(wildcard pulse_warden/block/*.py) $(RULES)
 	$(PYTHON) -m pulse_warden.block.regions $(BLOCK_SOURCE)/$(BLOCK).regions.toml
 	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
@@ -127,8 +128,9 @@ $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tc
 	    > $(BLOCK_RUN)/flow.log 2>&1; then \
 	  tail -n 40 $(BLOCK_RUN)/flow.log; echo "block: the flow failed, see $(BLOCK_RUN)/flow.log"; exit 1; fi; \
 	echo "block: the flow took $$(( $$(date +%s) - began )) s on $$(nproc) cores (OR_SEED $(OR_SEED))"
+	$(PYTHON) -m pulse_warden.block.netlist --list $(BLOCK_SOURCE)/$(BLOCK).list.toml \
+	    --def $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.def
 	cp $(addprefix $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.,odb def gds v) $(BLOCK_RUN)/
-	$(PYTHON) -m pulse_warden.block.netlist --list $(BLOCK_SOURCE)/$(BLOCK).list.toml --def $(BLOCK_RUN)/6_final.def
 
 # NOT BUILT YET
 qcrit:

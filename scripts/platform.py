@@ -9,8 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-ROW_HEIGHT = 5.04
-SITE_WIDTH = 0.48
+sys.path.insert(0, str(ROOT))
+
+from pulse_warden.layout.template import HEIGHT  # noqa: E402
 
 # The kit's cell views, tie and clock-gate maps and memories are left behind, because hlib replaces them.
 KEPT = ("sg13g2.lyp", "sg13g2.lyt", "sg13g2.map", "rcx_patterns.rules", "IHP_rcx_patterns.rules",
@@ -166,7 +167,7 @@ def build(flow_home, destination, cells, lef_folder, libraries, gds_folder):
     gds = " ".join(f"$(PLATFORM_DIR)/gds/{cell}.gds" for cell in cells)
     names = {corner: path.name for corner, path in libraries.items()}
     (destination / "config.mk").write_text(CONFIG.format(gds=gds, **names))
-    (destination / "pdn.tcl").write_text(PDN.format(pitch=f"{2 * ROW_HEIGHT:.2f}"))
+    (destination / "pdn.tcl").write_text(PDN.format(pitch=f"{2 * HEIGHT:.2f}"))
     (destination / "tapcell.tcl").write_text(TAPCELL)
     (destination / "make_tracks.tcl").write_text(TRACKS)
     return destination

@@ -112,3 +112,11 @@ def test_hook_places_copies_in_the_checked_regions(generator):
             {name: box for name, box in created.items() if name != "voters"}
     members = re.findall(r"\$group addInst \[\$block findInst (\w+)\]", text)
     assert sorted(members) == sorted(name for name, _, _ in generator.instances())
+
+
+def test_rule_spacing_is_sep_a():
+    from pulse_warden import rules
+
+    spacing = re.search(r"create_ndr -name sep -spacing \{ (.*) \}", (SOURCE / "ndr.tcl").read_text())[1].split()
+    assert spacing[0::2] == ["Metal2", "Metal3", "Metal4", "Metal5"]
+    assert [float(value) for value in spacing[1::2]] == [rules.load().limit("SEP.a")] * 4

@@ -122,7 +122,7 @@ tmr_chain proves that the first five cells place, route and pass the kit's DRC a
 | nets | `n_S_C` (inverter to buffer) and `x_S_C` (buffer to voter) belong to one copy; `y_S` and `din` are shared |
 | die and core | 141.12 um square die, 100.8 um square core (20 rows, 210 sites) 20.16 um inside it |
 | copy regions | a at x = 30.24 to 48.96 um and c at x = 92.16 to 110.88 um, rows 2 to 4; b at x = 61.44 to 80.16 um, rows 13 to 15; voters between them |
-| group rule | `sep`, 1.0 um hard spacing on Metal2 to Metal5, on the 24 nets of single copies |
+| group rule | `sep`, hard spacing of SEP.a's distance (1.0 um) on Metal2 to Metal5, on the 24 nets of single copies |
 | taps | TAP every 20 um of row (the kit's latch-up distance LU.b), since every hlib cell taps its wells through its own rings |
 
 `block/tmr_chain/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_chain.list.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes. The side file names, for each stage, the instances of each copy between two voters (`u_1_*_a`).
@@ -134,8 +134,8 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 `make block` runs three steps, and each one stops the build when it fails.
 
 1. `pulse_warden.block.regions` checks the copy regions before anything is placed. The boxes must stay at least CRIT.a apart, and no straight line may pass within COL.a of all three. The collinear margin is the least, over all lines, of the largest distance from the line to a box. It is found by sampling the line's direction and refining, with a bound on the sampling error, and a result inside that bound fails as undecided.
-2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time. The final ODB, DEF, GDS and Verilog are copied to `build/block/tmr_chain/`.
-3. `pulse_warden.block.netlist` compares the final DEF with the generator's list. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, and on a group net without its rule. TAP and FILL cells may be added. A missing, truncated or unreadable DEF is an error.
+2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
+3. `pulse_warden.block.netlist` compares the final DEF with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_chain/`, where signoff reads them. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, and on a group net without its rule. TAP and FILL cells may be added. A missing, truncated or unreadable DEF is an error.
 
 signoff's routed check reads the final ODB and GDS named under `[routed]` in `signoff/hlib.toml`. It requires every row cell to be used as now drawn, and runs the kit's DRC and LVS on the block.
 
