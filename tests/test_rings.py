@@ -8,8 +8,8 @@ from pulse_warden.decks import run
 from tests.cases import layouts
 
 CASES = Path(__file__).resolve().parent / "cases"
-NAMES = ["pair", "two_nmos", "extra_nmos", "gap_160", "gap_210", "poly_across", "open_edge", "open_edge_pair",
-         "nmos_in_ntap"]
+NAMES = ["pair", "two_nmos", "extra_nmos", "gap_160", "gap_210", "poly_across", "corner_point", "corner_notch",
+         "open_edge", "open_edge_pair", "nmos_in_ntap"]
 
 
 @pytest.fixture(scope="module")
@@ -67,6 +67,25 @@ def test_poly_across_opens_ring(report):
 
 def test_poly_across_ptap_ring_is_no_pmos(report):
     assert findings(report, "POLY_ACROSS", "RING.b") == []
+
+
+# Sides that meet only at a corner point stay apart, so both rings are open. A strip one grid
+# step wide keeps the sides joined along an edge, and the rings are closed.
+def test_sides_meeting_at_a_point_open_both_rings(gds, report):
+    layout = ly.read_gds(gds)
+    layers = ly.Layers(layout, layout.cell("CORNER_POINT"))
+    for ring in (layers.ptap_rings, layers.ntap):
+        assert [polygon.holes() for polygon in ring.merged().each()] == [1]
+
+    assert len(enclosure(report, "CORNER_POINT")) == 1
+    pmos, = findings(report, "CORNER_POINT", "RING.b")
+    assert pmos["objects"] == ["pmos active"]
+    assert len(findings(report, "CORNER_POINT")) == 2
+
+
+def test_corner_notch_one_step_wide_keeps_rings_closed(report):
+    assert findings(report, "CORNER_NOTCH") == []
+    assert checked(report, "CORNER_NOTCH") == {"RING.a": 1, "RING.b": 1}
 
 
 def test_ring_open_on_cell_edge(report):

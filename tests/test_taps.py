@@ -12,9 +12,11 @@ from pulse_warden.decks import run
 from tests.cases import layouts
 
 REPO = Path(__file__).resolve().parents[1]
-NAMES = ["near_nmos", "near_far", "far_near", "diagonal", "uncontacted", "bare_well"]
+NAMES = ["near_nmos", "near_far", "far_near", "diagonal", "uncontacted", "bare_well", "between_strips",
+         "between_strips_mirrored", "cap_inside", "cap_outside", "beyond_cap"]
 LIMIT = rules.load().limit("TAP.a")
 STEP = 0.005                    # one grid step
+CAP = 4 * LIMIT
 
 
 @pytest.fixture(scope="module")
@@ -73,10 +75,33 @@ def test_unequal_devices(report, cell, distances):
     assert entry(report, cell)["worst"]["TAP.a"] == pytest.approx(max(distances))
 
 
+# A window grown only until it holds the nearer strip reads 1.6 + 0.2 = 1.8 um in either image.
+@pytest.mark.parametrize("cell", ["BETWEEN_STRIPS", "BETWEEN_STRIPS_MIRRORED"])
+def test_farthest_point_between_two_taps(report, cell):
+    expected = (1.6 + 0.2 + 0.3) / 2
+    assert findings(report, cell) == []
+    assert expected <= entry(report, cell)["worst"]["TAP.a"] <= expected * 1.002 + 0.002
+
+
+# THE CAP OF THE WINDOW
+def test_one_step_inside_the_cap_has_a_figure(report):
+    found, = findings(report, "CAP_INSIDE")
+    assert found["value"] == pytest.approx(CAP - STEP)
+    assert found["outcome"] is None
+
+
+@pytest.mark.parametrize("cell", ["CAP_OUTSIDE", "BEYOND_CAP"])
+def test_past_the_cap_has_no_figure(report, cell):
+    found, = findings(report, cell)
+    assert (found["value"], found["outcome"], found["objects"]) == (None, "over the cap", ["nmos active"])
+    assert "TAP.a" not in entry(report, cell)["worst"]
+    assert entry(report, cell)["checked"]["TAP.a"] == 1
+
+
 # WELLS AND TAPS
 def test_well_without_tap(report):
     found, = findings(report, "BARE_WELL")
-    assert (found["value"], found["objects"]) == (None, ["nwell"])
+    assert (found["value"], found["outcome"], found["objects"]) == (None, "no contacted tap", ["nwell"])
     assert "TAP.a" not in entry(report, "BARE_WELL")["worst"]
 
 

@@ -25,13 +25,14 @@ class Finding:
     objects: list
     message: str
     polygons: list = field(default_factory=list, repr=False)     # DPolygon in um, for the markers
+    outcome: str | None = None      # why a finding has no value
 
     def record(self):
         return {"rule": self.rule, "cell": self.cell, "location": self.location, "value": self.value,
-                "limit": self.limit, "objects": self.objects, "message": self.message}
+                "limit": self.limit, "objects": self.objects, "message": self.message, "outcome": self.outcome}
 
     def line(self):
-        value = "-" if self.value is None else f"{self.value:g}"
+        value = (self.outcome or "-") if self.value is None else f"{self.value:g}"
         where = "({:g}, {:g}; {:g}, {:g})".format(*self.location)
         return (f"{self.rule} {self.cell} {where} value {value} limit {self.limit} "
                 f"[{', '.join(self.objects)}] {self.message}")

@@ -9,8 +9,12 @@ KINDS = [("RING.a", "nmos", "ptap_rings", "ptap1"), ("RING.b", "pmos", "ntap", "
 
 
 def rings(region):
-    """Merged tap polygons that have a hole."""
-    return [polygon for polygon in region.merged().each() if polygon.holes() > 0]
+    """Merged tap polygons that have a hole.
+
+    The merge keeps minimum coherence, so two sides that touch only at a corner point stay two
+    polygons and the ring they would close counts as open.
+    """
+    return [polygon for polygon in region.merged(True, 0).each() if polygon.holes() > 0]
 
 
 def ring_holes(region):

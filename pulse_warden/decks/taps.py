@@ -9,6 +9,9 @@ from .report import CellResult, Finding
 RULE = "TAP.a"
 CIRCLE_POINTS = 64
 STEPS = 20                       # bisection steps, each halving the bracket
+CAP = 4                          # window of an active: its box grown by CAP times TAP.a
+OVER_CAP = "over the cap"
+NO_TAP = "no contacted tap"
 
 
 def circle(radius):
@@ -26,17 +29,17 @@ def covered(active, taps, radius):
     return (active - taps.minkowski_sum(circle(radius))).is_empty()
 
 
-def farthest(active, taps):
-    """Upper bound in dbu of the largest distance from a point of active to taps.
+def farthest(active, taps, cap):
+    """Upper bound in dbu of the largest distance from a point of active to taps, None past cap.
 
     The inscribed 64-gon, with its vertices rounded inward, reads a distance at most 0.12% and about
     two dbu long, and the bracket's upper end is returned, so the error is always toward a longer distance.
     """
-    low = 0
-    box = active.bbox() + taps.bbox()
-    high = math.ceil(math.hypot(box.width(), box.height())) + 2
     if covered(active, taps, 0):
         return 0
+    if not covered(active, taps, cap):
+        return None
+    low, high = 0, cap
     for _ in range(STEPS):
         if high - low <= 1:
             break
@@ -48,41 +51,73 @@ def farthest(active, taps):
     return high
 
 
+class Index:
+    """Polygons of a region, looked up by box through the box tree of a shape container."""
+
+    def __init__(self, region):
+        self.shapes = db.Shapes()
+        self.shapes.insert(region)
+
+    def clipped(self, box):
+        found = db.Region()
+        for shape in self.shapes.each_overlapping(box):
+            found.insert(shape.polygon)
+        return found & db.Region(box)
+
+    def touching(self, box):
+        found = db.Region()
+        for shape in self.shapes.each_touching(box):
+            found.insert(shape.polygon)
+        return found
+
+
 def wells(layers, kind):
-    """(well region, contacted taps in it) for each well piece of the MOS kind."""
+    """(well piece, its contacted taps) for each well piece of the MOS kind."""
     if kind == "nmos":
         pieces, taps = layers.pwell, layers.ptap_all
     else:
         pieces, taps = layers.nwell, layers.ntap
-    contacted = taps.merged().interacting(layers.cont)
-    found = []
+    contacted = Index(taps.merged().interacting(layers.cont))
     for polygon in pieces.merged().each():
         piece = db.Region(polygon)
-        found.append((piece, contacted & piece))
-    return found
+        yield piece, contacted.touching(polygon.bbox()) & piece
 
 
 def check(layers, cell, table):
     limit = table.limit(RULE)
+    cap = round(CAP * limit / layers.dbu)
     result = CellResult.of(cell, table, [RULE])
     checked = 0
+    over = 0
     worst = None
     for kind in ("nmos", "pmos"):
-        actives = getattr(layers, kind)
+        actives = Index(getattr(layers, kind))
         for well, taps in wells(layers, kind):
-            inside = actives.interacting(well)
+            inside = actives.touching(well.bbox()).interacting(well)
             if inside.is_empty():
                 continue
+            checked += inside.count()
             if taps.is_empty():
-                checked += inside.count()
                 result.findings.append(Finding(
                     RULE, cell, layers.box_um(well.bbox()), None, limit, [f"{'p' if kind == 'nmos' else 'n'}well"],
                     f"{inside.count()} {kind.upper()} actives lie in a well with no contacted tap",
-                    [polygon.to_dtype(layers.dbu) for polygon in well.each()]))
+                    [polygon.to_dtype(layers.dbu) for polygon in well.each()], NO_TAP))
                 continue
+
+            # Taps beyond the window are left out. Every point of the active lies at least the cap
+            # inside the window, so a distance up to the cap is the same as against every tap.
+            near = Index(taps)
             for polygon in inside.each():
-                checked += 1
-                distance = layers.um(farthest(db.Region(polygon), taps))
+                window = polygon.bbox().enlarged(cap, cap)
+                distance = farthest(db.Region(polygon), near.clipped(window), cap)
+                if distance is None:
+                    over += 1
+                    result.findings.append(Finding(
+                        RULE, cell, layers.box_um(polygon.bbox()), None, limit, [f"{kind} active"],
+                        f"{kind.upper()} active has points farther than the cap of {layers.um(cap):g} um "
+                        f"from contacted tap of its well", [polygon.to_dtype(layers.dbu)], OVER_CAP))
+                    continue
+                distance = layers.um(distance)
                 worst = distance if worst is None else max(worst, distance)
                 if distance > limit:
                     result.findings.append(Finding(
@@ -92,4 +127,7 @@ def check(layers, cell, table):
     result.checked[RULE] = checked
     if worst is not None:
         result.worst[RULE] = round(worst, 4)
+    if over:
+        result.notes.append(f"{over} MOS actives reach past the cap of {layers.um(cap):g} um, "
+                            f"so the greatest distance has no figure for them")
     return result

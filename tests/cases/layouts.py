@@ -82,11 +82,13 @@ def tap(cell, kind, activ, contacts=(), hollow_well=False):
 
 
 def ring(cell, kind, hole, side=SIDE, gap=0.0, poly=False, open_left=False, contacts="bottom",
-         hollow_well=False):
+         hollow_well=False, corner=None):
     """A ptap or ntap ring around hole, contacted along one side.
 
     A gap opens the top side and a poly line crosses it, both CROSSING from the left end of the hole.
     An open ring has no left side, and its top and bottom sides end at the left edge of the hole.
+    A corner notch takes out the left corner square on the side away from the contacts, all but a
+    strip of the given width along the inner edge, so a width of 0 leaves the two sides touching at a point.
     """
     inner = hole.box()
     width = dbu(side)
@@ -101,6 +103,12 @@ def ring(cell, kind, hole, side=SIDE, gap=0.0, poly=False, open_left=False, cont
     if poly:
         half, endcap = dbu(GATE_LENGTH) // 2, dbu(POLY_ENDCAP)
         draw(cell, GATPOLY, db.Box(crossing - half, inner.top - endcap, crossing + half, outer.top + endcap))
+    if corner is not None:
+        kept = dbu(corner)
+        if contacts == "bottom":
+            activ -= db.Region(db.Box(outer.left, inner.top + kept, inner.left, outer.top))
+        else:
+            activ -= db.Region(db.Box(outer.left, outer.bottom, inner.left, inner.bottom - kept))
 
     rows = {"bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
             "top": db.Box(outer.left, inner.top, outer.right, outer.top)}
@@ -141,7 +149,7 @@ def label(cell, text, x, y):
 
 
 # RING CELLS
-def pair(layout, name, nmos=1, gap=0.0, poly=False, ptap_port=None):
+def pair(layout, name, nmos=1, gap=0.0, poly=False, ptap_port=None, corner=None):
     """A ptap ring around nmos NMOS and an ntap ring around one PMOS above it.
 
     With ptap_port, Metal1 rails cover the contacted sides, the top one labelled VDD. The bottom rail is
@@ -152,8 +160,8 @@ def pair(layout, name, nmos=1, gap=0.0, poly=False, ptap_port=None):
     width = hole_width(nmos, margin)
     lower = Hole(SIDE, SIDE, width, 1.4)
     upper = Hole(SIDE, 2.9, width, 1.4)
-    ring(cell, "ptap", lower, gap=gap, poly=poly, contacts="bottom")
-    ring(cell, "ntap", upper, contacts="top")
+    ring(cell, "ptap", lower, gap=gap, poly=poly, contacts="bottom", corner=corner)
+    ring(cell, "ntap", upper, contacts="top", corner=corner)
     row_of_mos(cell, "nmos", lower, nmos, margin)
     row_of_mos(cell, "pmos", upper, 1, margin)
 
@@ -225,6 +233,33 @@ def diagonal(layout, name, x=0.9, y=0.9):
     return cell
 
 
+def between_strips(layout, name, left=0.2, right=0.3):
+    """A 1.6 x 0.5 um PMOS between contacted ntap strips left and right of it, in one NWell.
+
+    The strips reach 1 um above and below the device, so its farthest point lies on the line where
+    the two distances are equal, (1.6 + left + right) / 2 from either strip.
+    """
+    cell = layout.create_cell(name)
+    width = 1.6
+    active = mos(cell, "pmos", 0.0, 0.0, width=width)
+    strips = [(-left - SIDE, -left), (width + right, width + right + SIDE)]
+    for low, high in strips:
+        activ = box(low, -1.0, high, DEVICE_HEIGHT + 1.0)
+        contacts = db.Box(activ.left, active.bottom, activ.right, active.bottom + dbu(SIDE))
+        tap(cell, "ntap", db.Region(activ), [contacts])
+    draw(cell, NWELL, box(strips[0][0] - NWELL_OVER_ACTIV, -1.0 - NWELL_OVER_ACTIV,
+                          strips[1][1] + NWELL_OVER_ACTIV, DEVICE_HEIGHT + 1.0 + NWELL_OVER_ACTIV))
+    return cell
+
+
+def tap_above(layout, name, distance):
+    """An NMOS under a contacted ptap strip 2 um wider on each side, its bottom edge distance below the strip."""
+    cell = layout.create_cell(name)
+    mos(cell, "nmos", 0.0, 0.0)
+    strip(cell, "ptap", -2.0, distance, DEVICE_WIDTH + 2.0, distance + SIDE)
+    return cell
+
+
 def uncontacted(layout, name, distance=1.3):
     """An NMOS between an uncontacted ptap strip close below and a contacted one distance above it."""
     cell = layout.create_cell(name)
@@ -250,6 +285,8 @@ CASES = {
     "gap_160": partial(pair, name="GAP_160", gap=0.16),
     "gap_210": partial(pair, name="GAP_210", gap=0.21),
     "poly_across": partial(pair, name="POLY_ACROSS", poly=True),
+    "corner_point": partial(pair, name="CORNER_POINT", corner=0.0),
+    "corner_notch": partial(pair, name="CORNER_NOTCH", corner=0.005),
     "open_edge": partial(open_edge, name="OPEN_EDGE"),
     "open_edge_pair": partial(abutted, name="OPEN_EDGE_PAIR"),
     "nmos_in_ntap": partial(nmos_in_ntap, name="NMOS_IN_NTAP"),
@@ -259,6 +296,11 @@ CASES = {
     "far_near": partial(far_devices, name="FAR_NEAR", distances=[1.35, 1.25], hole_height=3.0),
     "diagonal": partial(diagonal, name="DIAGONAL"),
     "uncontacted": partial(uncontacted, name="UNCONTACTED"),
+    "between_strips": partial(between_strips, name="BETWEEN_STRIPS"),
+    "between_strips_mirrored": partial(between_strips, name="BETWEEN_STRIPS_MIRRORED", left=0.3, right=0.2),
+    "cap_inside": partial(tap_above, name="CAP_INSIDE", distance=4.795),
+    "cap_outside": partial(tap_above, name="CAP_OUTSIDE", distance=4.805),
+    "beyond_cap": partial(tap_above, name="BEYOND_CAP", distance=6.0),
     "bare_well": partial(bare_well, name="BARE_WELL"),
     "supply_vdd": partial(pair, name="SUPPLY_VDD", ptap_port="VDD"),
     "supply_vss": partial(pair, name="SUPPLY_VSS", ptap_port="VSS"),

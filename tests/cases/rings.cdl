@@ -32,6 +32,17 @@ MN0 DN GN VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP0 DP GP VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 .ENDS
 
+* Both rings lose a corner square, down to a point or to a strip one grid step wide
+.SUBCKT CORNER_POINT VDD VSS
+MN0 DN GN VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP0 DP GP VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+.ENDS
+
+.SUBCKT CORNER_NOTCH VDD VSS
+MN0 DN GN VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP0 DP GP VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+.ENDS
+
 .SUBCKT OPEN_EDGE VSS
 MN0 DN GN VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 .ENDS
