@@ -1,5 +1,8 @@
 import argparse
+import json
 import re
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,19 +14,12 @@ OPTIONAL_KEYS = ("rules",)
 DIRECTIONS = ("input", "output", "inout", "feedthru")
 SUPPLY_USES = ("POWER", "GROUND")
 
-# top-level DEF statements that carry nothing we compare
-PASSED_STATEMENTS = {"VERSION", "DIVIDERCHAR", "BUSBITCHARS", "UNITS", "DIEAREA", "ROW", "TRACKS", "GCELLGRID",
-                     "HISTORY", "TECHNOLOGY", "NAMESCASESENSITIVE", "COMPONENTMASKSHIFT"}
-
-# sections headed by their entry count
-COUNTED_SECTIONS = {"VIAS", "STYLES", "NONDEFAULTRULES", "REGIONS", "COMPONENTS", "PINS", "PINPROPERTIES",
-                    "BLOCKAGES", "SLOTS", "FILLS", "SPECIALNETS", "NETS", "SCANCHAINS", "GROUPS"}
-REQUIRED_SECTIONS = ("COMPONENTS", "NETS")
-STARTS = PASSED_STATEMENTS | COUNTED_SECTIONS | {"DESIGN", "PROPERTYDEFINITIONS"}
-
-# A backslash escapes the next character, and a lone one at the end of a line stays in its token
-TOKEN = re.compile(r'"[^"]*"|(?:\\.?|[^\s\\])+')
+# OPENDB READER
+RECORDER = Path(__file__).with_name("odb_record.py")
+TAG = "odb-record "        # marks a record line among OpenDB's own messages
+TIMEOUT = 600              # seconds for one openroad run
 ESCAPE = re.compile(r"\\(.)")
+STACK_FRAME = re.compile(r"\d+# ")
 
 
 class NetlistError(ValueError):
@@ -44,8 +40,9 @@ class Listing:
 
 @dataclass(frozen=True)
 class Pin:
-    net: str
-    direction: str | None    # lower case, None when the DEF gives none
+    net: str | None
+    direction: str           # lower case
+    use: str                 # SIGNAL, POWER, GROUND and so on
     special: bool
 
 
@@ -55,10 +52,10 @@ class Design:
     name: str
     components: dict         # instance to master
     pins: dict               # port to Pin
-    nets: dict               # every NETS entry to a frozenset of its connections
-    uses: dict               # every NETS entry to its USE, SIGNAL when not given
+    nets: dict               # every net to a frozenset of its connections
+    uses: dict               # every net to its signal type
     special_nets: tuple
-    rules: dict              # NETS entry to its NONDEFAULTRULE, where it has one
+    rules: dict              # net to its non-default rule, where it has one
 
     def supplies(self):
         return set(self.special_nets) | {net for net, use in self.uses.items() if use in SUPPLY_USES}
@@ -69,7 +66,8 @@ class Design:
 
     def signal_ports(self):
         supplies = self.supplies()
-        return {name: pin for name, pin in self.pins.items() if not pin.special and pin.net not in supplies}
+        return {name: pin for name, pin in self.pins.items()
+                if not pin.special and pin.use not in SUPPLY_USES and pin.net not in supplies}
 
 
 # GENERATOR LIST
@@ -168,244 +166,159 @@ def read_list(path):
     return Listing(path, design, supplies, physical, dict(ports), dict(instances), nets, rules)
 
 
-# DEF TOKENS AND STATEMENTS
+# OPENDB RECORDS
+# OpenDB keeps the backslashes of a name that a DEF escapes (v_1\[0\]), while the list has none
 def unescape(name):
     return ESCAPE.sub(r"\1", name)
 
 
-def tokens(text):
-    for number, line in enumerate(text.splitlines(), 1):
-        for match in TOKEN.finditer(line):
-            token = match.group()
-            if token.startswith("#"):
-                break
-            yield token, number
+def reason(result):
+    """The most telling line of a failed openroad run."""
+    errors = [line.strip() for line in result.stderr.splitlines() if line.strip()]
+    thrown = [line.split("what():", 1)[1].strip() for line in errors if "what():" in line]
+    logged = [line.strip() for line in result.stdout.splitlines() if line.startswith("[ERROR")]
+    plain = [line for line in errors if not STACK_FRAME.match(line) and line != "Stack trace:"]
+    for lines in (thrown, logged, plain):
+        if lines:
+            return lines[-1]
+    return "it printed no message"
 
 
-def statements(text):
-    """Yields (words, first line, complete); END X and PROPERTYDEFINITIONS end without a semicolon."""
-    current = []
-    start = 0
-    for token, number in tokens(text):
-        if not current:
-            start = number
-        if token == ";":
-            yield current, start, True
-            current = []
-            continue
-        current.append(token)
-        if current == ["PROPERTYDEFINITIONS"] or (current[0] == "END" and len(current) == 2):
-            yield current, start, True
-            current = []
-    if current:
-        yield current, start, False
-
-
-def fail(path, line, problem):
-    raise NetlistError(f"{path}: line {line}: {problem}")
-
-
-def shown(words, limit=6):
-    text = " ".join(words[:limit])
-    return text + " ..." if len(words) > limit else text
-
-
-def section(path, stream, header, line):
-    name = header[0]
-    if len(header) != 2 or not header[1].isdigit():
-        fail(path, line, f"cannot parse the {name} header: {shown(header)}")
-    entries = []
-    for words, number, complete in stream:
-        if words == ["END", name]:
-            break
-        if not complete:
-            raise NetlistError(f"{path}: {name} (line {line}) has no END {name}, "
-                               f"and the file ends inside a statement at line {number}")
-        if words and (words[0] in STARTS or words[0] == "END"):
-            raise NetlistError(f"{path}: {name} (line {line}) has no END {name} before line {number}")
-        if not words or words[0] != "-" or len(words) < 2:
-            fail(path, number, f"cannot parse this {name} entry: {shown(words)}")
-        entries.append((words, number))
-    else:
-        raise NetlistError(f"{path}: {name} (line {line}) has no END {name}")
-    if len(entries) != int(header[1]):
-        fail(path, line, f"the {name} header announces {header[1]} entries, but the section holds {len(entries)}")
-    return entries
-
-
-def uncounted_section(path, stream, name, line):
-    for words, number, complete in stream:
-        if words == ["END", name]:
-            return
-        if not complete:
-            break
-    raise NetlistError(f"{path}: {name} (line {line}) has no END {name}")
-
-
-def options(path, line, words):
-    """Splits '+ KEY value ...' groups outside parentheses."""
-    if words and words[0] != "+":
-        fail(path, line, f"cannot parse {shown(words)}")
-    groups = []
-    depth = 0
-    for token in words:
-        if token == "+" and depth == 0:
-            groups.append([])
-            continue
-        depth += {"(": 1, ")": -1}.get(token, 0)
-        if depth < 0:
-            fail(path, line, f"unbalanced parentheses in {shown(words)}")
-        groups[-1].append(token)
-    if depth:
-        fail(path, line, f"unbalanced parentheses in {shown(words)}")
-    return groups
-
-
-def option(groups, key):
-    values = [group[1:] for group in groups if group and group[0] == key]
-    return values[0] if values else None
-
-
-# DEF SECTIONS
-def read_components(path, entries):
-    components = {}
-    for words, line in entries:
-        if len(words) < 3 or words[2] in ("+", "(", ")"):
-            fail(path, line, f"cannot parse this component: {shown(words)}")
-        options(path, line, words[3:])
-        name = unescape(words[1])
-        if name in components:
-            fail(path, line, f"component {name} is named twice")
-        components[name] = unescape(words[2])
-    return components
-
-
-def read_pins(path, entries):
-    pins = {}
-    for words, line in entries:
-        name = unescape(words[1])
-        groups = options(path, line, words[2:])
-        net = option(groups, "NET")
-        direction = option(groups, "DIRECTION")
-        if net is None or len(net) != 1:
-            fail(path, line, f"pin {name} has no + NET")
-        if direction is not None and (len(direction) != 1 or direction[0].lower() not in DIRECTIONS):
-            fail(path, line, f"pin {name} has the unknown direction {' '.join(direction)}")
-        if name in pins:
-            fail(path, line, f"pin {name} is named twice")
-        special = any(group == ["SPECIAL"] for group in groups)
-        pins[name] = Pin(unescape(net[0]), direction[0].lower() if direction else None, special)
-    return pins
-
-
-def read_nets(path, entries):
-    nets = {}
-    uses = {}
-    rules = {}
-    for words, line in entries:
-        name = unescape(words[1])
-        if name == "MUSTJOIN":
-            fail(path, line, "MUSTJOIN nets are not read")
-        if name in nets:
-            fail(path, line, f"net {name} is named twice")
-
-        # connections stop at the first + outside parentheses, and routing follows
-        connections = set()
-        index = 2
-        while index < len(words) and words[index] == "(":
-            close = words.index(")", index) if ")" in words[index:] else None
-            inner = words[index + 1:close] if close else []
-            if len(inner) != 2 and inner[2:] != ["+", "SYNTHESIZED"]:
-                fail(path, line, f"cannot parse a connection of net {name}: {shown(words[index:])}")
-            connection = f"{unescape(inner[0])} {unescape(inner[1])}"
-            if connection in connections:
-                fail(path, line, f"net {name} names {connection} twice")
-            connections.add(connection)
-            index = close + 1
-
-        groups = options(path, line, words[index:])
-        use = option(groups, "USE")
-        rule = option(groups, "NONDEFAULTRULE")
-        if rule is not None and len(rule) != 1:
-            fail(path, line, f"net {name} has a NONDEFAULTRULE that is not one name")
-        nets[name] = frozenset(connections)
-        uses[name] = use[0] if use else "SIGNAL"
-        if rule:
-            rules[name] = unescape(rule[0])
-    return nets, uses, rules
-
-
-def read_special_nets(path, entries):
-    names = []
-    for words, line in entries:
-        name = unescape(words[1])
-        if name in names:
-            fail(path, line, f"special net {name} is named twice")
-        names.append(name)
-    return tuple(names)
-
-
-def check_references(path, components, pins, nets, special_nets):
-    for net, connections in nets.items():
-        for connection in connections:
-            owner, terminal = connection.split(" ", 1)
-            if owner == "PIN" and terminal not in pins:
-                raise NetlistError(f"{path}: net {net} connects PIN {terminal}, which is not in PINS")
-            if owner not in ("PIN", "*") and owner not in components:
-                raise NetlistError(f"{path}: net {net} connects {owner}, which is not in COMPONENTS")
-    for name, pin in pins.items():
-        if pin.net not in nets and pin.net not in special_nets:
-            raise NetlistError(f"{path}: pin {name} names net {pin.net}, which is in neither NETS nor SPECIALNETS")
-
-
-def read_def(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such DEF file")
+def run_openroad(paths):
+    """The records of the ODB files, in their order."""
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        raise NetlistError(f"{paths[0]}: cannot be read, because openroad is not on PATH")
+    command = [openroad, "-python", "-exit", "-no_init", "-no_splash", str(RECORDER)]
+    command += [str(path.absolute()) for path in paths]
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"{path}: cannot be read: {error}") from None
+        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                                timeout=TIMEOUT, check=False)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"{paths[0]}: openroad did not finish reading within {TIMEOUT} s") from None
+    except OSError as error:
+        raise NetlistError(f"{paths[0]}: cannot start openroad: {error}") from None
 
-    name = None
-    sections = {}
-    finished = False
-    stream = statements(text)
-    for words, line, complete in stream:
-        if not complete:
-            fail(path, line, f"the file ends inside a statement: {shown(words)}")
-        if finished:
-            fail(path, line, f"{shown(words)} follows END DESIGN")
-        keyword = words[0] if words else ""
-        if words == ["END", "DESIGN"]:
-            finished = True
-        elif keyword == "DESIGN":
-            if name is not None or len(words) != 2:
-                fail(path, line, f"cannot parse {shown(words)}")
-            name = unescape(words[1])
-        elif keyword in COUNTED_SECTIONS:
-            if keyword in sections:
-                fail(path, line, f"a second {keyword} section")
-            sections[keyword] = section(path, stream, words, line)
-        elif keyword == "PROPERTYDEFINITIONS" and len(words) == 1:
-            uncounted_section(path, stream, keyword, line)
-        elif keyword not in PASSED_STATEMENTS:
-            fail(path, line, f"cannot parse {shown(words) or 'an empty statement'}")
+    records = []
+    for line in result.stdout.splitlines():
+        if line.startswith(TAG):
+            path = paths[min(len(records), len(paths) - 1)]
+            try:
+                records.append(json.loads(line[len(TAG):]))
+            except json.JSONDecodeError as error:
+                raise NetlistError(f"{path}: openroad printed a garbled record: {error}") from None
 
-    if not finished:
-        raise NetlistError(f"{path}: no END DESIGN")
-    if name is None:
-        raise NetlistError(f"{path}: no DESIGN statement")
-    for keyword in REQUIRED_SECTIONS:
-        if keyword not in sections:
-            raise NetlistError(f"{path}: no {keyword} section")
+    # OpenDB aborts the whole process on the first file that it cannot read, so the file that
+    # failed is the one after the last record
+    if result.returncode != 0:
+        path = paths[min(len(records), len(paths) - 1)]
+        ended = f"signal {-result.returncode}" if result.returncode < 0 else f"exit {result.returncode}"
+        raise NetlistError(f"{path}: openroad failed to read it ({ended}): {reason(result)}")
+    if len(records) < len(paths):
+        raise NetlistError(f"{paths[len(records)]}: openroad printed no record for it")
+    if len(records) > len(paths):
+        raise NetlistError(f"{paths[0]}: openroad printed {len(records)} records for {len(paths)} files")
+    return records
 
-    components = read_components(path, sections["COMPONENTS"])
-    pins = read_pins(path, sections.get("PINS", []))
-    nets, uses, rules = read_nets(path, sections["NETS"])
-    special_nets = read_special_nets(path, sections.get("SPECIALNETS", []))
-    check_references(path, components, pins, nets, special_nets)
-    return Design(path, name, components, pins, nets, uses, special_nets, rules)
+
+def garbled(path, problem):
+    raise NetlistError(f"{path}: openroad's record is garbled: {problem}")
+
+
+def expect(path, value, kind, where):
+    if kind is dict:
+        if isinstance(value, dict) and all(isinstance(key, str) and key for key in value):
+            return value
+    elif isinstance(value, kind) and value != "":
+        return value
+    garbled(path, f"{where} is {value!r}")
+
+
+def fields(path, value, keys, where):
+    expect(path, value, dict, where)
+    if set(value) != set(keys):
+        garbled(path, f"{where} has the keys {', '.join(sorted(value))}, not {', '.join(keys)}")
+    return value
+
+
+def unescaped(path, names, what):
+    """Each name to its form without escapes, refusing two names that become one."""
+    seen = {}
+    for name in names:
+        plain = unescape(name)
+        if plain in seen:
+            raise NetlistError(f"{path}: the {what} {seen[plain]} and {name} are both {plain} without escapes")
+        seen[plain] = name
+    return {name: plain for plain, name in seen.items()}
+
+
+def design_from_record(path, record):
+    expect(path, record, dict, "the record")
+    if record.get("path") != str(path.absolute()):
+        garbled(path, f"it is of {record.get('path')!r}")
+    if "block" in record and record["block"] is None:
+        raise NetlistError(f"{path}: the ODB holds no block")
+    fields(path, record, ("path", "block", "instances", "ports", "nets"), "the record")
+
+    name = unescape(expect(path, record["block"], str, "the block name"))
+
+    # instances
+    placed = expect(path, record["instances"], dict, "the instances")
+    instance_names = unescaped(path, placed, "instances")
+    components = {instance_names[instance]: expect(path, master, str, f"the master of {instance}")
+                  for instance, master in placed.items()}
+
+    # nets
+    entries = expect(path, record["nets"], dict, "the nets")
+    net_names = unescaped(path, entries, "nets")
+    nets, uses, rules, special_nets = {}, {}, {}, []
+    for net, entry in entries.items():
+        where = f"net {net}"
+        fields(path, entry, ("connections", "use", "special", "rule"), where)
+        connections = set()
+        for connection in expect(path, entry["connections"], list, f"the connections of {where}"):
+            if (not isinstance(connection, list) or len(connection) != 2
+                    or not all(isinstance(part, str) and part for part in connection)):
+                garbled(path, f"{where} has the connection {connection!r}")
+            connections.add(" ".join(unescape(part) for part in connection))
+        plain = net_names[net]
+        nets[plain] = frozenset(connections)
+        uses[plain] = expect(path, entry["use"], str, f"the use of {where}")
+        if expect(path, entry["special"], bool, f"the special flag of {where}"):
+            special_nets.append(plain)
+        if entry["rule"] is not None:
+            rules[plain] = expect(path, entry["rule"], str, f"the rule of {where}")
+
+    # ports
+    terms = expect(path, record["ports"], dict, "the ports")
+    port_names = unescaped(path, terms, "ports")
+    pins = {}
+    for port, entry in terms.items():
+        where = f"port {port}"
+        fields(path, entry, ("net", "direction", "use", "special"), where)
+        net = entry["net"]
+        if net is not None and expect(path, net, str, f"the net of {where}") not in entries:
+            garbled(path, f"{where} names net {net}, which the record does not hold")
+        direction = expect(path, entry["direction"], str, f"the direction of {where}").lower()
+        if direction not in DIRECTIONS:
+            garbled(path, f"{where} has the direction {entry['direction']!r}")
+        use = expect(path, entry["use"], str, f"the use of {where}")
+        special = expect(path, entry["special"], bool, f"the special flag of {where}")
+        pins[port_names[port]] = Pin(net_names.get(net), direction, use, special)
+    return Design(path, name, components, pins, nets, uses, tuple(special_nets), rules)
+
+
+def read_odbs(paths):
+    """One Design for each ODB, all read by one openroad process."""
+    paths = [Path(path) for path in paths]
+    for path in paths:
+        if not path.is_file():
+            raise NetlistError(f"{path}: no such ODB file")
+    return [design_from_record(path, record) for path, record in zip(paths, run_openroad(paths))]
+
+
+def read_odb(path):
+    return read_odbs([path])[0]
 
 
 # COMPARISON
@@ -416,18 +329,18 @@ def article(word):
 def compare(listing, design):
     differences = []
     if design.name != listing.design:
-        differences.append(f"the DEF is of design {design.name}, the list of {listing.design}")
+        differences.append(f"the ODB is of design {design.name}, the list of {listing.design}")
 
     # instances
     for instance, master in sorted(listing.instances.items()):
         placed = design.components.get(instance)
         if placed is None:
-            differences.append(f"instance {instance} ({master}) is missing from the DEF")
+            differences.append(f"instance {instance} ({master}) is missing from the ODB")
         elif placed != master:
-            differences.append(f"instance {instance} is {master} in the list but {placed} in the DEF")
+            differences.append(f"instance {instance} is {master} in the list but {placed} in the ODB")
     for instance, master in sorted(design.components.items()):
         if instance not in listing.instances and master not in listing.physical:
-            differences.append(f"instance {instance} ({master}) is in the DEF but not in the list")
+            differences.append(f"instance {instance} ({master}) is in the ODB but not in the list")
 
     # signal nets
     placed_nets = design.signal_nets()
@@ -443,11 +356,11 @@ def compare(listing, design):
     for net in list(missing):
         renamed = [other for other in added if listing.nets[net] and placed_nets[other] == listing.nets[net]]
         if renamed:
-            differences.append(f"net {net} is named {renamed[0]} in the DEF")
+            differences.append(f"net {net} is named {renamed[0]} in the ODB")
             missing.remove(net)
             added.remove(renamed[0])
-    differences += [f"net {net} is missing from the DEF" for net in missing]
-    differences += [f"signal net {net} is in the DEF but not in the list" for net in added]
+    differences += [f"net {net} is missing from the ODB" for net in missing]
+    differences += [f"signal net {net} is in the ODB but not in the list" for net in added]
     for net in sorted(set(listing.nets) & set(placed_nets)):
         for connection in sorted(placed_nets[net] - listing.nets[net]):
             differences.append(f"net {net} has the extra connection {connection}")
@@ -459,16 +372,13 @@ def compare(listing, design):
     for port, direction in sorted(listing.ports.items()):
         pin = placed_ports.get(port)
         if pin is None:
-            differences.append(f"port {port} is missing from the DEF")
-        elif pin.direction is None:
-            differences.append(f"port {port} has no direction in the DEF "
-                               f"but is {article(direction)} {direction} in the list")
+            differences.append(f"port {port} is missing from the ODB")
         elif pin.direction != direction:
-            differences.append(f"port {port} is {article(pin.direction)} {pin.direction} in the DEF "
+            differences.append(f"port {port} is {article(pin.direction)} {pin.direction} in the ODB "
                                f"but {article(direction)} {direction} in the list")
     for port, pin in sorted(placed_ports.items()):
         if port not in listing.ports:
-            differences.append(f"port {port} is in the DEF but not in the list")
+            differences.append(f"port {port} is in the ODB but not in the list")
         elif f"PIN {port}" not in design.nets.get(pin.net, ()):
             differences.append(f"port {port} names net {pin.net}, which does not connect PIN {port}")
 
@@ -477,7 +387,7 @@ def compare(listing, design):
         wanted, placed = listing.rules.get(net), design.rules.get(net)
         if wanted != placed:
             differences.append(f"net {net} carries {f'the rule {placed}' if placed else 'no non-default rule'} "
-                               f"in the DEF but {f'the rule {wanted}' if wanted else 'none'} in the list")
+                               f"in the ODB but {f'the rule {wanted}' if wanted else 'none'} in the list")
 
     # supplies
     placed_supplies = design.supplies()
@@ -485,7 +395,7 @@ def compare(listing, design):
         differences.append(f"supply net {net} is not one of the list's supplies ({', '.join(listing.supplies)})")
     for net in listing.supplies:
         if net not in placed_supplies:
-            differences.append(f"supply {net} is in neither SPECIALNETS nor NETS")
+            differences.append(f"supply {net} is not a net of the ODB")
     return differences
 
 
@@ -503,13 +413,13 @@ def summary(listing, design):
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pulse_warden.block.netlist",
-                                     description="Compare the final DEF of a routed block with the generator's list")
+                                     description="Compare the final ODB of a routed block with the generator's list")
     parser.add_argument("--list", required=True, help="the generator's list of the block (TOML)")
-    parser.add_argument("--def", required=True, dest="def_file", help="final DEF of the flow (6_final.def)")
+    parser.add_argument("--odb", required=True, help="final ODB of the flow (6_final.odb)")
     args = parser.parse_args(argv)
     try:
         listing = read_list(args.list)
-        design = read_def(args.def_file)
+        design = read_odb(args.odb)
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

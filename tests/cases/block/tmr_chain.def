@@ -17,14 +17,18 @@ TRACKS Y 240 DO 42 STEP 480 LAYER Metal4 ;
 GCELLGRID X 0 DO 3 STEP 15120 ;
 GCELLGRID Y 0 DO 2 STEP 15120 ;
 VIAS 3 ;
-    - via1_1600x440 + VIARULE Via1Array-0 + CUTSIZE 190 190 + LAYERS Metal1 Via1 Metal2 + CUTSPACING 220 220 + ENCLOSURE 10 125 50 5 + ROWCOL 1 4 ;
-    - via2_1600x440 + VIARULE Via2Array-0 + CUTSIZE 190 190 + LAYERS Metal2 Via2 Metal3 + CUTSPACING 220 220 + ENCLOSURE 10 125 50 5 + ROWCOL 1 4 ;
-    - via3_1600x440 + VIARULE Via3Array-0 + CUTSIZE 190 190 + LAYERS Metal3 Via3 Metal4 + CUTSPACING 220 220 + ENCLOSURE 10 125 50 5 + ROWCOL 1 4 ;
+    - via1_1600x440 + VIARULE via1Array + CUTSIZE 190 190 + LAYERS Metal1 Via1 Metal2 + CUTSPACING 220 220 + ENCLOSURE 10 125 50 5 + ROWCOL 1 4 ;
+    - via2_1600x440 + VIARULE via2Array + CUTSIZE 190 190 + LAYERS Metal2 Via2 Metal3 + CUTSPACING 220 220 + ENCLOSURE 10 125 50 5 + ROWCOL 1 4 ;
+    - via3_1600x440 + VIARULE via3Array + CUTSIZE 190 190 + LAYERS Metal3 Via3 Metal4 + CUTSPACING 220 220 + ENCLOSURE 10 125 50 5 + ROWCOL 1 4 ;
 END VIAS
 NONDEFAULTRULES 1 ;
     - sep
       + LAYER Metal2 WIDTH 200 SPACING 480
-      + LAYER Metal3 WIDTH 200 SPACING 480 ;
+      + LAYER Metal3 WIDTH 200 SPACING 480
+      + LAYER Metal1 WIDTH 160 SPACING 180
+      + LAYER Metal4 WIDTH 200 SPACING 480
+      + LAYER Metal5 WIDTH 200 SPACING 480
+      + LAYER TopMetal1 WIDTH 1640 SPACING 1640 ;
 END NONDEFAULTRULES
 COMPONENTS 19 ;
     - FILLER_0_49 FILL + SOURCE DIST + PLACED ( 25920 5040 ) N ;
@@ -85,12 +89,12 @@ SPECIALNETS 2 ;
 END SPECIALNETS
 NETS 11 ;
     - din ( PIN din ) ( u_1_inv_c A ) ( u_1_inv_b A ) ( u_1_inv_a A ) + USE SIGNAL
-      + ROUTED Metal2 ( 4080 350 ) ( * 7200 ) M2_M1_via
-      NEW Metal3 ( 4080 7200 ) ( 14400 * ) M3_M2_via
-      NEW Metal2 ( 9360 7200 ) M2_M1_via
-      NEW Metal2 ( 14400 7200 ) M2_M1_via ;
+      + ROUTED Metal2 ( 4080 350 ) ( * 7200 ) Via1_XX
+      NEW Metal3 ( 4080 7200 ) ( 14400 * ) Via2_XX
+      NEW Metal2 ( 9360 7200 ) Via1_XX
+      NEW Metal2 ( 14400 7200 ) Via1_XX ;
     - dout ( PIN dout ) ( u_out_vote X ) + USE SIGNAL
-      + ROUTED Metal2 ( 22560 7680 ) ( * 19810 ) M2_M1_via ;
+      + ROUTED Metal2 ( 22560 7680 ) ( * 19810 ) Via1_XX ;
     - n_1_a ( u_1_buf_a A ) ( u_1_inv_a Y ) + USE SIGNAL
       + ROUTED Metal1 ( 4560 6720 ) ( 5760 * ) ;
     - n_1_b ( u_1_buf_b A ) ( u_1_inv_b Y ) + USE SIGNAL
@@ -98,34 +102,34 @@ NETS 11 ;
     - n_1_c ( u_1_buf_c A ) ( u_1_inv_c Y ) + USE SIGNAL
       + ROUTED Metal1 ( 15120 6720 ) ( 16320 * ) ;
     - v_1\[0\] ( u_out_vote A ) ( u_1_vote_a X ) + USE SIGNAL
-      + ROUTED Metal2 ( 9360 12000 ) ( * 8160 ) M2_M1_via
-      NEW Metal3 ( 9360 8160 ) ( 19680 * ) M3_M2_via
-      NEW Metal2 ( 19680 8160 ) M2_M1_via ;
+      + ROUTED Metal2 ( 9360 12000 ) ( * 8160 ) Via1_XX
+      NEW Metal3 ( 9360 8160 ) ( 19680 * ) Via2_XX
+      NEW Metal2 ( 19680 8160 ) Via1_XX ;
     - v_1\[1\] ( u_out_vote B ) ( u_1_vote_b X ) + USE SIGNAL
-      + ROUTED Metal2 ( 16080 12000 ) ( * 8640 ) M2_M1_via
-      NEW Metal3 ( 16080 8640 ) ( 20640 * ) M3_M2_via
-      NEW Metal2 ( 20640 8640 ) M2_M1_via ;
+      + ROUTED Metal2 ( 16080 12000 ) ( * 8640 ) Via1_XX
+      NEW Metal3 ( 16080 8640 ) ( 20640 * ) Via2_XX
+      NEW Metal2 ( 20640 8640 ) Via1_XX ;
     - v_1\[2\] ( u_out_vote C ) ( u_1_vote_c X ) + USE SIGNAL
-      + ROUTED Metal2 ( 22800 12000 ) ( * 9120 ) M2_M1_via
-      NEW Metal3 ( 21600 9120 ) ( 22800 * ) M3_M2_via
-      NEW Metal2 ( 21600 9120 ) M2_M1_via ;
+      + ROUTED Metal2 ( 22800 12000 ) ( * 9120 ) Via1_XX
+      NEW Metal3 ( 21600 9120 ) ( 22800 * ) Via2_XX
+      NEW Metal2 ( 21600 9120 ) Via1_XX ;
     - x_1_a ( u_1_vote_c A ) ( u_1_vote_b A ) ( u_1_vote_a A ) ( u_1_buf_a X ) + USE SIGNAL + NONDEFAULTRULE sep
-      + ROUTED Metal2 ( 7440 6720 ) ( * 11520 ) M2_M1_via
-      NEW Metal3 ( 4080 11520 ) ( 17520 * ) M3_M2_via
-      NEW Metal2 ( 4080 11520 ) M2_M1_via
-      NEW Metal2 ( 10800 11520 ) M2_M1_via
-      NEW Metal2 ( 17520 11520 ) M2_M1_via ;
+      + ROUTED Metal2 ( 7440 6720 ) ( * 11520 ) Via1_XX
+      NEW Metal3 ( 4080 11520 ) ( 17520 * ) Via2_XX
+      NEW Metal2 ( 4080 11520 ) Via1_XX
+      NEW Metal2 ( 10800 11520 ) Via1_XX
+      NEW Metal2 ( 17520 11520 ) Via1_XX ;
     - x_1_b ( u_1_vote_c B ) ( u_1_vote_b B ) ( u_1_vote_a B ) ( u_1_buf_b X ) + USE SIGNAL
-      + ROUTED Metal2 ( 12720 6720 ) ( * 12480 ) M2_M1_via
-      NEW Metal3 ( 5040 12480 ) ( 18480 * ) M3_M2_via
-      NEW Metal2 ( 5040 12480 ) M2_M1_via
-      NEW Metal2 ( 11760 12480 ) M2_M1_via
-      NEW Metal2 ( 18480 12480 ) M2_M1_via ;
+      + ROUTED Metal2 ( 12720 6720 ) ( * 12480 ) Via1_XX
+      NEW Metal3 ( 5040 12480 ) ( 18480 * ) Via2_XX
+      NEW Metal2 ( 5040 12480 ) Via1_XX
+      NEW Metal2 ( 11760 12480 ) Via1_XX
+      NEW Metal2 ( 18480 12480 ) Via1_XX ;
     - x_1_c ( u_1_vote_c C ) ( u_1_vote_b C ) ( u_1_vote_a C ) ( u_1_buf_c X ) + USE SIGNAL
-      + ROUTED Metal2 ( 18000 6720 ) ( * 13440 ) M2_M1_via
-      NEW Metal3 ( 6000 13440 ) ( 19440 * ) M3_M2_via
-      NEW Metal2 ( 6000 13440 ) M2_M1_via
-      NEW Metal2 ( 12720 13440 ) M2_M1_via
-      NEW Metal2 ( 19440 13440 ) M2_M1_via ;
+      + ROUTED Metal2 ( 18000 6720 ) ( * 13440 ) Via1_XX
+      NEW Metal3 ( 6000 13440 ) ( 19440 * ) Via2_XX
+      NEW Metal2 ( 6000 13440 ) Via1_XX
+      NEW Metal2 ( 12720 13440 ) Via1_XX
+      NEW Metal2 ( 19440 13440 ) Via1_XX ;
 END NETS
 END DESIGN
