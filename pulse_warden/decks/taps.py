@@ -24,13 +24,20 @@ def circle(radius):
 
 
 def covered(active, taps, radius):
+    """Whether taps grown by the circle of radius cover active.
+
+    Only a tap within radius of the active can cover a point of it, so the taps are clipped to the
+    active's box grown by radius first, which keeps each Minkowski sum small as the bracket closes.
+    """
+    box = active.bbox().enlarged(radius, radius)
+    near = taps.clipped(box)
     if radius <= 0:
-        return (active - taps).is_empty()
-    return (active - taps.minkowski_sum(circle(radius))).is_empty()
+        return (active - near).is_empty()
+    return (active - near.minkowski_sum(circle(radius))).is_empty()
 
 
 def farthest(active, taps, cap):
-    """Upper bound in dbu of the largest distance from a point of active to taps, None past cap.
+    """Upper bound in dbu of the largest distance from a point of active to taps (an Index), None past cap.
 
     The inscribed 64-gon, with its vertices rounded inward, reads a distance at most 0.12% and about
     two dbu long, and the bracket's upper end is returned, so the error is always toward a longer distance.
@@ -104,12 +111,12 @@ def check(layers, cell, table):
                     [polygon.to_dtype(layers.dbu) for polygon in well.each()], NO_TAP))
                 continue
 
-            # Taps beyond the window are left out. Every point of the active lies at least the cap
-            # inside the window, so a distance up to the cap is the same as against every tap.
+            # Taps beyond the window, the active's box grown by the cap, are left out. Every point of
+            # the active lies at least the cap inside it, so a distance up to the cap is the same as
+            # against every tap of the well.
             near = Index(taps)
             for polygon in inside.each():
-                window = polygon.bbox().enlarged(cap, cap)
-                distance = farthest(db.Region(polygon), near.clipped(window), cap)
+                distance = farthest(db.Region(polygon), near, cap)
                 if distance is None:
                     over += 1
                     result.findings.append(Finding(
