@@ -7,10 +7,16 @@ DECK_CODE := $(wildcard pulse_warden/*.py pulse_warden/decks/*.py)
 DECK_CELLS ?= $(CELLS)
 DECK_REPORTS = $(foreach deck,rings supply taps,$(DECK_CELLS:%=build/reports/cells/%/$(deck).json))
 CHECK = $(PYTHON) -m pulse_warden.cli check
-KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+# The scripts and tools below read these from the environment, so the defaults are exported too.
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT FLOW_HOME PYTHON_EXE
 
 .SECONDEXPANSION:
-.PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report block qcrit signoff test pending clean
+.PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report bench-decks block qcrit signoff test pending clean
 
 all: views
 
@@ -103,12 +109,15 @@ build/reports/kit/sg13g2_stdcell.txt: $(RULES) $(DECK_CODE)
 update-kit-report: kit-report
 	cp build/reports/kit/sg13g2_stdcell.txt doc/reports/
 
+# BENCH OF THE DECKS
+bench-decks:
+	$(PYTHON) scripts/bench_decks.py --out build/bench $(if $(BENCH_GAP),--gap $(BENCH_GAP))
+
 # ROUTED BLOCK
 BLOCK := tmr_chain
 BLOCK_SOURCE := block/$(BLOCK)
 BLOCK_RUN := build/block/$(BLOCK)
 BLOCK_FINAL := $(addprefix $(BLOCK_RUN)/6_final.,odb def gds v)
-FLOW_HOME ?= /opt/orfs/flow
 OR_SEED := 1
 PLATFORM := build/platform/hlib/config.mk
 
@@ -129,7 +138,7 @@ $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tc
 	  tail -n 40 $(BLOCK_RUN)/flow.log; echo "block: the flow failed, see $(BLOCK_RUN)/flow.log"; exit 1; fi; \
 	echo "block: the flow took $$(( $$(date +%s) - began )) s on $$(nproc) cores (OR_SEED $(OR_SEED))"
 	$(PYTHON) -m pulse_warden.block.netlist --list $(BLOCK_SOURCE)/$(BLOCK).list.toml \
-	    --def $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.def
+	    --odb $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb
 	cp $(addprefix $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.,odb def gds v) $(BLOCK_RUN)/
 
 # NOT BUILT YET

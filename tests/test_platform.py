@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -68,3 +69,20 @@ def test_truncated_lef_stops(platform, tmp_path):
         (tmp_path / f"{name}.lef").write_text(text.replace("END LIBRARY", "") if name == "HBUF_X2" else text)
     with pytest.raises(platform.PlatformError, match="HBUF_X2.lef: does not end with END LIBRARY"):
         platform.merged_lef(tmp_path, CELLS)
+
+
+# MAKEFILE DEFAULTS
+# A shell without these must still hand the Makefile's defaults to the scripts it runs.
+DEFAULTS = {"FLOW_HOME": "/opt/orfs/flow", "PDK_ROOT": "/opt/pdk", "PYTHON_EXE": "/opt/eda/bin/python3"}
+
+
+@pytest.mark.parametrize("name", DEFAULTS)
+def test_makefile_exports_its_default(tmp_path, name):
+    probe = tmp_path / "probe.mk"
+    probe.write_text(f"probe:\n\t@printenv {name}\n")
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in (*DEFAULTS, "MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    result = subprocess.run(["make", "-s", "-f", "Makefile", "-f", str(probe), "PYTHON=python3", "probe"],
+                            cwd=REPO, env=environment, capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == DEFAULTS[name]
