@@ -5,7 +5,8 @@ Each row is a failing case found against the plan, with what was done about it a
 Rows 1 to 12 come from the first review of the plan, rows 13 to 16 from the second, rows 17 to 22
 were found while the template and the first five cells were drawn, rows 23 and 24 while the ring,
 supply and tap decks were built, row 25 while the cells were characterised and row 26 while tmr_chain
-was routed. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
+was routed. Rows 27 to 31 come from the review of the landed decks, block and set-up, row 29 being its
+finding D3. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +36,10 @@ was routed. Where nothing covers a row yet, its key in ``signoff/pending`` is na
      - ORFS removes the chain's buffers and adds nets that no group pattern matches.
      - serious
      - Flow settings that keep the netlist, dont_touch on every instance and net in the floorplan hook, no
-       tie insertion, and a net-list check of the final DEF that ``make block`` runs after the flow.
+       tie insertion, and a net-list check of the final ODB that ``make block`` runs after the flow.
      - ``make block`` on tmr_chain (the check's line "matches the generator's list", 28 instances, 29 nets);
        signoff routed (every row cell used as drawn); ``tests/test_block_netlist.py`` (a renamed net, an
-       added buffer and a removed instance each fail; a missing or truncated DEF fails);
+       added buffer and a removed instance each fail; a missing or truncated ODB fails);
        ``tests/test_block.py::test_flow_keeps_the_netlist``
    * - 4
      - The router runs the three copies of a voted net side by side into the voter.
@@ -183,3 +184,42 @@ was routed. Where nothing covers a row yet, its key in ``signoff/pending`` is na
      - The hook joins VDD and VSS with ``global_connect`` before it sets dont_touch.
      - signoff routed, lvs item (128 devices match); ``tests/test_block.py::test_every_instance_and_net_is_dont_touch``
        (the supplies are joined before the first dont_touch)
+   * - 27
+     - Two sides of a ring that meet only at a corner point were merged into one polygon with a hole, so
+       all 19 such rings in a random draw of ring faults on HINV_X1, HBUF_X2 and HMAJ3_X1 passed as closed.
+     - serious
+     - The rings deck merges tap Activ with minimum coherence, so the two sides stay apart and the ring
+       is open.
+     - ``tests/test_rings.py::test_sides_meeting_at_a_point_open_both_rings`` (CORNER_POINT, a ptap1 and an
+       ntap1 ring) and ``test_corner_notch_one_step_wide_keeps_rings_closed`` (CORNER_NOTCH, 5 nm left)
+   * - 28
+     - On the kit's 84 cells placed once each in one flat cell, the taps deck took 558 s on one core
+       against 111 s for the kit's ``run_drc.py``, because each active was measured against every
+       contacted tap of its well.
+     - minor
+     - Each active is measured inside a window of its box grown by four times TAP.a, against the taps of
+       its well found through a box tree and clipped to the window.
+     - ``make bench-decks`` (not part of CI, its ratio in the README); ``tests/test_taps.py`` (NEAR_NMOS,
+       FAR_NMOS, DIAGONAL and hlib read as before); the committed kit report, which signoff's rebuilt
+       check holds equal
+   * - 29
+     - A window grown until it holds the first tap reads 1.8 um for a 1.6 x 0.5 um PMOS between ntap
+       strips 0.2 and 0.3 um away, whose farthest point is 1.05 um from tap.
+     - serious
+     - One window for each active, of a fixed cap, inside which the figure is exact. An active with a
+       point past the cap is a finding with the outcome 'over the cap' and no figure.
+     - ``tests/test_taps.py::test_farthest_point_between_two_taps`` (both mirror images) and
+       ``test_one_step_inside_the_cap_has_a_figure`` and ``test_past_the_cap_has_no_figure``
+   * - 30
+     - The net-list check read the final DEF with about 500 lines of reader of our own, which refused
+       statements that the flow may write (BEGINEXT, MUSTJOIN).
+     - minor
+     - The check reads the final ODB through OpenDB (``openroad -python``). Our DEF reader is gone.
+     - ``tests/test_block_netlist.py`` (every change above, built from the DEF fixture through OpenDB; a
+       missing, truncated or foreign ODB and a failing openroad); ``make block`` on tmr_chain
+   * - 31
+     - The README's first command in a shell without FLOW_HOME stopped at the platform step, because the
+       Makefile's default did not reach the script.
+     - minor
+     - The Makefile gives PDK_ROOT and FLOW_HOME defaults and exports them.
+     - ``tests/test_platform.py::test_makefile_exports_its_default``

@@ -88,12 +88,13 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 
 | deck | rule | limit | method |
 | --- | --- | --- | --- |
-| rings | RING.a, RING.b | no opening | every NMOS active must lie inside a hole of a ptap ring, and every PMOS active inside a hole of an ntap ring, in the cell alone; the gate count of each kind must equal the CDL's fingers (ng times m) |
+| rings | RING.a, RING.b | no opening | tap Activ of each kind is merged with minimum coherence, so two sides that touch only at a corner point stay apart and leave the ring open; every NMOS active must lie inside a hole of a ptap ring, and every PMOS active inside a hole of an ntap ring, in the cell alone; the gate count of each kind must equal the CDL's fingers (ng times m) |
 | supply | RING.c | the side file's supply | the kit's LVS deck (`sg13g2.lvs`, deep mode, one KLayout process a cell) extracts and compares the cell, and the net of each tap polygon is read from its LVS database; it must carry the named port and no other supply |
-| taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by bisection over Minkowski sums with a 64-point circle |
+| taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by bisection over Minkowski sums with a 64-point circle, against the taps inside a window of the active's box grown by four times TAP.a (4.8 um) |
 
 Notes on the methods:
-- The 64-point circle is inscribed and its vertices are rounded toward the centre, and the bisection returns the upper end of its bracket. A distance is therefore read at most 0.12% and about 2 nm long, never short. A well with MOS actives and no contacted tap is a finding of its own, with no value.
+- The 64-point circle is inscribed and its vertices are rounded toward the centre, and the bisection returns the upper end of its bracket. A distance is therefore read at most 0.12% and about 2 nm long, never short. A well with MOS actives and no contacted tap is a finding of its own, with the outcome `no contacted tap` and no value.
+- Each active is measured against the contacted taps of its well that lie in its window, clipped to the window, and the taps are found through a box tree, so the deck's time grows with the number of actives. Every point of an active lies at least 4.8 um inside its window, so a distance up to that cap is the same as against every tap of the well. An active with a point farther than the cap from every tap in its window is a finding with the outcome `over the cap` and no value, and the cell's greatest distance leaves it out, with a note.
 - The kit's LVS deck purges every circuit that holds no device, so its database has no nets for TAP and FILL. For such a cell the supply deck extracts the tap nets with klayout.db itself (taps, wells, contacts, metals and their labels, connected as the kit connects them), and the report says so in a note.
 - Each cell is checked flat. Only the kit LVS of the supply deck runs in deep mode.
 - A deck that cannot read its GDS, CDL, side file or rule table, or that meets a layer the kit does not know, stops with exit 2 and leaves no report.
@@ -110,6 +111,17 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 ### The kit's cells
 
 `make kit-report` runs the three decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1).
+
+`make bench-decks` (`scripts/bench_decks.py`) weighs the cost of the decks against the kit's DRC on the same shapes. Every top cell of the kit's sg13g2_stdcell GDS is placed once, 5 um from its neighbours, in one flat cell `sg13g2_stdcell_flat`, and its CDL holds a copy of the kit's CDL and a top subcircuit with one instance of each cell. Both land in `build/bench/`. The rings deck, the taps deck and the kit's `run_drc.py` then run on that layout one after the other, each held to core 0 by `taskset`. `run_drc.py` keeps its default rule set and gets `--mp=1` and `--density_thr=1`, because the second sets the KLayout threads of all its decks and defaults to every core. The bench prints the wall and CPU time of each run, the deck counts and the DRC markers, and the ratio of the rings and taps CPU time to the kit DRC's, and writes the same lines to `build/bench/bench_decks.txt`. We take the ratio in CPU time because other jobs may share the core. The target is a ratio of at most 0.5. The deck counts must equal the totals of the committed kit report, and a failed run or a count that differs stops the bench with no ratio. The bench is not part of `make test`.
+
+The bench was run on 2026-12-20 with the decks of cfe8d0a, once as `make bench-decks` and once with the cells abutting (`scripts/bench_decks.py --gap 0 --core 1`). The taps deck of f55d443, before this repair, took 575 s of CPU on the layout with 5 um gaps, about 12 times the kit DRC.
+
+| placement | rings | taps | kit DRC | ratio |
+| --- | --- | --- | --- | --- |
+| 5 um apart (91.84 x 98.29 um) | 0.9 s | 11.8 s | 46.0 s | 0.275 |
+| abutting (46.14 x 52.68 um) | 0.8 s | 19.5 s | 42.7 s | 0.473 |
+
+Both runs read every count of the committed kit report. The taps deck takes longer on the abutting layout because more taps of the neighbouring cells lie inside each window.
 
 ## The routed block
 
@@ -135,7 +147,7 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 
 1. `pulse_warden.block.regions` checks the copy regions before anything is placed. The boxes must stay at least CRIT.a apart, and no straight line may pass within COL.a of all three. The collinear margin is the least, over all lines, of the largest distance from the line to a box. It is found by sampling the line's direction and refining, with a bound on the sampling error, and a result inside that bound fails as undecided.
 2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
-3. `pulse_warden.block.netlist` compares the final DEF with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_chain/`, where signoff reads them. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, and on a group net without its rule. TAP and FILL cells may be added. A missing, truncated or unreadable DEF is an error.
+3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_chain/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. TAP and FILL cells may be added. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
 
 signoff's routed check reads the final ODB and GDS named under `[routed]` in `signoff/hlib.toml`. It requires every row cell to be used as now drawn, and runs the kit's DRC and LVS on the block.
 
@@ -185,6 +197,7 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `decks` | the ring, supply and tap decks on every cell, into `build/reports/` |
 | `kit-report` | the decks on the kit's cells, into `build/reports/kit/` |
 | `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
+| `bench-decks` | times the rings and taps decks against the kit's DRC on the kit's cells placed flat, into `build/bench/` (`BENCH_GAP` sets the space between the cells, 5 um by default) |
 | `signoff` | the whole sign-off run |
 | `block` | the platform, the region check, the flow on tmr_chain and the net-list check, into `build/block/tmr_chain/` |
 | `qcrit` | not built yet; it stops with a message |
