@@ -21,7 +21,7 @@ import klayout.db as db  # noqa: E402
 import klayout.rdb as rdb  # noqa: E402
 
 from pulse_warden import cdl  # noqa: E402
-from pulse_warden.decks import report  # noqa: E402
+from pulse_warden.decks import layers, report  # noqa: E402
 
 KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
@@ -68,20 +68,6 @@ def kit_files(environ=os.environ):
 
 
 # PLACEMENT
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BenchError(f"{path}: cannot be read: {str(error).splitlines()[0]}") from None
-    if not list(layout.top_cells()):
-        raise BenchError(f"{path}: holds no cell")
-    return layout
-
-
 def shelves(sizes, gap):
     """Lower-left corners for boxes of the given (width, height), in rows about as long as the whole is high."""
     area = sum((width + gap) * (height + gap) for width, height in sizes)
@@ -151,7 +137,6 @@ class Run:
     wall: float
     cpu: float
     counts: list = field(default_factory=list)
-    failure: str | None = None
 
     def line(self):
         counts = "; ".join(self.counts)
@@ -276,13 +261,11 @@ def run_drc(kit, python, gds, out, core, top_name=TOP):
 
 # RESULT
 def result_lines(runs):
-    """A line a run and the ratio; a failed or missing run gives no ratio."""
+    """A line a run and the ratio; a missing run gives no ratio."""
     by_name = {run.name: run for run in runs}
     for name in ("rings", "taps", "kit DRC"):
         if name not in by_name:
             raise BenchError(f"no {name} run, so no ratio")
-        if by_name[name].failure:
-            raise BenchError(f"the {name} run failed ({by_name[name].failure}), so no ratio")
     rings, taps, drc = by_name["rings"], by_name["taps"], by_name["kit DRC"]
     if drc.cpu <= 0:
         raise BenchError(f"the kit DRC took {drc.cpu:g} s of CPU time, so no ratio")
@@ -311,7 +294,7 @@ def bench(out, core, drc_python, gap=GAP, environ=os.environ):
     totals = kit_totals()
 
     # FLAT LAYOUT AND NETLIST
-    source = read_layout(kit.gds)
+    source = layers.read_gds(kit.gds)
     layout, placed = place(source, gap_um=gap)
     gds = out / f"{TOP}.gds"
     netlist = out / f"{TOP}.cdl"
@@ -351,7 +334,7 @@ def main(argv=None):
         parser.error("--gap must not be negative")
     try:
         bench(ROOT / args.out, args.core, args.drc_python, args.gap)
-    except (BenchError, cdl.CdlError) as error:
+    except (BenchError, cdl.CdlError, layers.LayoutError) as error:
         print(f"bench-decks: error: {error}", file=sys.stderr)
         return 1
     return 0

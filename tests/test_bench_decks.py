@@ -8,6 +8,7 @@ import klayout.rdb as rdb
 import pytest
 
 from pulse_warden import cdl
+from pulse_warden.decks import layers
 
 REPO = Path(__file__).resolve().parents[1]
 TEXT = (63, 0)
@@ -66,7 +67,7 @@ ORDERS = [[("a", 2.0, 1.0), ("b", 1.0, 3.0), ("c", 3.5, 1.0), ("d", 1.0, 1.0)],
 
 @pytest.mark.parametrize("sizes", ORDERS, ids=["tall_second", "tall_first"])
 def test_every_cell_is_placed_once_flat_and_apart(bench, tmp_path, sizes):
-    source = bench.read_layout(library(tmp_path / "library.gds", sizes))
+    source = layers.read_gds(library(tmp_path / "library.gds", sizes))
     layout, placed = bench.place(source, "top", 2.0)
     layout.write(str(tmp_path / "flat.gds"))
     flat = db.Layout()
@@ -112,17 +113,17 @@ def test_a_cell_without_shapes_is_refused(bench):
 
 
 def test_a_library_that_has_the_top_cell_already_is_refused(bench, tmp_path):
-    source = bench.read_layout(library(tmp_path / "library.gds", [("top", 1.0, 1.0)]))
+    source = layers.read_gds(library(tmp_path / "library.gds", [("top", 1.0, 1.0)]))
     with pytest.raises(bench.BenchError, match="already has a cell top"):
         bench.place(source, "top")
 
 
 def test_a_missing_or_garbled_gds_fails(bench, tmp_path):
-    with pytest.raises(bench.BenchError, match="no such GDS"):
-        bench.read_layout(tmp_path / "none.gds")
+    with pytest.raises(layers.LayoutError, match="no such layout"):
+        layers.read_gds(tmp_path / "none.gds")
     (tmp_path / "garbled.gds").write_bytes(b"not a stream file")
-    with pytest.raises(bench.BenchError, match="cannot be read"):
-        bench.read_layout(tmp_path / "garbled.gds")
+    with pytest.raises(layers.LayoutError, match="cannot be read"):
+        layers.read_gds(tmp_path / "garbled.gds")
 
 
 # NETLIST
@@ -315,10 +316,10 @@ def test_the_ratio_is_of_cpu_times(bench):
                      "ratio (rings + taps) / kit DRC = 0.500 in CPU time, target at most 0.5"]
 
 
-@pytest.mark.parametrize("name", ["rings", "taps", "kit_DRC"])
-def test_a_failed_run_gives_no_ratio(bench, name):
-    with pytest.raises(bench.BenchError, match="failed .* so no ratio"):
-        bench.result_lines(runs(bench, **{name: {"failure": "exit 2"}}))
+@pytest.mark.parametrize("deck", ["rings", "taps"])
+def test_a_failed_deck_run_gives_no_run(bench, tmp_path, deck):
+    with pytest.raises(bench.BenchError, match=f"the {deck} deck exited with 2"):
+        bench.run_deck(deck, tmp_path / "none.gds", tmp_path / "none.cdl", tmp_path, 0, {})
 
 
 def test_a_missing_run_or_a_drc_without_time_gives_no_ratio(bench):
