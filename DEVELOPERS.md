@@ -43,6 +43,6 @@ Every limit of the decks lives once in `rules/rule_table.toml`. A row has an id,
 
 A cell's side file `cells/CELL/CELL.guard.toml` names the supply of each ring and, once a cell has them, its critical groups as lists of copies. `pulse_warden/sidefile.py` refuses a missing or unknown key, a supply that is not a port, a node that the CDL does not have, a node in two copies, and a group with the wrong number of copies.
 
-A deck module takes the derived layers of one cell (`decks/layers.py`) and returns a `CellResult` with its findings and its count of objects checked. `decks/run.py` runs the decks asked for, writes nothing until every cell has been read, and removes a stale report first. A new deck gets a prefix in `report.FIGURES`, so the bench prints its `_findings` and `_checked`.
+A deck module takes the derived layers of one cell (`decks/layers.py`) and returns a `CellResult` with its findings and its count of objects checked. A finding that has no figure gives its outcome instead (`no contacted tap`, `over the cap`), and never a value that was not measured. `decks/run.py` runs the decks asked for, writes nothing until every cell has been read, and removes a stale report first. A new deck gets a prefix in `report.FIGURES`, so the bench prints its `_findings` and `_checked`.
 
 A fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug, applied by signoff to a copy of the project. It changes one cell's recipe, or adds one test cell to one deck's run in the Makefile, never the template or the deck code.
