@@ -1,4 +1,11 @@
 PYTHON ?= $(shell scripts/python.sh)
+
+# The scripts and tools below read these from the environment, so the defaults are exported too.
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT FLOW_HOME PYTHON_EXE
+
 CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 TAP FILL
 CONFIG := signoff/hlib.toml
 LAYOUT_CODE := $(wildcard pulse_warden/layout/*.py)
@@ -7,13 +14,7 @@ DECK_CODE := $(wildcard pulse_warden/*.py pulse_warden/decks/*.py)
 DECK_CELLS ?= $(CELLS)
 DECK_REPORTS = $(foreach deck,rings supply taps,$(DECK_CELLS:%=build/reports/cells/%/$(deck).json))
 CHECK = $(PYTHON) -m pulse_warden.cli check
-KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-
-# The scripts and tools below read these from the environment, so the defaults are exported too.
-PDK_ROOT ?= /opt/pdk
-FLOW_HOME ?= /opt/orfs/flow
-PYTHON_EXE ?= /opt/eda/bin/python3
-export PDK_ROOT FLOW_HOME PYTHON_EXE
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .SECONDEXPANSION:
 .PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report bench-decks block qcrit signoff test pending clean

@@ -21,14 +21,14 @@ import klayout.db as db  # noqa: E402
 import klayout.rdb as rdb  # noqa: E402
 
 from pulse_warden import cdl  # noqa: E402
-from pulse_warden.decks import layers, report  # noqa: E402
+from pulse_warden.decks import layers, report, rings, taps  # noqa: E402
 
 KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 TOP = "sg13g2_stdcell_flat"
 KIT_REPORT = ROOT / "doc" / "reports" / "sg13g2_stdcell.txt"
 SUPPLIES = ("VDD", "VSS")
-DECK_RULES = {"rings": ("RING.a", "RING.b"), "taps": ("TAP.a",)}
+DECK_RULES = {"rings": tuple(rule for rule, *_ in rings.KINDS), "taps": (taps.RULE,)}
 TARGET = 0.5
 
 # Cells are kept 5 um apart, well past the farthest tap distance of any kit cell (1.725 um) and the
@@ -184,7 +184,7 @@ def kit_totals(path=KIT_REPORT):
 
 
 def deck_counts(path, deck, totals):
-    """Count lines of one deck's report; a checked count or ring finding count unlike the kit report's fails."""
+    """Count lines of one deck's report; a count of findings or of objects checked unlike the kit report's fails."""
     try:
         record = report.read(path)
     except report.ReportError as error:
@@ -202,8 +202,7 @@ def deck_counts(path, deck, totals):
             line += f", greatest {max(worst):g} um"
         lines.append(line + f" (kit report {kit_found} of {kit_checked})")
 
-        # No kit cell has a closed ring, so every active is a ring finding in either layout.
-        if checked != kit_checked or (rule.startswith("RING") and found != kit_found):
+        if (found, checked) != (kit_found, kit_checked):
             raise BenchError(f"{path}: {rule} has {found} findings of {checked} checked and the kit report "
                              f"{kit_found} of {kit_checked}, so the flat layout was not read as the kit's cells")
     return lines

@@ -198,8 +198,8 @@ def test_deck_counts_that_match_the_kit_report_are_printed(bench, tmp_path):
     rings = deck_report(tmp_path / "rings.json", "rings", {"RING.a": 2, "RING.b": 1}, ["RING.a", "RING.a", "RING.b"])
     assert bench.deck_counts(rings, "rings", TOTALS) == [
         "RING.a 2 findings of 2 checked (kit report 2 of 2)", "RING.b 1 findings of 1 checked (kit report 1 of 1)"]
-    taps = deck_report(tmp_path / "taps.json", "taps", {"TAP.a": 3}, [])
-    assert bench.deck_counts(taps, "taps", TOTALS) == ["TAP.a 0 findings of 3 checked, greatest 1.5 um (kit report 1 of 3)"]
+    taps = deck_report(tmp_path / "taps.json", "taps", {"TAP.a": 3}, ["TAP.a"])
+    assert bench.deck_counts(taps, "taps", TOTALS) == ["TAP.a 1 findings of 3 checked, greatest 1.5 um (kit report 1 of 3)"]
 
 
 @pytest.mark.parametrize("checked, rules", [({"RING.a": 1, "RING.b": 1}, ["RING.a", "RING.b"]),
@@ -210,6 +210,15 @@ def test_ring_counts_unlike_the_kit_report_fail(bench, tmp_path, checked, rules)
     rings = deck_report(tmp_path / "rings.json", "rings", checked, rules)
     with pytest.raises(bench.BenchError, match="not read as the kit's cells"):
         bench.deck_counts(rings, "rings", TOTALS)
+
+
+@pytest.mark.parametrize("checked, rules", [({"TAP.a": 3}, []), ({"TAP.a": 3}, ["TAP.a", "TAP.a"]),
+                                            ({"TAP.a": 2}, ["TAP.a"]), ({"TAP.a": 4}, ["TAP.a"])],
+                         ids=["one_finding_fewer", "one_finding_more", "one_fewer_active", "one_more_active"])
+def test_tap_counts_unlike_the_kit_report_fail(bench, tmp_path, checked, rules):
+    taps = deck_report(tmp_path / "taps.json", "taps", checked, rules)
+    with pytest.raises(bench.BenchError, match="not read as the kit's cells"):
+        bench.deck_counts(taps, "taps", TOTALS)
 
 
 def test_a_missing_garbled_or_wrong_deck_report_fails(bench, tmp_path):

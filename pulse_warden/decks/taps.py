@@ -65,17 +65,14 @@ class Index:
         self.shapes = db.Shapes()
         self.shapes.insert(region)
 
-    def clipped(self, box):
-        found = db.Region()
-        for shape in self.shapes.each_overlapping(box):
-            found.insert(shape.polygon)
-        return found & db.Region(box)
-
     def touching(self, box):
         found = db.Region()
         for shape in self.shapes.each_touching(box):
             found.insert(shape.polygon)
         return found
+
+    def clipped(self, box):
+        return self.touching(box) & db.Region(box)
 
 
 def wells(layers, kind):
