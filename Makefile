@@ -7,12 +7,18 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT FLOW_HOME PYTHON_EXE
 
 CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 TAP FILL
+BLOCK := tmr_chain
+BLOCK_SOURCE := block/$(BLOCK)
+BLOCK_RUN := build/block/$(BLOCK)
+BLOCK_FINAL := $(addprefix $(BLOCK_RUN)/6_final.,odb def gds v)
+BLOCK_REPORTS = $(foreach deck,spacing collinear,build/reports/block/$(BLOCK)/$(deck).json)
 CONFIG := signoff/hlib.toml
 LAYOUT_CODE := $(wildcard pulse_warden/layout/*.py)
 RULES := rules/rule_table.toml
 DECK_CODE := $(wildcard pulse_warden/*.py pulse_warden/decks/*.py)
 DECK_CELLS ?= $(CELLS)
-DECK_REPORTS = $(foreach deck,rings supply taps,$(DECK_CELLS:%=build/reports/cells/%/$(deck).json))
+CELL_REPORTS = $(foreach deck,rings supply taps spacing collinear,$(DECK_CELLS:%=build/reports/cells/%/$(deck).json))
+DECK_REPORTS = $(CELL_REPORTS) $(BLOCK_REPORTS)
 CHECK = $(PYTHON) -m pulse_warden.cli check
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
@@ -75,7 +81,7 @@ SIDE_FILES = $(foreach cell,$(CELLS),cells/$(cell)/$(cell).guard.toml)
 
 docs: $(DATASHEETS) build/reports/kit_compare.md
 
-$(DATASHEETS) &: $(LIBS) $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds) $(SIDE_FILES) $(DECK_REPORTS) $(DOC_CODE)
+$(DATASHEETS) &: $(LIBS) $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds) $(SIDE_FILES) $(CELL_REPORTS) $(DOC_CODE)
 	$(PYTHON) -m pulse_warden.views.datasheet $(CELLS) $(LIBS:%=--lib %) --out build/datasheets --reports build/reports/cells
 
 build/reports/kit_compare.md: $(LIBS) $(DOC_CODE)
@@ -98,10 +104,14 @@ build/reports/cells/%/supply.json: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$
 build/reports/cells/%/taps.json: build/gds/%.gds $(RULES) $(DECK_CODE)
 	$(CHECK) $< --decks taps --out $(@D)
 
+build/reports/cells/%/spacing.json build/reports/cells/%/collinear.json: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.guard.toml $(RULES) $(DECK_CODE)
+	$(CHECK) $< --decks spacing,collinear --cdl cells/$*/$*.cdl --sidefile cells/$*/$*.guard.toml --jobs 1 --out $(@D)
+
 kit-report: build/reports/kit/sg13g2_stdcell.txt
 
 build/reports/kit/sg13g2_stdcell.txt: $(RULES) $(DECK_CODE)
-	$(CHECK) $(KIT_CELLS)/gds/sg13g2_stdcell.gds --cdl $(KIT_CELLS)/cdl/sg13g2_stdcell.cdl --default-sidefiles --out $(@D)
+	$(CHECK) $(KIT_CELLS)/gds/sg13g2_stdcell.gds --decks rings,supply,taps --cdl $(KIT_CELLS)/cdl/sg13g2_stdcell.cdl \
+	    --default-sidefiles --out $(@D)
 	{ echo "The pulse-warden decks on the kit's sg13g2_stdcell library, made by make kit-report:"; \
 	  echo "pulse-warden check with default side files on its GDS and CDL, then pulse-warden table."; \
 	  echo "Each entry gives findings of objects checked, and TAP.a also the greatest distance."; echo; \
@@ -115,10 +125,6 @@ bench-decks:
 	$(PYTHON) scripts/bench_decks.py --out build/bench $(if $(BENCH_GAP),--gap $(BENCH_GAP))
 
 # ROUTED BLOCK
-BLOCK := tmr_chain
-BLOCK_SOURCE := block/$(BLOCK)
-BLOCK_RUN := build/block/$(BLOCK)
-BLOCK_FINAL := $(addprefix $(BLOCK_RUN)/6_final.,odb def gds v)
 OR_SEED := 1
 PLATFORM := build/platform/hlib/config.mk
 
@@ -129,11 +135,12 @@ $(PLATFORM): scripts/platform.py lef/hlib_site.lef $(CELLS:%=lef/%.lef) $(LIBS) 
 
 # The regions are checked before the flow places anything, and the netlist after it. The final
 # files are copied into place only once the netlist check passes, so a failed check leaves no block.
+# The flow's own Makefile fails under a parallel make, so it runs with -j1 and its tools take the cores.
 $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tcl toml mk)) $(wildcard pulse_warden/block/*.py) $(RULES)
 	$(PYTHON) -m pulse_warden.block.regions $(BLOCK_SOURCE)/$(BLOCK).regions.toml
 	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
 	@began=$$(date +%s); \
-	if ! $(MAKE) -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(BLOCK_SOURCE)/config.mk) \
+	if ! $(MAKE) -j1 -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(BLOCK_SOURCE)/config.mk) \
 	    WORK_HOME=$(abspath $(BLOCK_RUN)) FLOW_HOME=$(FLOW_HOME) NUM_CORES=$$(nproc) OR_SEED=$(OR_SEED) \
 	    > $(BLOCK_RUN)/flow.log 2>&1; then \
 	  tail -n 40 $(BLOCK_RUN)/flow.log; echo "block: the flow failed, see $(BLOCK_RUN)/flow.log"; exit 1; fi; \
@@ -141,6 +148,12 @@ $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tc
 	$(PYTHON) -m pulse_warden.block.netlist --list $(BLOCK_SOURCE)/$(BLOCK).list.toml \
 	    --odb $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb
 	cp $(addprefix $(BLOCK_RUN)/results/ihp-sg13g2/$(BLOCK)/base/6_final.,odb def gds v) $(BLOCK_RUN)/
+
+# The block's decks read the routed GDS as it stands. The decks bench names its final files as
+# old (make -o), so that a fault copy never reruns the flow to check one cell.
+$(BLOCK_REPORTS) &: $(BLOCK_RUN)/6_final.gds $(addprefix $(BLOCK_SOURCE)/$(BLOCK).,cdl guard.toml groups.toml) $(RULES) $(DECK_CODE)
+	$(CHECK) $< --cell $(BLOCK) --decks spacing,collinear --block --cdl $(BLOCK_SOURCE)/$(BLOCK).cdl \
+	    --sidefile $(BLOCK_SOURCE)/$(BLOCK).guard.toml --groups $(BLOCK_SOURCE)/$(BLOCK).groups.toml --out $(@D)
 
 # NOT BUILT YET
 qcrit:

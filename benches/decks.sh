@@ -15,6 +15,12 @@ mkdir -p build/reports
 exec 9> build/reports/decks.lock
 flock 9
 
+# The routed block is taken as it stands, so that a fault copy whose cell is remade never reruns the flow.
+old=()
+for file in build/block/*/6_final.*; do
+  [ -e "$file" ] && old+=(-o "$file")
+done
+
 # A make above signoff would hand its job server down, which this make cannot reach.
 unset MAKEFLAGS MAKELEVEL MFLAGS
-make -s -j"$(nproc)" DECK_CELLS="$cells" decks
+make -s -j"$(nproc)" "${old[@]}" DECK_CELLS="$cells" decks

@@ -6,7 +6,9 @@ Rows 1 to 12 come from the first review of the plan, rows 13 to 16 from the seco
 were found while the template and the first five cells were drawn, rows 23 and 24 while the ring,
 supply and tap decks were built, row 25 while the cells were characterised and row 26 while tmr_chain
 was routed. Rows 27 to 31 come from the review of the landed decks, block and set-up, row 29 being its
-finding D3. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
+finding D3. Rows 32 and 33 are the findings C1 and C2 of the review of the changes for rows 13 to 16,
+and rows 34 and 35 were found while the spacing and collinear decks were built. Where nothing covers a
+row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +57,11 @@ finding D3. Where nothing covers a row yet, its key in ``signoff/pending`` is na
    * - 5
      - Group nodes looked up by label fail on unlabelled nets and measure the wrong wire under a misplaced label.
      - serious
-     - Nodes mapped through the kit LVS cross-reference against the CDL.
-     - not built yet: ``hlib:spec:spacing_findings``
+     - Nodes mapped through the kit LVS cross-reference against the CDL. The deck stops on an LVS
+       mismatch, on a node with no layout net and on a node that LVS pairs only by ambiguity.
+     - ``tests/test_critical.py::test_unlabelled_node_is_found_through_the_cross_reference`` (M1 and M2 of
+       CROSS_PAIR carry no label), ``test_lvs_mismatch_stops_the_deck`` and
+       ``test_node_matched_only_by_ambiguity_stops_the_deck``
    * - 6
      - The critical-charge search reports its upper bracket as a figure, and HTAG2_X1's held state is undefined.
      - serious
@@ -100,15 +105,18 @@ finding D3. Where nothing covers a row yet, its key in ``signoff/pending`` is na
    * - 13
      - CRIT.a and COL.a are never run on the routed block, and their rows pass with nothing checked.
      - serious
-     - Both decks are to run on the block's GDS against a block CDL, and the bench fails when it checks
-       fewer groups than the generator wrote.
-     - not built yet: ``plan:decks:block_groups``
+     - Both decks run on the routed GDS through the kit LVS against the block CDL, and compare the groups
+       they checked with the generator's list. The row ``block_groups`` binds the difference to zero.
+     - ``make decks`` on tmr_chain (108 node pairs and 108 triples, no group differs); signoff spec row
+       ``block_groups``; ``tests/test_block_decks.py::test_groups_checked_against_the_list`` (a renamed,
+       shortened, widened and missing group each counted)
    * - 14
      - A group of one node per copy misses an ion that upsets two copies through unlike nodes.
      - serious
-     - A group is to be a list of copies, each with every node between two votes, and both decks compare
-       every node of one copy with every node of the others.
-     - not built yet: ``plan:decks:copies``
+     - A group is a list of copies, each with every node between two votes, and both decks compare every
+       node of one copy with every node of the others.
+     - ``tests/test_critical.py::test_pair_across_positions`` (M1 of copy 1 1.5 um from D2 of copy 2, where
+       D1-D2 and M1-M2 are over 2 um); signoff fault ``critical_pair``
    * - 15
      - Nothing shows that HTSFF_X1 rejects a transient on D, so a shared sampling phase ships.
      - serious
@@ -223,3 +231,37 @@ finding D3. Where nothing covers a row yet, its key in ``signoff/pending`` is na
      - minor
      - The Makefile gives PDK_ROOT and FLOW_HOME defaults and exports them.
      - ``tests/test_platform.py::test_makefile_exports_its_default``
+   * - 32
+     - Copy regions as a staircase put each driver at the corner nearest its voter, and one line passes
+       within 0.1 um of all three. Regions that touch put two copies 1.4 um apart.
+     - serious
+     - The regions of tmr_chain stand at the corners of a triangle. Before placement ``make block`` checks
+       that they keep CRIT.a apart and that no line comes within COL.a of all three boxes, and the decks
+       measure the routed junctions.
+     - ``make block`` (region check: boxes 42.07 um apart, margin 15.12 um); ``make decks`` on the routed block
+       (least junction spacing 46.12 um, least collinear margin 18.37 um);
+       ``tests/test_block_decks.py::test_junctions_lie_in_their_copy_region``;
+       ``tests/test_critical.py::test_triple_on_a_diagonal``
+   * - 33
+     - A block group of one net per copy never compares copy a's inverter output or buffer inner node with
+       copy b's, and a count of groups typed into the configuration passes when the block changes.
+     - serious
+     - A copy names its instances, the decks take every diffusion net of those instances through the
+       block's cross-reference, inner nets included, and compare the groups they checked with the
+       generator's list.
+     - ``tests/test_block_decks.py::test_copy_takes_every_diffusion_net_of_its_instances`` (``n_S_C``,
+       ``x_S_C`` and the buffer's inner net in every copy) and ``test_groups_checked_against_the_list``
+   * - 34
+     - Two alike copies with unlabelled nodes match in LVS only by ambiguity, so the cross-reference may
+       give copy 1's node the junctions of copy 2.
+     - serious
+     - A node must be matched as a sure net (status Match), or the deck stops.
+     - ``tests/test_critical.py::test_node_matched_only_by_ambiguity_stops_the_deck``
+   * - 35
+     - With the block stale, ``make -j8 decks`` ran the flow under the parallel make, and the flow's
+       Makefile stopped at the floorplan with no rule for ``2_1_floorplan.sdc``.
+     - minor
+     - The flow runs with ``-j1``, its tools taking the cores, and the decks bench names the block's final
+       files as old, so that a fault copy never reruns the flow.
+     - ``make -j8 decks`` with the block stale, run here on 2026-12-20; signoff faults ``critical_pair``
+       and ``collinear`` (their builds remake only the test cell and its report)

@@ -36,6 +36,9 @@ def parser():
     side.add_argument("--sidefile", help="side file; {cell} stands for the cell name")
     side.add_argument("--default-sidefiles", action="store_true",
                       help="ptap1 ring on VSS and ntap1 ring on VDD, for cells with no side file of their own")
+    check.add_argument("--block", action="store_true",
+                       help="the cell is a routed block whose side file names the instances of each copy")
+    check.add_argument("--groups", help="the block generator's list of groups, compared with the groups checked")
     check.add_argument("--rules", default=str(rules.DEFAULT), help="rule table")
     check.add_argument("--out", default="build/reports", help="folder of the reports")
     check.add_argument("--jobs", type=int, help="KLayout LVS runs at once (default: all cores)")
@@ -58,7 +61,7 @@ def main(argv=None):
             decks = [deck for deck in args.decks.split(",") if deck]
             records = run.check(args.gds, args.out, decks, cells=args.cells, cdl=args.cdl,
                                 sidefile_pattern=args.sidefile, default_sidefiles=args.default_sidefiles,
-                                rule_table=args.rules, jobs=args.jobs)
+                                rule_table=args.rules, jobs=args.jobs, block=args.block, groups=args.groups)
             found = sum(len(record["findings"]) for record in records.values())
             for deck, record in records.items():
                 print(f"{deck}: {len(record['findings'])} findings in {len(record['cells'])} cells, report {args.out}/{deck}.json")

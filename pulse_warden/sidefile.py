@@ -70,8 +70,8 @@ def matching(names, pattern):
 
 
 # READING
-def load(path):
-    data = tomlfile.read(path, SideFileError, "side file")
+def load(path, what="side file"):
+    data = tomlfile.read(path, SideFileError, what)
     if not data:
         raise SideFileError(f"{path}: holds no settings")
     return data
@@ -183,6 +183,43 @@ def read_block(path, netlist, top):
         fail(path, "group", "a block side file needs at least one group")
     check_instances(path, groups, names, subckt, netlist)
     return SideFile(path, top, {}, groups, names)
+
+
+# GENERATOR'S LIST
+def read_list(path):
+    """A block generator's list of groups: name to kind and, per copy, its instances."""
+    path = Path(path)
+    data = load(path, "list of groups")
+    check_keys(path, "", data, ("group",))
+    groups = read_groups(path, data["group"])
+    if not groups:
+        fail(path, "group", "the list names no group")
+    for index, group in enumerate(groups):
+        for number, copy in enumerate(group.copies):
+            for name in copy:
+                if any(char in name for char in "*?["):
+                    fail(path, f"group[{index}].copies[{number}]", f"{name} is a pattern, and the list names instances")
+    return {group.name: (group.kind, tuple(tuple(copy) for copy in group.copies)) for group in groups}
+
+
+def differences(checked, listed):
+    """What differs between the groups that a deck checked and a generator's list, one line a group."""
+    def canonical(kind, copies):
+        return kind, sorted(sorted(name.upper() for name in copy) for copy in copies)
+    found = []
+    for name in sorted(set(checked) | set(listed)):
+        if name not in listed:
+            found.append(f"{name} was checked and is not in the list")
+        elif name not in checked:
+            found.append(f"{name} is in the list and was not checked")
+        elif canonical(*checked[name]) != canonical(*listed[name]):
+            found.append(f"{name} was checked as {checked[name][0]} {format_copies(checked[name][1])}, "
+                         f"the list has {listed[name][0]} {format_copies(listed[name][1])}")
+    return found
+
+
+def format_copies(copies):
+    return " | ".join(" ".join(sorted(copy)) for copy in copies)
 
 
 def default(netlist, cell):

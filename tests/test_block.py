@@ -120,3 +120,30 @@ def test_rule_spacing_is_sep_a():
     spacing = re.search(r"create_ndr -name sep -spacing \{ (.*) \}", (SOURCE / "ndr.tcl").read_text())[1].split()
     assert spacing[0::2] == ["Metal2", "Metal3", "Metal4", "Metal5"]
     assert [float(value) for value in spacing[1::2]] == [rules.load().limit("SEP.a")] * 4
+
+
+# GROUPS AND THE BLOCK CDL
+def test_side_file_patterns_give_the_generators_list(generator, side):
+    listed = sidefile.read_list(SOURCE / "tmr_chain.groups.toml")
+    assert [name for name, _ in generator.group_list()] == list(listed) == [group.name for group in side.groups]
+    for group in side.groups:
+        kind, copies = listed[group.name]
+        assert kind == group.kind
+        assert [sorted(copy) for copy in side.instances(group)] == [sorted(copy) for copy in copies]
+
+
+def test_rule_and_regions_take_the_generators_list(generator):
+    members = generator.copy_members(generator.instances())
+    for copy_index, copy in enumerate("abc"):
+        assert sorted(members[copy]) == sorted(name for _, copies in generator.group_list() for name in copies[copy_index])
+    assert members["vote"] == [f"u_{stage}_vote" for stage in range(1, 5)]
+
+
+def test_block_cdl_holds_every_cell_it_uses():
+    text = (SOURCE / "tmr_chain.cdl").read_text()
+    netlist = cdl.read(SOURCE / "tmr_chain.cdl")
+    used = {device.model for device in netlist.subckt("tmr_chain").devices}
+    assert used == {"HINV_X1", "HBUF_X2", "HMAJ3_X1"}
+    for cell in used:
+        assert (REPO / "cells" / cell / f"{cell}.cdl").read_text().rstrip("\n") in text
+        assert netlist.subckt(cell).ports == cdl.read(REPO / "cells" / cell / f"{cell}.cdl").subckt(cell).ports

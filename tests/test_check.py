@@ -97,8 +97,9 @@ def test_summary_figures(two_cells, tmp_path, capsys):
     assert cli.main(["summary", *map(str, two_cells), "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed == ["ring_findings = 1", "ring_checked = 3", "supply_findings = 1", "supply_checked = 2",
-                       "tap_findings = 1", "tap_checked = 3"]
-    assert (tmp_path / "summary.txt").read_text().splitlines()[-6:] == printed
+                       "tap_findings = 1", "tap_checked = 3", "spacing_findings = 0", "spacing_checked = 0",
+                       "collinear_findings = 0", "collinear_checked = 0"]
+    assert (tmp_path / "summary.txt").read_text().splitlines()[-10:] == printed
 
 
 @pytest.mark.parametrize("fault", ["missing", "garbled"])

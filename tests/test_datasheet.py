@@ -60,6 +60,9 @@ def root(tmp_path_factory):
     deck_report(reports, "TAP", "rings", {"RING.a": (0.0, "openings"), "RING.b": (0.0, "openings")},
                 {"RING.a": 0, "RING.b": 0})
     deck_report(reports, "TAP", "taps", {"TAP.a": (1.2, "um")}, {"TAP.a": 0})
+    for cell in ("HINV_X1", "TAP"):
+        deck_report(reports, cell, "spacing", {"CRIT.a": (2.0, "um")}, {"CRIT.a": 0})
+        deck_report(reports, cell, "collinear", {"COL.a": (0.5, "um")}, {"COL.a": 0})
     return root
 
 
@@ -148,7 +151,7 @@ def test_sheet_of_a_logic_cell(root, sheets):
                  "| when `!A` | 106 | 2222 |",
                  "The decks report 1 finding in HINV_X1.",
                  "| RING.b | rings | 0 openings | 1 | 1 | - |",
-                 "| TAP.a | taps | 1.2 um | 0 | 2 | 0.795 um |",
+                 "| TAP.a | taps | 1.2 um | 0 | 2 | greatest 0.795 um |",
                  "- RING.b: ntap1 ring is open on its left side",
                  "![HINV_X1 layout](HINV_X1.png)"):
         assert line in text
@@ -160,7 +163,7 @@ def test_sheet_of_a_cell_without_logic(sheets):
     assert "TAP has no logic." in text
     assert "The Liberty marks it dont_touch and dont_use." in text
     assert "| Cell (cell_leakage_power) | 12.3 | 258 |" in text
-    assert "Rules RING.a, RING.b and TAP.a had no object to check in TAP." in text
+    assert "Rules RING.a, RING.b, TAP.a, CRIT.a and COL.a had no object to check in TAP." in text
     assert "## Timing" not in text and "## Internal energy" not in text and "Capacitance" not in text
 
 

@@ -141,3 +141,36 @@ def test_default_without_supplies(tmp_path):
     path.write_text(".SUBCKT inv_1 A Y VPWR VGND\nMN0 Y A VGND VGND sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
     with pytest.raises(SideFileError, match=re.escape("inv_1: has no side file and no VSS port")):
         sidefile.default(cdl.read(path), "inv_1")
+
+
+# GENERATOR'S LIST OF GROUPS
+LIST = '[[group]]\nname = "stage_1"\nkind = "redundant"\ncopies = [["u_a", "v_a"], ["u_b"]]\n'
+
+
+def test_list_of_groups(tmp_path):
+    path = tmp_path / "groups.toml"
+    path.write_text(LIST)
+    assert sidefile.read_list(path) == {"stage_1": ("redundant", (("u_a", "v_a"), ("u_b",)))}
+
+
+@pytest.mark.parametrize("text, key, reason", [
+    ("", "", "holds no settings"),
+    ("group = []\n", "group", "the list names no group"),
+    ('[[group]]\nname = "s"\nkind = "redundant"\ncopies = [["u_a"]]\n', "group[0].copies", "exactly 2 copies"),
+    ('[[group]]\nname = "s"\nkind = "redundant"\ncopies = [["u_*"], ["v"]]\n', "group[0].copies[0]", "is a pattern"),
+    (LIST + 'extra = 1\n', "group[0].extra", "unknown key"),
+])
+def test_bad_list_of_groups(tmp_path, text, key, reason):
+    path = tmp_path / "groups.toml"
+    path.write_text(text)
+    refused(sidefile.read_list, path, key, reason)
+
+
+def test_differences_in_both_orders():
+    listed = {"s1": ("triplicated", (("a1", "a2"), ("b1",), ("c1",))), "s2": ("redundant", (("x",), ("y",)))}
+    same = {"s1": ("triplicated", (("b1",), ("A2", "a1"), ("c1",))), "s2": ("redundant", (("y",), ("x",)))}
+    assert sidefile.differences(same, listed) == []
+    fewer = {"s1": ("triplicated", (("a1",), ("b1",), ("c1",)))}
+    found = sidefile.differences(fewer, listed)
+    assert len(found) == 2 and "s2 is in the list and was not checked" in found
+    assert sidefile.differences(listed, fewer)[-1] == "s2 was checked and is not in the list"

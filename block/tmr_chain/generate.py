@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from pulse_warden import cdl, rules, sidefile  # noqa: E402
+from pulse_warden import cdl, rules  # noqa: E402
 from pulse_warden.layout.template import HEIGHT as ROW, SITE_WIDTH as SITE  # noqa: E402
 
 DESIGN = "tmr_chain"
@@ -38,15 +38,20 @@ NDR_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
 
 
 # NETLIST
+def copy_instances(stage, copy, source):
+    """The inverter and buffer that one copy holds between two voters."""
+    inner, voted = f"n_{stage}_{copy}", f"x_{stage}_{copy}"
+    return [(f"u_{stage}_inv_{copy}", "HINV_X1", {"A": source, "Y": inner}),
+            (f"u_{stage}_buf_{copy}", "HBUF_X2", {"A": inner, "X": voted})]
+
+
 def instances():
     """Each instance with its cell and its pins' nets, in netlist order."""
     placed = []
     source = "din"
     for stage in range(1, STAGES + 1):
         for copy in COPIES:
-            inner, voted = f"n_{stage}_{copy}", f"x_{stage}_{copy}"
-            placed.append((f"u_{stage}_inv_{copy}", "HINV_X1", {"A": source, "Y": inner}))
-            placed.append((f"u_{stage}_buf_{copy}", "HBUF_X2", {"A": inner, "X": voted}))
+            placed += copy_instances(stage, copy, source)
         output = "dout" if stage == STAGES else f"y_{stage}"
         pins = {pin: f"x_{stage}_{copy}" for pin, copy in zip("ABC", COPIES)}
         placed.append((f"u_{stage}_vote", "HMAJ3_X1", dict(pins, X=output)))
@@ -65,17 +70,27 @@ def nets(placed):
 
 
 def groups():
-    """Per stage, the instances of each copy between two voters."""
+    """Per stage, the side file's pattern of each copy's instances between two voters."""
     return [(f"stage_{stage}", [[f"u_{stage}_*_{copy}"] for copy in COPIES]) for stage in range(1, STAGES + 1)]
 
 
+def group_list():
+    """Per stage, the instances of each copy as the netlist is built. The decks check the side
+    file's patterns against this list, and the routing rule and the regions take their copies from it."""
+    return [(f"stage_{stage}", [[name for name, _, _ in copy_instances(stage, copy, None)] for copy in COPIES])
+            for stage in range(1, STAGES + 1)]
+
+
 def copy_members(placed):
-    """Instances of each copy, matched by the side file's patterns, and the voters."""
+    """Instances of each copy, from the list of groups, and the voters."""
     names = [name for name, _, _ in placed]
     members = {copy: [] for copy in COPIES}
-    for _, copies in groups():
-        for copy, patterns in zip(COPIES, copies):
-            members[copy] += [name for pattern in patterns for name in sidefile.matching(names, pattern)]
+    for _, copies in group_list():
+        for copy, held in zip(COPIES, copies):
+            members[copy] += held
+    unknown = sorted(set(name for copy in COPIES for name in members[copy]) - set(names))
+    if unknown:
+        raise ValueError(f"the list of groups names {unknown[0]}, which the netlist lacks")
     grouped = {name for copy in COPIES for name in members[copy]}
     members["vote"] = [name for name in names if name not in grouped]
     return members
@@ -125,18 +140,31 @@ def side_file():
     return "\n".join(lines + [""])
 
 
+def groups_toml():
+    lines = [f"# {HEADER}", "# The instances of each copy between two voters, as the netlist is built."]
+    for name, copies in group_list():
+        rendered = ", ".join(f"[{quoted(copy)}]" for copy in copies)
+        lines += ["", "[[group]]", f'name = "{name}"', 'kind = "triplicated"', f"copies = [{rendered}]"]
+    return "\n".join(lines + [""])
+
+
 def block_cdl(placed, cells_folder):
-    order = {}
+    """The top and, below it, the CDL of every cell it uses, so that the kit LVS reads one file."""
+    order, texts = {}, {}
     for cell in sorted({cell for _, cell, _ in placed}):
-        netlist = cdl.read(cells_folder / cell / f"{cell}.cdl")
-        order[cell] = netlist.subckt(cell).ports
+        path = cells_folder / cell / f"{cell}.cdl"
+        order[cell] = cdl.read(path).subckt(cell).ports
+        texts[cell] = path.read_text().rstrip("\n")
     lines = [f"* {HEADER}", f".SUBCKT {DESIGN} din dout VDD VSS", "*.PININFO din:I dout:O VDD:B VSS:B"]
     for name, cell, pins in placed:
         unwired = [port for port in order[cell] if port not in pins and port not in ("VDD", "VSS")]
         if unwired:
             raise ValueError(f"{cell}: port {unwired[0]} of its CDL is neither wired in {name} nor a supply")
         lines.append(f"X{name} {' '.join(pins.get(port, port) for port in order[cell])} {cell}")
-    return "\n".join(lines + [".ENDS", ""])
+    lines.append(".ENDS")
+    for cell, text in texts.items():
+        lines += ["", f"* {cell}, copied from cells/{cell}/{cell}.cdl", text]
+    return "\n".join(lines + [""])
 
 
 def region_boxes():
@@ -234,6 +262,7 @@ FILES = {
     f"{DESIGN}.v": lambda placed, cells: verilog(placed),
     f"{DESIGN}.list.toml": lambda placed, cells: netlist_list(placed),
     f"{DESIGN}.guard.toml": lambda placed, cells: side_file(),
+    f"{DESIGN}.groups.toml": lambda placed, cells: groups_toml(),
     f"{DESIGN}.cdl": block_cdl,
     f"{DESIGN}.regions.toml": lambda placed, cells: regions_toml(),
     f"{DESIGN}.sdc": lambda placed, cells: sdc(),

@@ -8,7 +8,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 # BENCH FIGURES: deck name, prefix of its figures
-FIGURES = {"rings": "ring", "supply": "supply", "taps": "tap"}
+FIGURES = {"rings": "ring", "supply": "supply", "taps": "tap", "spacing": "spacing", "collinear": "collinear"}
+GROUP_DECKS = ("spacing", "collinear")
 
 
 class ReportError(ValueError):
@@ -46,12 +47,20 @@ class CellResult:
     checked: dict = field(default_factory=dict)
     findings: list = field(default_factory=list)
     not_checked: dict = field(default_factory=dict)     # rule id: reason
-    worst: dict = field(default_factory=dict)           # rule id: greatest measured value
+    worst: dict = field(default_factory=dict)           # rule id: worst measured value
     notes: list = field(default_factory=list)
+    block: bool = False
+    groups: dict | None = None      # a block's groups against the generator's list
 
     @classmethod
-    def of(cls, cell, table, rule_ids):
-        return cls(cell, {rule: {"limit": table.limit(rule), "unit": table.rule(rule).unit} for rule in rule_ids})
+    def of(cls, cell, table, rule_ids, least=False):
+        """least: the rule's worst value is its least one, as for a spacing."""
+        rules = {}
+        for rule in rule_ids:
+            rules[rule] = {"limit": table.limit(rule), "unit": table.rule(rule).unit}
+            if least:
+                rules[rule]["worst"] = "least"
+        return cls(cell, rules)
 
     def count(self, rule):
         return sum(finding.rule == rule for finding in self.findings)
@@ -65,14 +74,22 @@ def deck_record(deck, layout_path, results):
         "deck": deck,
         "layout": str(layout_path),
         "rules": rules,
-        "cells": [{"cell": result.cell,
-                   "checked": result.checked,
-                   "findings": {rule: result.count(rule) for rule in result.rules},
-                   "worst": result.worst,
-                   "not_checked": result.not_checked,
-                   "notes": result.notes} for result in results],
+        "cells": [cell_record(result) for result in results],
         "findings": [finding.record() for result in results for finding in result.findings],
     }
+
+
+def cell_record(result):
+    record = {"cell": result.cell,
+              "checked": result.checked,
+              "findings": {rule: result.count(rule) for rule in result.rules},
+              "worst": result.worst,
+              "not_checked": result.not_checked,
+              "notes": result.notes}
+    if result.block:
+        record["block"] = True
+        record["groups"] = result.groups
+    return record
 
 
 def write_markers(path, deck, layout_path, results):
@@ -118,10 +135,16 @@ def summary_lines(record):
                 lines.append(f"{rule} {cell['cell']}: not checked, {cell['not_checked'][rule]}")
                 continue
             worst = cell["worst"].get(rule)
-            extra = "" if worst is None else f", greatest {worst:g} {record['rules'][rule]['unit']}"
+            sense = record["rules"][rule].get("worst", "greatest")
+            extra = "" if worst is None else f", {sense} {worst:g} {record['rules'][rule]['unit']}"
             lines.append(f"{rule} {cell['cell']}: {cell['findings'][rule]} findings of "
                          f"{cell['checked'].get(rule, 0)} checked{extra}")
         lines += [f"{cell['cell']}: note: {note}" for note in cell.get("notes", [])]
+        groups = cell.get("groups")
+        if groups is not None:
+            lines.append(f"{cell['cell']}: {groups['checked']} groups checked against {groups['list']}, "
+                         f"{groups['mismatch']} differ")
+            lines += [f"{cell['cell']}: group difference: {text}" for text in groups["differences"]]
     return lines
 
 
@@ -156,7 +179,9 @@ def merge(paths):
 
 
 def figures(decks):
-    """Count of findings and of objects checked, per deck."""
+    """Count of findings and of objects checked, per deck, and where a block was checked, its own
+    counts and the groups that differ from its generator's list. That last count is left out when
+    a block was checked without the list, so that a bench row bound to it fails."""
     values = {}
     for deck, prefix in FIGURES.items():
         if deck not in decks:
@@ -165,6 +190,19 @@ def figures(decks):
         checked = sum(count for cell in record["cells"] for count in cell["checked"].values())
         values[f"{prefix}_findings"] = len(record["findings"])
         values[f"{prefix}_checked"] = checked
+
+    blocks = [(deck, cell) for deck in GROUP_DECKS for cell in decks[deck]["cells"] if cell.get("block")]
+    if not blocks:
+        return values
+    for deck in GROUP_DECKS:
+        prefix = FIGURES[deck]
+        chosen = [cell for name, cell in blocks if name == deck]
+        values[f"block_{prefix}_findings"] = sum(
+            1 for finding in decks[deck]["findings"] if finding["cell"] in {cell["cell"] for cell in chosen})
+        values[f"block_{prefix}_checked"] = sum(count for cell in chosen for count in cell["checked"].values())
+    listed = [cell["groups"] for _, cell in blocks]
+    if listed and all(groups is not None for groups in listed):
+        values["group_mismatch"] = sum(groups["mismatch"] for groups in listed)
     return values
 
 

@@ -6,12 +6,14 @@ from pathlib import Path
 
 from .. import cdl as cdl_reader
 from .. import rules, sidefile
+from . import collinear, junctions, report, rings, spacing, supply, taps
 from . import layers as ly
-from . import report, rings, supply, taps
+from . import lvs as kit_lvs
 
-DECKS = ("rings", "supply", "taps")
+DECKS = ("rings", "supply", "taps", "spacing", "collinear")
+GROUP_DECKS = {"spacing": spacing, "collinear": collinear}
 ERRORS = (ly.LayoutError, cdl_reader.CdlError, sidefile.SideFileError, rules.RuleTableError,
-          supply.LvsError, report.ReportError)
+          kit_lvs.LvsError, report.ReportError)
 
 
 def expand(pattern, cell):
@@ -23,46 +25,103 @@ def top_cells(layout):
 
 
 class Job:
-    """One cell of the layout with its CDL and side file."""
+    """One cell or block of the layout with its CDL and side file."""
 
-    def __init__(self, gds, layout, cell, cdl, sidefile_pattern, default_sidefile, decks):
+    def __init__(self, gds, layout, cell, cdl, sidefile_pattern, default_sidefile, decks, block=False):
         if layout.cell(cell) is None:
             raise ly.LayoutError(f"{gds}: no cell {cell}")
-        self.gds, self.cell = gds, cell
+        self.gds, self.cell, self.block = gds, cell, block
         self.layers = ly.Layers(layout, layout.cell(cell))
         self.netlist = None
         self.cdl = None
-        if {"rings", "supply"} & set(decks):
+        if {"rings", "supply", *GROUP_DECKS} & set(decks):
             if cdl is None:
-                raise cdl_reader.CdlError(f"{cell}: the rings and supply decks need a CDL (--cdl)")
+                raise cdl_reader.CdlError(f"{cell}: the {', '.join(decks)} decks need a CDL (--cdl)")
             self.cdl = expand(cdl, cell)
             self.netlist = cdl_reader.read(self.cdl)
             self.netlist.subckt(cell)
         self.side = None
-        if "supply" in decks:
+        if {"supply", *GROUP_DECKS} & set(decks):
             if default_sidefile:
                 self.side = sidefile.default(self.netlist, cell)
             elif sidefile_pattern is None:
-                raise sidefile.SideFileError(f"{cell}: the supply deck needs a side file (--sidefile or --default-sidefiles)")
+                raise sidefile.SideFileError(f"{cell}: the {', '.join(decks)} decks need a side file "
+                                             "(--sidefile or --default-sidefiles)")
+            elif block:
+                self.side = sidefile.read_block(expand(sidefile_pattern, cell), self.netlist, cell)
             else:
                 self.side = sidefile.read_cell(expand(sidefile_pattern, cell), self.netlist, cell)
 
 
+def checked_groups(groups, copies):
+    """The groups whose every copy gave a node, by name, with their instances."""
+    return {group.name: (group.kind, group.instances) for group in groups
+            if len(group.copies) in copies and all(group.copies)}
+
+
+def group_decks(job, decks, table, folder, listed):
+    """The spacing and collinear decks on one job, from one kit LVS run."""
+    wanted = [deck for deck in GROUP_DECKS if deck in decks]
+    if not job.side.groups:
+        results = {}
+        for deck in wanted:
+            rule = GROUP_DECKS[deck].RULE
+            results[deck] = report.CellResult.of(job.cell, table, [rule], least=True)
+            results[deck].checked[rule] = 0
+            results[deck].notes.append(f"{rule}: the side file names no critical group")
+        return results
+
+    done = kit_lvs.run(job.gds, job.cell, job.cdl, folder)
+    print(f"{job.cell}: the kit LVS took {done.seconds:.1f} s", flush=True)
+    database = junctions.Database(done.database, done.layer_names)
+    if job.block:
+        groups = junctions.block_nodes(database, job.side)
+    else:
+        groups = junctions.cell_nodes(database, job.side)
+
+    def box_um(box):
+        return [round(value * database.dbu, 4) for value in (box.left, box.bottom, box.right, box.top)]
+
+    results = {}
+    for deck in wanted:
+        result = GROUP_DECKS[deck].check(groups, job.cell, table, database.dbu, box_um)
+        if job.block:
+            result.block = True
+            copies = (2, 3) if deck == "spacing" else (3,)
+            if listed is not None:
+                path, entries = listed
+                expected = {name: entry for name, entry in entries.items() if sidefile.COPIES[entry[0]] in copies}
+                found = sidefile.differences(checked_groups(groups, copies), expected)
+                result.groups = {"list": str(path), "checked": len(checked_groups(groups, copies)),
+                                 "mismatch": len(found), "differences": found}
+        results[deck] = result
+    return results
+
+
 def check(gds, out, decks=DECKS, cells=None, cdl=None, sidefile_pattern=None, default_sidefiles=False,
-          rule_table=rules.DEFAULT, jobs=None):
-    """Every deck asked for on every cell; an error raises before any report is written."""
+          rule_table=rules.DEFAULT, jobs=None, block=False, groups=None):
+    """Every deck asked for on every cell; an error raises before any report is written.
+
+    With block, each cell is a routed block whose side file names instances, and groups is the
+    generator's list of groups that the spacing and collinear decks compare with what they checked.
+    """
     out = Path(out)
     unknown = set(decks) - set(DECKS)
     if unknown or not decks:
         raise report.ReportError(f"unknown decks {sorted(unknown)}; choose from {', '.join(DECKS)}")
+    if block and (set(decks) - set(GROUP_DECKS) or default_sidefiles):
+        raise report.ReportError("a block takes only the spacing and collinear decks, with its own side file")
+    if groups is not None and not block:
+        raise report.ReportError("a list of groups (--groups) is a block's, so it needs --block")
     for deck in decks:
         for suffix in ("json", "lyrdb", "txt"):
             (out / f"{deck}.{suffix}").unlink(missing_ok=True)
 
     table = rules.load(rule_table)
+    listed = None if groups is None else (groups, sidefile.read_list(groups))
     layout = ly.read_gds(gds)
     names = cells or top_cells(layout)
-    work = [Job(gds, layout, name, cdl, sidefile_pattern, default_sidefiles, decks) for name in names]
+    work = [Job(gds, layout, name, cdl, sidefile_pattern, default_sidefiles, decks, block) for name in names]
 
     results = {deck: [] for deck in decks}
     for job in work:
@@ -76,6 +135,13 @@ def check(gds, out, decks=DECKS, cells=None, cdl=None, sidefile_pattern=None, de
                                 out / "lvs" / job.cell, rings.has_rings(job.layers))
         with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
             results["supply"] = list(pool.map(one, work))
+    if set(GROUP_DECKS) & set(decks):
+        def grouped(job):
+            return group_decks(job, decks, table, out / "lvs" / job.cell, listed)
+        with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+            for found in pool.map(grouped, work):
+                for deck, result in found.items():
+                    results[deck].append(result)
 
     return {deck: report.write(out, deck, gds, results[deck]) for deck in decks}
 

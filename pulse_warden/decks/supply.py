@@ -1,67 +1,12 @@
 """RING.c: each tap ring on the supply that the side file names, as the kit's LVS connects it."""
 
-import json
-import shutil
-import subprocess
-from pathlib import Path
-
 import klayout.db as db
 
-from . import layers as ly
+from . import lvs as kit_lvs
+from .lvs import LvsError
 from .report import CellResult, Finding
 
 RULE = "RING.c"
-LVS_MINUTES = 10                  # hang guard for one KLayout LVS run
-
-# Runs the kit's LVS deck as it is, then records which of its layers hold the two tap kinds,
-# because the database names derived layers only by number.
-RUNSET = """# %include {deck}
-
-require 'json'
-File.write($tap_layers, JSON.generate({{
-  "ptap1" => l2n_data.layer_name(ptap.data),
-  "ntap1" => l2n_data.layer_name(ntap.data),
-}}))
-"""
-
-
-class LvsError(RuntimeError):
-    pass
-
-
-def kit_deck():
-    deck = ly.kit_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "sg13g2.lvs"
-    if not deck.is_file():
-        raise LvsError(f"{deck}: the kit's LVS deck is missing")
-    return deck
-
-
-def run_lvs(gds, cell, cdl, folder):
-    """The kit's LVS on one cell in deep mode; returns the LVS database and the tap layer names."""
-    if shutil.which("klayout") is None:
-        raise LvsError("klayout is not on PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    runset = folder / "supply.lvs"
-    runset.write_text(RUNSET.format(deck=kit_deck()))
-    database, names, log = folder / f"{cell}.lvsdb", folder / "tap_layers.json", folder / "lvs.log"
-    for stale in (database, names):
-        stale.unlink(missing_ok=True)
-    command = ["klayout", "-b", "-r", str(runset), "-rd", "run_mode=deep",
-               "-rd", f"input={Path(gds).resolve()}", "-rd", f"topcell={cell}",
-               "-rd", f"schematic={Path(cdl).resolve()}", "-rd", f"report={database}",
-               "-rd", f"target_netlist={folder / (cell + '_extracted.cir')}",
-               "-rd", f"log={folder / 'kit.log'}", "-rd", f"tap_layers={names}"]
-    try:
-        with open(log, "w") as output:
-            done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder,
-                                  timeout=LVS_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise LvsError(f"{cell}: the kit LVS ran over {LVS_MINUTES} minutes; see {log}") from None
-    if done.returncode != 0 or not database.is_file() or not names.is_file():
-        raise LvsError(f"{cell}: the kit LVS failed (exit {done.returncode}); see {log}")
-    return database, json.loads(names.read_text())
-
 
 def inside_point(polygon):
     """A point strictly inside a polygon: the centre of its first trapezoid."""
@@ -73,11 +18,7 @@ def inside_point(polygon):
 def kit_taps(database, names, cell):
     """(kind, polygon, ports on its net, net name) of every tap in the kit's LVS database, or None
     when the database has no circuit for the cell."""
-    lvs = db.LayoutVsSchematic()
-    try:
-        lvs.read(str(database))
-    except RuntimeError as error:
-        raise LvsError(f"{database}: cannot be read: {str(error).splitlines()[0]}") from None
+    lvs = kit_lvs.read(database)
     circuit = lvs.netlist().circuit_by_name(cell)
     if circuit is None:
         return None
@@ -87,10 +28,8 @@ def kit_taps(database, names, cell):
         if net is not None:
             ports.setdefault(net.cluster_id, set()).add(pin.name())
     taps = []
-    for kind, name in names.items():
-        region = lvs.layer_by_name(name)
-        if region is None:
-            raise LvsError(f"{database}: no layer {name} for {kind}")
+    for kind in ("ptap1", "ntap1"):
+        region = kit_lvs.layer(lvs, names, kind, database)
         for polygon in region.merged().each():
             net = lvs.probe_net(region, inside_point(polygon))
             found = ports.get(net.cluster_id, set()) if net is not None else set()
@@ -151,13 +90,13 @@ def check(gds, cdl, sidefile, layers, cell, table, folder, has_rings):
         result.not_checked[RULE] = "no closed tap ring, and a default side file names no taps of its own"
         result.checked[RULE] = 0
         return result
-    database, names = run_lvs(gds, cell, cdl, folder)
-    taps = kit_taps(database, names, cell)
+    done = kit_lvs.run(gds, cell, cdl, folder)
+    taps = kit_taps(done.database, done.layer_names, cell)
     if taps is None:
         # The kit's LVS purges a circuit with no devices (TAP, FILL), so its database holds no tap nets.
         # A cell with transistors must never lose its circuit, so that is an error and not a case for this.
         if not (layers.nmos.is_empty() and layers.pmos.is_empty()):
-            raise LvsError(f"{cell}: the kit LVS database {database} has no circuit {cell}, "
+            raise LvsError(f"{cell}: the kit LVS database {done.database} has no circuit {cell}, "
                            "although the cell holds MOS devices")
         taps = own_taps(layers, cell)
         result.notes.append("tap nets from klayout.db's own extraction, because the kit LVS keeps no circuit "

@@ -53,7 +53,7 @@ def um(value):
 
 # DECK REPORTS
 def deck_results(folder, cell):
-    """Per rule of each deck: rule, deck, limit, findings, checked, greatest; and the findings' messages."""
+    """Per rule of each deck: rule, deck, limit, findings, checked, worst; and the findings' messages."""
     rows, messages, found, unchecked, empty = [], [], 0, [], []
     for deck in report.FIGURES:
         path = Path(folder) / cell / f"{deck}.json"
@@ -75,8 +75,8 @@ def deck_results(folder, cell):
             if rule not in entry["checked"]:
                 raise DatasheetError(f"{path}: rule {rule} has findings but no count of objects checked")
             worst = entry["worst"].get(rule)
-            greatest = "-" if worst is None else f"{worst:g} {limit['unit']}"
-            rows.append([rule, deck, limit_text, str(entry["findings"][rule]), str(entry["checked"][rule]), greatest])
+            shown = "-" if worst is None else f"{limit.get('worst', 'greatest')} {worst:g} {limit['unit']}"
+            rows.append([rule, deck, limit_text, str(entry["findings"][rule]), str(entry["checked"][rule]), shown])
             found += entry["findings"][rule]
             if entry["checked"][rule] == 0:
                 empty.append(rule)
@@ -331,7 +331,7 @@ def sheet(name, corners, root, reports=None):
         if empty:
             lines.append(f"{rules_named(empty)} had no object to check in {name}.")
         lines.append("")
-        lines += markdown_table(["Rule", "Deck", "Limit", "Findings", "Checked", "Greatest"], rows)
+        lines += markdown_table(["Rule", "Deck", "Limit", "Findings", "Checked", "Worst"], rows)
         lines.append("")
         if messages:
             lines += [f"- {message}" for message in messages]

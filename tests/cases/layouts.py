@@ -307,33 +307,36 @@ CASES = {
 }
 
 
-def cell_name(case):
-    if case not in CASES:
-        raise ValueError(f"no case {case}, choose from {', '.join(CASES)}")
-    return CASES[case].keywords["name"]
+def cell_name(case, table=None):
+    table = CASES if table is None else table
+    if case not in table:
+        raise ValueError(f"no case {case}, choose from {', '.join(table)}")
+    return table[case].keywords["name"]
 
 
-def build(cases):
+def build(cases, table=None):
+    table = CASES if table is None else table
     layout = db.Layout()
     layout.dbu = DBU
     for case in cases:
-        if layout.cell(cell_name(case)) is None:
-            CASES[case](layout)
+        if layout.cell(cell_name(case, table)) is None:
+            table[case](layout)
     return layout
 
 
-def write(cases, path):
+def write(cases, path, table=None):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    build(cases).write(str(path))
+    build(cases, table).write(str(path))
     return path
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write one small SG13G2 test layout to GDS")
-    parser.add_argument("case", choices=sorted(CASES))
+def main(argv=None, table=None, description="Write one small SG13G2 test layout to GDS"):
+    table = CASES if table is None else table
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("case", choices=sorted(table))
     parser.add_argument("gds")
     args = parser.parse_args(argv)
-    write([args.case], args.gds)
+    write([args.case], args.gds, table)
     return 0
 
 

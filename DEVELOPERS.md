@@ -45,4 +45,6 @@ A cell's side file `cells/CELL/CELL.guard.toml` names the supply of each ring an
 
 A deck module takes the derived layers of one cell (`decks/layers.py`) and returns a `CellResult` with its findings and its count of objects checked. A finding that has no figure gives its outcome instead (`no contacted tap`, `over the cap`), and never a value that was not measured. `decks/run.py` runs the decks asked for, writes nothing until every cell has been read, and removes a stale report first. A new deck gets a prefix in `report.FIGURES`, so the bench prints its `_findings` and `_checked`.
 
+The spacing and collinear decks need the kit's LVS to match, so their test cells in `tests/cases/critical.py` are drawn LVS-clean against `tests/cases/critical.cdl`. Each node junction is the drain or inner diffusion of an NMOS stack whose source is butted to a ptap, gates float, and only the port nodes and one VSS tap carry a contact and a label. `critical.JUNCTIONS` gives every junction box for the tests. `decks/lvs.py` runs the kit's deck as it is and records the layer names of the taps and junctions, and `decks/junctions.py` maps the side file's nodes, or a block's instances, to junctions through the cross-reference. The nets handed out by the cross-reference have lost their circuit, so they are looked up again in the layout netlist before their shapes are read.
+
 A fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug, applied by signoff to a copy of the project. It changes one cell's recipe, or adds one test cell to one deck's run in the Makefile, never the template or the deck code.

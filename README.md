@@ -91,12 +91,18 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 | rings | RING.a, RING.b | no opening | tap Activ of each kind is merged with minimum coherence, so two sides that touch only at a corner point stay apart and leave the ring open; every NMOS active must lie inside a hole of a ptap ring, and every PMOS active inside a hole of an ntap ring, in the cell alone; the gate count of each kind must equal the CDL's fingers (ng times m) |
 | supply | RING.c | the side file's supply | the kit's LVS deck (`sg13g2.lvs`, deep mode, one KLayout process a cell) extracts and compares the cell, and the net of each tap polygon is read from its LVS database; it must carry the named port and no other supply |
 | taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by bisection over Minkowski sums with a 64-point circle, against the taps inside a window of the active's box grown by four times TAP.a (4.8 um) |
+| spacing | CRIT.a | 2.0 um | the least edge distance between the junctions of every node of one copy of a critical group and every node of each other copy; a pair closer than the limit is a finding |
+| collinear | COL.a | 0.5 um | for every triple that takes one node from each copy of a triplicated group, the least over all straight lines of the largest distance from the line to the three nodes' junctions; a triple at or below the limit is a finding |
+
+The spacing and collinear decks read the side file's groups, where each copy lists every node that it holds between two votes. They run the kit's LVS deck on the cell against its CDL and map each node to its layout net through the LVS cross-reference, never by a label, so an unlabelled inner net is found as surely as a port. A node's junctions are the source and drain Activ on its net (the kit's `nsd_fet` and `psd_fet`). The deck stops when the LVS does not match, when a node has no layout net, or when it is matched only by ambiguity, because a net that LVS could swap may belong to another copy. A cell whose side file names no group has nothing to check, and its report says so.
 
 Notes on the methods:
 - The 64-point circle is inscribed and its vertices are rounded toward the centre, and the bisection returns the upper end of its bracket. A distance is therefore read at most 0.12% and about 2 nm long, never short. A well with MOS actives and no contacted tap is a finding of its own, with the outcome `no contacted tap` and no value.
 - Each active is measured against the contacted taps of its well that lie in its window, clipped to the window, and the taps are found through a box tree, so the deck's time grows with the number of actives. Every point of an active lies at least 4.8 um inside its window, so a distance up to that cap is the same as against every tap of the well. An active with a point farther than the cap from every tap in its window is a finding with the outcome `over the cap` and no value, and the cell's greatest distance leaves it out, with a note.
 - The kit's LVS deck purges every circuit that holds no device, so its database has no nets for TAP and FILL. For such a cell the supply deck extracts the tap nets with klayout.db itself (taps, wells, contacts, metals and their labels, connected as the kit connects them), and the report says so in a note.
-- Each cell is checked flat. Only the kit LVS of the supply deck runs in deep mode.
+- The spacing is measured between polygons, so two junctions corner to corner are as far apart as their nearest corners. A finding gives the box between the two junctions and both nodes with their copies.
+- The collinear margin is exact. For three convex junctions and one direction of the line, the best line lies halfway between the largest lower end and the least upper end of their projections on the line's normal. Between two directions at which a pair of vertices lines up along the normal, that gap is one sinusoid whose least value lies at an end, so the deck evaluates every such direction and needs no sweep or error bound. A node with several junctions takes the one nearest the line. The figure is rounded down to 1e-6 um, and a finding is taken at or below the limit with 1e-9 um allowed for float error, so the deck errs toward reporting.
+- Each cell is checked flat. Only the kit LVS runs in deep mode.
 - A deck that cannot read its GDS, CDL, side file or rule table, or that meets a layer the kit does not know, stops with exit 2 and leaves no report.
 
 Each run writes, per deck, `DECK.json` (one record a finding with rule, cell, location in um, value, limit and objects, and per cell the objects checked), `DECK.lyrdb` (a marker database that opens over the GDS in KLayout) and `DECK.txt`. `make decks` checks every cell into `build/reports/cells/CELL/` and merges them into `build/reports/summary.txt`, which ends with the counts that the `decks` bench prints.
@@ -110,7 +116,7 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 
 ### The kit's cells
 
-`make kit-report` runs the three decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1).
+`make kit-report` runs the rings, supply and taps decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1). The kit names no critical groups, so the spacing and collinear decks are not run on it.
 
 `make bench-decks` (`scripts/bench_decks.py`) weighs the cost of the decks against the kit's DRC on the same shapes. Every top cell of the kit's sg13g2_stdcell GDS is placed once, 5 um from its neighbours, in one flat cell `sg13g2_stdcell_flat`, and its CDL holds a copy of the kit's CDL and a top subcircuit with one instance of each cell. Both land in `build/bench/`. The rings deck, the taps deck and the kit's `run_drc.py` then run on that layout one after the other, each held to core 0 by `taskset`. `run_drc.py` keeps its default rule set and gets `--mp=1` and `--density_thr=1`, because the second sets the KLayout threads of all its decks and defaults to every core. The bench prints the wall and CPU time of each run, the deck counts and the DRC markers, and the ratio of the rings and taps CPU time to the kit DRC's, and writes the same lines to `build/bench/bench_decks.txt`. We take the ratio in CPU time because other jobs may share the core. The target is a ratio of at most 0.5. The deck counts must equal the totals of the committed kit report, and a failed run or a count that differs stops the bench with no ratio. The bench is not part of `make test`.
 
@@ -137,7 +143,7 @@ tmr_chain proves that the first five cells place, route and pass the kit's DRC a
 | group rule | `sep`, hard spacing of SEP.a's distance (1.0 um) on Metal2 to Metal5, on the 24 nets of single copies |
 | taps | TAP every 20 um of row (the kit's latch-up distance LU.b), since every hlib cell taps its wells through its own rings |
 
-`block/tmr_chain/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_chain.list.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes. The side file names, for each stage, the instances of each copy between two voters (`u_1_*_a`).
+`block/tmr_chain/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_chain.list.toml`), its list of groups (`tmr_chain.groups.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes. The side file names, for each stage, the instances of each copy between two voters (`u_1_*_a`). The list of groups names the same instances as the generator builds the netlist, and the copy regions and the `sep` rule take their copies from it. The block CDL holds the top and a copy of the CDL of every cell that it uses, so the kit LVS reads one file.
 
 `scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the five cells), Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
 
@@ -149,6 +155,8 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
 3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_chain/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. TAP and FILL cells may be added. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
 
+`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inverter output is measured against copy b's buffer as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_chain holds three nodes a stage (`n_S_C`, `x_S_C` and the buffer's inner net), so each deck checks 108 node pairs or triples. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The kit LVS of the block took 16 to 18 s on the development machine.
+
 signoff's routed check reads the final ODB and GDS named under `[routed]` in `signoff/hlib.toml`. It requires every row cell to be used as now drawn, and runs the kit's DRC and LVS on the block.
 
 ## Sign-off
@@ -158,17 +166,19 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | check | state |
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
-| spec | the two supply-current rows of TAP and FILL and the ring, supply and tap rows pass; the spacing, collinear and separation rows are open |
+| spec | the two supply-current rows of TAP and FILL, the ring, supply, tap, spacing and collinear rows and the block's group row pass; the separation row is open |
 | routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of 01f2970 below) |
-| faults | ring_gap, ring_supply and tap_distance are caught; the other three faults of the plan are pending |
+| faults | ring_gap, ring_supply, tap_distance, critical_pair and collinear are caught; parallel_nets is pending |
 
-The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and prints `ring_findings`, `supply_findings` and `tap_findings` with their `_checked` counts. The locked spec rows bind the findings to zero.
+The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings` and `collinear_findings` with their `_checked` counts, the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block as it stands (`make -o`), so that a fault copy never reruns the flow.
 
 | fault | planted by | caught by |
 | --- | --- | --- |
 | ring_gap | `tests/faults/ring_gap.patch`: HINV_X1's recipe cuts a 0.16 um gap through the inner side of its ptap1 ring | spec row ring_findings |
 | ring_supply | `tests/faults/ring_supply.patch`: HINV_X1's recipe moves its ptap1 ring contacts from VSS to a wire to VDD | spec row supply_findings |
 | tap_distance | `tests/faults/tap_distance.patch`: the test cell FAR_NMOS of `tests/cases/layouts.py`, whose ring hole is 2.6 um high, joins the taps deck with an NMOS 1.205 um from its ring | spec row tap_findings |
+| critical_pair | `tests/faults/critical_pair.patch`: the test cell SPACE_INSIDE of `tests/cases/critical.py`, whose two copies' junctions lie 1.995 um apart, joins the spacing deck | spec row spacing_findings |
+| collinear | `tests/faults/collinear.patch`: the test cell COL_DIAGONAL of `tests/cases/critical.py`, whose three copies' junctions lie on one diagonal, joins the collinear deck | spec row collinear_findings |
 
 Each patch rebuilds only its own cell and that cell's deck reports.
 
@@ -194,7 +204,7 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `update-views` | copies the built views over the committed `lef/`, `lib/` and `verilog/` |
 | `docs` | the datasheets into `build/datasheets/` and the kit comparison into `build/reports/` |
 | `update-docs` | copies them over `doc/datasheets/` and `doc/reports/kit_compare.md` |
-| `decks` | the ring, supply and tap decks on every cell, into `build/reports/` |
+| `decks` | every deck on every cell, and the spacing and collinear decks on the routed block, into `build/reports/` |
 | `kit-report` | the decks on the kit's cells, into `build/reports/kit/` |
 | `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
 | `bench-decks` | times the rings and taps decks against the kit's DRC on the kit's cells placed flat, into `build/bench/` (`BENCH_GAP` sets the space between the cells, 5 um by default) |

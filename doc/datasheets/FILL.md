@@ -46,14 +46,16 @@ Critical groups: none.
 ## Deck results
 
 The decks found nothing in FILL.
-Rules RING.a, RING.b and TAP.a had no object to check in FILL.
+Rules RING.a, RING.b, TAP.a, CRIT.a and COL.a had no object to check in FILL.
 
-| Rule | Deck | Limit | Findings | Checked | Greatest |
+| Rule | Deck | Limit | Findings | Checked | Worst |
 | --- | --- | --- | --- | --- | --- |
 | RING.a | rings | 0 openings | 0 | 0 | - |
 | RING.b | rings | 0 openings | 0 | 0 | - |
 | RING.c | supply | 0 rings on another net | 0 | 2 | - |
 | TAP.a | taps | 1.2 um | 0 | 0 | - |
+| CRIT.a | spacing | 2 um | 0 | 0 | - |
+| COL.a | collinear | 0.5 um | 0 | 0 | - |
 
 ## Layout
 

@@ -75,13 +75,16 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 ## Deck results
 
 The decks found nothing in HBUF_X2.
+Rules CRIT.a and COL.a had no object to check in HBUF_X2.
 
-| Rule | Deck | Limit | Findings | Checked | Greatest |
+| Rule | Deck | Limit | Findings | Checked | Worst |
 | --- | --- | --- | --- | --- | --- |
 | RING.a | rings | 0 openings | 0 | 2 | - |
 | RING.b | rings | 0 openings | 0 | 2 | - |
 | RING.c | supply | 0 rings on another net | 0 | 2 | - |
-| TAP.a | taps | 1.2 um | 0 | 4 | 1.135 um |
+| TAP.a | taps | 1.2 um | 0 | 4 | greatest 1.135 um |
+| CRIT.a | spacing | 2 um | 0 | 0 | - |
+| COL.a | collinear | 0.5 um | 0 | 0 | - |
 
 ## Layout
 

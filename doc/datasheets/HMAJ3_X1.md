@@ -97,13 +97,16 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 ## Deck results
 
 The decks found nothing in HMAJ3_X1.
+Rules CRIT.a and COL.a had no object to check in HMAJ3_X1.
 
-| Rule | Deck | Limit | Findings | Checked | Greatest |
+| Rule | Deck | Limit | Findings | Checked | Worst |
 | --- | --- | --- | --- | --- | --- |
 | RING.a | rings | 0 openings | 0 | 2 | - |
 | RING.b | rings | 0 openings | 0 | 4 | - |
 | RING.c | supply | 0 rings on another net | 0 | 2 | - |
-| TAP.a | taps | 1.2 um | 0 | 6 | 1.135 um |
+| TAP.a | taps | 1.2 um | 0 | 6 | greatest 1.135 um |
+| CRIT.a | spacing | 2 um | 0 | 0 | - |
+| COL.a | collinear | 0.5 um | 0 | 0 | - |
 
 ## Layout
 
