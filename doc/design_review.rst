@@ -7,7 +7,7 @@ were found while the template and the first five cells were drawn, rows 23 and 2
 supply and tap decks were built, row 25 while the cells were characterised and row 26 while tmr_chain
 was routed. Rows 27 to 31 come from the review of the landed decks, block and set-up, row 29 being its
 finding D3. Rows 32 and 33 are the findings C1 and C2 of the review of the changes for rows 13 to 16,
-and rows 34 and 35 were found while the spacing and collinear decks were built. Where nothing covers a
+and rows 34 to 36 were found while the spacing and collinear decks were built. Where nothing covers a
 row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
@@ -265,3 +265,10 @@ row yet, its key in ``signoff/pending`` is named.
        files as old, so that a fault copy never reruns the flow.
      - ``make -j8 decks`` with the block stale, run here on 2026-12-20; signoff faults ``critical_pair``
        and ``collinear`` (their builds remake only the test cell and its report)
+   * - 36
+     - Two instances of one cell on the same nets are reported by the kit LVS as matched, each to one
+       schematic instance, although either could be either copy.
+     - serious
+     - The block decks refuse a copy's instance that has the nets of another instance of its cell on every
+       pin, or a pin on a net matched only by ambiguity.
+     - ``tests/test_critical.py::test_alike_instances_stop_the_block_deck`` (TWIN_STACKS)

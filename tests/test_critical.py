@@ -15,7 +15,7 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
 CDL = CASES / "critical.cdl"
 SIDE = CASES / "critical" / "{cell}.guard.toml"
-MATCHING = [case for case in critical.CASES if case not in ("no_node_net", "ambiguous")]
+MATCHING = [case for case in critical.CASES if case not in ("no_node_net", "ambiguous", "twin_stacks")]
 TABLE = rules.load()
 
 
@@ -260,6 +260,15 @@ def test_node_matched_only_by_ambiguity_stops_the_deck(outside, tmp_path, capsys
     assert check(outside, tmp_path, cell="AMBIGUOUS") == 2
     assert "is matched as MatchWithWarning, not as one sure net" in capsys.readouterr().err
     assert reports(tmp_path) == []
+
+
+def test_alike_instances_stop_the_block_deck(tmp_path, capsys):
+    """LVS calls two instances on the same nets matched, although either could be either copy."""
+    gds = critical.write(["twin_stacks"], tmp_path / "twins.gds")
+    assert cli.main(["check", str(gds), "--cell", "TWIN_STACKS", "--decks", "spacing", "--block", "--cdl", str(CDL),
+                     "--sidefile", str(SIDE), "--out", str(tmp_path / "reports")]) == 2
+    assert "has the nets of another STACK on every pin" in capsys.readouterr().err
+    assert reports(tmp_path / "reports") == []
 
 
 def kit_run(folder):

@@ -124,6 +124,11 @@ def block_nodes(database, side):
     # The cross-reference hands out read-only circuits whose nets have lost their circuit, and
     # shapes_of_net fails on those, so each instance is looked up again in the layout netlist.
     layout_top = database.lvs.netlist().circuit_by_name(top.first().name)
+    net_status = {pair.first().cluster_id: status(pair) for pair in database.xref.each_net_pair(top)
+                  if pair.first() is not None}
+    twins = {}
+    for subcircuit in layout_top.each_subcircuit():
+        twins.setdefault(pin_nets(subcircuit), []).append(subcircuit.id())
     groups = []
     for group in side.groups:
         copies = []
@@ -133,15 +138,40 @@ def block_nodes(database, side):
             nodes = {}
             for instance in names:
                 pair = instances.get(instance.upper())
-                if pair is None or pair.first() is None or status(pair) not in CIRCUIT_MATCHED:
-                    raise LvsError(f"{database.path}: {where}: instance {instance} has no matched layout "
-                                   "instance in the cross-reference")
+                # An instance paired only by ambiguity may be the same cell of another copy.
+                if pair is None or pair.first() is None or status(pair) not in MATCHED:
+                    raise LvsError(f"{database.path}: {where}: instance {instance} has no surely matched "
+                                   "layout instance in the cross-reference")
                 subcircuit = layout_top.subcircuit_by_id(pair.first().id())
+                surely_paired(database, subcircuit, instance, where, net_status, twins)
                 for name, polygons in instance_nets(database, subcircuit, instance, where):
                     nodes.setdefault(name, []).extend(polygons)
             copies.append(tuple(Node(name, number, polygons) for name, polygons in sorted(nodes.items())))
         groups.append(GroupNodes(group.name, group.kind, tuple(copies), members))
     return groups
+
+
+def pin_nets(subcircuit):
+    circuit = subcircuit.circuit_ref()
+    nets = []
+    for pin in circuit.each_pin():
+        net = subcircuit.net_for_pin(pin.id())
+        nets.append((pin.id(), None if net is None else net.cluster_id))
+    return circuit.name, tuple(nets)
+
+
+def surely_paired(database, subcircuit, instance, where, net_status, twins):
+    """LVS reports a pair of alike instances as matched even when their nets cannot tell them apart,
+    so an instance is refused when another instance of its cell sits on the same nets, or when a
+    net on one of its pins is matched only by ambiguity."""
+    if len(twins[pin_nets(subcircuit)]) > 1:
+        raise LvsError(f"{database.path}: {where}: instance {instance} has the nets of another "
+                       f"{subcircuit.circuit_ref().name} on every pin, so LVS pairs it only by ambiguity")
+    for pin in subcircuit.circuit_ref().each_pin():
+        net = subcircuit.net_for_pin(pin.id())
+        if net is not None and net_status.get(net.cluster_id) not in MATCHED:
+            raise LvsError(f"{database.path}: {where}: pin {pin.name()} of instance {instance} is on net "
+                           f"{net.expanded_name()}, which is not matched as one sure net")
 
 
 def instance_nets(database, subcircuit, instance, where):

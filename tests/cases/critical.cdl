@@ -72,3 +72,13 @@ MN9 X9 G9 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MN1 D1 G1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MN2 D2 G2 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 .ENDS
+
+* A block of two alike instances whose only net is VSS
+.SUBCKT STACK VSS
+MN1 D G VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+.ENDS
+
+.SUBCKT TWIN_STACKS VSS
+Xu_a VSS STACK
+Xu_b VSS STACK
+.ENDS

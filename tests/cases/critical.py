@@ -151,6 +151,18 @@ UNEQUAL_MIRRORED = (Stack("D1", (10.0, 0.0, 10.6, 1.2), "right"),
                     Stack("D3", (0.0, 0.0, 0.6, 0.5), "down"))
 
 
+# BLOCK CASE
+def twin_stacks(layout, name):
+    """Two instances of one unlabelled stack, alike down to their nets, as two copies of a block."""
+    stack = layout.cell("STACK") or critical(layout, "STACK", (Stack("D", (0.0, 0.0, 0.6, 0.5), "left", labelled=False),))
+    cell = layout.create_cell(name)
+    for offset in (0.0, 5.0):
+        cell.insert(db.CellInstArray(stack.cell_index(), db.Trans(db.Vector(dbu(offset), 0))))
+    for text in stack.shapes(layout.layer(*METAL1_LABEL)).each():
+        draw(cell, METAL1_LABEL, db.Text(text.text.string, text.text.trans))
+    return cell
+
+
 # NAMED CASES
 CASES = {
     "space_inside": partial(critical, name="SPACE_INSIDE", stacks=pair(1.995)),
@@ -165,9 +177,11 @@ CASES = {
     "col_unequal_mirrored": partial(critical, name="COL_UNEQUAL_MIRRORED", stacks=UNEQUAL_MIRRORED),
     "no_node_net": partial(critical, name="NO_NODE_NET", stacks=pair(2.005)),
     "ambiguous": partial(critical, name="AMBIGUOUS", stacks=AMBIGUOUS),
+    "twin_stacks": partial(twin_stacks, name="TWIN_STACKS"),
 }
 
-JUNCTIONS = {case.keywords["name"]: junctions(case.keywords["stacks"]) for case in CASES.values()}
+JUNCTIONS = {case.keywords["name"]: junctions(case.keywords["stacks"]) for case in CASES.values()
+             if "stacks" in case.keywords}
 
 
 def cell_name(case):

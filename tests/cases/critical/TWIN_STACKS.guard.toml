@@ -1,0 +1,4 @@
+[[group]]
+name = "pair"
+kind = "redundant"
+copies = [["u_a"], ["u_b"]]

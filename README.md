@@ -94,7 +94,7 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 | spacing | CRIT.a | 2.0 um | the least edge distance between the junctions of every node of one copy of a critical group and every node of each other copy; a pair closer than the limit is a finding |
 | collinear | COL.a | 0.5 um | for every triple that takes one node from each copy of a triplicated group, the least over all straight lines of the largest distance from the line to the three nodes' junctions; a triple at or below the limit is a finding |
 
-The spacing and collinear decks read the side file's groups, where each copy lists every node that it holds between two votes. They run the kit's LVS deck on the cell against its CDL and map each node to its layout net through the LVS cross-reference, never by a label, so an unlabelled inner net is found as surely as a port. A node's junctions are the source and drain Activ on its net (the kit's `nsd_fet` and `psd_fet`). The deck stops when the LVS does not match, when a node has no layout net, or when it is matched only by ambiguity, because a net that LVS could swap may belong to another copy. A cell whose side file names no group has nothing to check, and its report says so.
+The spacing and collinear decks read the side file's groups, where each copy lists every node that it holds between two votes. They run the kit's LVS deck on the cell against its CDL and map each node to its layout net through the LVS cross-reference, never by a label, so an unlabelled inner net is found as surely as a port. A node's junctions are the source and drain Activ on its net (the kit's `nsd_fet` and `psd_fet`). The deck stops when the LVS does not match, when a node has no layout net, or when it is matched only by ambiguity, because a net that LVS could swap may belong to another copy. On a block it also stops on a copy's instance that has the same nets on every pin as another instance of its cell, or a pin on an ambiguous net, because LVS reports such instances as matched although either could be either. A cell whose side file names no group has nothing to check, and its report says so.
 
 Notes on the methods:
 - The 64-point circle is inscribed and its vertices are rounded toward the centre, and the bisection returns the upper end of its bracket. A distance is therefore read at most 0.12% and about 2 nm long, never short. A well with MOS actives and no contacted tap is a finding of its own, with the outcome `no contacted tap` and no value.
