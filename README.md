@@ -155,7 +155,7 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
 3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_chain/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. TAP and FILL cells may be added. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
 
-`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inverter output is measured against copy b's buffer as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_chain holds three nodes a stage (`n_S_C`, `x_S_C` and the buffer's inner net), so each deck checks 108 node pairs or triples. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The kit LVS of the block took 16 to 18 s on the development machine.
+`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inverter output is measured against copy b's buffer as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_chain holds three nodes a stage (`n_S_C`, `x_S_C` and the buffer's inner net), so each deck checks 108 node pairs or triples. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
 
 signoff's routed check reads the final ODB and GDS named under `[routed]` in `signoff/hlib.toml`. It requires every row cell to be used as now drawn, and runs the kit's DRC and LVS on the block.
 
@@ -216,18 +216,20 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on clean clones of 01f2970, which added the routed block, on 2026-12-19, once on all eight cores of the development machine and once held to two cores with `taskset -c 0,1`. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute either way.
+These are the step times that `.ci/run` printed on clean clones on 2026-12-20, on all eight cores of the development machine for 2e7cb08 and held to two cores with `taskset -c 0,1` for a306355, the commit before it, which lacked only the block decks' check of alike instances and its test. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute either way.
 
 | step | 8 cores | two cores |
 | --- | --- | --- |
-| setup | 10 s | 10 s |
+| setup | 7 s | 12 s |
 | cells | 4 s | 4 s |
-| extract | 11 s | 9 s |
-| characterisation (two corners) | 88 s | 251 s |
-| views | 7 s | 7 s |
-| block (platform, region check, flow, net-list check) | 61 s | 63 s |
-| decks (hlib, with five kit LVS runs) | 11 s | 24 s |
-| kit (the decks on 84 kit cells, no LVS) | 13 s | 16 s |
-| docs | 5 s | 8 s |
-| test (unit tests and the whole signoff run, three faults) | 90 s | 141 s |
-| total | 300 s | 534 s |
+| extract | 8 s | 10 s |
+| characterisation (two corners) | 81 s | 241 s |
+| views | 6 s | 7 s |
+| block (platform, region check, flow, net-list check) | 63 s | 63 s |
+| decks (hlib, five kit LVS runs for the cells and one for the block) | 23 s | 40 s |
+| kit (the decks on 84 kit cells, no LVS) | 15 s | 15 s |
+| docs | 6 s | 7 s |
+| test (unit tests and the whole signoff run, five faults) | 151 s | 231 s |
+| total | 365 s | 631 s |
+
+The kit LVS of the routed block, which the decks step prints, took 15.7 s on eight cores and 13.7 s on two.
