@@ -17,6 +17,7 @@ import numpy as np
 from .report import CellResult, Finding
 
 RULE = "COL.a"
+COPIES = (3,)               # only a triplicated group has triples
 FIXED = np.array([0.0, math.pi / 4, math.pi / 2, 3 * math.pi / 4])   # keeps every arc under a half turn
 ROUNDING = 1e-9             # um, float error allowed toward a finding
 WORK = 4_000_000             # projections evaluated at once
@@ -87,7 +88,7 @@ def check(groups, cell, table, dbu, box_um):
     checked = 0
     worst = math.inf
     for group in groups:
-        if len(group.copies) != 3:
+        if len(group.copies) not in COPIES:
             continue
         for nodes in itertools.product(*group.copies):
             value, polygons, ends = triple_margin(nodes, dbu)
@@ -106,6 +107,6 @@ def check(groups, cell, table, dbu, box_um):
     result.checked[RULE] = checked
     if checked:
         result.worst[RULE] = worst
-    elif not any(len(group.copies) == 3 for group in groups):
+    elif not any(len(group.copies) in COPIES for group in groups):
         result.notes.append(f"{RULE}: the side file names no triplicated group")
     return result

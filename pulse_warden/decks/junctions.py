@@ -48,6 +48,7 @@ class Database:
         self.junction_layers = [kit_lvs.layer(self.lvs, names, key, path) for key in ("nsd", "psd")]
         self.tap_layers = [kit_lvs.layer(self.lvs, names, key, path) for key in ("ptap1", "ntap1")]
         self.tapped = {}
+        self.cell_junctions = {}
 
     def circuit_pair(self, name):
         for pair in self.xref.each_circuit_pair():
@@ -72,12 +73,15 @@ class Database:
         return circuit.net_by_cluster_id(pair.first().cluster_id)
 
     def junctions(self, net, trans=None):
-        region = db.Region()
-        for layer in self.junction_layers:
-            region += self.lvs.shapes_of_net(net, layer, True)
-        if trans is not None:
-            region.transform(trans)
-        return list(region.merged().each())
+        """The merged source and drain diffusion of a net, read once for each net of a cell."""
+        key = (net.circuit().name, net.cluster_id)
+        if key not in self.cell_junctions:
+            region = db.Region()
+            for layer in self.junction_layers:
+                region += self.lvs.shapes_of_net(net, layer, True)
+            self.cell_junctions[key] = region.merged()
+        region = self.cell_junctions[key]
+        return list((region if trans is None else region.transformed(trans)).each())
 
     def has_tap(self, net):
         key = (net.circuit().name, net.cluster_id)
@@ -177,8 +181,7 @@ def surely_paired(database, subcircuit, instance, where, net_status, twins):
 def instance_nets(database, subcircuit, instance, where):
     """(node name, junctions in the block's coordinates) of each diffusion net of one instance."""
     circuit = subcircuit.circuit_ref()
-    cell_pair = database.xref.other_circuit_for(circuit)
-    if cell_pair is None:
+    if database.xref.other_circuit_for(circuit) is None:
         raise LvsError(f"{database.path}: {where}: cell {circuit.name} of {instance} has no schematic circuit")
     trans = subcircuit.trans.to_itrans(database.dbu)
     found = []

@@ -9,7 +9,6 @@ import klayout.rdb as rdb
 
 # BENCH FIGURES: deck name, prefix of its figures
 FIGURES = {"rings": "ring", "supply": "supply", "taps": "tap", "spacing": "spacing", "collinear": "collinear"}
-GROUP_DECKS = ("spacing", "collinear")
 
 
 class ReportError(ValueError):
@@ -79,6 +78,11 @@ def deck_record(deck, layout_path, results):
     }
 
 
+def worst_word(limits):
+    """How a rule's worst value is named: greatest, or least for a spacing."""
+    return limits.get("worst", "greatest")
+
+
 def cell_record(result):
     record = {"cell": result.cell,
               "checked": result.checked,
@@ -135,8 +139,8 @@ def summary_lines(record):
                 lines.append(f"{rule} {cell['cell']}: not checked, {cell['not_checked'][rule]}")
                 continue
             worst = cell["worst"].get(rule)
-            sense = record["rules"][rule].get("worst", "greatest")
-            extra = "" if worst is None else f", {sense} {worst:g} {record['rules'][rule]['unit']}"
+            limits = record["rules"][rule]
+            extra = "" if worst is None else f", {worst_word(limits)} {worst:g} {limits['unit']}"
             lines.append(f"{rule} {cell['cell']}: {cell['findings'][rule]} findings of "
                          f"{cell['checked'].get(rule, 0)} checked{extra}")
         lines += [f"{cell['cell']}: note: {note}" for note in cell.get("notes", [])]
@@ -191,16 +195,15 @@ def figures(decks):
         values[f"{prefix}_findings"] = len(record["findings"])
         values[f"{prefix}_checked"] = checked
 
-    blocks = [(deck, cell) for deck in GROUP_DECKS for cell in decks[deck]["cells"] if cell.get("block")]
-    if not blocks:
-        return values
-    for deck in GROUP_DECKS:
-        prefix = FIGURES[deck]
-        chosen = [cell for name, cell in blocks if name == deck]
-        values[f"block_{prefix}_findings"] = sum(
-            1 for finding in decks[deck]["findings"] if finding["cell"] in {cell["cell"] for cell in chosen})
-        values[f"block_{prefix}_checked"] = sum(count for cell in chosen for count in cell["checked"].values())
-    listed = [cell["groups"] for _, cell in blocks]
+    listed = []
+    for deck, prefix in FIGURES.items():
+        blocks = [cell for cell in decks[deck]["cells"] if cell.get("block")]
+        if not blocks:
+            continue
+        names = {cell["cell"] for cell in blocks}
+        values[f"block_{prefix}_findings"] = sum(finding["cell"] in names for finding in decks[deck]["findings"])
+        values[f"block_{prefix}_checked"] = sum(count for cell in blocks for count in cell["checked"].values())
+        listed += [cell["groups"] for cell in blocks]
     if listed and all(groups is not None for groups in listed):
         values["group_mismatch"] = sum(groups["mismatch"] for groups in listed)
     return values

@@ -31,7 +31,9 @@ class Job:
         if layout.cell(cell) is None:
             raise ly.LayoutError(f"{gds}: no cell {cell}")
         self.gds, self.cell, self.block = gds, cell, block
-        self.layers = ly.Layers(layout, layout.cell(cell))
+        self.layers = None
+        if {"rings", "supply", "taps"} & set(decks):
+            self.layers = ly.Layers(layout, layout.cell(cell))
         self.netlist = None
         self.cdl = None
         if {"rings", "supply", *GROUP_DECKS} & set(decks):
@@ -84,16 +86,18 @@ def group_decks(job, decks, table, folder, listed):
 
     results = {}
     for deck in wanted:
-        result = GROUP_DECKS[deck].check(groups, job.cell, table, database.dbu, box_um)
+        module = GROUP_DECKS[deck]
+        result = module.check(groups, job.cell, table, database.dbu, box_um)
         if job.block:
             result.block = True
-            copies = (2, 3) if deck == "spacing" else (3,)
             if listed is not None:
                 path, entries = listed
-                expected = {name: entry for name, entry in entries.items() if sidefile.COPIES[entry[0]] in copies}
-                found = sidefile.differences(checked_groups(groups, copies), expected)
-                result.groups = {"list": str(path), "checked": len(checked_groups(groups, copies)),
-                                 "mismatch": len(found), "differences": found}
+                checked = checked_groups(groups, module.COPIES)
+                expected = {name: entry for name, entry in entries.items()
+                            if sidefile.COPIES[entry[0]] in module.COPIES}
+                found = sidefile.differences(checked, expected)
+                result.groups = {"list": str(path), "checked": len(checked), "mismatch": len(found),
+                                 "differences": found}
         results[deck] = result
     return results
 

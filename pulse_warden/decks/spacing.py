@@ -9,16 +9,17 @@ import numpy as np
 from .report import CellResult, Finding
 
 RULE = "CRIT.a"
+COPIES = (2, 3)             # every group has pairs of copies
 
 
 def vertices(polygon):
     return np.array([(point.x, point.y) for point in polygon.each_point_hull()], dtype=float)
 
 
-def point_to_edges(points, polygon):
-    """Least distance from each point to the edges of a polygon, in its units."""
-    starts = polygon
-    ends = np.roll(polygon, -1, axis=0)
+def point_to_edges(points, corners):
+    """Least distance from each point to the edges of a polygon given by its corners, in their units."""
+    starts = corners
+    ends = np.roll(corners, -1, axis=0)
     along = ends - starts
     length = (along ** 2).sum(axis=1)
     length[length == 0] = 1.0

@@ -75,7 +75,7 @@ def deck_results(folder, cell):
             if rule not in entry["checked"]:
                 raise DatasheetError(f"{path}: rule {rule} has findings but no count of objects checked")
             worst = entry["worst"].get(rule)
-            shown = "-" if worst is None else f"{limit.get('worst', 'greatest')} {worst:g} {limit['unit']}"
+            shown = "-" if worst is None else f"{report.worst_word(limit)} {worst:g} {limit['unit']}"
             rows.append([rule, deck, limit_text, str(entry["findings"][rule]), str(entry["checked"][rule]), shown])
             found += entry["findings"][rule]
             if entry["checked"][rule] == 0:
