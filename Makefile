@@ -12,13 +12,16 @@ BLOCK_SOURCE := block/$(BLOCK)
 BLOCK_RUN := build/block/$(BLOCK)
 BLOCK_FINAL := $(addprefix $(BLOCK_RUN)/6_final.,odb def gds v)
 BLOCK_REPORTS = $(foreach deck,spacing collinear,build/reports/block/$(BLOCK)/$(deck).json)
+SEPARATION_REPORT := build/reports/block/$(BLOCK)/separation.json
+SEPARATION_DEF := $(BLOCK_RUN)/6_final.def
+PLATFORM_LEFS := $(addprefix build/platform/hlib/lef/,sg13g2_tech.lef hlib.lef)
 CONFIG := signoff/hlib.toml
 LAYOUT_CODE := $(wildcard pulse_warden/layout/*.py)
 RULES := rules/rule_table.toml
 DECK_CODE := $(wildcard pulse_warden/*.py pulse_warden/decks/*.py)
 DECK_CELLS ?= $(CELLS)
 CELL_REPORTS = $(foreach deck,rings supply taps spacing collinear,$(DECK_CELLS:%=build/reports/cells/%/$(deck).json))
-DECK_REPORTS = $(CELL_REPORTS) $(BLOCK_REPORTS)
+DECK_REPORTS = $(CELL_REPORTS) $(BLOCK_REPORTS) $(SEPARATION_REPORT)
 CHECK = $(PYTHON) -m pulse_warden.cli check
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
@@ -128,7 +131,7 @@ bench-decks:
 OR_SEED := 1
 PLATFORM := build/platform/hlib/config.mk
 
-block: $(BLOCK_FINAL)
+block: $(BLOCK_FINAL) $(SEPARATION_REPORT)
 
 $(PLATFORM): scripts/platform.py lef/hlib_site.lef $(CELLS:%=lef/%.lef) $(LIBS) $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) scripts/platform.py $(CELLS) --typ $(word 1,$(LIBS)) --slow $(word 2,$(LIBS))
@@ -154,6 +157,15 @@ $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tc
 $(BLOCK_REPORTS) &: $(BLOCK_RUN)/6_final.gds $(addprefix $(BLOCK_SOURCE)/$(BLOCK).,cdl guard.toml groups.toml) $(RULES) $(DECK_CODE)
 	$(CHECK) $< --cell $(BLOCK) --decks spacing,collinear --block --cdl $(BLOCK_SOURCE)/$(BLOCK).cdl \
 	    --sidefile $(BLOCK_SOURCE)/$(BLOCK).guard.toml --groups $(BLOCK_SOURCE)/$(BLOCK).groups.toml --out $(@D)
+
+# SEP.a reads the final DEF over the platform's LEF, and stops on a net or a pair of copy nets
+# that differs from the generator's lists. Its markers open over the routed GDS. The platform
+# stands for its LEF files, because the copied technology LEF keeps the kit's date.
+$(SEPARATION_REPORT): $(SEPARATION_DEF) $(BLOCK_RUN)/6_final.gds $(PLATFORM) $(RULES) $(DECK_CODE) \
+    $(addprefix $(BLOCK_SOURCE)/$(BLOCK).,guard.toml list.toml groups.toml) $(wildcard pulse_warden/block/*.py)
+	$(PYTHON) -m pulse_warden.cli separation $(SEPARATION_DEF) $(PLATFORM_LEFS:%=--lef %) \
+	    --sidefile $(BLOCK_SOURCE)/$(BLOCK).guard.toml --list $(BLOCK_SOURCE)/$(BLOCK).list.toml \
+	    --groups $(BLOCK_SOURCE)/$(BLOCK).groups.toml --gds $(BLOCK_RUN)/6_final.gds --out $(@D)
 
 # NOT BUILT YET
 qcrit:

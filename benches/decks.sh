@@ -15,9 +15,10 @@ mkdir -p build/reports
 exec 9> build/reports/decks.lock
 flock 9
 
-# The routed block is taken as it stands, so that a fault copy whose cell is remade never reruns the flow.
+# The routed block and its platform are taken as they stand, so that a fault copy whose cell is
+# remade never reruns the flow.
 old=()
-for file in build/block/*/6_final.*; do
+for file in build/block/*/6_final.* build/platform/*/config.mk; do
   [ -e "$file" ] && old+=(-o "$file")
 done
 

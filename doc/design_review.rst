@@ -7,8 +7,8 @@ were found while the template and the first five cells were drawn, rows 23 and 2
 supply and tap decks were built, row 25 while the cells were characterised and row 26 while tmr_chain
 was routed. Rows 27 to 31 come from the review of the landed decks, block and set-up, row 29 being its
 finding D3. Rows 32 and 33 are the findings C1 and C2 of the review of the changes for rows 13 to 16,
-and rows 34 to 36 were found while the spacing and collinear decks were built. Where nothing covers a
-row yet, its key in ``signoff/pending`` is named.
+rows 34 to 36 were found while the spacing and collinear decks were built, and rows 37 to 40 while the
+separation deck was built. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -38,11 +38,14 @@ row yet, its key in ``signoff/pending`` is named.
      - ORFS removes the chain's buffers and adds nets that no group pattern matches.
      - serious
      - Flow settings that keep the netlist, dont_touch on every instance and net in the floorplan hook, no
-       tie insertion, and a net-list check of the final ODB that ``make block`` runs after the flow.
+       tie insertion, and a net-list check of the final ODB that ``make block`` runs after the flow. The
+       separation deck runs the same check on the final DEF that it measures, and stops when a net differs.
      - ``make block`` on tmr_chain (the check's line "matches the generator's list", 28 instances, 29 nets);
        signoff routed (every row cell used as drawn); ``tests/test_block_netlist.py`` (a renamed net, an
        added buffer and a removed instance each fail; a missing or truncated ODB fails);
-       ``tests/test_block.py::test_flow_keeps_the_netlist``
+       ``tests/test_block.py::test_flow_keeps_the_netlist``;
+       ``tests/test_separation.py::test_def_nets_unlike_the_list_stop`` (a renamed net in the DEF) and
+       ``test_pairs_unlike_the_group_list_stop``
    * - 4
      - The router runs the three copies of a voted net side by side into the voter.
      - serious
@@ -53,7 +56,10 @@ row yet, its key in ``signoff/pending`` is named.
        net-list check in ``make block`` and ``tests/test_block_netlist.py`` (rule dropped, rule added);
        ``tests/test_block.py::test_rule_covers_every_net_of_one_copy_and_no_shared_net``; regions:
        ``pulse_warden.block.regions`` in ``make block`` and ``tests/test_block_regions.py``; the measured
-       runs: ``hlib:spec:separation_findings`` (the separation deck is not built yet)
+       runs: the separation deck in ``make block`` (48 net pairs of tmr_chain, none closer than 1.0 um on
+       any layer) and signoff's spec row separation_findings; the deck itself:
+       ``tests/test_separation.py`` (distance and length one grid step either side, two layers, three
+       runs, two pairs in both orders); signoff fault ``parallel_nets`` (15.2 um at 0.4 um on Metal4)
    * - 5
      - Group nodes looked up by label fail on unlabelled nets and measure the wrong wire under a misplaced label.
      - serious
@@ -272,3 +278,31 @@ row yet, its key in ``signoff/pending`` is named.
      - The block decks refuse a copy's instance that has the nets of another instance of its cell on every
        pin, or a pin on a net matched only by ambiguity.
      - ``tests/test_critical.py::test_alike_instances_stop_the_block_deck`` (TWIN_STACKS)
+   * - 37
+     - KLayout's LEF/DEF reader only warns of a cell or via that its LEF lacks, and reads on, so a DEF read
+       over the wrong LEF gives a block whose pins and via pads are missing.
+     - serious
+     - The separation deck catches what the reader prints on either output stream, where the warnings go
+       to standard output, and stops on any line.
+     - ``tests/test_separation.py::test_reader_warning_stops``
+   * - 38
+     - KLayout reads a DEF that ends before ``END DESIGN`` without complaint.
+     - serious
+     - The deck also reads the DEF through OpenDB, which refuses it, before KLayout reads the geometry.
+     - ``tests/test_separation.py::test_unreadable_input_fails_with_no_report`` (``def without its end``,
+       and truncated and garbled DEF and LEF)
+   * - 39
+     - KLayout's DEF reader gives a via no net, so a via pad that reaches past its wire toward another
+       copy would be left out.
+     - minor
+     - Each via takes the one net whose metal its pads overlap, a via stacked on another in a further pass,
+       and a via that overlaps two nets stops the deck.
+     - ``tests/test_separation.py::test_via_pad_past_its_wire`` (0.21 um at 0.975 um, against the hand
+       calculation from the technology LEF) and ``test_stacked_via_takes_its_net``
+   * - 40
+     - The platform's technology LEF is copied with the kit's date of 1970, so a make rule that named it as
+       a target would remake the platform, and then route the block again, on every make.
+     - minor
+     - The separation report depends on the platform's ``config.mk``, which the platform step writes, and
+       reads the LEF files by name. The decks bench names the platform as old, as it does the block.
+     - ``make -q block`` after ``make block`` exits 0, run here on 2026-12-20

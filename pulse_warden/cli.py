@@ -44,6 +44,17 @@ def parser():
     check.add_argument("--jobs", type=int, help="KLayout LVS runs at once (default: all cores)")
     check.add_argument("--fail-on-findings", action="store_true", help="exit 1 when any rule has a finding")
 
+    separation = commands.add_parser("separation", help="run SEP.a on the final DEF of a routed block")
+    separation.add_argument("def_file", metavar="DEF", help="final DEF of the routed block")
+    separation.add_argument("--lef", action="append", required=True,
+                            help="LEF file of the platform, the technology LEF first; repeat for each")
+    separation.add_argument("--sidefile", required=True, help="the block's side file, whose copies name instances")
+    separation.add_argument("--list", required=True, help="the block generator's list of instances and nets")
+    separation.add_argument("--groups", required=True, help="the block generator's list of groups")
+    separation.add_argument("--gds", required=True, help="the routed GDS, over which the markers open")
+    separation.add_argument("--rules", default=str(rules.DEFAULT), help="rule table")
+    separation.add_argument("--out", default="build/reports", help="folder of the report")
+
     summary = commands.add_parser("summary", help="merge deck reports and print the bench figures")
     summary.add_argument("reports", nargs="+", help="DECK.json files of check runs")
     summary.add_argument("--out", default="build/reports", help="folder of the merged reports and summary.txt")
@@ -66,6 +77,12 @@ def main(argv=None):
             for deck, record in records.items():
                 print(f"{deck}: {len(record['findings'])} findings in {len(record['cells'])} cells, report {args.out}/{deck}.json")
             return 1 if found and args.fail_on_findings else 0
+        if args.command == "separation":
+            from .decks import separation as deck
+            record = deck.run(args.def_file, args.lef, args.sidefile, args.list, args.groups, args.gds, args.out,
+                              args.rules)
+            print(f"separation: {len(record['findings'])} findings, report {args.out}/separation.json")
+            return 0
         if args.command == "table":
             print(run.table(args.reports))
             return 0

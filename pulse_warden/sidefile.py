@@ -141,7 +141,7 @@ def check_nodes(path, groups, subckt, netlist):
                 owner[node.upper()] = number
 
 
-def check_instances(path, groups, names, subckt, netlist):
+def check_instances(path, groups, names, where):
     for index, group in enumerate(groups):
         owner = {}
         for number, copy in enumerate(group.copies):
@@ -149,7 +149,7 @@ def check_instances(path, groups, names, subckt, netlist):
             for pattern in copy:
                 matched = matching(names, pattern)
                 if not matched:
-                    fail(path, key, f"{pattern} matches no instance of {subckt.name} in {netlist.path}")
+                    fail(path, key, f"{pattern} matches no instance of {where}")
                 for instance in matched:
                     other = owner.setdefault(instance, number)
                     if other != number:
@@ -169,20 +169,27 @@ def read_cell(path, netlist, cell):
 
 
 def read_block(path, netlist, top):
+    """A block's side file against the instances of its top in the block CDL."""
+    path = Path(path)
+    subckt = find_subckt(path, netlist, top)
+
+    # CDL instance names carry the element letter X, which the block's Verilog and DEF names lack
+    names = tuple(device.name[1:] for device in subckt.devices if device.name[0].upper() == "X")
+    return read_block_names(path, names, top, f"{subckt.name} in {netlist.path}")
+
+
+def read_block_names(path, names, top, where):
+    """A block's side file against the instance names of its top, which where describes."""
     path = Path(path)
     data = load(path)
     if "rings" in data:
         fail(path, "rings", "a block takes no rings, because its rings are those of its cells")
     check_keys(path, "", data, ("group",))
-    subckt = find_subckt(path, netlist, top)
-
-    # CDL instance names carry the element letter X, which the block's Verilog and DEF names lack
-    names = tuple(device.name[1:] for device in subckt.devices if device.name[0].upper() == "X")
     groups = read_groups(path, data["group"])
     if not groups:
         fail(path, "group", "a block side file needs at least one group")
-    check_instances(path, groups, names, subckt, netlist)
-    return SideFile(path, top, {}, groups, names)
+    check_instances(path, groups, names, where)
+    return SideFile(path, top, {}, groups, tuple(names))
 
 
 # GENERATOR'S LIST

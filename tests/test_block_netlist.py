@@ -144,6 +144,21 @@ def test_unchanged_odb_matches(designs):
     assert netlist.summary(listing, design) == MATCH
 
 
+def test_def_reads_as_its_odb(designs, tmp_path):
+    """The DEF read over the LEF gives the design of its ODB, with the units and routing layers."""
+    design, units, layers = netlist.read_def(DEF, LEFS)
+    odb_design = designs["tmr_chain"]
+    assert design.kind == "DEF" and odb_design.kind == "ODB"
+    assert (design.name, design.components, design.pins, design.nets, design.rules) == \
+        (odb_design.name, odb_design.components, odb_design.pins, odb_design.nets, odb_design.rules)
+    assert units == 1000 and layers[:2] == ("Metal1", "Metal2") and layers[-1] == "TopMetal2"
+
+    path = tmp_path / "renamed.def"
+    path.write_text(edited(TEXT, CHANGES["renamed_net"][0]))
+    renamed, _, _ = netlist.read_def(path, LEFS)
+    assert netlist.compare(netlist.read_list(LIST), renamed) == ["net n_1_a is named n_1_a_1 in the DEF"]
+
+
 def test_ground_in_nets_matches(designs):
     design = designs["ground_in_nets"]
     assert "VSS" not in design.special_nets and design.uses["VSS"] == "GROUND"

@@ -20,6 +20,7 @@ TAG = "odb-record "        # marks a record line among OpenDB's own messages
 TIMEOUT = 600              # seconds for one openroad run
 ESCAPE = re.compile(r"\\(.)")
 STACK_FRAME = re.compile(r"\d+# ")
+PARSER = re.compile(r"^\[WARNING ODB-\d+\] (Error: )?(?=ERROR \((DEF|LEF)PARS-\d+\)|error: )")
 
 
 class NetlistError(ValueError):
@@ -56,6 +57,7 @@ class Design:
     uses: dict               # every net to its signal type
     special_nets: tuple
     rules: dict              # net to its non-default rule, where it has one
+    kind: str = "ODB"        # ODB, or DEF read over its LEF
 
     def supplies(self):
         return set(self.special_nets) | {net for net, use in self.uses.items() if use in SUPPLY_USES}
@@ -184,13 +186,25 @@ def reason(result):
     return "it printed no message"
 
 
-def run_openroad(paths):
-    """The records of the ODB files, in their order."""
+def parser_reason(result):
+    """The LEF or DEF parser's first complaint and OpenDB's error, which name the file and line."""
+    lines = [line.strip() for line in result.stdout.splitlines()]
+    parsed = [PARSER.sub("", line) for line in lines if PARSER.search(line)]
+    logged = [line for line in lines if line.startswith("[ERROR")]
+    found = parsed[:1] + logged[:1]
+    return "; ".join(found) if found else reason(result)
+
+
+def run_openroad(paths, lefs=None):
+    """The records of the ODB files, in their order, or with lefs the record of one DEF read over them."""
     openroad = shutil.which("openroad")
     if openroad is None:
         raise NetlistError(f"{paths[0]}: cannot be read, because openroad is not on PATH")
     command = [openroad, "-python", "-exit", "-no_init", "-no_splash", str(RECORDER)]
-    command += [str(path.absolute()) for path in paths]
+    if lefs is None:
+        command += [str(path.absolute()) for path in paths]
+    else:
+        command += ["--def", str(paths[0].absolute()), *(str(Path(lef).absolute()) for lef in lefs)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                                 timeout=TIMEOUT, check=False)
@@ -213,7 +227,8 @@ def run_openroad(paths):
     if result.returncode != 0:
         path = paths[min(len(records), len(paths) - 1)]
         ended = f"signal {-result.returncode}" if result.returncode < 0 else f"exit {result.returncode}"
-        raise NetlistError(f"{path}: openroad failed to read it ({ended}): {reason(result)}")
+        told = reason(result) if lefs is None else parser_reason(result)
+        raise NetlistError(f"{path}: openroad failed to read it ({ended}): {told}")
     if len(records) < len(paths):
         raise NetlistError(f"{paths[len(records)]}: openroad printed no record for it")
     if len(records) > len(paths):
@@ -252,13 +267,13 @@ def unescaped(path, names, what):
     return {name: plain for plain, name in seen.items()}
 
 
-def design_from_record(path, record):
+def design_from_record(path, record, kind="ODB", extra=()):
     expect(path, record, dict, "the record")
     if record.get("path") != str(path.absolute()):
         garbled(path, f"it is of {record.get('path')!r}")
     if "block" in record and record["block"] is None:
-        raise NetlistError(f"{path}: the ODB holds no block")
-    fields(path, record, ("path", "block", "instances", "ports", "nets"), "the record")
+        raise NetlistError(f"{path}: the {kind} holds no block")
+    fields(path, record, ("path", "block", "instances", "ports", "nets", *extra), "the record")
 
     name = unescape(expect(path, record["block"], str, "the block name"))
 
@@ -305,7 +320,7 @@ def design_from_record(path, record):
         use = expect(path, entry["use"], str, f"the use of {where}")
         special = expect(path, entry["special"], bool, f"the special flag of {where}")
         pins[port_names[port]] = Pin(net_names.get(net), direction, use, special)
-    return Design(path, name, components, pins, nets, uses, tuple(special_nets), rules)
+    return Design(path, name, components, pins, nets, uses, tuple(special_nets), rules, kind)
 
 
 def read_odbs(paths):
@@ -321,6 +336,26 @@ def read_odb(path):
     return read_odbs([path])[0]
 
 
+def read_def(path, lefs):
+    """The Design of a DEF read by OpenDB over its LEF files (technology first), with the DEF's
+    database units per micron and the technology's routing layers in their order."""
+    path = Path(path)
+    for source, what in ((path, "DEF"), *((Path(lef), "LEF") for lef in lefs)):
+        if not source.is_file():
+            raise NetlistError(f"{source}: no such {what} file")
+    if not lefs:
+        raise NetlistError(f"{path}: a DEF is read over its LEF files, and none was given")
+    record = run_openroad([path], lefs)[0]
+    design = design_from_record(path, record, "DEF", ("units", "layers"))
+    units = record["units"]
+    if not isinstance(units, int) or isinstance(units, bool) or units <= 0:
+        garbled(path, f"the DEF units are {units!r}")
+    layers = expect(path, record["layers"], list, "the routing layers")
+    if not all(isinstance(layer, str) and layer for layer in layers):
+        garbled(path, f"the routing layers are {layers!r}")
+    return design, units, tuple(layers)
+
+
 # COMPARISON
 def article(word):
     return "an" if word[0] in "aeiou" else "a"
@@ -329,18 +364,18 @@ def article(word):
 def compare(listing, design):
     differences = []
     if design.name != listing.design:
-        differences.append(f"the ODB is of design {design.name}, the list of {listing.design}")
+        differences.append(f"the {design.kind} is of design {design.name}, the list of {listing.design}")
 
     # instances
     for instance, master in sorted(listing.instances.items()):
         placed = design.components.get(instance)
         if placed is None:
-            differences.append(f"instance {instance} ({master}) is missing from the ODB")
+            differences.append(f"instance {instance} ({master}) is missing from the {design.kind}")
         elif placed != master:
-            differences.append(f"instance {instance} is {master} in the list but {placed} in the ODB")
+            differences.append(f"instance {instance} is {master} in the list but {placed} in the {design.kind}")
     for instance, master in sorted(design.components.items()):
         if instance not in listing.instances and master not in listing.physical:
-            differences.append(f"instance {instance} ({master}) is in the ODB but not in the list")
+            differences.append(f"instance {instance} ({master}) is in the {design.kind} but not in the list")
 
     # signal nets
     placed_nets = design.signal_nets()
@@ -356,11 +391,11 @@ def compare(listing, design):
     for net in list(missing):
         renamed = [other for other in added if listing.nets[net] and placed_nets[other] == listing.nets[net]]
         if renamed:
-            differences.append(f"net {net} is named {renamed[0]} in the ODB")
+            differences.append(f"net {net} is named {renamed[0]} in the {design.kind}")
             missing.remove(net)
             added.remove(renamed[0])
-    differences += [f"net {net} is missing from the ODB" for net in missing]
-    differences += [f"signal net {net} is in the ODB but not in the list" for net in added]
+    differences += [f"net {net} is missing from the {design.kind}" for net in missing]
+    differences += [f"signal net {net} is in the {design.kind} but not in the list" for net in added]
     for net in sorted(set(listing.nets) & set(placed_nets)):
         for connection in sorted(placed_nets[net] - listing.nets[net]):
             differences.append(f"net {net} has the extra connection {connection}")
@@ -372,13 +407,13 @@ def compare(listing, design):
     for port, direction in sorted(listing.ports.items()):
         pin = placed_ports.get(port)
         if pin is None:
-            differences.append(f"port {port} is missing from the ODB")
+            differences.append(f"port {port} is missing from the {design.kind}")
         elif pin.direction != direction:
-            differences.append(f"port {port} is {article(pin.direction)} {pin.direction} in the ODB "
+            differences.append(f"port {port} is {article(pin.direction)} {pin.direction} in the {design.kind} "
                                f"but {article(direction)} {direction} in the list")
     for port, pin in sorted(placed_ports.items()):
         if port not in listing.ports:
-            differences.append(f"port {port} is in the ODB but not in the list")
+            differences.append(f"port {port} is in the {design.kind} but not in the list")
         elif f"PIN {port}" not in design.nets.get(pin.net, ()):
             differences.append(f"port {port} names net {pin.net}, which does not connect PIN {port}")
 
@@ -387,7 +422,7 @@ def compare(listing, design):
         wanted, placed = listing.rules.get(net), design.rules.get(net)
         if wanted != placed:
             differences.append(f"net {net} carries {f'the rule {placed}' if placed else 'no non-default rule'} "
-                               f"in the ODB but {f'the rule {wanted}' if wanted else 'none'} in the list")
+                               f"in the {design.kind} but {f'the rule {wanted}' if wanted else 'none'} in the list")
 
     # supplies
     placed_supplies = design.supplies()
@@ -395,7 +430,7 @@ def compare(listing, design):
         differences.append(f"supply net {net} is not one of the list's supplies ({', '.join(listing.supplies)})")
     for net in listing.supplies:
         if net not in placed_supplies:
-            differences.append(f"supply {net} is not a net of the ODB")
+            differences.append(f"supply {net} is not a net of the {design.kind}")
     return differences
 
 

@@ -8,9 +8,15 @@ import odb
 TAG = "odb-record "
 
 
-def record(path):
+def record(path, lefs=None):
+    """A final ODB, or with lefs a DEF read over those LEF files in their order."""
     database = odb.dbDatabase.create()
-    odb.read_db(database, path)
+    if lefs is None:
+        odb.read_db(database, path)
+    else:
+        for lef in lefs:
+            odb.read_lef(database, lef)
+        odb.read_def(database.getTech(), path)
     chip = database.getChip()
     block = chip.getBlock() if chip else None
     if block is None:
@@ -32,9 +38,16 @@ def record(path):
         nets[net.getName()] = {"connections": connections, "use": net.getSigType(),
                                "special": bool(net.isSpecial()), "rule": rule.getName() if rule else None}
 
-    return {"path": path, "block": block.getName(), "instances": instances, "ports": ports, "nets": nets}
+    found = {"path": path, "block": block.getName(), "instances": instances, "ports": ports, "nets": nets}
+    if lefs is not None:
+        found["units"] = block.getDefUnits()
+        found["layers"] = [layer.getName() for layer in database.getTech().getLayers() if layer.getType() == "ROUTING"]
+    return found
 
 
 # A record is flushed at once, because OpenDB writes its own messages to the same stdout
-for argument in sys.argv[1:]:
-    print(TAG + json.dumps(record(argument)), flush=True)
+if sys.argv[1:2] == ["--def"]:
+    print(TAG + json.dumps(record(sys.argv[2], sys.argv[3:])), flush=True)
+else:
+    for argument in sys.argv[1:]:
+        print(TAG + json.dumps(record(argument)), flush=True)

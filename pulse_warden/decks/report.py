@@ -8,7 +8,9 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 # BENCH FIGURES: deck name, prefix of its figures
-FIGURES = {"rings": "ring", "supply": "supply", "taps": "tap", "spacing": "spacing", "collinear": "collinear"}
+FIGURES = {"rings": "ring", "supply": "supply", "taps": "tap", "spacing": "spacing", "collinear": "collinear",
+           "separation": "separation"}
+BLOCK_ONLY = ("separation",)        # reads a routed block only, so a run on cells alone has no report of it
 
 
 class ReportError(ValueError):
@@ -185,9 +187,12 @@ def merge(paths):
 def figures(decks):
     """Count of findings and of objects checked, per deck, and where a block was checked, its own
     counts and the groups that differ from its generator's list. That last count is left out when
-    a block was checked without the list, so that a bench row bound to it fails."""
+    a block was checked without the list, and the separation counts when no block was read, so
+    that a bench row bound to either fails."""
     values = {}
     for deck, prefix in FIGURES.items():
+        if deck not in decks and deck in BLOCK_ONLY:
+            continue
         if deck not in decks:
             raise ReportError(f"no report of the {deck} deck")
         record = decks[deck]
@@ -197,6 +202,8 @@ def figures(decks):
 
     listed = []
     for deck, prefix in FIGURES.items():
+        if deck in BLOCK_ONLY:
+            continue
         blocks = [cell for cell in decks[deck]["cells"] if cell.get("block")]
         if not blocks:
             continue

@@ -6,14 +6,15 @@ from pathlib import Path
 
 from .. import cdl as cdl_reader
 from .. import rules, sidefile
-from . import collinear, junctions, report, rings, spacing, supply, taps
+from ..block import netlist as block_netlist
+from . import collinear, junctions, report, rings, separation, spacing, supply, taps
 from . import layers as ly
 from . import lvs as kit_lvs
 
 DECKS = ("rings", "supply", "taps", "spacing", "collinear")
 GROUP_DECKS = {"spacing": spacing, "collinear": collinear}
 ERRORS = (ly.LayoutError, cdl_reader.CdlError, sidefile.SideFileError, rules.RuleTableError,
-          kit_lvs.LvsError, report.ReportError)
+          kit_lvs.LvsError, report.ReportError, separation.SeparationError, block_netlist.NetlistError)
 
 
 def expand(pattern, cell):

@@ -56,6 +56,8 @@ def deck_results(folder, cell):
     """Per rule of each deck: rule, deck, limit, findings, checked, worst; and the findings' messages."""
     rows, messages, found, unchecked, empty = [], [], 0, [], []
     for deck in report.FIGURES:
+        if deck in report.BLOCK_ONLY:
+            continue
         path = Path(folder) / cell / f"{deck}.json"
         record = report.read(path)
         entries = [entry for entry in record["cells"] if entry["cell"] == cell]

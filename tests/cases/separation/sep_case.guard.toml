@@ -1,0 +1,4 @@
+[[group]]
+name = "buffers"
+kind = "triplicated"
+copies = [["u_a*"], ["u_b*"], ["u_c*"]]

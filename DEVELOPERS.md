@@ -47,4 +47,6 @@ A deck module takes the derived layers of one cell (`decks/layers.py`) and retur
 
 The spacing and collinear decks need the kit's LVS to match, so their test cells in `tests/cases/critical.py` are drawn LVS-clean against `tests/cases/critical.cdl`. Each node junction is the drain or inner diffusion of an NMOS stack whose source is butted to a ptap, gates float, and only the port nodes and one VSS tap carry a contact and a label. `critical.JUNCTIONS` gives every junction box for the tests. `decks/lvs.py` runs the kit's deck as it is and records the layer names of the taps and junctions, and `decks/junctions.py` maps the side file's nodes, or a block's instances, to junctions through the cross-reference. The nets handed out by the cross-reference have lost their circuit, so they are looked up again in the layout netlist before their shapes are read.
 
-A fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug, applied by signoff to a copy of the project. It changes one cell's recipe, or adds one test cell to one deck's run in the Makefile, never the template or the deck code.
+The separation deck (`decks/separation.py`) is not a `check` deck, because it reads a routed block's DEF rather than a GDS, and `pulse-warden separation` runs it. Its test blocks come from `tests/cases/separation.py`, which writes a small DEF of three HBUF_X2 copies voted by HMAJ3_X1 over the kit's technology LEF and hlib's LEF, with the case's wires and vias drawn between the copies' nets (`CASES`). The list, side file and list of groups of that block are committed beside it in `tests/cases/separation/`. Each test reads its block through OpenDB and KLayout, about a second a case. KLayout's LEF/DEF reader prints its warnings on standard output and goes on, so the deck catches both output streams while it reads and stops on any line.
+
+A fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug, applied by signoff to a copy of the project. It changes one cell's recipe, adds one test cell to one deck's run in the Makefile, or, for parallel_nets, points the separation deck at a changed copy of the final DEF, never the template or the deck code.

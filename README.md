@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table, the ring, supply and tap decks, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The spacing, collinear and separation decks and the critical-charge runs are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table, all six decks, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The critical-charge runs, the rule study and the later cells are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -93,6 +93,7 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 | taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by bisection over Minkowski sums with a 64-point circle, against the taps inside a window of the active's box grown by four times TAP.a (4.8 um) |
 | spacing | CRIT.a | 2.0 um | the least edge distance between the junctions of every node of one copy of a critical group and every node of each other copy; a pair closer than the limit is a finding |
 | collinear | COL.a | 0.5 um | for every triple that takes one node from each copy of a triplicated group, the least over all straight lines of the largest distance from the line to the three nodes' junctions; a triple at or below the limit is a finding |
+| separation | SEP.a | 1.0 um for 10 um | on a routed block's DEF, per metal layer, the edges of a net of one copy that face a net of another copy of the same group closer than 1.0 um; their facing lengths are summed per net pair and layer, and a sum over 10 um is a finding |
 
 The spacing and collinear decks read the side file's groups, where each copy lists every node that it holds between two votes. They run the kit's LVS deck on the cell against its CDL and map each node to its layout net through the LVS cross-reference, never by a label, so an unlabelled inner net is found as surely as a port. A node's junctions are the source and drain Activ on its net (the kit's `nsd_fet` and `psd_fet`). The deck stops when the LVS does not match, when a node has no layout net, or when it is matched only by ambiguity, because a net that LVS could swap may belong to another copy. On a block it also stops on a copy's instance that has the same nets on every pin as another instance of its cell, or a pin on an ambiguous net, because LVS reports such instances as matched although either could be either. A cell whose side file names no group has nothing to check, and its report says so.
 
@@ -149,13 +150,24 @@ tmr_chain proves that the first five cells place, route and pass the kit's DRC a
 
 The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLIST_FILES`, and `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, `SKIP_INCREMENTAL_REPAIR = 1`, `SKIP_CTS_REPAIR_TIMING = 1` and `SKIP_REPAIR_TIE_FANOUT = 1` keep the later steps from adding, removing or resizing cells (hlib has no tie cells yet). The floorplan hook sets dont_touch on every instance and net before the floorplan's timing repair and creates the four placement regions. It joins the supplies first, because `global_connect` skips instances that are already dont_touch. The hook before global routing gives every net of a single copy the `sep` rule.
 
-`make block` runs three steps, and each one stops the build when it fails.
+`make block` runs four steps, and each one stops the build when it fails. A finding of the separation deck does not stop it, because the spec row judges the findings and the markers are wanted.
 
 1. `pulse_warden.block.regions` checks the copy regions before anything is placed. The boxes must stay at least CRIT.a apart, and no straight line may pass within COL.a of all three. The collinear margin is the least, over all lines, of the largest distance from the line to a box. It is found by sampling the line's direction and refining, with a bound on the sampling error, and a result inside that bound fails as undecided.
 2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
 3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_chain/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. TAP and FILL cells may be added. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
 
+4. The separation deck reads the final DEF and writes `build/reports/block/tmr_chain/separation.json` beside the spacing and collinear reports (see below).
+
 `make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inverter output is measured against copy b's buffer as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_chain holds three nodes a stage (`n_S_C`, `x_S_C` and the buffer's inner net), so each deck checks 108 node pairs or triples. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
+
+The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din`, `y_S`) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give, and on tmr_chain they are 48 (four stages, three pairs of copies, two nets a copy). klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, stacked vias in further passes. Each pair of nets is measured per layer with KLayout's separation check in projection metrics below 1.0 um, and the facing length of each edge pair, the shorter of its two clipped edges, is summed. A sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs, and the markers open over `6_final.gds`. The deck stops, and writes no report, on any reader error or warning (KLayout's reader only warns of a missing cell or via and reads on), on a DEF without a cell or via that its LEF defines, on a net or net pair unlike the lists, on a group net without routing, and on two copies' nets that touch. On tmr_chain, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of this commit).
+
+```
+python -m pulse_warden.cli separation build/block/tmr_chain/6_final.def \
+    --lef build/platform/hlib/lef/sg13g2_tech.lef --lef build/platform/hlib/lef/hlib.lef \
+    --sidefile block/tmr_chain/tmr_chain.guard.toml --list block/tmr_chain/tmr_chain.list.toml \
+    --groups block/tmr_chain/tmr_chain.groups.toml --gds build/block/tmr_chain/6_final.gds --out build/reports/block/tmr_chain
+```
 
 signoff's routed check reads the final ODB and GDS named under `[routed]` in `signoff/hlib.toml`. It requires every row cell to be used as now drawn, and runs the kit's DRC and LVS on the block.
 
@@ -166,11 +178,11 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | check | state |
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
-| spec | the two supply-current rows of TAP and FILL, the ring, supply, tap, spacing and collinear rows and the block's group row pass; the separation row is open |
+| spec | the two supply-current rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass |
 | routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of 01f2970 below) |
-| faults | ring_gap, ring_supply, tap_distance, critical_pair and collinear are caught; parallel_nets is pending |
+| faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear and parallel_nets are caught |
 
-The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings` and `collinear_findings` with their `_checked` counts, the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block as it stands (`make -o`), so that a fault copy never reruns the flow.
+The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.
 
 | fault | planted by | caught by |
 | --- | --- | --- |
@@ -179,8 +191,9 @@ The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extr
 | tap_distance | `tests/faults/tap_distance.patch`: the test cell FAR_NMOS of `tests/cases/layouts.py`, whose ring hole is 2.6 um high, joins the taps deck with an NMOS 1.205 um from its ring | spec row tap_findings |
 | critical_pair | `tests/faults/critical_pair.patch`: the test cell SPACE_INSIDE of `tests/cases/critical.py`, whose two copies' junctions lie 1.995 um apart, joins the spacing deck | spec row spacing_findings |
 | collinear | `tests/faults/collinear.patch`: the test cell COL_DIAGONAL of `tests/cases/critical.py`, whose three copies' junctions lie on one diagonal, joins the collinear deck | spec row collinear_findings |
+| parallel_nets | `tests/faults/parallel_nets.patch`: the separation deck reads a copy of the final DEF in which x_1_a and x_1_b gain 15 um of Metal4 side by side, 0.4 um apart edge to edge | spec row separation_findings |
 
-Each patch rebuilds only its own cell and that cell's deck reports.
+Each patch rebuilds only its own cell and that cell's deck reports, or for parallel_nets the DEF copy and the separation report, without routing the block again.
 
 TAP and FILL have no logic. Their Liberty holds area and leakage only, and the bench `benches/supply_current.sp` stands in for logic and arcs. It measures the VDD to VSS current of each extracted cell at tt and ss, bounded at 1 uA, which any short below about 1 MOhm exceeds.
 
@@ -204,12 +217,12 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `update-views` | copies the built views over the committed `lef/`, `lib/` and `verilog/` |
 | `docs` | the datasheets into `build/datasheets/` and the kit comparison into `build/reports/` |
 | `update-docs` | copies them over `doc/datasheets/` and `doc/reports/kit_compare.md` |
-| `decks` | every deck on every cell, and the spacing and collinear decks on the routed block, into `build/reports/` |
+| `decks` | every deck on every cell, and the spacing, collinear and separation decks on the routed block, into `build/reports/` |
 | `kit-report` | the decks on the kit's cells, into `build/reports/kit/` |
 | `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
 | `bench-decks` | times the rings and taps decks against the kit's DRC on the kit's cells placed flat, into `build/bench/` (`BENCH_GAP` sets the space between the cells, 5 um by default) |
 | `signoff` | the whole sign-off run |
-| `block` | the platform, the region check, the flow on tmr_chain and the net-list check, into `build/block/tmr_chain/` |
+| `block` | the platform, the region check, the flow on tmr_chain and the net-list check, into `build/block/tmr_chain/`, and the separation deck |
 | `qcrit` | not built yet; it stops with a message |
 
 After a change to a cell, run `make update-views`, then `make update-docs`, and commit the views and documents, because signoff's rebuilt check holds them equal to the ones just built.
