@@ -160,7 +160,11 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 
 `make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inverter output is measured against copy b's buffer as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_chain holds three nodes a stage (`n_S_C`, `x_S_C` and the buffer's inner net), so each deck checks 108 node pairs or triples. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
 
-The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din`, `y_S`) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give, and on tmr_chain they are 48 (four stages, three pairs of copies, two nets a copy). klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, stacked vias in further passes. Each pair of nets is measured per layer with KLayout's separation check in projection metrics below 1.0 um, and the facing length of each edge pair, the shorter of its two clipped edges, is summed. A sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs, and the markers open over `6_final.gds`. The deck stops, and writes no report, on any reader error or warning (KLayout's reader only warns of a missing cell or via and reads on), on a DEF without a cell or via that its LEF defines, on a net or net pair unlike the lists, on a group net without routing, and on two copies' nets that touch. On tmr_chain, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of this commit).
+The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din`, `y_S`) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give. On tmr_chain they are 48 (four stages, three pairs of copies, two nets a copy).
+
+klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, and a stacked via to the net of the via below it. Each pair of nets is measured per layer with KLayout's separation check in projection metrics below 1.0 um. The facing length of each edge pair, the shorter of its two clipped edges, is summed per pair and layer, and a sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs. The markers open over `6_final.gds`. On tmr_chain, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of c3dc9f7).
+
+The deck stops, and writes no report, on any reader error or warning, on a net or net pair unlike the lists, on a group net without routing, and on two copies' nets that touch. KLayout's reader only warns of a cell or via that its LEF lacks and reads on, and it reads a DEF that stops short of `END DESIGN` without complaint, so the deck catches its output and needs OpenDB's read as well.
 
 ```
 python -m pulse_warden.cli separation build/block/tmr_chain/6_final.def \
