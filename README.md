@@ -183,7 +183,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
 | spec | the two supply-current rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass |
-| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of 01f2970 below) |
+| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of the build times below) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear and parallel_nets are caught |
 
 The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.
@@ -233,20 +233,20 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on clean clones on 2026-12-20, on all eight cores of the development machine for 2e7cb08 and held to two cores with `taskset -c 0,1` for a306355, the commit before it, which lacked only the block decks' check of alike instances and its test. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute either way.
+These are the step times that `.ci/run` printed on clean clones on 2026-12-20, on all eight cores of the development machine for 310511f and held to two cores with `taskset -c 0,1` for c3dc9f7, the commit before it, which differs from it only in the README. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute either way.
 
 | step | 8 cores | two cores |
 | --- | --- | --- |
-| setup | 7 s | 12 s |
-| cells | 4 s | 4 s |
-| extract | 8 s | 10 s |
-| characterisation (two corners) | 81 s | 241 s |
-| views | 6 s | 7 s |
-| block (platform, region check, flow, net-list check) | 63 s | 63 s |
-| decks (hlib, five kit LVS runs for the cells and one for the block) | 23 s | 40 s |
-| kit (the decks on 84 kit cells, no LVS) | 15 s | 15 s |
-| docs | 6 s | 7 s |
-| test (unit tests and the whole signoff run, five faults) | 151 s | 231 s |
-| total | 365 s | 631 s |
+| setup | 13 s | 11 s |
+| cells | 5 s | 4 s |
+| extract | 11 s | 10 s |
+| characterisation (two corners) | 88 s | 261 s |
+| views | 8 s | 6 s |
+| block (platform, region check, flow, net-list check, separation deck) | 67 s | 75 s |
+| decks (hlib, five kit LVS runs for the cells and one for the block) | 24 s | 54 s |
+| kit (the decks on 84 kit cells, no LVS) | 14 s | 14 s |
+| docs | 10 s | 8 s |
+| test (548 unit tests and the whole signoff run, six faults) | 208 s | 326 s |
+| total | 448 s | 770 s |
 
-The kit LVS of the routed block, which the decks step prints, took 15.7 s on eight cores and 13.7 s on two.
+The kit LVS of the routed block, which the decks step prints, took 17.0 s on eight cores and 18.7 s on two.
