@@ -14,7 +14,6 @@ BLOCK_FINAL := $(addprefix $(BLOCK_RUN)/6_final.,odb def gds v)
 BLOCK_REPORTS = $(foreach deck,spacing collinear,build/reports/block/$(BLOCK)/$(deck).json)
 SEPARATION_REPORT := build/reports/block/$(BLOCK)/separation.json
 SEPARATION_DEF := $(BLOCK_RUN)/6_final.def
-PLATFORM_LEFS := $(addprefix build/platform/hlib/lef/,sg13g2_tech.lef hlib.lef)
 CONFIG := signoff/hlib.toml
 LAYOUT_CODE := $(wildcard pulse_warden/layout/*.py)
 RULES := rules/rule_table.toml
@@ -130,6 +129,7 @@ bench-decks:
 # ROUTED BLOCK
 OR_SEED := 1
 PLATFORM := build/platform/hlib/config.mk
+PLATFORM_LEFS := $(addprefix $(dir $(PLATFORM))lef/,sg13g2_tech.lef hlib.lef)
 
 block: $(BLOCK_FINAL) $(SEPARATION_REPORT)
 

@@ -204,6 +204,12 @@ def test_pairs_unlike_the_group_list_stop(tmp_path, gds):
             match="buffers: x_a / x_c was checked and is not in the lists")
 
 
+def test_no_pair_to_measure_stops(tmp_path, gds, monkeypatch):
+    """Zero findings of zero pairs would pass the spec row, so a block whose groups give no pair stops."""
+    monkeypatch.setattr(separation, "net_pairs", lambda groups, nets, where: ([], {}))
+    refused(tmp_path, measure, tmp_path, gds, "three_runs", match="give no pair of nets of two copies")
+
+
 def test_reader_warning_stops(tmp_path):
     """KLayout reads a DEF whose cells its LEF lacks, and only warns, so the warning stops the deck."""
     path = cases.write("three_runs", tmp_path / "three_runs.def")

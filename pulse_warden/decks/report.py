@@ -120,6 +120,12 @@ def write_markers(path, deck, layout_path, results):
     database.save(str(path))
 
 
+def remove(out, deck):
+    """Deletes an earlier run's report of one deck, so that a failed run leaves none."""
+    for suffix in ("json", "lyrdb", "txt"):
+        (Path(out) / f"{deck}.{suffix}").unlink(missing_ok=True)
+
+
 def write(out, deck, layout_path, results):
     """DECK.json, DECK.lyrdb and DECK.txt in the folder out."""
     out = Path(out)

@@ -119,8 +119,7 @@ def check(gds, out, decks=DECKS, cells=None, cdl=None, sidefile_pattern=None, de
     if groups is not None and not block:
         raise report.ReportError("a list of groups (--groups) is a block's, so it needs --block")
     for deck in decks:
-        for suffix in ("json", "lyrdb", "txt"):
-            (out / f"{deck}.{suffix}").unlink(missing_ok=True)
+        report.remove(out, deck)
 
     table = rules.load(rule_table)
     listed = None if groups is None else (groups, sidefile.read_list(groups))

@@ -313,9 +313,7 @@ def check_gds(path, top):
 
 def run(def_path, lefs, side_path, list_path, groups_path, gds, out, rule_table=rules.DEFAULT):
     """The SEP.a report of one routed block; any error raises before the report is written."""
-    out = Path(out)
-    for suffix in ("json", "lyrdb", "txt"):
-        (out / f"separation.{suffix}").unlink(missing_ok=True)
+    report.remove(out, "separation")
     def_path, gds = Path(def_path), Path(gds)
     table = rules.load(rule_table)
 
@@ -339,6 +337,8 @@ def run(def_path, lefs, side_path, list_path, groups_path, gds, out, rule_table=
     if found:
         raise SeparationError(f"{def_path}: the net pairs to check differ from those of the generator's lists "
                               f"{groups_path} and {list_path}: " + "; ".join(found))
+    if not pairs:
+        raise SeparationError(f"{side.path}: its groups give no pair of nets of two copies, so SEP.a has nothing to measure")
 
     # geometry
     check_gds(gds, design.name)
