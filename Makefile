@@ -25,7 +25,7 @@ CHECK = $(PYTHON) -m pulse_warden.cli check
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .SECONDEXPANSION:
-.PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report bench-decks block qcrit signoff test pending clean
+.PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report bench-decks block qcrit update-qcrit signoff test pending clean
 
 all: views
 
@@ -167,13 +167,33 @@ $(SEPARATION_REPORT): $(SEPARATION_DEF) $(BLOCK_RUN)/6_final.gds $(PLATFORM) $(R
 	    --sidefile $(BLOCK_SOURCE)/$(BLOCK).guard.toml --list $(BLOCK_SOURCE)/$(BLOCK).list.toml \
 	    --groups $(BLOCK_SOURCE)/$(BLOCK).groups.toml --gds $(BLOCK_RUN)/6_final.gds --out $(@D)
 
-# NOT BUILT YET
-qcrit:
-	@echo "make $@: not built yet, see signoff/pending"
-	@exit 1
+# CRITICAL CHARGE
+# The kit's cells are extracted from the kit's own GDS by the same command as hlib's.
+QCRIT_CELLS := HINV_X1 HBUF_X2 HMAJ3_X1
+QCRIT_KIT := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1
+KIT_EXTRACTED = $(QCRIT_KIT:%=build/extracted/%.spice)
+QCRIT_CODE := $(wildcard pulse_warden/see/*.py) pulse_warden/views/spice.py
+QCRIT_BEFORE := doc/reports/qcrit_before.json
+
+qcrit: build/reports/qcrit.md
+	@cat $<
+
+$(KIT_EXTRACTED): build/extracted/sg13g2_%.spice: $(KIT_CELLS)/gds/sg13g2_stdcell.gds $(KIT_CELLS)/cdl/sg13g2_stdcell.cdl
+	signoff extract $(CONFIG) sg13g2_$*
+
+build/reports/qcrit.json: $(QCRIT_CELLS:%=build/extracted/%.spice) $(KIT_EXTRACTED) $(QCRIT_CODE) signoff/hlib.limits.toml
+	@began=$$(date +%s); \
+	$(PYTHON) -m pulse_warden.see.study $(QCRIT_CELLS) $(QCRIT_KIT) --out $@ && \
+	echo "qcrit: the study took $$(( $$(date +%s) - began )) s"
+
+build/reports/qcrit.md: build/reports/qcrit.json $(QCRIT_BEFORE) $(QCRIT_CODE)
+	$(PYTHON) -m pulse_warden.see.report $< --before $(QCRIT_BEFORE) --out $@
+
+update-qcrit: qcrit
+	cp build/reports/qcrit.md doc/reports/
 
 # SIGN-OFF
-signoff: views decks kit-report docs block
+signoff: views decks kit-report docs block qcrit
 	signoff run $(CONFIG)
 
 pending:

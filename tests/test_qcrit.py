@@ -1,0 +1,336 @@
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pulse_warden.see import bench, netlist, report, search, simulator, study
+from pulse_warden.views import spice
+
+CASES = Path(__file__).resolve().parent / "cases" / "qcrit"
+CELLS = CASES / "cells.spice"
+TT = next(corner for corner in spice.corners() if corner.name == "tt")
+needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not on PATH")
+
+
+@pytest.fixture(autouse=True)
+def pdk(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def threshold(limit, calls=None):
+    def trial(charge):
+        if calls is not None:
+            calls.append(charge)
+        return charge >= limit
+    return trial
+
+
+# SEARCH
+def test_both_ends_first_then_ten_steps():
+    calls = []
+    result = search.search(threshold(10e-15, calls))
+    assert calls[:2] == [search.QMAX, search.QMIN]
+    assert len(calls) == 2 + search.STEPS
+    assert result.outcome is None
+    assert result.low < 10e-15 <= result.figure
+    assert result.figure / result.low == pytest.approx((search.QMAX / search.QMIN) ** (1 / 2 ** search.STEPS), rel=1e-9)
+
+
+def test_top_that_does_not_upset_is_an_outcome():
+    calls = []
+    result = search.search(threshold(1.0, calls))
+    assert result.outcome == search.NO_UPSET
+    assert result.figure is None
+    assert calls == [search.QMAX]
+
+
+def test_bottom_that_upsets_is_an_outcome():
+    result = search.search(threshold(0.0))
+    assert result.outcome == search.UPSET_BELOW
+    assert result.figure is None
+    assert [charge for charge, _ in result.trials] == [search.QMAX, search.QMIN]
+
+
+def test_just_inside_each_end():
+    assert search.search(threshold(search.QMAX)).figure == search.QMAX
+    assert search.search(threshold(search.QMAX * 1.001)).outcome == search.NO_UPSET
+    assert search.search(threshold(search.QMIN * 1.001)).figure is not None
+    assert search.search(threshold(search.QMIN)).outcome == search.UPSET_BELOW
+
+
+def test_start_narrows_the_bracket():
+    calls = []
+    result = search.search(threshold(12e-15, calls), start=10e-15)
+    assert calls[:2] == [20e-15, 5e-15]
+    assert len(calls) == 2 + search.STEPS
+    assert result.figure / result.low == pytest.approx(4 ** (1 / 2 ** search.STEPS), rel=1e-9)
+
+
+def test_start_widens_when_an_end_does_not_hold():
+    calls = []
+    result = search.search(threshold(50e-15, calls), start=10e-15)
+    assert calls[:2] == [20e-15, search.QMAX]
+    assert result.low < 50e-15 <= result.figure
+    calls = []
+    result = search.search(threshold(2e-15, calls), start=10e-15)
+    assert calls[:3] == [20e-15, 5e-15, search.QMIN]
+    assert result.low < 2e-15 <= result.figure
+    assert search.search(threshold(0.1e-15), start=10e-15).outcome == search.UPSET_BELOW
+
+
+def test_start_outside_the_bracket_fails():
+    with pytest.raises(search.SearchError, match="outside the bracket"):
+        search.search(threshold(10e-15), start=300e-15)
+
+
+def test_undecided_trial_fails():
+    with pytest.raises(search.SearchError, match="not a decision"):
+        search.search(lambda charge: None)
+
+
+def results(*figures):
+    return [search.Result(outcome=figure) if isinstance(figure, str) else search.Result(figure=figure)
+            for figure in figures]
+
+
+def test_least_in_both_orders():
+    first, second = results(12e-15, 9e-15)
+    assert search.least([first, second]) is second
+    assert search.least([second, first]) is second
+
+
+def test_least_takes_outcomes_by_their_sense():
+    below, figure, above = results(search.UPSET_BELOW, 9e-15, search.NO_UPSET)
+    assert search.least([figure, below]) is below
+    assert search.least([below, figure]) is below
+    assert search.least([above, figure]) is figure
+    assert search.least([figure, above]) is figure
+    with pytest.raises(search.SearchError):
+        search.least([])
+
+
+# NETLIST
+def test_nodes_inputs_and_output():
+    cell = netlist.read(CELLS, "TNAND2")
+    assert cell.inputs == ("A", "B")
+    assert cell.output == "Y"
+    assert cell.nodes == ("Y", "mid")
+    assert len(list(cell.vectors())) == 4
+
+
+@pytest.mark.parametrize("name, message", [
+    ("TWO_OUT", "drives 2 ports"),
+    ("DEAD_INPUT", "input B reaches no gate"),
+    ("NO_SUPPLY", "no port VSS"),
+    ("GARBLED", "unread device"),
+    ("NOKIT_CELL", "no .subckt"),
+])
+def test_netlists_that_stop_the_search(name, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read(CELLS, name)
+
+
+def test_missing_and_truncated_netlists():
+    with pytest.raises(netlist.NetlistError, match="missing"):
+        netlist.read(CASES / "nothing.spice", "HINV_X1")
+    with pytest.raises(netlist.NetlistError, match="no .subckt HINV_X1 with its .ends"):
+        netlist.read(CASES / "truncated.spice", "HINV_X1")
+
+
+# SIMULATION
+def strike(name, node, levels):
+    cell = netlist.read(CELLS, name)
+    load = netlist.read(CELLS, "HINV_X1")
+    return simulator.Strike(cell, load, node, tuple(zip(cell.inputs, levels)))
+
+
+FEMTO = 1e15                 # compare in fC, because pytest.approx allows 1e-12 absolute by default
+
+
+@needs_ngspice
+def test_injected_charge_is_amplitude_times_fall_less_rise(tmp_path):
+    charge = 10e-15
+    amplitude = charge / (simulator.FALL - simulator.RISE)
+    with simulator.Session(strike("HINV_X1", "Y", (0,)), spice.header(TT), tmp_path) as session:
+        session.operating_point()
+        assert session.sense == -1
+        injected = session.injected(charge)
+    assert injected * FEMTO == pytest.approx(-amplitude * (simulator.FALL - simulator.RISE) * FEMTO, rel=0.01)
+    with simulator.Session(strike("HINV_X1", "Y", (1,)), spice.header(TT), tmp_path) as session:
+        assert session.injected(charge) * FEMTO == pytest.approx(10.0, rel=0.01)
+
+
+def upset_by_formula(folder, charge):
+    """A batch run of its own, with the double exponential written out as a behavioural source."""
+    text, target = simulator.deck(strike("HINV_X1", "Y", (0,)), spice.header(TT))
+    amplitude = charge / (simulator.FALL - simulator.RISE)
+    shifted = "(time-50e-12)"
+    source = (f"bstrike 0 strike i = -{amplitude:.6g}*(exp(-{shifted}/50e-12)-exp(-{shifted}/5e-12))"
+              f"*u{shifted}")
+    lines = [source if line.startswith("istrike") else line for line in text.splitlines() if line != ".end"]
+    lines += [".control", "tran 1e-12 1.5e-9", "meas tran out_min min v(y)", "meas tran injected integ i(vstrike)",
+              ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, f"formula_{charge * FEMTO:.3f}")
+    values = dict(re.findall(r"^(out_min|injected)\s*=\s*(\S+)", log, re.M))
+    assert float(values["injected"]) * FEMTO == pytest.approx(-charge * FEMTO, rel=0.01)
+    return float(values["out_min"]) < 0.6
+
+
+@needs_ngspice
+def test_figure_against_a_second_simulation(tmp_path):
+    """Both sides of the search's figure in a run that shares no source element, pipe or bisection with it."""
+    with simulator.Session(strike("HINV_X1", "Y", (0,)), spice.header(TT), tmp_path) as session:
+        figure = search.search(session.trial).figure
+    assert 10.0 < figure * FEMTO < 60.0
+    assert not upset_by_formula(tmp_path, figure * 0.97)
+    assert upset_by_formula(tmp_path, figure * 1.03)
+
+
+@needs_ngspice
+def test_real_bracket_outcomes(tmp_path):
+    with simulator.Session(strike("HINV_X1", "Y", (0,)), spice.header(TT), tmp_path) as session:
+        assert search.search(session.trial, qmax=2e-15, qmin=1e-15).outcome == search.NO_UPSET
+        assert search.search(session.trial, qmax=190e-15, qmin=150e-15).outcome == search.UPSET_BELOW
+
+
+@needs_ngspice
+def test_inner_node_of_a_stack(tmp_path):
+    with simulator.Session(strike("TNAND2", "mid", (1, 0)), spice.header(TT), tmp_path) as session:
+        result = search.search(session.trial)
+        assert session.sense == -1
+    assert result.figure is not None or result.outcome == search.NO_UPSET
+
+
+@needs_ngspice
+def test_ngspice_error_stops_the_search(tmp_path):
+    with simulator.Session(strike("NO_MODEL", "Y", (0,)), spice.header(TT), tmp_path) as session:
+        with pytest.raises(simulator.SimulationError, match="ngspice"):
+            session.trial(10e-15)
+
+
+@needs_ngspice
+def test_output_off_the_rails_stops_the_search(tmp_path):
+    with simulator.Session(strike("HALF", "Y", (0,)), spice.header(TT), tmp_path) as session:
+        with pytest.raises(simulator.SimulationError, match="not at a rail"):
+            session.trial(10e-15)
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(simulator.SimulationError, match="not on PATH"):
+        simulator.Session(strike("HINV_X1", "Y", (0,)), spice.header(TT), tmp_path)
+
+
+# SUMMARY, BENCH AND REPORT
+def record(cell, node, figure=None, outcome=None, vector="A:0"):
+    return {"cell": cell, "node": node, "vector": vector, "sense": "removed",
+            "figure_fc": figure, "outcome": outcome}
+
+
+def test_margin_of_figures_and_outcomes():
+    reference = record("HINV_X1", "Y", 20.0)
+    assert study.margin(record("HMAJ3_X1", "xn", 22.0), reference) == (pytest.approx(10.0), False)
+    assert study.margin(record("HMAJ3_X1", "xn", 18.0), reference) == (pytest.approx(-10.0), False)
+    assert study.margin(record("HMAJ3_X1", "xn", outcome=search.UPSET_BELOW), reference) == (None, False)
+    value, bound = study.margin(record("HMAJ3_X1", "xn", outcome=search.NO_UPSET), reference)
+    assert bound and value == pytest.approx(900.0)
+    assert study.margin(record("HMAJ3_X1", "xn", 22.0), record("HINV_X1", "Y", outcome=search.NO_UPSET)) == (None, False)
+
+
+def figures(lines):
+    return {name.strip(): float(value) for line in lines if not line.startswith("#")
+            for name, value in [line.split("=")]}
+
+
+KIT_RECORDS = [record(kit, "Y", 25.0) for kit in study.KIT]
+
+
+def test_bench_prints_the_least_node_in_both_orders():
+    records = [record("HMAJ3_X1", "xn", 14.0), record("HMAJ3_X1", "X", 28.0), record("HINV_X1", "Y", 27.0),
+               *KIT_RECORDS]
+    for order in (records, records[::-1]):
+        printed = figures(bench.lines(order, "tt", "a note"))
+        assert printed["hmaj3_x1_fc"] == 14.0
+        assert printed["voter_margin_pct"] == pytest.approx((14.0 / 27.0 - 1) * 100, abs=0.01)
+        assert printed["hinv_x1_over_kit_pct"] == pytest.approx(8.0)
+
+
+def test_bench_prints_no_margin_for_an_upset_below_qmin():
+    records = [record("HMAJ3_X1", "xn", outcome=search.UPSET_BELOW), record("HMAJ3_X1", "X", 28.0),
+               record("HINV_X1", "Y", 27.0), *KIT_RECORDS]
+    lines = bench.lines(records, "tt", "a note")
+    assert "voter_margin_pct" not in figures(lines)
+    assert "hmaj3_x1_fc" not in figures(lines)
+    assert any("upset below Qmin" in line for line in lines)
+
+
+def test_bench_without_a_kit_record():
+    with pytest.raises(bench.BenchError, match="no record of sg13g2_inv_1"):
+        bench.lines([record("HINV_X1", "Y", 27.0)], "tt", "a note")
+
+
+def test_bench_without_signoff(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+
+
+def test_bench_with_a_netlist_without_the_load(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((CASES / "cells.spice").read_text().replace("HINV_X1", "OTHER_INV"))
+    with pytest.raises(bench.BenchError, match="no .subckt HINV_X1"):
+        bench.hlib_cells(path)
+
+
+def test_starts_only_from_the_same_netlist(tmp_path):
+    cell = netlist.read(CELLS, "TNAND2")
+    made = {"digests": {"TNAND2": study.digest(cell)},
+            "corners": {"tt": {"records": [record("TNAND2", "Y", 12.0, vector="A:1 B:1")]}}}
+    path = tmp_path / "qcrit.json"
+    path.write_text(json.dumps(made))
+    found, note = bench.starts("ss", [cell], path)
+    assert list(found) == [("TNAND2", "Y", (("A", 1), ("B", 1)))]
+    assert list(found.values())[0] * 1e15 == pytest.approx(12.0)
+    made["digests"]["TNAND2"] = "other"
+    path.write_text(json.dumps(made))
+    found, note = bench.starts("ss", [cell], path)
+    assert found == {} and "did not measure" in note
+    path.write_text("{garbled")
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        bench.starts("ss", [cell], path)
+
+
+def made_study(tmp_path, drop=None):
+    records = [record("HINV_X1", "Y", 27.0), record("HBUF_X2", "net1", 28.0), record("HMAJ3_X1", "xn", 30.0),
+               *(record(kit, "Y", 25.0) for kit in study.KIT)]
+    records = [found for found in records if found["cell"] != drop]
+    made = {"load": "4 x HINV_X1", "bracket_fc": [0.5, 200.0], "steps": 10,
+            "corners": {"tt": {"vdd": 1.2, "temp": 25, "records": records}}}
+    path = tmp_path / "qcrit.json"
+    path.write_text(json.dumps(made))
+    return path
+
+
+def test_report_marks_misses_and_cells_not_built(tmp_path):
+    path = made_study(tmp_path)
+    text = report.write(report.read(path))
+    assert "| HNAND2_X1 | not built | sg13g2_nand2_1 | 25.00 | | not built |" in text
+    assert "| HINV_X1 | 27.00 | sg13g2_inv_1 | 25.00 | 1.08 |  |" in text
+    assert "a margin of +11.1 %, which meets the voter row" in text
+    made = json.loads(path.read_text())
+    made["corners"]["tt"]["records"][0]["figure_fc"] = 24.0
+    path.write_text(json.dumps(made))
+    assert "| HINV_X1 | 24.00 | sg13g2_inv_1 | 25.00 | 0.96 | miss |" in report.write(report.read(path))
+
+
+def test_report_of_a_missing_kit_cell_or_garbled_study(tmp_path):
+    with pytest.raises(report.ReportError, match="no record of sg13g2_buf_2"):
+        report.write(report.read(made_study(tmp_path, drop="sg13g2_buf_2")))
+    path = tmp_path / "garbled.json"
+    path.write_text('{"corners": {"tt": {"records": [{"cell": "HINV_X1"}]}}}')
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.read(path)
+    assert report.main([str(tmp_path / "none.json"), "--out", str(tmp_path / "out.md")]) == 1
