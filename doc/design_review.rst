@@ -8,7 +8,8 @@ supply and tap decks were built, row 25 while the cells were characterised and r
 was routed. Rows 27 to 31 come from the review of the landed decks, block and set-up, row 29 being its
 finding D3. Rows 32 and 33 are the findings C1 and C2 of the review of the changes for rows 13 to 16,
 rows 34 to 36 were found while the spacing and collinear decks were built, and rows 37 to 40 while the
-separation deck was built. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
+separation deck was built. Row 41 is the finding C3 of that review, and rows 42 to 46 were found while
+the critical charge was measured. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +73,9 @@ separation deck was built. Where nothing covers a row yet, its key in ``signoff/
      - The critical-charge search reports its upper bracket as a figure, and HTAG2_X1's held state is undefined.
      - serious
      - Both bracket ends simulated first and reported as outcomes, and the held level set by a transient.
-     - not built yet: ``plan:qcrit``
+     - ``tests/test_qcrit.py::test_top_that_does_not_upset_is_an_outcome``,
+       ``test_bottom_that_upsets_is_an_outcome`` and ``test_real_bracket_outcomes`` (on HINV_X1 in
+       ngspice); the held level of HTAG2_X1: ``plan:cell:HTAG2_X1``
    * - 7
      - A triplicated group cannot pass COL.a within one row.
      - serious
@@ -306,3 +309,37 @@ separation deck was built. Where nothing covers a row yet, its key in ``signoff/
      - The separation report depends on the platform's ``config.mk``, which the platform step writes, and
        reads the LEF files by name. The decks bench names the platform as old, as it does the block.
      - ``make -q block`` after ``make block`` exits 0, run here on 2026-12-20
+   * - 41
+     - HMAJ3_X1 has no kit counterpart, so no row held it, and its inner AOI node upsets at about half of
+       HINV_X1's charge, which defeats all three copies of a voted net.
+     - serious
+     - The qcrit bench prints the voter's least node over HINV_X1's from the same run, and the binding row
+       ``voter_margin`` holds it at or above zero. An upset below Qmin prints no margin, so the row fails.
+     - signoff row ``voter_margin``; ``tests/test_qcrit.py::test_bench_prints_the_least_node_in_both_orders``
+       and ``test_bench_prints_no_margin_for_an_upset_below_qmin``
+   * - 42
+     - ``pytest.approx`` allows 1e-12 absolute by default, so a charge compared in coulombs passes whatever
+       its value. A test of a rectangular pulse against the double exponential passed at 15.3 against
+       28.3 fC.
+     - serious
+     - Charges are compared in fC in the tests, and ratios with a relative tolerance only.
+     - ``tests/test_qcrit.py`` (``FEMTO``)
+   * - 43
+     - A rectangular pulse of the same charge upsets HINV_X1 at 15.3 fC against 28.3 fC for the double
+       exponential (tt), so it cannot check a figure to within a factor of 2.
+     - minor
+     - The second method is a batch run of its own, with the double exponential written as a behavioural
+       source and no bisection, which must hold at 0.97 times the figure and upset at 1.03 times it.
+     - ``tests/test_qcrit.py::test_figure_against_a_second_simulation``
+   * - 44
+     - A parameter named ``sgn`` in the strike's amplitude left the EXP source at zero with no message,
+       because ``sgn`` is a function of ngspice's expressions, so no charge ever upset a node.
+     - serious
+     - The sense is named ``sense``, and the injected charge is checked by integrating the source current.
+     - ``tests/test_qcrit.py::test_injected_charge_is_amplitude_times_fall_less_rise``
+   * - 45
+     - Reading ngspice's pipe through a text stream hid buffered lines from ``select``, and one search
+       waited 600 s for a reply that had already come.
+     - minor
+     - The session reads the pipe's bytes itself, and a search with no reply within 300 s fails.
+     - every search of ``make qcrit`` and of the qcrit bench

@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table, all six decks, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The critical-charge runs, the rule study and the later cells are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The rule study and the later cells are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -130,6 +130,35 @@ The bench was run on 2026-12-20 with the decks of cfe8d0a, once as `make bench-d
 
 Both runs read every count of the committed kit report. The taps deck takes longer on the abutting layout because more taps of the neighbouring cells lie inside each window.
 
+## Critical charge
+
+`pulse_warden/see/` measures the least charge that upsets each node of a cell, on the netlist that `signoff extract` writes. A node is every net on a MOS source or drain, VDD and VSS aside, and every node is struck at every input vector. The strike is the double exponential of QCRIT.pulse, an ngspice EXP current of rise 5 ps and fall 50 ps with both delays at 50 ps, so its charge is the amplitude times 45 ps. Only the sense that the node's level allows is struck: charge is removed from a node above VDD/2 at the operating point and added to one below it. The cell's output drives the A inputs of four HINV_X1, and the inputs are held by ideal sources.
+
+| item | value |
+| --- | --- |
+| bracket | 0.5 fC to 200 fC, both ends simulated first |
+| bisection | 10 geometric steps, so a figure lies within 0.59 % of the true one over the whole bracket |
+| start at ss | 2 times either side of the tt figure of the same node and vector, widened to the bracket's end where an end does not hold (0.14 % steps) |
+| upset | the output crosses VDD/2 in a transient of 1.5 ns with steps of at most 5 ps |
+| figure | the least charge seen to upset; a cell's figure is the least over its nodes and vectors |
+| outcomes | "no upset up to Qmax" and "upset below Qmin", never a figure; the first counts as above every figure and the second below |
+
+One ngspice process runs the whole search of a node and vector. It is driven through a pipe, so the models load once and each trial is an `alterparam` of the charge, a `reset` and a transient, with one thread. The searches run in a pool of one worker a core, each worker in its own folder. An ngspice error line, a measure that is missing or printed twice, an output that does not sit within 10 % of a rail at the operating point, a netlist that is missing, cut short, or holds a device other than the kit's LV MOS and capacitors, and a search with no reply within 300 s each stop the run with a message and no figure.
+
+The kit's five counterparts (sg13g2_inv_1, sg13g2_buf_2, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1) are extracted by the same command, `signoff extract signoff/hlib.toml sg13g2_inv_1`, which reads the kit's GDS and CDL under `$PDK_ROOT` and writes `build/extracted/sg13g2_inv_1.spice`. Nothing of the kit is copied. They are struck the same way under the same four HINV_X1.
+
+`make qcrit` runs the study at tt, then each ss search from its tt figure, and writes `build/reports/qcrit.json` (every search with its trials) and `build/reports/qcrit.md`, which it prints. `make update-qcrit` copies the report to `doc/reports/qcrit.md`, and signoff's rebuilt check holds the two equal. The report gives every node of hlib and of the kit's cells at each corner, the five pairs side by side with a miss marked and a pair without an hlib cell marked as not built, the voter's margin, and the figures before and after the sizes below, the earlier ones kept in `doc/reports/qcrit_before.json`.
+
+The `qcrit` bench of `signoff/hlib.toml` runs the same searches at each of signoff's corners on the netlists that signoff passes in (`$SIGNOFF_NETLIST`, with `$SIGNOFF_HEADER` for the models) and on the kit's extracted netlists. It prints each cell's least figure in fC (`hinv_x1_fc`) with its node and vector, the voter's margin over HINV_X1 (`voter_margin_pct`) and each built cell's margin over its kit counterpart (`hinv_x1_over_kit_pct`). signoff runs the two corners at the same time, so the ss run starts from the tt figures of `make qcrit` where that study measured the same netlist, and from the whole bracket otherwise, and says which.
+
+| row | figure | bound | gates |
+| --- | --- | --- | --- |
+| `voter_margin` | HMAJ3_X1's least node over HINV_X1's | at least 0 % | yes |
+| `hinv_over_kit` | HINV_X1's least node over sg13g2_inv_1's | at least 0 % | no (stretch) |
+| `hbuf_over_kit` | HBUF_X2's least node over sg13g2_buf_2's | at least 0 % | no (stretch) |
+
+The injected charge is checked by integrating the source current in ngspice (10 fC within 1 %, in both senses), and the figure of HINV_X1 is checked against a batch run of its own, in which the double exponential is a behavioural source and no bisection is used, at 0.97 and 1.03 times the figure. A rectangular pulse of the same charge does not serve as a second method, because it upsets HINV_X1 at 15.3 fC against 28.3 fC for the double exponential on the tests' hand-written netlist.
+
 ## The routed block
 
 tmr_chain proves that the first five cells place, route and pass the kit's DRC and LVS in a real block. It holds three copies of a four-stage chain, each stage an HINV_X1 driving an HBUF_X2, and one HMAJ3_X1 after each stage votes the three copies and drives all three copies of the next stage. TAP and FILL are placed by the flow.
@@ -227,7 +256,8 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `bench-decks` | times the rings and taps decks against the kit's DRC on the kit's cells placed flat, into `build/bench/` (`BENCH_GAP` sets the space between the cells, 5 um by default) |
 | `signoff` | the whole sign-off run |
 | `block` | the platform, the region check, the flow on tmr_chain and the net-list check, into `build/block/tmr_chain/`, and the separation deck |
-| `qcrit` | not built yet; it stops with a message |
+| `qcrit` | the critical-charge study at tt and ss on hlib's and the kit's extracted cells, into `build/reports/qcrit.md`, which it prints |
+| `update-qcrit` | copies the study's report over `doc/reports/qcrit.md` |
 
 After a change to a cell, run `make update-views`, then `make update-docs`, and commit the views and documents, because signoff's rebuilt check holds them equal to the ones just built.
 
