@@ -318,12 +318,16 @@ the critical charge was measured. Where nothing covers a row yet, its key in ``s
      - signoff row ``voter_margin``; ``tests/test_qcrit.py::test_bench_prints_the_least_node_in_both_orders``
        and ``test_bench_prints_no_margin_for_an_upset_below_qmin``
    * - 42
-     - ``pytest.approx`` allows 1e-12 absolute by default, so a charge compared in coulombs passes whatever
-       its value. A test of a rectangular pulse against the double exponential passed at 15.3 against
-       28.3 fC.
+     - ``pytest.approx`` allows 1e-12 absolute by default, even with ``rel`` given, so a charge compared in
+       coulombs passes whatever its value. A test of a rectangular pulse against the double exponential
+       passed at 15.3 against 28.3 fC, and eleven checks of the characteriser's energy, charge, leakage,
+       time and units could not fail. Held to their relative tolerance, three missed by 0.5 %, because a
+       current on the open interval of 100 ps holds on 199 points 0.5 ps apart, 99.5 ps to trapezoids.
      - serious
-     - Charges are compared in fC in the tests, and ratios with a relative tolerance only.
-     - ``tests/test_qcrit.py`` (``FEMTO``)
+     - Charges are compared in fC, and every small figure with ``abs=0``. The three hand figures take
+       99.5 ps.
+     - ``tests/test_qcrit.py`` (``FEMTO``); ``tests/test_measure.py``, ``tests/test_datasheet.py`` and
+       ``tests/test_characterise.py::test_leakage_against_a_held_transient``
    * - 43
      - A rectangular pulse of the same charge upsets HINV_X1 at 15.3 fC against 28.3 fC for the double
        exponential (tt), so it cannot check a figure to within a factor of 2.

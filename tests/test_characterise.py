@@ -224,7 +224,7 @@ def test_leakage_against_a_held_transient(characterised, tmp_path):
                 "meas tran supply avg i(vdd) from=0.5n to=1n", "meas tran gate avg i(va) from=0.5n to=1n", ".endc"]
         text = spice.run(own_deck(body, corner), tmp_path / f"held{state['when']['A']}")
         power = -(1.2 * measured(text, "supply") + level * measured(text, "gate"))
-        assert state["power"] == pytest.approx(power, rel=0.02)
+        assert state["power"] == pytest.approx(power, rel=0.02, abs=0)
     path = liberty.write([CELL], corner, root)
     cell = parse_liberty(path.read_text()).get_group("cell", CELL)
     mean = sum(state["power"] for state in record["leakage"]) / 2

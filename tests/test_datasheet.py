@@ -90,23 +90,23 @@ def hand_arc():
 
 def test_grid_point_gives_the_table_value(hand_arc):
     table = hand_arc.table("cell_rise", "time")
-    assert table.at(0.05e-9, 0.011e-12) == pytest.approx(0.050e-9, rel=1e-12)
-    assert table.at(0.25e-9, 0.031e-12) == pytest.approx(0.190e-9, rel=1e-12)
+    assert table.at(0.05e-9, 0.011e-12) == pytest.approx(0.050e-9, rel=1e-12, abs=0)
+    assert table.at(0.25e-9, 0.031e-12) == pytest.approx(0.190e-9, rel=1e-12, abs=0)
 
 
 def test_between_points_matches_the_hand_calculation(hand_arc):
     # 100 ps lies a quarter of the way from 50 to 250 ps, 16 fF a quarter of the way from 11 to 31 fF:
     # 0.5625 * 50 + 0.1875 * 110 + 0.1875 * 90 + 0.0625 * 190 = 77.5 ps
     table = hand_arc.table("cell_rise", "time")
-    assert table.at(0.1e-9, 0.016e-12) == pytest.approx(77.5e-12, rel=1e-12)
+    assert table.at(0.1e-9, 0.016e-12) == pytest.approx(77.5e-12, rel=1e-12, abs=0)
 
 
 def test_index_from_the_template_and_load_as_first_variable(hand_arc):
     rise = hand_arc.table("cell_rise", "time")
     fall = hand_arc.table("cell_fall", "time")
-    assert list(rise.index_1) == pytest.approx([10e-12, 50e-12, 250e-12])
+    assert list(rise.index_1) == pytest.approx([10e-12, 50e-12, 250e-12], rel=1e-6, abs=0)
     assert fall.variables == ("load", "transition")
-    assert fall.at(0.1e-9, 0.016e-12) == pytest.approx(77.5e-12, rel=1e-12)
+    assert fall.at(0.1e-9, 0.016e-12) == pytest.approx(77.5e-12, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("transition, load, words", [
@@ -121,9 +121,9 @@ def test_units_are_converted_to_si(tmp_path):
     text = TT.read_text().replace('time_unit : "1ns"', 'time_unit : "100ps"').replace("(1, pf)", "(1, ff)")
     (tmp_path / "scaled.lib").write_text(text)
     library = libtables.load(tmp_path / "scaled.lib", cells=["HINV_X1"])
-    assert library.units["time"] == pytest.approx(1e-10)
-    assert library.units["capacitance"] == pytest.approx(1e-15)
-    assert library.cell("HINV_X1").pin("A").number("capacitance", "capacitance") == pytest.approx(3.1e-18)
+    assert library.units["time"] == pytest.approx(1e-10, rel=1e-6, abs=0)
+    assert library.units["capacitance"] == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert library.cell("HINV_X1").pin("A").number("capacitance", "capacitance") == pytest.approx(3.1e-18, rel=1e-6, abs=0)
 
 
 # SHEETS

@@ -6,6 +6,7 @@ from pulse_warden.views.measure import Edge, MeasureError
 
 VDD = 1.2
 NAMES = ["v(a)", "v(y)", "i(vdd)", "i(va)"]
+PULSE = 99.5e-12             # s, a current on the open interval of 100 ps, integrated by trapezoids
 
 
 def ramp(time, begin, end, low, high):
@@ -40,7 +41,7 @@ def test_crossing_just_past_each_threshold(share):
     with pytest.raises(MeasureError, match="does not rise"):
         measure.crossing(time, short, level, True, 0, 1e-9)
     past = ramp(time, 0, 1e-9, 0, level * (1 + 1e-4))
-    assert measure.crossing(time, past, level, True, 0, 1e-9) == pytest.approx(1e-9 / (1 + 1e-4), rel=1e-6)
+    assert measure.crossing(time, past, level, True, 0, 1e-9) == pytest.approx(1e-9 / (1 + 1e-4), rel=1e-6, abs=0)
 
 
 def test_crossing_sense_and_window():
@@ -48,7 +49,7 @@ def test_crossing_sense_and_window():
     falling = ramp(time, 0, 1e-9, VDD, 0)
     with pytest.raises(MeasureError):
         measure.crossing(time, falling, VDD / 2, True, 0, 1e-9)
-    assert measure.crossing(time, falling, VDD / 2, False, 0, 1e-9) == pytest.approx(0.5e-9)
+    assert measure.crossing(time, falling, VDD / 2, False, 0, 1e-9) == pytest.approx(0.5e-9, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure.crossing(time, falling, VDD / 2, False, 0.6e-9, 1e-9)
 
@@ -60,9 +61,10 @@ def test_edge_by_hand():
     # input at 50 % at 150 ps, output at 50 % at 200 ps; 80 to 20 % of a 100 ps ramp is 60 ps
     assert edge.delay == pytest.approx(50e-12, abs=1e-15)
     assert edge.transition == pytest.approx(60e-12, abs=1e-15)
-    # 1 uA less 0.1 nA of leakage over 100 ps, times 1.2 V; a falling output owes no CV^2
-    assert edge.energy == pytest.approx((1e-6 - 1e-10) * 100e-12 * VDD, rel=1e-3)
-    assert edge.charge == pytest.approx(1e-5 * 100e-12, rel=1e-3)
+    # 1 uA less 0.1 nA of leakage over 100 ps, times 1.2 V; a falling output owes no CV^2. The pulse
+    # holds on 199 points 0.5 ps apart, so the trapezoids give it 99.5 ps.
+    assert edge.energy == pytest.approx((1e-6 - 1e-10) * PULSE * VDD, rel=1e-3, abs=0)
+    assert edge.charge == pytest.approx(1e-5 * PULSE, rel=1e-3, abs=0)
 
 
 def test_leakage_switches_with_the_input():
@@ -73,7 +75,7 @@ def test_leakage_switches_with_the_input():
     # the old state's 2 nA until the input crosses 50 % at 150 ps, the new one's 1 nA after
     assert edge.energy == pytest.approx(0.0, abs=1e-21)
     assert measure.leakage(wave["i(vdd)"], time, VDD, 50e-12, 150e-12, 1e-9) == pytest.approx(
-        VDD * (2e-9 * 100e-12 + 1e-9 * 850e-12), rel=1e-9)
+        VDD * (2e-9 * 100e-12 + 1e-9 * 850e-12), rel=1e-9, abs=0)
 
 
 def test_rising_output_owes_the_load():
@@ -84,7 +86,7 @@ def test_rising_output_owes_the_load():
             "i(va)": np.where((time > 100e-12) & (time < 200e-12), 1e-5, 0.0)}
     edge = measure.edge(wave, "v(a)", "v(y)", VDD, 50e-12, 1e-9, output_rising=True, input_rising=False,
                         load=10e-15, source_current="i(va)")
-    assert edge.energy == pytest.approx(1e-4 * 100e-12 * VDD - 10e-15 * VDD ** 2, rel=1e-3)
+    assert edge.energy == pytest.approx(1e-4 * PULSE * VDD - 10e-15 * VDD ** 2, rel=1e-3, abs=0)
     assert edge.charge < 0
 
 
@@ -120,7 +122,7 @@ def test_quiet_edge_by_hand():
     wave = inverter_wave(peak=0.0)
     # 1 uA over 100 ps from VDD, less 0.1 nA of leakage over the whole window
     energy = measure.quiet_energy(wave, "v(a)", ["v(y)"], VDD, 50e-12, 1e-9, input_rising=True)
-    assert energy == pytest.approx((1e-6 - 1e-10) * 100e-12 * VDD, rel=1e-3)
+    assert energy == pytest.approx((1e-6 - 1e-10) * PULSE * VDD, rel=1e-3, abs=0)
 
 
 def test_quiet_edge_must_hold():
@@ -179,4 +181,4 @@ def test_read_wave_not_a_number(tmp_path):
 
 
 def test_ramp_of_a_slew():
-    assert measure.THRESHOLDS.ramp(60e-12) == pytest.approx(100e-12)
+    assert measure.THRESHOLDS.ramp(60e-12) == pytest.approx(100e-12, rel=1e-6, abs=0)
