@@ -27,6 +27,12 @@ The characteriser takes a cell's logic from the `assign` lines of `cells/CELL/CE
 
 Each worker of the pool runs in `build/char/work/worker-PID/`, which keeps the decks (`PIN_OUTPUT.sp`), the ngspice logs and, until the arc is measured, the waveforms. A failed run leaves its folder in place for a look, and `make lib` removes the whole work folder once every arc has passed.
 
+## Critical charge
+
+The search lives in `pulse_warden/see/`: `netlist.py` finds a cell's nodes, inputs and output in the extracted netlist, `search.py` holds the bracket and bisection over any trial, `simulator.py` drives one ngspice process a search through a pipe, `study.py` runs the pool for `make qcrit`, `bench.py` is signoff's qcrit bench and `report.py` writes `doc/reports/qcrit.md`. A cell joins the study through `QCRIT_CELLS` in the Makefile, `study.HLIB` and the bench's `cell` list in `signoff/hlib.toml`, and it must have exactly one output. After a change to a cell, run `make update-qcrit` as well as the views and documents, and commit the report.
+
+The strike's sense is the ngspice parameter `sense`, never `sgn`, which ngspice takes as its sign function and leaves the source at zero without a word. Tests compare charges in fC, because `pytest.approx` allows 1e-12 absolute by default.
+
 ## The routed block
 
 Change tmr_chain in `block/tmr_chain/generate.py` and run it, which rewrites every other file of the folder. Commit them together, because `tests/test_block.py` holds the committed files equal to the generator's. The flow's own files land in `build/block/tmr_chain/` (`logs/`, `reports/` and `results/` under `ihp-sg13g2/tmr_chain/base/`, and the whole output in `flow.log`), and `make block` removes that folder before each run, so a stale step is never reused.
