@@ -162,9 +162,11 @@ separation deck was built. Where nothing covers a row yet, its key in ``signoff/
        extraction holds only rail capacitance, and signoff's extraction refuses a cell whose supplies are
        shorted.
      - minor
-     - None. A short is caught by signoff's extraction before the bench runs, and the bench stays as the
-       stated stand-in for logic.
-     - signoff spec rows ``tap_supply`` and ``fill_supply``
+     - A short is caught by signoff's extraction before any bench runs. The supply-current bench was
+       replaced by a supply-capacitance bench, bound on both sides to a hand calculation of Magic's
+       extraction from the rails and tap columns, which a cut in TAP's VDD rail fails.
+     - signoff spec rows ``tap_cap`` and ``fill_cap``; signoff fault ``rail_cut``;
+       ``tests/test_railcap.py``
    * - 22
      - HMAJ3_X1's AOI222 stage is small (0.42 um NMOS, 0.80 um PMOS), so the critical charge of its inner
        node XN may fall below HINV_X1's.

@@ -34,6 +34,22 @@ def contact_band(device, edges):
     return bottom - device.gap - tp.CONT_SIZE, bottom - device.gap
 
 
+def tap_contacts(rail):
+    """y centres of the contacts of a tap column to VSS or VDD."""
+    if rail == "VSS":
+        return [0.42 + 0.34 * index for index in range(5)]
+    return [tp.NTAP_INNER[0] + 0.15 + 0.34 * index for index in range(7)]
+
+
+def column_reach(rail):
+    """Bottom and top of a tap column's Metal1, which runs from its contacts into its rail."""
+    centres = tap_contacts(rail)
+    half = tp.CONT_SIZE / 2
+    if rail == "VSS":
+        return 0, centres[-1] + half + tp.METAL1_ENDCAP
+    return centres[0] - half - tp.METAL1_ENDCAP, tp.HEIGHT
+
+
 class Builder:
     def __init__(self, recipe, device_folder):
         self.recipe = recipe
@@ -175,12 +191,8 @@ class Builder:
 
     def draw_tap(self, tap):
         half = tp.CONT_SIZE / 2
-        if tap.rail == "VSS":
-            centres = [0.42 + 0.34 * index for index in range(5)]
-            reach = (0, centres[-1] + half + tp.METAL1_ENDCAP)
-        else:
-            centres = [tp.NTAP_INNER[0] + 0.15 + 0.34 * index for index in range(7)]
-            reach = (centres[0] - half - tp.METAL1_ENDCAP, tp.HEIGHT)
+        centres = tap_contacts(tap.rail)
+        reach = column_reach(tap.rail)
         for y in centres:
             self.add(tp.CONT, tp.box(tap.x - half, y - half, tap.x + half, y + half))
         metal = COLUMN_METAL / 2

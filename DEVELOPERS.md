@@ -21,6 +21,8 @@ The builder refuses a device or gate contact that would reach its tap ring (pSD.
 
 After a change, run `make update-views` and `make update-docs`, commit `lef/`, `lib/`, `verilog/`, `doc/datasheets/` and `doc/reports/kit_compare.md` with the sources, then run `make test`.
 
+The spec rows tap_cap and fill_cap bind the rail capacitance of TAP and FILL to the hand calculation of `pulse_warden.layout.railcap`, within 1 %. It reads the template, the tap columns of the recipe and `build.column_reach`, so a change to any of them moves the figure. After such a change, print the new bounds with `python -m pulse_warden.layout.railcap TAP FILL` and write them into `signoff/hlib.toml`. `tests/test_railcap.py` fails until they match. The calculation covers solid cells without devices and with at most one pair of tap columns, and refuses anything else.
+
 ## Characterisation
 
 The characteriser takes a cell's logic from the `assign` lines of `cells/CELL/CELL.v`, which may use `~`, `&`, `|`, `^` and parentheses over the module's inputs. A cell whose name ends in `_X2` gets twice the load index of an `_X1` cell, and a cell without that suffix counts as drive 1. `make lib` writes one record a cell and corner into `build/char/CORNER/CELL.json` (every simulated point, the chosen grid and the side state picked at each point), and `pulse_warden.views.liberty` writes the Liberty from those records and the LEF's size. A cell without logic is written with area and leakage only, and `--filler` (FILL in the Makefile) marks it as a filler.

@@ -182,9 +182,9 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | check | state |
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
-| spec | the two supply-current rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass |
+| spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass |
 | routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of the build times below) |
-| faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear and parallel_nets are caught |
+| faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets and rail_cut are caught |
 
 The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.
 
@@ -196,10 +196,37 @@ The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extr
 | critical_pair | `tests/faults/critical_pair.patch`: the test cell SPACE_INSIDE of `tests/cases/critical.py`, whose two copies' junctions lie 1.995 um apart, joins the spacing deck | spec row spacing_findings |
 | collinear | `tests/faults/collinear.patch`: the test cell COL_DIAGONAL of `tests/cases/critical.py`, whose three copies' junctions lie on one diagonal, joins the collinear deck | spec row collinear_findings |
 | parallel_nets | `tests/faults/parallel_nets.patch`: the separation deck reads a copy of the final DEF in which x_1_a and x_1_b gain 15 um of Metal4 side by side, 0.4 um apart edge to edge | spec row separation_findings |
+| rail_cut | `tests/faults/rail_cut.patch`: TAP's recipe cuts its VDD rail through beside the tap column, 0.18 um wide from x = 0.61 um, and takes away the rail contact of the far end, which is left on no net | spec row tap_cap |
 
-Each patch rebuilds only its own cell and that cell's deck reports, or for parallel_nets the DEF copy and the separation report, without routing the block again.
+Each patch rebuilds only its own cell and that cell's deck reports, or for parallel_nets the DEF copy and the separation report, without routing the block again. rail_cut names no deck, so its entry remakes TAP's GDS itself (`build = "make build/gds/TAP.gds"`) before signoff extracts the cell.
 
-TAP and FILL have no logic. Their Liberty holds area and leakage only, and the bench `benches/supply_current.sp` stands in for logic and arcs. It measures the VDD to VSS current of each extracted cell at tt and ss, bounded at 1 uA, which any short below about 1 MOhm exceeds.
+TAP and FILL have no logic. Their Liberty holds area and leakage only, and the testbench `benches/supply_cap.sp` stands in for logic and arcs. It drives VDD of each extracted cell with 1 V of AC at 1 GHz, VSS grounded, and reads the capacitance between the rails from the current (C = Im(I) / 2 pi f V) at tt and ss. The extracted cells hold only capacitors, so the figure is the same at both corners. The spec rows tap_cap and fill_cap bind it to within 1 % of a hand calculation, and `tests/test_railcap.py` holds their bounds equal to it. A short between the rails never reaches the testbench, because signoff's extraction refuses a cell whose supplies are shorted.
+
+| cell | hand calculation | extracted and measured | bounds |
+| --- | --- | --- | --- |
+| TAP | 0.18784 fF | 0.18784 fF | 0.18596 to 0.18972 fF |
+| FILL | 0.04516 fF | 0.04516 fF | 0.04471 to 0.04561 fF |
+| TAP with rail_cut | | 0.18292 fF | fails tap_cap |
+
+The hand calculation is `pulse_warden.layout.railcap`. It takes the rails, taps and NWell from the template, the tap columns from the recipe, and the Metal1 coefficients of the nominal style of the kit's Magic technology (extract section). Magic extracts no capacitance from Activ or NWell to the substrate, so the whole figure comes from Metal1 edges of one supply facing the other supply's metal, ntap, NWell, ptap or substrate. Magic's fringe model has four features that the calculation must follow.
+
+- An edge carries 39.585 aF/um of fringe, spread over the distance d from the edge as (2 / pi) atan(0.02 A d), with A the area cap of the layer below (35.015 aF/um2 for substrate and NWell, 58.168 aF/um2 for diffusion) and a halo of 8 um.
+- The share over a layer of the same net is taken off the substrate once for each such layer, so an edge over both the ntap and the NWell loses it twice. The underside of the VDD rail therefore gives a negative term.
+- A facing Metal1 edge of the other supply cuts the fringe at its near edge, and the sidewall cap (28.735 aF/um divided by the spacing less 0.05 um) takes over.
+- ptap counts as substrate in the nominal style, so VDD's fringe over it gains only the difference between the diffusion and the substrate perimeter caps (44.749 and 39.585 aF/um).
+
+| part, in aF | FILL | TAP |
+| --- | --- | --- |
+| VDD rail top edge, past the NWell | 17.57 | 35.14 |
+| VDD rail ends | 31.14 | 31.14 |
+| VDD rail underside | -9.68 | -14.12 |
+| VSS rail top edge, onto the ntap and NWell | 3.10 | 4.51 |
+| sidewall between the rails | 3.03 | 4.42 |
+| sides of the VDD tap column, past the NWell | | 110.23 |
+| ends of the two tap columns, 0.58 um apart, with their sidewall | | 16.52 |
+| total | 45.16 | 187.84 |
+
+The calculation gives the extracted figure of TAP, of FILL and of solid test cells of 1 to 6 sites, with and without a tap column pair, to within 0.01 %. The tap column dominates TAP, so a cut in its rail moves the figure by only a few percent, and the bounds are set tight for that reason. A cut through the middle of TAP's rail would cross the tap column, which joins both halves, and the VDD label, so rail_cut cuts beside the column.
 
 ## Use
 
