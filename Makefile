@@ -83,8 +83,9 @@ SIDE_FILES = $(foreach cell,$(CELLS),cells/$(cell)/$(cell).guard.toml)
 
 docs: $(DATASHEETS) build/reports/kit_compare.md
 
-$(DATASHEETS) &: $(LIBS) $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds) $(SIDE_FILES) $(CELL_REPORTS) $(DOC_CODE)
-	$(PYTHON) -m pulse_warden.views.datasheet $(CELLS) $(LIBS:%=--lib %) --out build/datasheets --reports build/reports/cells
+$(DATASHEETS) &: $(LIBS) $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds) $(SIDE_FILES) $(CELL_REPORTS) $(DOC_CODE) build/reports/qcrit.json
+	$(PYTHON) -m pulse_warden.views.datasheet $(CELLS) $(LIBS:%=--lib %) --out build/datasheets --reports build/reports/cells \
+	    --qcrit build/reports/qcrit.json
 
 build/reports/kit_compare.md: $(LIBS) $(DOC_CODE)
 	$(PYTHON) -m pulse_warden.views.kit_compare --tt $(word 1,$(LIBS)) --ss $(word 2,$(LIBS)) --out $@

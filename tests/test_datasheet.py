@@ -255,3 +255,39 @@ def test_render_of_a_missing_cell_fails(tmp_path):
     with pytest.raises(render.RenderError, match="small.gds: no cell OTHER"):
         render.render(gds, "OTHER", tmp_path / "other.png")
     assert not (tmp_path / "other.png").exists()
+
+
+# CRITICAL CHARGE
+def study_record(cell, node, figure=None, outcome=None, vector="A:0"):
+    return {"cell": cell, "node": node, "vector": vector, "sense": "removed", "figure_fc": figure, "outcome": outcome}
+
+
+def made_study(*records):
+    return {"load": "4 x HINV_X1", "path": "build/reports/qcrit.json",
+            "corners": {"tt": {"records": list(records)}, "ss": {"records": [dict(found) for found in records]}}}
+
+
+def test_critical_charge_against_the_kit_counterpart():
+    made = made_study(study_record("HINV_X1", "Y", 27.0), study_record("HINV_X1", "Y", 30.0, vector="A:1"),
+                      study_record("sg13g2_inv_1", "Y", 30.0))
+    lines = datasheet.critical_charge("HINV_X1", made)
+    assert "| tt | 27.00 | Y | A:0 | removed | sg13g2_inv_1 | 30.00 | 0.90 |" in lines
+    assert "| ss | 27.00 | Y | A:0 | removed | sg13g2_inv_1 | 30.00 | 0.90 |" in lines
+
+
+def test_critical_charge_of_the_voter_and_of_a_cell_without_nodes():
+    made = made_study(study_record("HMAJ3_X1", "xn", 30.0), study_record("HINV_X1", "Y", 27.0))
+    lines = datasheet.critical_charge("HMAJ3_X1", made)
+    assert "| tt | 30.00 | xn | A:0 | removed | HINV_X1 | 27.00 | 1.11 |" in lines
+    assert any("defeats all three copies" in line for line in lines)
+    assert "TAP has no MOS source or drain, so it has no node to strike." in datasheet.critical_charge("TAP", made)
+    assert "No critical-charge study was given to this run." in datasheet.critical_charge("TAP", None)
+
+
+def test_critical_charge_without_the_counterpart_or_with_a_garbled_study(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no record of sg13g2_inv_1"):
+        datasheet.critical_charge("HINV_X1", made_study(study_record("HINV_X1", "Y", 27.0)))
+    path = tmp_path / "qcrit.json"
+    path.write_text('{"corners": {}}')
+    with pytest.raises(datasheet.DatasheetError, match="unreadable critical-charge study"):
+        datasheet.load_study(path)

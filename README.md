@@ -78,7 +78,7 @@ Every failure stops the run with a message that names the cell, pin, corner and 
 
 The Verilog views are the functional models with a specify block from the tt Liberty. Each path delay is the middle entry of its `cell_rise` and `cell_fall` tables, so it lies within the tables' range.
 
-Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file and the deck reports. `doc/reports/kit_compare.md` sets HINV_X1 against sg13g2_inv_1 and HBUF_X2 against sg13g2_buf_2 in area, delay at 50 ps and 10 fF, and leakage, at tt and ss, from the kit's Liberty of each corner. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
+Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file, the deck reports and the critical-charge study of `make qcrit`, whose least node it sets against the kit counterpart's (HINV_X1's for the voter). `doc/reports/kit_compare.md` sets HINV_X1 against sg13g2_inv_1 and HBUF_X2 against sg13g2_buf_2 in area, delay at 50 ps and 10 fF, and leakage, at tt and ss, from the kit's Liberty of each corner. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
 
 In the kit comparison made by `make docs` from the Liberty of the commit that added the characteriser, HINV_X1 is 0.99 times sg13g2_inv_1's worse delay at tt and 0.96 times at ss, at 1.78 times its area, and HBUF_X2 is 0.89 and 0.90 times sg13g2_buf_2's, at 1.87 times its area. The leakage ratios lie between 0.99 and 1.11.
 
