@@ -334,3 +334,35 @@ def test_report_of_a_missing_kit_cell_or_garbled_study(tmp_path):
     with pytest.raises(report.ReportError, match="unreadable"):
         report.read(path)
     assert report.main([str(tmp_path / "none.json"), "--out", str(tmp_path / "out.md")]) == 1
+
+
+# WHOLE RUNS
+def test_study_of_a_missing_netlist_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "qcrit.json"
+    out.write_text("stale")
+    assert study.main(["HINV_X1", "--extracted", str(tmp_path), "--out", str(out)]) == 1
+    assert not out.exists()
+    assert "missing; run signoff extract first" in capsys.readouterr().err
+
+
+@needs_ngspice
+def test_pool_with_an_ngspice_error_gives_no_record(tmp_path):
+    load = netlist.read(CELLS, "HINV_X1")
+    good = study.Job("tt", tuple(spice.header(TT)), load, load, "Y", (("A", 0),))
+    broken = study.Job("tt", tuple(spice.header(TT)), netlist.read(CELLS, "NO_MODEL"), load, "Y", (("A", 0),))
+    with pytest.raises(study.StudyError, match="NO_MODEL node Y"):
+        study.run_pool([good, broken], work_root=str(tmp_path / "work"))
+    assert (tmp_path / "work").is_dir()
+
+
+def test_bench_with_a_garbled_netlist(tmp_path, monkeypatch, capsys):
+    garbled = tmp_path / "cells.spice"
+    garbled.write_text((CASES / "cells.spice").read_text().replace("X1 Y A VSS VSS sg13_lv_nmos", "X1 Y A VSS", 1))
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(spice.header(TT)) + "\n")
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", str(garbled)),
+                        ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    assert bench.main() == 1
+    assert "unread device" in capsys.readouterr().err
+    assert not (tmp_path / "qcrit.json").exists()

@@ -211,7 +211,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | check | state |
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
-| spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass |
+| spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows, the block's group row and the voter row pass, and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met |
 | routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of the build times below) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets and rail_cut are caught |
 
