@@ -8,8 +8,9 @@ supply and tap decks were built, row 25 while the cells were characterised and r
 was routed. Rows 27 to 31 come from the review of the landed decks, block and set-up, row 29 being its
 finding D3. Rows 32 and 33 are the findings C1 and C2 of the review of the changes for rows 13 to 16,
 rows 34 to 36 were found while the spacing and collinear decks were built, and rows 37 to 40 while the
-separation deck was built. Row 41 is the finding C3 of that review, and rows 42 to 46 were found while
-the critical charge was measured. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
+separation deck was built. Row 41 is the finding C3 of that review, rows 42 to 45 were found while
+the critical charge was measured, and rows 46 to 49 are the findings G1, G3, G4 and G5 of the review
+of that work (G2 is merged into row 43). Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -332,11 +333,16 @@ the critical charge was measured. Where nothing covers a row yet, its key in ``s
        ``tests/test_characterise.py::test_leakage_against_a_held_transient``
    * - 43
      - A rectangular pulse of the same charge upsets HINV_X1 at 15.3 fC against 28.3 fC for the double
-       exponential (tt), so it cannot check a figure to within a factor of 2.
-     - minor
-     - The second method is a batch run of its own, with the double exponential written as a behavioural
-       source and no bisection, which must hold at 0.97 times the figure and upset at 1.03 times it.
-     - ``tests/test_qcrit.py::test_figure_against_a_second_simulation``
+       exponential (tt), and its figure follows its width, so it cannot check a figure to within a factor
+       of 2. A rerun of the search's own deck would share a lost load or a wrong node with it (G2).
+     - serious
+     - Two checks. A batch run of its own, with the double exponential as a behavioural source and no
+       bisection, must hold at 0.97 times the figure and upset at 1.03 times it. A hand estimate, C times
+       VDD/2 plus the restoring current over the 50 ps fall, with C from four times the committed Liberty's
+       pin capacitance and the current from a DC run, must lie at 0.5 to 0.85 of the figure (0.69 measured),
+       which a doubled or halved figure or a lost load leaves.
+     - ``tests/test_qcrit.py::test_figure_against_a_second_simulation`` and
+       ``test_figure_against_a_hand_estimate``
    * - 44
      - A parameter named ``sgn`` in the strike's amplitude left the EXP source at zero with no message,
        because ``sgn`` is a function of ngspice's expressions, so no charge ever upset a node.
@@ -349,3 +355,34 @@ the critical charge was measured. Where nothing covers a row yet, its key in ``s
      - minor
      - The session reads the pipe's bytes itself, and a search with no reply within 300 s fails.
      - every search of ``make qcrit`` and of the qcrit bench
+   * - 46
+     - The supply capacitance of TAP does not change when every contact of its tap columns is deleted,
+       because Magic joins ntap to NWell and ptap to the substrate, so a TAP that ties nothing passes (G1).
+     - medium
+     - None yet. A bench bounded on both sides on the contacted ntap1 and ptap1 area of each supply, with a
+       fault that deletes the column contacts, is listed.
+     - ``plan:bench:tap_contacts``
+   * - 47
+     - The report must name the run that made it, yet signoff's rebuilt check holds it equal to each CI
+       run's own, so a run number or date in it fails every clean clone (G3).
+     - minor
+     - None needed. The report names the command that made it and the netlists of the commit that holds
+       it, which stays true at every commit because the rebuilt check remakes it. Times and dates of runs
+       are in the README's build section.
+     - signoff check ``rebuilt`` (``doc/reports/qcrit.md``)
+   * - 48
+     - The sense follows the node's level, so a PMOS-only stack node at 1 has charge removed, which a p+
+       junction cannot collect (sg13g2_a21oi_1 net2 at A1 = A2 = B1 = 0, 94.6 fC) (G4).
+     - minor
+     - None. The level rule is the requirement's, and it errs toward a lower figure, so a cell it passes
+       is at least as hard. The report's node table shows every node that sets a figure, with its sense.
+     - ``doc/reports/qcrit.md``
+   * - 49
+     - Both cells' figures lie on one bisection grid, so a voter up to 0.56 % weaker than HINV_X1 printed
+       a margin of 0 and passed, and a study started from another bracket could decide otherwise (G5).
+     - medium
+     - Margins set a cell's greatest charge seen not to upset against the other's least charge seen to
+       upset, so a margin of zero or more proves the cell at least as hard, and the least node is picked
+       by that low end.
+     - ``tests/test_qcrit.py::test_margin_counts_from_the_low_end`` and
+       ``test_least_by_the_low_end_in_both_orders``

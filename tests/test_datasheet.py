@@ -259,7 +259,8 @@ def test_render_of_a_missing_cell_fails(tmp_path):
 
 # CRITICAL CHARGE
 def study_record(cell, node, figure=None, outcome=None, vector="A:0"):
-    return {"cell": cell, "node": node, "vector": vector, "sense": "removed", "figure_fc": figure, "outcome": outcome}
+    return {"cell": cell, "node": node, "vector": vector, "sense": "removed", "figure_fc": figure, "outcome": outcome,
+            "low_fc": figure}
 
 
 def made_study(*records):

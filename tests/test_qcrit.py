@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 
 from pulse_warden.see import bench, netlist, report, search, simulator, study
-from pulse_warden.views import spice
+from pulse_warden.views import libtables, spice
 
+REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "qcrit"
 CELLS = CASES / "cells.spice"
 TT = next(corner for corner in spice.corners() if corner.name == "tt")
@@ -225,9 +226,9 @@ def test_missing_ngspice(tmp_path, monkeypatch):
 
 
 # SUMMARY, BENCH AND REPORT
-def record(cell, node, figure=None, outcome=None, vector="A:0"):
+def record(cell, node, figure=None, outcome=None, vector="A:0", low=None):
     return {"cell": cell, "node": node, "vector": vector, "sense": "removed",
-            "figure_fc": figure, "outcome": outcome}
+            "figure_fc": figure, "outcome": outcome, "low_fc": figure if low is None else low}
 
 
 def test_margin_of_figures_and_outcomes():
@@ -238,6 +239,24 @@ def test_margin_of_figures_and_outcomes():
     value, bound = study.margin(record("HMAJ3_X1", "xn", outcome=search.NO_UPSET), reference)
     assert bound and value == pytest.approx(900.0)
     assert study.margin(record("HMAJ3_X1", "xn", 22.0), record("HINV_X1", "Y", outcome=search.NO_UPSET)) == (None, False)
+
+
+def test_margin_counts_from_the_low_end():
+    """Figures 0.4 % apart on one grid say nothing of which cell is harder; the low end against the figure does."""
+    reference = record("HINV_X1", "Y", 27.0, low=26.9)
+    value, _ = study.margin(record("HMAJ3_X1", "xn", 27.1, low=26.95), reference)
+    assert value == pytest.approx((26.95 / 27.0 - 1) * 100) and value < 0
+    assert study.margin(record("HMAJ3_X1", "xn", 27.2, low=27.0), reference)[0] == pytest.approx(0.0)
+    broken = record("HMAJ3_X1", "xn", 27.1)
+    broken["low_fc"] = None
+    with pytest.raises(study.StudyError, match="no low end"):
+        study.margin(broken, reference)
+
+
+def test_least_by_the_low_end_in_both_orders():
+    first, second = record("HMAJ3_X1", "xn", 20.0, low=19.0), record("HMAJ3_X1", "m1", 19.9, low=19.8)
+    assert study.least_record([first, second]) is first
+    assert study.least_record([second, first]) is first
 
 
 def figures(lines):
@@ -321,7 +340,7 @@ def test_report_marks_misses_and_cells_not_built(tmp_path):
     assert "| HINV_X1 | 27.00 | sg13g2_inv_1 | 25.00 | 1.08 |  |" in text
     assert "a margin of +11.1 %, which meets the voter row" in text
     made = json.loads(path.read_text())
-    made["corners"]["tt"]["records"][0]["figure_fc"] = 24.0
+    made["corners"]["tt"]["records"][0].update(figure_fc=24.0, low_fc=24.0)
     path.write_text(json.dumps(made))
     assert "| HINV_X1 | 24.00 | sg13g2_inv_1 | 25.00 | 0.96 | miss |" in report.write(report.read(path))
 
@@ -366,3 +385,32 @@ def test_bench_with_a_garbled_netlist(tmp_path, monkeypatch, capsys):
     assert bench.main() == 1
     assert "unread device" in capsys.readouterr().err
     assert not (tmp_path / "qcrit.json").exists()
+
+
+# HAND ESTIMATE
+def restoring_current(folder):
+    """HINV_X1's PMOS current with A at 0 and Y held at VDD/2, from a DC run of its own."""
+    lines = ["* restoring current of HINV_X1", *spice.header(TT), f".include {CELLS}",
+             "vdd vdd 0 {vdd}", "va a 0 0", "vy y 0 {vdd/2}", "xinv a y vdd 0 HINV_X1",
+             ".control", "op", "print i(vy)", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "restoring")
+    return abs(float(re.search(r"^i\(vy\)\s*=\s*(\S+)", log, re.M).group(1)))
+
+
+@needs_ngspice
+def test_figure_against_a_hand_estimate(tmp_path):
+    """C times VDD/2 plus the restoring current over the fall time, with C from the committed Liberty.
+
+    The estimate runs at about two thirds of the figure, because the strike must also outlast the
+    restoring current's own rise. A doubled or halved figure, or a lost load, falls out of the band.
+    """
+    library = libtables.load(REPO / "lib" / "hlib_tt_1p20V_25C.lib", cells=["HINV_X1"])
+    pin = library.cell("HINV_X1").pin("A").number("capacitance", "capacitance")
+    node = 1e-15                                              # the hand netlist's wiring on Y
+    capacitance = simulator.LOADS * pin + node
+    estimate = capacitance * TT.vdd / 2 + restoring_current(tmp_path) * simulator.FALL
+    with simulator.Session(strike("HINV_X1", "Y", (0,)), spice.header(TT), tmp_path) as session:
+        figure = search.search(session.trial).figure
+    ratio = estimate / figure
+    assert 0.5 < ratio < 0.85
+    assert not 0.5 < ratio / 2 < 0.85 and not 0.5 < ratio * 2 < 0.85

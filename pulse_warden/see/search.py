@@ -24,12 +24,12 @@ class Result:
     trials: list = field(default_factory=list)
 
     def key(self):
-        """Sort key: an upset below Qmin is least, no upset up to Qmax greatest."""
+        """Sort key: an upset below Qmin is least, no upset up to Qmax greatest, and figures by their low end."""
         if self.outcome == UPSET_BELOW:
             return (0, 0.0)
         if self.outcome == NO_UPSET:
             return (2, 0.0)
-        return (1, self.figure)
+        return (1, self.figure if self.low is None else self.low)
 
 
 def ends(start, qmin=QMIN, qmax=QMAX):

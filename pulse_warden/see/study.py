@@ -135,8 +135,9 @@ def starts_from(records):
 
 # SUMMARY
 def result_of(record):
-    figure = record["figure_fc"]
-    return search.Result(figure=None if figure is None else figure * 1e-15, outcome=record["outcome"])
+    figure, low = record["figure_fc"], record.get("low_fc")
+    return search.Result(figure=None if figure is None else figure * 1e-15, outcome=record["outcome"],
+                         low=None if low is None else low * 1e-15)
 
 
 def least_record(records):
@@ -148,16 +149,20 @@ def figure_text(record):
 
 
 def margin(record, reference):
-    """Percent by which a record exceeds a reference, or None where an outcome decides it.
+    """Percent by which a record's figure surely exceeds a reference's, or None where an outcome decides it.
 
-    A record with no upset up to Qmax stands above every figure, so its margin is given as a
-    lower bound from Qmax, and the second value says so.
+    The record's greatest charge seen not to upset is set against the reference's least charge seen
+    to upset, so the margin is a lower bound whatever the bisections' steps, and a margin of zero or
+    more proves the record at least as hard. A record with no upset up to Qmax counts from Qmax, and
+    the second value says so.
     """
     if record["outcome"] == search.UPSET_BELOW or reference["outcome"] is not None:
         return None, False
     if record["outcome"] == search.NO_UPSET:
         return (search.QMAX * 1e15 / reference["figure_fc"] - 1) * 100, True
-    return (record["figure_fc"] / reference["figure_fc"] - 1) * 100, False
+    if record.get("low_fc") is None:
+        raise StudyError(f"{record['cell']} node {record['node']} has a figure and no low end")
+    return (record["low_fc"] / reference["figure_fc"] - 1) * 100, False
 
 
 def summary(records):
