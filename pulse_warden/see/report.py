@@ -105,7 +105,8 @@ def write(made, before=None):
             f"of the bracket, {made['bracket_fc'][0]:g} to {made['bracket_fc'][1]:g} fC, are simulated first, then "
             f"{made['steps']} geometric bisection steps find the least charge that moves the output across VDD/2. "
             f"The ss searches start from the tt figure of the same node and vector. A cell's figure is the least "
-            f"over its nodes and vectors.", "",
+            f"over its nodes and vectors. A margin or ratio sets a cell's greatest charge seen not to upset "
+            f"against the other cell's least charge seen to upset, so it is a lower bound.", "",
            "This file is made by `make qcrit` on the netlists of the commit that holds it, and signoff's rebuilt "
            "check holds it equal to a fresh run.", ""]
     least_by_corner = {}

@@ -140,7 +140,8 @@ Both runs read every count of the committed kit report. The taps deck takes long
 | bisection | 10 geometric steps, so a figure lies within 0.59 % of the true one over the whole bracket |
 | start at ss | 2 times either side of the tt figure of the same node and vector, widened to the bracket's end where an end does not hold (0.14 % steps) |
 | upset | the output crosses VDD/2 in a transient of 1.5 ns with steps of at most 5 ps |
-| figure | the least charge seen to upset; a cell's figure is the least over its nodes and vectors |
+| figure | the least charge seen to upset; a cell's figure is that of its node and vector with the least charge seen not to upset |
+| margin | a cell's greatest charge seen not to upset over the other cell's least charge seen to upset, so a margin of zero or more proves the first at least as hard whatever the bisection's steps |
 | outcomes | "no upset up to Qmax" and "upset below Qmin", never a figure; the first counts as above every figure and the second below |
 
 One ngspice process runs the whole search of a node and vector. It is driven through a pipe, so the models load once and each trial is an `alterparam` of the charge, a `reset` and a transient, with one thread. The searches run in a pool of one worker a core, each worker in its own folder. An ngspice error line, a measure that is missing or printed twice, an output that does not sit within 10 % of a rail at the operating point, a netlist that is missing, cut short, or holds a device other than the kit's LV MOS and capacitors, and a search with no reply within 300 s each stop the run with a message and no figure.
@@ -157,7 +158,7 @@ The `qcrit` bench of `signoff/hlib.toml` runs the same searches at each of signo
 | `hinv_over_kit` | HINV_X1's least node over sg13g2_inv_1's | at least 0 % | no (stretch) |
 | `hbuf_over_kit` | HBUF_X2's least node over sg13g2_buf_2's | at least 0 % | no (stretch) |
 
-The injected charge is checked by integrating the source current in ngspice (10 fC within 1 %, in both senses), and the figure of HINV_X1 is checked against a batch run of its own, in which the double exponential is a behavioural source and no bisection is used, at 0.97 and 1.03 times the figure. A rectangular pulse of the same charge does not serve as a second method, because it upsets HINV_X1 at 15.3 fC against 28.3 fC for the double exponential on the tests' hand-written netlist.
+The injected charge is checked by integrating the source current in ngspice (10 fC within 1 %, in both senses). The figure of HINV_X1 is checked against a batch run of its own, in which the double exponential is a behavioural source and no bisection is used, at 0.97 and 1.03 times the figure, and against a hand estimate, C times VDD/2 plus the restoring current over the 50 ps fall, with C from four times the committed Liberty's pin capacitance and the current from a DC run with the output held at VDD/2. The estimate comes to 0.69 of the figure on the tests' hand-written netlist and must lie between 0.5 and 0.85, which a doubled or halved figure or a lost load leaves. A rectangular pulse of the same charge does not serve as a second method, because its figure follows its width (15.3 fC against 28.3 fC for the double exponential at 45 ps).
 
 ## The routed block
 
