@@ -359,9 +359,11 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
      - The supply capacitance of TAP does not change when every contact of its tap columns is deleted,
        because Magic joins ntap to NWell and ptap to the substrate, so a TAP that ties nothing passes (G1).
      - medium
-     - None yet. A bench bounded on both sides on the contacted ntap1 and ptap1 area of each supply, with a
-       fault that deletes the column contacts, is listed.
-     - ``plan:bench:tap_contacts``
+     - The supply deck reads TAP's tap nets at their contacts, so a TAP whose contacts are all gone has
+       both rings on no supply (two RING.c findings), and that is now a fault. A TAP that loses only its
+       column contacts still ties both wells through the contacts under its rails, so it stays a tap,
+       though a weaker one, and no row counts its contacts.
+     - signoff fault ``tap_untied`` (spec row supply_findings)
    * - 47
      - The report must name the run that made it, yet signoff's rebuilt check holds it equal to each CI
        run's own, so a run number or date in it fails every clean clone (G3).

@@ -214,7 +214,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
 | spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows, the block's group row and the voter row pass, and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met |
 | routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of the build times below) |
-| faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets and rail_cut are caught |
+| faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |
 
 The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.
 
@@ -226,6 +226,7 @@ The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extr
 | critical_pair | `tests/faults/critical_pair.patch`: the test cell SPACE_INSIDE of `tests/cases/critical.py`, whose two copies' junctions lie 1.995 um apart, joins the spacing deck | spec row spacing_findings |
 | collinear | `tests/faults/collinear.patch`: the test cell COL_DIAGONAL of `tests/cases/critical.py`, whose three copies' junctions lie on one diagonal, joins the collinear deck | spec row collinear_findings |
 | parallel_nets | `tests/faults/parallel_nets.patch`: the separation deck reads a copy of the final DEF in which x_1_a and x_1_b gain 15 um of Metal4 side by side, 0.4 um apart edge to edge | spec row separation_findings |
+| tap_untied | `tests/faults/tap_untied.patch`: TAP's recipe takes away every contact of its taps, so its ptap1 and ntap1 tie nothing | spec row supply_findings |
 | rail_cut | `tests/faults/rail_cut.patch`: TAP's recipe cuts its VDD rail through beside the tap column, 0.18 um wide from x = 0.61 um, and takes away the rail contact of the far end, which is left on no net | spec row tap_cap |
 
 Each patch rebuilds only its own cell and that cell's deck reports, or for parallel_nets the DEF copy and the separation report, without routing the block again. rail_cut names no deck, so its entry remakes TAP's GDS itself (`build = "make build/gds/TAP.gds"`) before signoff extracts the cell.
