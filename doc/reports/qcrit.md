@@ -2,18 +2,18 @@
 
 # Critical charge of hlib and of the kit's cells
 
-We strike every node of each cell, at every input vector, with the double-exponential current of QCRIT.pulse (rise 5 ps, fall 50 ps) on the netlist that `signoff extract` writes, the cell's output driving 4 x HINV_X1. The charge is removed from a node at 1 and added to a node at 0. Both ends of the bracket, 0.5 to 200 fC, are simulated first, then 10 geometric bisection steps find the least charge that moves the output across VDD/2. The ss searches start from the tt figure of the same node and vector. A cell's figure is the least over its nodes and vectors.
+We strike every node of each cell, at every input vector, with the double-exponential current of QCRIT.pulse (rise 5 ps, fall 50 ps) on the netlist that `signoff extract` writes, the cell's output driving 4 x HINV_X1. The charge is removed from a node at 1 and added to a node at 0. Both ends of the bracket, 0.5 to 200 fC, are simulated first, then 10 geometric bisection steps find the least charge that moves the output across VDD/2. The ss searches start from the tt figure of the same node and vector. A cell's figure is the least over its nodes and vectors. A margin or ratio sets a cell's greatest charge seen not to upset against the other cell's least charge seen to upset, so it is a lower bound.
 
 This file is made by `make qcrit` on the netlists of the commit that holds it, and signoff's rebuilt check holds it equal to a fresh run.
 
 ## tt (1.2 V, 25 C)
 
-HMAJ3_X1's least node is 14.29 fC (xn, inputs A:0 B:1 C:0) against 27.04 fC for HINV_X1 (Y, inputs A:0), a margin of -47.2 %, which misses the voter row.
+HMAJ3_X1's least node is 14.29 fC (xn, inputs A:0 B:1 C:0) against 27.04 fC for HINV_X1 (Y, inputs A:0), a margin of -47.5 %, which misses the voter row.
 
 | hlib cell | least (fC) | kit cell | least (fC) | hlib / kit | |
 | --- | --- | --- | --- | --- | --- |
-| HINV_X1 | 27.04 | sg13g2_inv_1 | 25.80 | 1.05 |  |
-| HBUF_X2 | 28.50 | sg13g2_buf_2 | 25.06 | 1.14 |  |
+| HINV_X1 | 27.04 | sg13g2_inv_1 | 25.80 | 1.04 |  |
+| HBUF_X2 | 28.50 | sg13g2_buf_2 | 25.06 | 1.13 |  |
 | HNAND2_X1 | not built | sg13g2_nand2_1 | 22.69 | | not built |
 | HNOR2_X1 | not built | sg13g2_nor2_1 | 19.15 | | not built |
 | HAOI21_X1 | not built | sg13g2_a21oi_1 | 19.15 | | not built |
@@ -50,7 +50,7 @@ Every node of the kit's cells at tt:
 
 ## ss (1.08 V, 125 C)
 
-HMAJ3_X1's least node is 11.27 fC (xn, inputs A:0 B:1 C:0) against 18.73 fC for HINV_X1 (Y, inputs A:0), a margin of -39.8 %, which misses the voter row.
+HMAJ3_X1's least node is 11.27 fC (xn, inputs A:0 B:1 C:0) against 18.73 fC for HINV_X1 (Y, inputs A:0), a margin of -39.9 %, which misses the voter row.
 
 | hlib cell | least (fC) | kit cell | least (fC) | hlib / kit | |
 | --- | --- | --- | --- | --- | --- |
