@@ -4,7 +4,7 @@ SITES = 4
 
 DEVICES = [
     Mos("MN0", "nmos", x=0.96, w=0.80, pad=0.48),
-    Mos("MP0", "pmos", x=0.96, w=1.20, pad=0.48),
+    Mos("MP0", "pmos", x=0.96, w=1.48, pad=0.48),
 ]
 
 STRAPS = [
@@ -17,6 +17,6 @@ WIRES = [
 ]
 
 PINS = [
-    Pin("A", 0.48, 1.39, 3.25),
+    Pin("A", 0.48, 1.39, 2.97),
     Pin("Y", 1.44, 1.60, 2.90),
 ]
