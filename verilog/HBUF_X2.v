@@ -8,6 +8,6 @@ module HBUF_X2 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.1338, 0.1370);
+    (A => X) = (0.1325, 0.1313);
   endspecify
 endmodule

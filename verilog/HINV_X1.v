@@ -8,6 +8,6 @@ module HINV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1312, 0.1217);
+    (A => Y) = (0.1189, 0.1225);
   endspecify
 endmodule

@@ -13,7 +13,7 @@ HBUF_X2 drives X = A. Its ptap1 ring is tied to VSS and its ntap1 ring to VDD.
 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
-| A | input | signal | 3.66 | 3.54 |
+| A | input | signal | 3.96 | 3.82 |
 | X | output | signal | - | - |
 | VDD | inout | power | - | - |
 | VSS | inout | ground | - | - |
@@ -52,8 +52,8 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| A to X | tt | 73.4 | 78.5 | 29.0 | 26.3 |
-| A to X | ss | 106 | 114 | 44.9 | 41.9 |
+| A to X | tt | 72.7 | 75.3 | 25.8 | 25.7 |
+| A to X | ss | 105 | 109 | 40.0 | 41.1 |
 
 ## Internal energy
 
@@ -61,16 +61,16 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | ---: | ---: |
-| A to X | tt | 7.67 | 12.7 |
-| A to X | ss | 6.29 | 10.2 |
+| A to X | tt | 8.56 | 13.9 |
+| A to X | ss | 7.00 | 11.1 |
 
 ## Leakage
 
 | State | tt (pW) | ss (pW) |
 | --- | ---: | ---: |
-| Cell (cell_leakage_power) | 188 | 982 |
-| when `!A` | 209 | 1163 |
-| when `A` | 166 | 801 |
+| Cell (cell_leakage_power) | 211 | 1155 |
+| when `!A` | 236 | 1393 |
+| when `A` | 187 | 918 |
 
 ## Deck results
 
@@ -92,8 +92,8 @@ The least charge over every node and input vector of HBUF_X2 that moves its outp
 
 | Corner | Least (fC) | Node | Inputs | Charge | Against | Its least (fC) | Ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 28.50 | net1 | A:0 | removed | sg13g2_buf_2 | 25.06 | 1.13 |
-| ss | 20.43 | net1 | A:0 | removed | sg13g2_buf_2 | 18.08 | 1.13 |
+| tt | 33.18 | net1 | A:0 | removed | sg13g2_buf_2 | 25.35 | 1.30 |
+| ss | 23.56 | net1 | A:0 | removed | sg13g2_buf_2 | 18.25 | 1.29 |
 
 ## Layout
 

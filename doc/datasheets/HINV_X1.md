@@ -13,7 +13,7 @@ HINV_X1 drives Y = !A. Its ptap1 ring is tied to VSS and its ntap1 ring to VDD.
 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
-| A | input | signal | 3.64 | 3.51 |
+| A | input | signal | 3.94 | 3.80 |
 | Y | output | signal | - | - |
 | VDD | inout | power | - | - |
 | VSS | inout | ground | - | - |
@@ -52,8 +52,8 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| A to Y | tt | 57.1 | 51.0 | 46.6 | 34.8 |
-| A to Y | ss | 78.7 | 70.6 | 70.9 | 55.4 |
+| A to Y | tt | 51.2 | 51.6 | 39.6 | 35.2 |
+| A to Y | ss | 69.5 | 71.7 | 59.0 | 56.3 |
 
 ## Internal energy
 
@@ -61,16 +61,16 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | ---: | ---: |
-| A to Y | tt | 4.55 | -0.486 |
-| A to Y | ss | 3.71 | -0.222 |
+| A to Y | tt | 4.98 | -0.571 |
+| A to Y | ss | 4.03 | -0.253 |
 
 ## Leakage
 
 | State | tt (pW) | ss (pW) |
 | --- | ---: | ---: |
-| Cell (cell_leakage_power) | 62.5 | 327 |
-| when `!A` | 40.9 | 147 |
-| when `A` | 84.1 | 508 |
+| Cell (cell_leakage_power) | 70.4 | 385 |
+| when `!A` | 46.0 | 148 |
+| when `A` | 94.9 | 622 |
 
 ## Deck results
 
@@ -92,8 +92,8 @@ The least charge over every node and input vector of HINV_X1 that moves its outp
 
 | Corner | Least (fC) | Node | Inputs | Charge | Against | Its least (fC) | Ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27.04 | Y | A:0 | removed | sg13g2_inv_1 | 25.80 | 1.04 |
-| ss | 18.73 | Y | A:0 | removed | sg13g2_inv_1 | 17.88 | 1.05 |
+| tt | 31.48 | Y | A:0 | removed | sg13g2_inv_1 | 26.57 | 1.18 |
+| ss | 21.55 | Y | A:0 | removed | sg13g2_inv_1 | 18.48 | 1.16 |
 
 ## Layout
 

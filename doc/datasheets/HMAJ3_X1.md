@@ -115,8 +115,8 @@ One strike on the voter defeats all three copies, so its least figure must be at
 
 | Corner | Least (fC) | Node | Inputs | Charge | Against | Its least (fC) | Ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 14.29 | xn | A:0 B:1 C:0 | removed | HINV_X1 | 27.04 | 0.53 |
-| ss | 11.27 | xn | A:0 B:1 C:0 | removed | HINV_X1 | 18.73 | 0.60 |
+| tt | 14.37 | xn | A:0 B:1 C:0 | removed | HINV_X1 | 31.48 | 0.45 |
+| ss | 11.37 | xn | A:0 B:1 C:0 | removed | HINV_X1 | 21.55 | 0.53 |
 
 ## Layout
 

@@ -20,14 +20,14 @@ The arc is A to Y in both cells.
 | --- | --- | ---: | ---: | ---: |
 | Area (um²) | tt | 9.6768 | 5.4432 | 1.78 |
 | Area (um²) | ss | 9.6768 | 5.4432 | 1.78 |
-| Worse delay (ps) | tt | 57.1 (rise) | 57.9 (rise) | 0.99 |
-| Worse delay (ps) | ss | 78.7 (rise) | 82.1 (rise) | 0.96 |
-| Rise delay (ps) | tt | 57.1 | 57.9 | 0.99 |
-| Rise delay (ps) | ss | 78.7 | 82.1 | 0.96 |
-| Fall delay (ps) | tt | 51.0 | 53.0 | 0.96 |
-| Fall delay (ps) | ss | 70.6 | 76.4 | 0.92 |
-| Leakage (pW) | tt | 62.5 | 63.0 | 0.99 |
-| Leakage (pW) | ss | 327 | 307 | 1.07 |
+| Worse delay (ps) | tt | 51.6 (fall) | 57.9 (rise) | 0.89 |
+| Worse delay (ps) | ss | 71.7 (fall) | 82.1 (rise) | 0.87 |
+| Rise delay (ps) | tt | 51.2 | 57.9 | 0.88 |
+| Rise delay (ps) | ss | 69.5 | 82.1 | 0.85 |
+| Fall delay (ps) | tt | 51.6 | 53.0 | 0.97 |
+| Fall delay (ps) | ss | 71.7 | 76.4 | 0.94 |
+| Leakage (pW) | tt | 70.4 | 63.0 | 1.12 |
+| Leakage (pW) | ss | 385 | 307 | 1.26 |
 
 ## HBUF_X2 against sg13g2_buf_2
 
@@ -37,11 +37,11 @@ The arc is A to X in both cells.
 | --- | --- | ---: | ---: | ---: |
 | Area (um²) | tt | 16.9344 | 9.072 | 1.87 |
 | Area (um²) | ss | 16.9344 | 9.072 | 1.87 |
-| Worse delay (ps) | tt | 78.5 (fall) | 87.8 (fall) | 0.89 |
-| Worse delay (ps) | ss | 114 (fall) | 126 (fall) | 0.90 |
-| Rise delay (ps) | tt | 73.4 | 85.0 | 0.86 |
-| Rise delay (ps) | ss | 106 | 124 | 0.86 |
-| Fall delay (ps) | tt | 78.5 | 87.8 | 0.89 |
-| Fall delay (ps) | ss | 114 | 126 | 0.90 |
-| Leakage (pW) | tt | 188 | 182 | 1.03 |
-| Leakage (pW) | ss | 982 | 882 | 1.11 |
+| Worse delay (ps) | tt | 75.3 (fall) | 87.8 (fall) | 0.86 |
+| Worse delay (ps) | ss | 109 (fall) | 126 (fall) | 0.86 |
+| Rise delay (ps) | tt | 72.7 | 85.0 | 0.86 |
+| Rise delay (ps) | ss | 105 | 124 | 0.85 |
+| Fall delay (ps) | tt | 75.3 | 87.8 | 0.86 |
+| Fall delay (ps) | ss | 109 | 126 | 0.86 |
+| Leakage (pW) | tt | 211 | 182 | 1.16 |
+| Leakage (pW) | ss | 1155 | 882 | 1.31 |

@@ -8,87 +8,87 @@ This file is made by `make qcrit` on the netlists of the commit that holds it, a
 
 ## tt (1.2 V, 25 C)
 
-HMAJ3_X1's least node is 14.29 fC (xn, inputs A:0 B:1 C:0) against 27.04 fC for HINV_X1 (Y, inputs A:0), a margin of -47.5 %, which misses the voter row.
+HMAJ3_X1's least node is 14.37 fC (xn, inputs A:0 B:1 C:0) against 31.48 fC for HINV_X1 (Y, inputs A:0), a margin of -54.6 %, which misses the voter row.
 
 | hlib cell | least (fC) | kit cell | least (fC) | hlib / kit | |
 | --- | --- | --- | --- | --- | --- |
-| HINV_X1 | 27.04 | sg13g2_inv_1 | 25.80 | 1.04 |  |
-| HBUF_X2 | 28.50 | sg13g2_buf_2 | 25.06 | 1.13 |  |
-| HNAND2_X1 | not built | sg13g2_nand2_1 | 22.69 | | not built |
-| HNOR2_X1 | not built | sg13g2_nor2_1 | 19.15 | | not built |
-| HAOI21_X1 | not built | sg13g2_a21oi_1 | 19.15 | | not built |
+| HINV_X1 | 31.48 | sg13g2_inv_1 | 26.57 | 1.18 |  |
+| HBUF_X2 | 33.18 | sg13g2_buf_2 | 25.35 | 1.30 |  |
+| HNAND2_X1 | not built | sg13g2_nand2_1 | 23.50 | | not built |
+| HNOR2_X1 | not built | sg13g2_nor2_1 | 19.95 | | not built |
+| HAOI21_X1 | not built | sg13g2_a21oi_1 | 19.95 | | not built |
 
 Every node of hlib at tt, with the input vector of its least figure:
 
 | cell | node | least (fC) | inputs | charge | searches |
 | --- | --- | --- | --- | --- | --- |
-| HBUF_X2 | X | 43.69 | A:1 | removed | 2 |
-| HBUF_X2 | net1 | 28.50 | A:0 | removed | 2 |
-| HINV_X1 | Y | 27.04 | A:0 | removed | 2 |
-| HMAJ3_X1 | X | 27.36 | A:1 B:1 C:1 | removed | 8 |
-| HMAJ3_X1 | m1 | 14.37 | A:1 B:0 C:0 | removed | 8 |
-| HMAJ3_X1 | m2 | 14.71 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | m3 | 14.71 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | p1 | 20.06 | A:1 B:1 C:0 | added | 8 |
-| HMAJ3_X1 | p2 | 17.85 | A:0 B:1 C:1 | added | 8 |
-| HMAJ3_X1 | xn | 14.29 | A:0 B:1 C:0 | removed | 8 |
+| HBUF_X2 | X | 51.77 | A:1 | removed | 2 |
+| HBUF_X2 | net1 | 33.18 | A:0 | removed | 2 |
+| HINV_X1 | Y | 31.48 | A:0 | removed | 2 |
+| HMAJ3_X1 | X | 28.17 | A:1 B:1 C:1 | removed | 8 |
+| HMAJ3_X1 | m1 | 14.54 | A:1 B:0 C:0 | removed | 8 |
+| HMAJ3_X1 | m2 | 14.89 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | m3 | 14.89 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | p1 | 20.30 | A:1 B:1 C:0 | added | 8 |
+| HMAJ3_X1 | p2 | 17.95 | A:0 B:1 C:1 | added | 8 |
+| HMAJ3_X1 | xn | 14.37 | A:0 B:1 C:0 | removed | 8 |
 
 Every node of the kit's cells at tt:
 
 | cell | node | least (fC) | inputs | charge | searches |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_a21oi_1 | Y | 19.15 | A1:0 A2:1 B1:0 | removed | 8 |
-| sg13g2_a21oi_1 | net1 | 19.83 | A1:1 A2:0 B1:0 | removed | 8 |
-| sg13g2_a21oi_1 | net2 | 24.19 | A1:1 A2:1 B1:0 | added | 8 |
-| sg13g2_buf_2 | X | 41.93 | A:1 | removed | 2 |
-| sg13g2_buf_2 | net1 | 25.06 | A:0 | removed | 2 |
-| sg13g2_inv_1 | Y | 25.80 | A:0 | removed | 2 |
-| sg13g2_nand2_1 | Y | 22.69 | A:1 B:1 | added | 4 |
-| sg13g2_nand2_1 | net1 | 27.04 | A:1 B:0 | removed | 4 |
-| sg13g2_nor2_1 | Y | 19.15 | A:0 B:0 | removed | 4 |
-| sg13g2_nor2_1 | net1 | 32.04 | A:1 B:0 | added | 4 |
+| sg13g2_a21oi_1 | Y | 19.95 | A1:0 A2:1 B1:0 | removed | 8 |
+| sg13g2_a21oi_1 | net1 | 20.66 | A1:1 A2:0 B1:0 | removed | 8 |
+| sg13g2_a21oi_1 | net2 | 25.06 | A1:1 A2:1 B1:0 | added | 8 |
+| sg13g2_buf_2 | X | 42.93 | A:1 | removed | 2 |
+| sg13g2_buf_2 | net1 | 25.35 | A:0 | removed | 2 |
+| sg13g2_inv_1 | Y | 26.57 | A:0 | removed | 2 |
+| sg13g2_nand2_1 | Y | 23.50 | A:1 B:1 | added | 4 |
+| sg13g2_nand2_1 | net1 | 28.00 | A:1 B:0 | removed | 4 |
+| sg13g2_nor2_1 | Y | 19.95 | A:0 B:0 | removed | 4 |
+| sg13g2_nor2_1 | net1 | 32.80 | A:1 B:0 | added | 4 |
 
 ## ss (1.08 V, 125 C)
 
-HMAJ3_X1's least node is 11.27 fC (xn, inputs A:0 B:1 C:0) against 18.73 fC for HINV_X1 (Y, inputs A:0), a margin of -39.9 %, which misses the voter row.
+HMAJ3_X1's least node is 11.37 fC (xn, inputs A:0 B:1 C:0) against 21.55 fC for HINV_X1 (Y, inputs A:0), a margin of -47.3 %, which misses the voter row.
 
 | hlib cell | least (fC) | kit cell | least (fC) | hlib / kit | |
 | --- | --- | --- | --- | --- | --- |
-| HINV_X1 | 18.73 | sg13g2_inv_1 | 17.88 | 1.05 |  |
-| HBUF_X2 | 20.43 | sg13g2_buf_2 | 18.08 | 1.13 |  |
-| HNAND2_X1 | not built | sg13g2_nand2_1 | 15.83 | | not built |
-| HNOR2_X1 | not built | sg13g2_nor2_1 | 13.91 | | not built |
-| HAOI21_X1 | not built | sg13g2_a21oi_1 | 13.97 | | not built |
+| HINV_X1 | 21.55 | sg13g2_inv_1 | 18.48 | 1.16 |  |
+| HBUF_X2 | 23.56 | sg13g2_buf_2 | 18.25 | 1.29 |  |
+| HNAND2_X1 | not built | sg13g2_nand2_1 | 16.46 | | not built |
+| HNOR2_X1 | not built | sg13g2_nor2_1 | 14.47 | | not built |
+| HAOI21_X1 | not built | sg13g2_a21oi_1 | 14.53 | | not built |
 
 Every node of hlib at ss, with the input vector of its least figure:
 
 | cell | node | least (fC) | inputs | charge | searches |
 | --- | --- | --- | --- | --- | --- |
-| HBUF_X2 | X | 29.50 | A:1 | removed | 2 |
-| HBUF_X2 | net1 | 20.43 | A:0 | removed | 2 |
-| HINV_X1 | Y | 18.73 | A:0 | removed | 2 |
-| HMAJ3_X1 | X | 19.03 | A:1 B:1 C:1 | removed | 8 |
-| HMAJ3_X1 | m1 | 11.43 | A:1 B:0 C:0 | removed | 8 |
-| HMAJ3_X1 | m2 | 11.75 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | m3 | 11.75 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | p1 | 15.72 | A:1 B:1 C:0 | added | 8 |
-| HMAJ3_X1 | p2 | 13.60 | A:0 B:1 C:1 | added | 8 |
-| HMAJ3_X1 | xn | 11.27 | A:0 B:1 C:0 | removed | 8 |
+| HBUF_X2 | X | 34.67 | A:1 | removed | 2 |
+| HBUF_X2 | net1 | 23.56 | A:0 | removed | 2 |
+| HINV_X1 | Y | 21.55 | A:0 | removed | 2 |
+| HMAJ3_X1 | X | 19.62 | A:1 B:1 C:1 | removed | 8 |
+| HMAJ3_X1 | m1 | 11.55 | A:1 B:0 C:0 | removed | 8 |
+| HMAJ3_X1 | m2 | 11.87 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | m3 | 11.87 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | p1 | 15.91 | A:1 B:1 C:0 | added | 8 |
+| HMAJ3_X1 | p2 | 13.73 | A:0 B:1 C:1 | added | 8 |
+| HMAJ3_X1 | xn | 11.37 | A:0 B:1 C:0 | removed | 8 |
 
 Every node of the kit's cells at ss:
 
 | cell | node | least (fC) | inputs | charge | searches |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_a21oi_1 | Y | 13.97 | A1:0 A2:1 B1:0 | removed | 8 |
-| sg13g2_a21oi_1 | net1 | 14.62 | A1:1 A2:0 B1:0 | removed | 8 |
-| sg13g2_a21oi_1 | net2 | 17.22 | A1:1 A2:1 B1:0 | added | 8 |
-| sg13g2_buf_2 | X | 28.36 | A:1 | removed | 2 |
-| sg13g2_buf_2 | net1 | 18.08 | A:0 | removed | 2 |
-| sg13g2_inv_1 | Y | 17.88 | A:0 | removed | 2 |
-| sg13g2_nand2_1 | Y | 15.83 | A:1 B:1 | added | 4 |
-| sg13g2_nand2_1 | net1 | 19.12 | A:1 B:0 | removed | 4 |
-| sg13g2_nor2_1 | Y | 13.91 | A:0 B:0 | removed | 4 |
-| sg13g2_nor2_1 | net1 | 21.34 | A:1 B:0 | added | 4 |
+| sg13g2_a21oi_1 | Y | 14.53 | A1:0 A2:1 B1:0 | removed | 8 |
+| sg13g2_a21oi_1 | net1 | 15.19 | A1:1 A2:0 B1:0 | removed | 8 |
+| sg13g2_a21oi_1 | net2 | 17.86 | A1:1 A2:1 B1:0 | added | 8 |
+| sg13g2_buf_2 | X | 28.99 | A:1 | removed | 2 |
+| sg13g2_buf_2 | net1 | 18.25 | A:0 | removed | 2 |
+| sg13g2_inv_1 | Y | 18.48 | A:0 | removed | 2 |
+| sg13g2_nand2_1 | Y | 16.46 | A:1 B:1 | added | 4 |
+| sg13g2_nand2_1 | net1 | 19.72 | A:1 B:0 | removed | 4 |
+| sg13g2_nor2_1 | Y | 14.47 | A:0 B:0 | removed | 4 |
+| sg13g2_nor2_1 | net1 | 22.09 | A:1 B:0 | added | 4 |
 
 ## Sizes
 
@@ -96,9 +96,9 @@ Before the redraw, at commit ef59377, HINV_X1 and HBUF_X2 had PMOS of 1.20 um an
 
 | cell | corner | before (fC) | node | after (fC) | node |
 | --- | --- | --- | --- | --- | --- |
-| HBUF_X2 | tt | 28.50 | net1 | 28.50 | net1 |
-| HINV_X1 | tt | 27.04 | Y | 27.04 | Y |
-| HMAJ3_X1 | tt | 14.29 | xn | 14.29 | xn |
-| HBUF_X2 | ss | 20.43 | net1 | 20.43 | net1 |
-| HINV_X1 | ss | 18.73 | Y | 18.73 | Y |
-| HMAJ3_X1 | ss | 11.27 | xn | 11.27 | xn |
+| HBUF_X2 | tt | 28.50 | net1 | 33.18 | net1 |
+| HINV_X1 | tt | 27.04 | Y | 31.48 | Y |
+| HMAJ3_X1 | tt | 14.29 | xn | 14.37 | xn |
+| HBUF_X2 | ss | 20.43 | net1 | 23.56 | net1 |
+| HINV_X1 | ss | 18.73 | Y | 21.55 | Y |
+| HMAJ3_X1 | ss | 11.27 | xn | 11.37 | xn |
