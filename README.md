@@ -28,13 +28,13 @@ GatPoly cannot cross a ring, because poly over tap Activ would be a gate. Each t
 
 | cell | function | devices (W per finger) | sites | area (um2) |
 | --- | --- | --- | --- | --- |
-| HINV_X1 | Y = !A | NMOS 0.80, PMOS 1.20 | 4 | 9.68 |
-| HBUF_X2 | X = A | first stage 0.80 / 1.20, output two fingers of 0.80 / 1.20 | 7 | 16.93 |
+| HINV_X1 | Y = !A | NMOS 0.80, PMOS 1.48 | 4 | 9.68 |
+| HBUF_X2 | X = A | first stage 0.80 / 1.48, output two fingers of 0.80 / 1.48 | 7 | 16.93 |
 | HMAJ3_X1 | X = A&B \| B&C \| A&C | AOI222 of 0.42 / 0.80, output inverter 0.80 / 1.20 | 14 | 33.87 |
 | TAP | solid ptap1 and ntap1, each with a column of contacts to its rail | none | 2 | 4.84 |
 | FILL | solid uncontacted tap Activ | none | 1 | 2.42 |
 
-HINV_X1 and HBUF_X2 are at least as wide as sg13g2_inv_1 (0.74 / 1.12 um) and the output stage of sg13g2_buf_2 (two fingers of 0.74 / 1.12 um). HMAJ3_X1's A, B and C pins lie 1.44 um apart. Its input A reaches both ends of the AOI222 through a short GatPoly crossing between the two inner ring sides, under the B and C wires. The areas are those that signoff's lvs check reports.
+HINV_X1 and HBUF_X2 are at least as wide as sg13g2_inv_1 (0.74 / 1.12 um) and the output stage of sg13g2_buf_2 (two fingers of 0.74 / 1.12 um). Their PMOS fill the band's 1.48 um, because a strike that pulls their output down against the PMOS is their weaker sense, and the wider PMOS costs no site. It lifts HINV_X1's least critical charge from 27.04 to 31.48 fC at tt and HBUF_X2's from 28.50 to 33.18 fC (`doc/reports/qcrit.md`). HMAJ3_X1's A, B and C pins lie 1.44 um apart. Its input A reaches both ends of the AOI222 through a short GatPoly crossing between the two inner ring sides, under the B and C wires. The areas are those that signoff's lvs check reports.
 
 Each cell folder holds its sources.
 
@@ -80,7 +80,7 @@ The Verilog views are the functional models with a specify block from the tt Lib
 
 Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file, the deck reports and the critical-charge study of `make qcrit`, whose least node it sets against the kit counterpart's (HINV_X1's for the voter). `doc/reports/kit_compare.md` sets HINV_X1 against sg13g2_inv_1 and HBUF_X2 against sg13g2_buf_2 in area, delay at 50 ps and 10 fF, and leakage, at tt and ss, from the kit's Liberty of each corner. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
 
-In the kit comparison made by `make docs` from the Liberty of the commit that added the characteriser, HINV_X1 is 0.99 times sg13g2_inv_1's worse delay at tt and 0.96 times at ss, at 1.78 times its area, and HBUF_X2 is 0.89 and 0.90 times sg13g2_buf_2's, at 1.87 times its area. The leakage ratios lie between 0.99 and 1.11.
+In the kit comparison made by `make docs` from the Liberty of the commit that widened their PMOS to 1.48 um, HINV_X1 is 0.89 times sg13g2_inv_1's worse delay at tt and 0.87 times at ss, at 1.78 times its area, and HBUF_X2 is 0.86 times sg13g2_buf_2's at both corners, at 1.87 times its area. The wider PMOS leaks more, so the leakage ratios lie between 1.12 and 1.31.
 
 ## The decks
 
