@@ -73,6 +73,18 @@ def name(cell):
     return cell.lower()
 
 
+def margin_lines(figure, ours, theirs):
+    """The margin as a figure, or a line that says why there is none."""
+    value, bound = study.margin(ours, theirs)
+    against = f"{ours['cell']} over {theirs['cell']}"
+    if value is None:
+        return [f"# {against}: no margin, {study.figure_text(ours)} against {study.figure_text(theirs)}"]
+    out = [f"{figure} = {value:.2f}"]
+    if bound:
+        out.append(f"# {against}: at least, since it has no upset up to Qmax")
+    return out
+
+
 def lines(records, corner, note):
     """The figures that signoff reads, and a line for each cell on its least node."""
     least = study.summary(records)
@@ -87,14 +99,7 @@ def lines(records, corner, note):
 
     # VOTER
     if study.VOTER in least and study.REFERENCE in least:
-        value, bound = study.margin(least[study.VOTER], least[study.REFERENCE])
-        if value is None:
-            out.append(f"# {study.VOTER} over {study.REFERENCE}: no margin, "
-                       f"{study.figure_text(least[study.VOTER])} against {study.figure_text(least[study.REFERENCE])}")
-        else:
-            out.append(f"voter_margin_pct = {value:.2f}")
-            if bound:
-                out.append(f"# {study.VOTER} over {study.REFERENCE}: at least, since it has no upset up to Qmax")
+        out += margin_lines("voter_margin_pct", least[study.VOTER], least[study.REFERENCE])
 
     # KIT PAIRS
     for ours, kit in study.PAIRS:
@@ -103,14 +108,7 @@ def lines(records, corner, note):
         if ours not in least:
             out.append(f"# {ours}: not built; {kit} least {study.figure_text(least[kit])}")
             continue
-        value, bound = study.margin(least[ours], least[kit])
-        if value is None:
-            out.append(f"# {ours} over {kit}: no margin, "
-                       f"{study.figure_text(least[ours])} against {study.figure_text(least[kit])}")
-        else:
-            out.append(f"{name(ours)}_over_kit_pct = {value:.2f}")
-            if bound:
-                out.append(f"# {ours} over {kit}: at least, since it has no upset up to Qmax")
+        out += margin_lines(f"{name(ours)}_over_kit_pct", least[ours], least[kit])
     return out
 
 
