@@ -294,20 +294,21 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on clean clones on 2026-12-20, on all eight cores of the development machine for 310511f and held to two cores with `taskset -c 0,1` for c3dc9f7, the commit before it, which differs from it only in the README. The characterisation is about 7 minutes of one core in all (81 points a side state and arc, 16 arcs and side states over the two corners), so its time falls nearly in proportion to the cores. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute either way.
+These are the step times that `.ci/run` printed on a clean clone of 9c24e66 on 2026-12-20, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 601 s). The characterisation is about 4 minutes of one core in all, so its time falls nearly in proportion to the cores. The critical-charge study runs 216 searches of 12 trials each over the two corners, about 3 minutes of one core, and signoff's qcrit bench runs the same searches again at each corner inside the test step. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute.
 
-| step | 8 cores | two cores |
-| --- | --- | --- |
-| setup | 13 s | 11 s |
-| cells | 5 s | 4 s |
-| extract | 11 s | 10 s |
-| characterisation (two corners) | 88 s | 261 s |
-| views | 8 s | 6 s |
-| block (platform, region check, flow, net-list check, separation deck) | 67 s | 75 s |
-| decks (hlib, five kit LVS runs for the cells and one for the block) | 24 s | 54 s |
-| kit (the decks on 84 kit cells, no LVS) | 14 s | 14 s |
-| docs | 10 s | 8 s |
-| test (548 unit tests and the whole signoff run, six faults) | 208 s | 326 s |
-| total | 448 s | 770 s |
+| step | two cores |
+| --- | --- |
+| setup | 6 s |
+| cells | 3 s |
+| extract | 7 s |
+| characterisation (two corners) | 127 s |
+| views | 5 s |
+| block (platform, region check, flow, net-list check, separation deck) | 43 s |
+| decks (hlib, five kit LVS runs for the cells and one for the block) | 26 s |
+| kit (the decks on 84 kit cells, no LVS) | 7 s |
+| qcrit (the study at tt and ss on hlib's three cells with logic and the kit's five) | 102 s |
+| docs | 5 s |
+| test (620 unit tests and the whole signoff run, eight faults) | 270 s |
+| total | 601 s |
 
-The kit LVS of the routed block, which the decks step prints, took 17.0 s on eight cores and 18.7 s on two.
+The kit LVS of the routed block, which the decks step prints, took 9.9 s.
