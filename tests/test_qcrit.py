@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -13,7 +12,6 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "qcrit"
 CELLS = CASES / "cells.spice"
 TT = next(corner for corner in spice.corners() if corner.name == "tt")
-needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is not on PATH")
 
 
 @pytest.fixture(autouse=True)
@@ -151,7 +149,6 @@ def strike(name, node, levels):
 FEMTO = 1e15                 # compare in fC, because pytest.approx allows 1e-12 absolute by default
 
 
-@needs_ngspice
 def test_injected_charge_is_amplitude_times_fall_less_rise(tmp_path):
     charge = 10e-15
     amplitude = charge / (simulator.FALL - simulator.RISE)
@@ -180,7 +177,6 @@ def upset_by_formula(folder, charge):
     return float(values["out_min"]) < 0.6
 
 
-@needs_ngspice
 def test_figure_against_a_second_simulation(tmp_path):
     """Both sides of the search's figure in a run that shares no source element, pipe or bisection with it."""
     with simulator.Session(strike("HINV_X1", "Y", (0,)), spice.header(TT), tmp_path) as session:
@@ -190,14 +186,12 @@ def test_figure_against_a_second_simulation(tmp_path):
     assert upset_by_formula(tmp_path, figure * 1.03)
 
 
-@needs_ngspice
 def test_real_bracket_outcomes(tmp_path):
     with simulator.Session(strike("HINV_X1", "Y", (0,)), spice.header(TT), tmp_path) as session:
         assert search.search(session.trial, qmax=2e-15, qmin=1e-15).outcome == search.NO_UPSET
         assert search.search(session.trial, qmax=190e-15, qmin=150e-15).outcome == search.UPSET_BELOW
 
 
-@needs_ngspice
 def test_inner_node_of_a_stack(tmp_path):
     with simulator.Session(strike("TNAND2", "mid", (1, 0)), spice.header(TT), tmp_path) as session:
         result = search.search(session.trial)
@@ -205,14 +199,12 @@ def test_inner_node_of_a_stack(tmp_path):
     assert result.figure is not None or result.outcome == search.NO_UPSET
 
 
-@needs_ngspice
 def test_ngspice_error_stops_the_search(tmp_path):
     with simulator.Session(strike("NO_MODEL", "Y", (0,)), spice.header(TT), tmp_path) as session:
         with pytest.raises(simulator.SimulationError, match="ngspice"):
             session.trial(10e-15)
 
 
-@needs_ngspice
 def test_output_off_the_rails_stops_the_search(tmp_path):
     with simulator.Session(strike("HALF", "Y", (0,)), spice.header(TT), tmp_path) as session:
         with pytest.raises(simulator.SimulationError, match="not at a rail"):
@@ -364,7 +356,6 @@ def test_study_of_a_missing_netlist_writes_nothing(tmp_path, capsys):
     assert "missing; run signoff extract first" in capsys.readouterr().err
 
 
-@needs_ngspice
 def test_pool_with_an_ngspice_error_gives_no_record(tmp_path):
     load = netlist.read(CELLS, "HINV_X1")
     good = study.Job("tt", tuple(spice.header(TT)), load, load, "Y", (("A", 0),))
@@ -397,7 +388,6 @@ def restoring_current(folder):
     return abs(float(re.search(r"^i\(vy\)\s*=\s*(\S+)", log, re.M).group(1)))
 
 
-@needs_ngspice
 def test_figure_against_a_hand_estimate(tmp_path):
     """C times VDD/2 plus the restoring current over the fall time, with C from the committed Liberty.
 
