@@ -124,15 +124,6 @@ def run_pool(first_jobs, follow=None, work_root=WORK_ROOT):
     return records
 
 
-def starts_from(records):
-    """Figures of a corner by cell, node and vector; outcomes give no start."""
-    found = {}
-    for job, record in records:
-        if record["figure_fc"] is not None:
-            found[job.key()] = record["figure_fc"] * 1e-15
-    return found
-
-
 # SUMMARY
 def result_of(record):
     figure, low = record["figure_fc"], record.get("low_fc")
