@@ -85,3 +85,36 @@ def test_missing_recipe(tmp_path):
 ], ids=["syntax", "no-sites", "sites-str"])
 def test_broken_recipe(tmp_path, text, reason):
     refused(write(tmp_path, text), reason)
+
+
+# GATE CONTACTS AND BARS
+def test_narrow_gate_contact(tmp_path):
+    text = 'SITES = 4\nDEVICES = [Mos("MN0", "nmos", x=0.96, w=0.80, pad=0.48, pad_width=0.16)]\n'
+    assert recipe.load(write(tmp_path, text)).device("MN0").pad_width == 0.16
+
+
+@pytest.mark.parametrize("width, reason", [
+    (0.15, "gate contact 0.15 um wide"),
+    (0.175, "off the 5 nm grid"),
+])
+def test_gate_contact_width_refused(tmp_path, width, reason):
+    text = f'SITES = 4\nDEVICES = [Mos("MN0", "nmos", x=0.96, w=0.80, pad=0.48, pad_width={width})]\n'
+    refused(write(tmp_path, text), reason)
+
+
+BAR = ('from pulse_warden.layout.recipe import PolyBar\nSITES = 4\n'
+       'DEVICES = [Mos("MN0", "nmos", x=0.96, w=0.50, y=0.71, pad=0.48), Mos("M1", "{kind}", x=1.47, w=0.50, pad=1.44)]\n'
+       'BARS = [PolyBar(("MN0", "M1"), y={y})]\n')
+
+
+@pytest.mark.parametrize("kind, y, reason", [
+    ("nmos", 0.2875, "off the 5 nm grid"),
+    ("pmos", 0.285, "joins NMOS and PMOS"),
+])
+def test_bar_of_its_own_refused(tmp_path, kind, y, reason):
+    refused(write(tmp_path, BAR.format(kind=kind, y=y)), reason)
+
+
+def test_bar_of_its_own(tmp_path):
+    loaded = recipe.load(write(tmp_path, BAR.format(kind="nmos", y=0.285)))
+    assert (loaded.bars[0].y, loaded.bars[0].width) == (0.285, 0.13)

@@ -13,6 +13,8 @@ from . import template as tp
 PAD = tp.CONTACT_POLY
 PAD_METAL = 0.26
 COLUMN_METAL = 0.26
+ENDCAP = 0.18                # Gat.c, as the kit's device generator draws it
+POLY_SPACE = 0.18            # Gat.b
 
 
 def activ_edges(device, generated):
@@ -59,6 +61,7 @@ class Builder:
         self.template = tp.Template(self.layout, self.cell, recipe.sites, solid=recipe.solid)
         self.device_folder = Path(device_folder)
         self.placed = {}
+        self.spans = {}
 
     def add(self, spec, shape):
         self.cell.shapes(self.layout.layer(*spec)).insert(shape)
@@ -95,6 +98,7 @@ class Builder:
             for spec, region in generated.regions.items():
                 self.cell.shapes(self.layout.layer(*spec)).insert(region.transformed(shift))
             self.placed[device.name] = edges
+            self.spans[device.name] = (placed.left * tp.DBU, placed.right * tp.DBU)
             if device.pad is not None:
                 self.draw_pad(device, edges)
 
@@ -145,8 +149,8 @@ class Builder:
         half = tp.CONT_SIZE / 2
         centre = (low + high) / 2
         self.add(tp.CONT, tp.box(device.pad - half, low, device.pad + half, high))
-        metal = PAD_METAL / 2
-        self.add(tp.METAL1, tp.box(device.pad - metal, centre - metal, device.pad + metal, centre + metal))
+        across, along = device.pad_width / 2, PAD_METAL / 2
+        self.add(tp.METAL1, tp.box(device.pad - across, centre - along, device.pad + across, centre + along))
 
     def join_gates(self, device, edges, band):
         """Extends each gate finger from its Activ to the poly band."""
@@ -160,14 +164,44 @@ class Builder:
 
     def draw_bar(self, bar):
         devices = [self.recipe.device(name) for name in bar.devices]
-        padded = [d for d in devices if d.pad is not None]
-        if len(padded) != 1:
-            raise rc.RecipeError(f"{self.recipe.path}: a poly bar needs exactly one device with a pad")
-        band = self.poly_band(padded[0], self.placed[padded[0].name])
+        if bar.y is not None:
+            band = (bar.y - bar.width / 2, bar.y + bar.width / 2)
+            gates = [d.gate(i) for d in devices for i in range(d.nf)]
+            self.check_bar(bar, devices[0].kind, band, (min(gates) - 0.065, max(gates) + 0.065))
+        else:
+            padded = [d for d in devices if d.pad is not None]
+            bands = {tuple(round(v, 6) for v in self.poly_band(d, self.placed[d.name])) for d in padded}
+            if len(bands) != 1:
+                raise rc.RecipeError(f"{self.recipe.path}: a poly bar needs a device with a pad, "
+                                     f"and its padded devices need one contact band")
+            band = bands.pop()
         gates = [d.gate(i) for d in devices for i in range(d.nf)]
         self.add(tp.GATPOLY, tp.box(min(gates) - 0.065, band[0], max(gates) + 0.065, band[1]))
         for device in devices:
             self.join_gates(device, self.placed[device.name], band)
+
+    def check_bar(self, bar, kind, band, span):
+        """Stops a bar of its own band that would reach a tap ring or a device of its row."""
+        if kind == "nmos":
+            limits = (tp.PTAP_OUTER[1] + tp.POLY_TO_TAP, tp.PTAP_INNER[0] - tp.POLY_TO_TAP)
+        else:
+            limits = (tp.NTAP_INNER[1] + tp.POLY_TO_TAP, tp.NTAP_OUTER[0] - tp.POLY_TO_TAP)
+        eps = 1e-6
+        if band[0] < limits[0] - eps or band[1] > limits[1] + eps:
+            raise rc.RecipeError(f"{self.recipe.path}: poly bar of {bar.devices} spans y {band[0]:.3f} to "
+                                 f"{band[1]:.3f}, outside {limits[0]:.3f} to {limits[1]:.3f}")
+        for device in self.recipe.devices:
+            if device.kind != kind:
+                continue
+            # a gate of another device ends ENDCAP past its Activ and keeps Gat.b from the bar
+            clear = tp.POLY_TO_TAP if device.name in bar.devices else ENDCAP + POLY_SPACE
+            bottom, top = self.placed[device.name]
+            left, right = self.spans[device.name]
+            if left > span[1] + clear - eps or right < span[0] - clear + eps:
+                continue
+            if band[0] < top + clear - eps and band[1] > bottom - clear + eps:
+                raise rc.RecipeError(f"{self.recipe.path}: poly bar of {bar.devices} comes within {clear} um "
+                                     f"of the Activ of {device.name}")
 
     # METAL1
     def draw_strap(self, strap):

@@ -26,6 +26,7 @@ class Mos:
     side: str = "in"         # gate contact toward the other row ("in") or toward the rail ("out")
     y: float | None = None   # Activ edge nearest the rail; default from the template
     gap: float = 0.16        # Activ edge to gate contact; more leaves a Metal1 track between them
+    pad_width: float = 0.26  # Metal1 of the gate contact across the gate; 0.16 lets a wire pass 0.34 from the pad
 
     def column(self, index):
         return self.x - COLUMN_OFFSET + index * GATE_PITCH
@@ -75,8 +76,10 @@ class Jumper:
 
 @dataclass(frozen=True)
 class PolyBar:
-    """GatPoly joining gates of one row on the side of their gate contacts."""
+    """GatPoly joining gates of one row, on the side of their gate contacts or, with y, at a band of its own."""
     devices: tuple
+    y: float | None = None   # centre of a bar away from the gate contacts, such as one under the NMOS row
+    width: float = 0.13
 
 
 @dataclass
@@ -161,7 +164,9 @@ def check(recipe):
         if device.nf < 1 or not 0.15 <= device.w <= 1.5:
             raise RecipeError(f"{where}: {device.name} has w={device.w} nf={device.nf}")
         optional = tuple(value for value in (device.pad, device.y) if value is not None)
-        for value in (device.x, device.w, device.gap) + optional:
+        if not tp.CONT_SIZE - 1e-9 <= device.pad_width <= 0.5:
+            raise RecipeError(f"{where}: {device.name} has a gate contact {device.pad_width} um wide")
+        for value in (device.x, device.w, device.gap, device.pad_width / 2) + optional:
             if not math.isfinite(value) or not tp.on_grid(value):
                 raise RecipeError(f"{where}: {device.name} has {value} off the 5 nm grid")
     for strap in recipe.straps:
@@ -203,3 +208,10 @@ def check(recipe):
     for bar in recipe.bars:
         for name in bar.devices:
             recipe.device(name)
+        if bar.y is not None:
+            for value in (bar.y, bar.width / 2):
+                if not tp.on_grid(value):
+                    raise RecipeError(f"{where}: poly bar of {bar.devices} has {value} off the 5 nm grid")
+            kinds = {recipe.device(name).kind for name in bar.devices}
+            if len(kinds) != 1:
+                raise RecipeError(f"{where}: poly bar of {bar.devices} joins NMOS and PMOS")

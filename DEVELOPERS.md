@@ -7,8 +7,8 @@ A cell is a folder under `cells/` with its CDL, its recipe, its side file and it
 | name | content |
 | --- | --- |
 | `SITES` | width in 0.48 um sites (required) |
-| `DEVICES` | `Mos(name, kind, x, w, nf, pad, side, y, gap)`: x is the centre of the first gate, w the width of one finger, pad the x of the gate contact |
-| `BARS` | `PolyBar(devices)`: joins the gates of several devices on the side of their gate contacts, one of which has a pad |
+| `DEVICES` | `Mos(name, kind, x, w, nf, pad, side, y, gap, pad_width)`: x is the centre of the first gate, w the width of one finger, pad the x of the gate contact, pad_width the width of its Metal1 across the gate |
+| `BARS` | `PolyBar(devices, y, width)`: joins the gates of several devices on the side of their gate contacts, where at least one has a pad and all pads lie in one band, or with y in a band of its own, such as one under the NMOS row |
 | `STRAPS` | `Strap(device, column, rail)`: Metal1 from a contact column to VDD or VSS |
 | `WIRES` | `Wire(net, width, points)`: Manhattan Metal1 paths |
 | `JUMPERS` | `Jumper(net, x1, x2)`: GatPoly between the inner ring sides, so that one net can pass under others |
@@ -17,7 +17,7 @@ A cell is a folder under `cells/` with its CDL, its recipe, its side file and it
 
 Contact columns lie 0.255 um either side of a gate and gates of one strip 0.51 um apart, so two devices of equal width placed 0.51 um apart share a column. The net names in `WIRES` are for the reader; LVS is what proves the wiring.
 
-The builder refuses a device or gate contact that would reach its tap ring (pSD.c, pSD.d, pSD.i, pSD.j, Gat.d), with the rule's limit in the message. Everything else is left to the kit's DRC, which signoff runs on every cell.
+The builder refuses a device or gate contact that would reach its tap ring (pSD.c, pSD.d, pSD.i, pSD.j, Gat.d), with the rule's limit in the message. It also refuses a bar of its own band that would reach a ring, or that comes within 0.36 um (Gat.c and Gat.b) of the Activ of a device that it does not join. Everything else is left to the kit's DRC, which signoff runs on every cell.
 
 After a change, run `make update-views` and `make update-docs`, commit `lef/`, `lib/`, `verilog/`, `doc/datasheets/` and `doc/reports/kit_compare.md` with the sources, then run `make test`.
 
