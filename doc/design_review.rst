@@ -52,7 +52,7 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
      - The router runs the three copies of a voted net side by side into the voter.
      - serious
      - Non-default spacing on group nets and voter pins at least 1.0 um apart. HMAJ3_X1's A, B and C pins
-       are 1.44 um apart. tmr_chain's 24 single-copy nets carry the rule ``sep`` (1.0 um hard spacing on
+       are at least 1.18 um apart. tmr_chain's 24 single-copy nets carry the rule ``sep`` (1.0 um hard spacing on
        Metal2 to Metal5) from the hook before global routing, and the copies sit in separate regions.
      - pin spacing: ``tests/test_voter_pins.py`` on ``lef/HMAJ3_X1.lef``; the rule on every group net: the
        net-list check in ``make block`` and ``tests/test_block_netlist.py`` (rule dropped, rule added);
@@ -142,7 +142,7 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
      - The template leaves Wn + Wp of about 2.1 to 2.3 um.
      - note
      - Measured on the template: 0.80 um of NMOS and 1.48 um of PMOS per finger, 2.28 um in all, with each
-       gate contact between its device and the inner ring side. HINV_X1 uses 0.80 and 1.20 um.
+       gate contact between its device and the inner ring side. HINV_X1 uses 0.80 and 1.48 um.
      - ``tests/test_fit.py`` (0.80 and 1.48 um fit, 0.81 and 1.49 um are refused); signoff drc on HINV_X1 and HBUF_X2
    * - 18
      - A ptap ring side of 0.15 um carries only 0.21 um of pSD, under pSD.a (0.31 um).
@@ -158,8 +158,10 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
      - A mirror majority gate cannot be wired in Metal1 alone in this row, because its internal nets and its
        inputs cross.
      - minor
-     - HMAJ3_X1 is an AOI222 and an inverter. Its internal nodes run under the gate contacts, and input A
-       crosses under B and C in GatPoly between the two inner ring sides.
+     - HMAJ3_X1 puts its inputs in series pairs, so each internal node is a single contact column. The
+       columns of xn rise to a track under the PMOS, the NMOS gates of B hang from a GatPoly bar under the
+       row, A crosses the channel in GatPoly between the two inner ring sides, and C passes in the bar of
+       two NMOS gates.
      - signoff lvs and logic on HMAJ3_X1
    * - 21
      - The supply-current bench of TAP and FILL reads 0 nA on any layout that passes LVS, because the
@@ -174,8 +176,11 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
    * - 22
      - HMAJ3_X1's AOI222 stage is small (0.42 um NMOS, 0.80 um PMOS), so the critical charge of its inner
        node XN may fall below HINV_X1's.
-     - open
-     - Sizing waits for the critical-charge runs.
+     - serious
+     - HMAJ3_X1 is redrawn as two copies of three series pairs (0.52 / 1.14 um) and a two-finger inverter,
+       at 18 sites instead of 14, and the PMOS of HINV_X1 and HBUF_X2 fill the band (1.48 um). A script
+       outside the repository, with the method of the critical-charge plan on the extracted netlists,
+       gave the voter's least node 36.5 fC at tt and 25.7 fC at ss, and HINV_X1's 31.4 and 21.6 fC.
      - not built yet: ``plan:qcrit:HMAJ3_X1``
    * - 23
      - The kit's LVS deck purges every circuit without devices, so its database has no tap nets for TAP and

@@ -249,7 +249,7 @@ DAMAGE = {
                     "Def parser has encountered an error"),
     "lef missing": ("lef", None, "no such LEF file"),
     "lef truncated": ("lef", truncated, "Lef parser has encountered an error"),
-    "lef garbled": ("lef", lambda path: path.read_text().replace("SIZE 6.72 BY 5.04", "SIZE 6.72 BY"),
+    "lef garbled": ("lef", lambda path: path.read_text().replace(" BY 5.04 ;", " BY ;"),
                     "Lef parser has encountered an error"),
     "side file missing": ("side", None, "no such side file"),
     "side file truncated": ("side", lambda path: path.read_text()[:40], "cannot be read as TOML"),

@@ -1,90 +1,108 @@
 from pulse_warden.layout.recipe import Jumper, Mos, Pin, PolyBar, Strap, Wire
 
-SITES = 14
+SITES = 18
 
-# AOI222 NMOS strip: XN A m1 B VSS B' m2 C XN C' m3 A' VSS
-N_MAJ = dict(kind="nmos", w=0.42, gap=0.50)
-# AOI222 PMOS strips: p1 A VDD B p1 | p1 B' p2 C p1 | XN C' p2 A' XN
-P_MAJ = dict(kind="pmos", w=0.80, y=4.22, gap=0.50)
+# Two copies of the three series pairs, one strip a row, columns 0.51 um apart from x = 0.72 um:
+#   NMOS  VSS A B xn C A VSS A C xn C B VSS C B xn A B VSS xn X xn VSS
+#   PMOS  VDD A B xn B C VDD C A xn A C VDD C B xn B A VDD xn X xn VDD
+# Each xn column rises to a track under the PMOS, so it is a wall across the channel. The NMOS gates
+# of B hang from a bar under the row, A runs in a jumper along the channel, and C passes the middle
+# wall in the bar of its two NMOS gates there. A gate contact next to a wall is narrow and 0.34 um from it.
+N_ROW = dict(kind="nmos", w=0.52, y=0.71, pad_width=0.16)
+P_ROW = dict(kind="pmos", w=1.14, gap=0.50, pad_width=0.16)
 
 DEVICES = [
-    Mos("MN_A", x=1.005, pad=0.48, **N_MAJ),
-    Mos("MN_B", x=1.515, pad=1.92, **N_MAJ),
-    Mos("MN_B2", x=2.025, **N_MAJ),
-    Mos("MN_C", x=2.535, pad=2.88, **N_MAJ),
-    Mos("MN_C2", x=3.045, **N_MAJ),
-    Mos("MN_A2", x=3.555, pad=3.84, **N_MAJ),
-    Mos("MP_A", x=1.005, pad=0.48, **P_MAJ),
-    Mos("MP_B", x=1.515, pad=1.92, **P_MAJ),
-    Mos("MP_B2", x=2.535, **P_MAJ),
-    Mos("MP_C", x=3.045, pad=3.36, **P_MAJ),
-    Mos("MP_C2", x=4.065, **P_MAJ),
-    Mos("MP_A2", x=4.575, pad=4.52, **P_MAJ),
-    # output inverter, sized as HINV_X1
-    Mos("MN_X", "nmos", x=5.76, w=0.80, pad=5.04),
-    Mos("MP_X", "pmos", x=5.76, w=1.20, pad=5.04),
+    Mos("MN1", x=0.975, pad=0.92, **N_ROW),
+    Mos("MN2", x=1.485, pad=1.40, **N_ROW),
+    Mos("MN3", x=1.995, pad=2.08, **N_ROW),
+    Mos("MN4", x=2.505, **N_ROW),
+    Mos("MN5", x=3.015, pad=2.96, **N_ROW),
+    Mos("MN6", x=3.525, pad=3.44, **N_ROW),
+    Mos("MN7", x=4.035, pad=4.12, **N_ROW),
+    Mos("MN8", x=4.545, **N_ROW),
+    Mos("MN9", x=5.055, pad=4.94, **N_ROW),
+    Mos("MN10", x=5.565, pad=5.48, **N_ROW),
+    Mos("MN11", x=6.075, pad=6.16, **N_ROW),
+    Mos("MN12", x=6.585, **N_ROW),
+    Mos("MP1", x=0.975, pad=0.92, **P_ROW),
+    Mos("MP2", x=1.485, pad=1.40, **P_ROW),
+    Mos("MP3", x=1.995, **P_ROW),
+    Mos("MP4", x=2.505, pad=2.40, **P_ROW),
+    Mos("MP5", x=3.015, **P_ROW),
+    Mos("MP6", x=3.525, **P_ROW),
+    Mos("MP7", x=4.035, pad=4.12, **P_ROW),
+    Mos("MP8", x=4.545, pad=4.64, **P_ROW),
+    Mos("MP9", x=5.055, **P_ROW),
+    Mos("MP10", x=5.565, pad=5.48, **P_ROW),
+    Mos("MP11", x=6.075, **P_ROW),
+    Mos("MP12", x=6.585, pad=6.50, **P_ROW),
+    # output inverter, its gate contact on the voter side of X
+    Mos("MN_X", x=7.095, nf=2, pad=7.01, **N_ROW),
+    Mos("MP_X", x=7.095, nf=2, pad=7.01, **P_ROW),
 ]
 
 BARS = [
-    PolyBar(("MN_B", "MN_B2")),
-    PolyBar(("MN_C", "MN_C2")),
-    PolyBar(("MP_B", "MP_B2")),
-    PolyBar(("MP_C", "MP_C2")),
+    PolyBar(("MN4", "MN5")),
+    PolyBar(("MN6", "MN7")),
+    PolyBar(("MP2", "MP3")),
+    PolyBar(("MP4", "MP5")),
+    PolyBar(("MP6", "MP7")),
+    PolyBar(("MP8", "MP9")),
+    PolyBar(("MP10", "MP11")),
+    # B under the NMOS row, below the gate ends of the other devices
+    PolyBar(("MN2", "MN8", "MN10", "MN12"), y=0.285),
 ]
 
 STRAPS = [
-    Strap("MN_B", 1, "VSS"),
-    Strap("MN_A2", 1, "VSS"),
-    Strap("MP_A", 1, "VDD"),
-    Strap("MN_X", 0, "VSS"),
-    Strap("MP_X", 0, "VDD"),
+    Strap("MN1", 0, "VSS"),
+    Strap("MN4", 1, "VSS"),
+    Strap("MN8", 1, "VSS"),
+    Strap("MN12", 1, "VSS"),
+    Strap("MN_X", 2, "VSS"),
+    Strap("MP1", 0, "VDD"),
+    Strap("MP4", 1, "VDD"),
+    Strap("MP8", 1, "VDD"),
+    Strap("MP12", 1, "VDD"),
+    Strap("MP_X", 2, "VDD"),
 ]
 
 WIRES = [
-    # XN, NMOS side: under the gate contacts to the inverter
-    Wire("XN", 0.26, ((0.75, 0.70), (0.75, 1.04))),
-    Wire("XN", 0.26, ((2.79, 0.70), (2.79, 1.04))),
-    Wire("XN", 0.16, ((0.75, 1.09), (5.04, 1.09))),
-    Wire("XN", 0.26, ((5.04, 1.09), (5.04, 3.12))),
+    # xn: NMOS columns to the PMOS columns and the track under the PMOS
+    Wire("xn", 0.16, ((1.74, 1.00), (1.74, 3.60))),
+    Wire("xn", 0.16, ((3.78, 1.00), (3.78, 3.60))),
+    Wire("xn", 0.16, ((5.82, 1.00), (5.82, 3.60))),
+    Wire("xn", 0.16, ((1.74, 3.23), (7.01, 3.23))),
+    Wire("xn", 0.16, ((7.01, 1.47), (7.01, 3.23))),
 
-    # series nodes, lengthened for M1.d
-    Wire("m1", 0.26, ((1.26, 0.53), (1.26, 0.70))),
-    Wire("m2", 0.26, ((2.28, 0.53), (2.28, 0.70))),
-    Wire("m3", 0.26, ((3.30, 0.53), (3.30, 0.70))),
+    # A: jumper ends and the gates at each of them
+    Wire("A", 0.16, ((0.92, 1.47), (0.92, 2.84))),
+    Wire("A", 0.16, ((2.96, 1.47), (2.96, 2.25))),
+    Wire("A", 0.16, ((4.12, 2.84), (4.12, 2.25), (4.29, 2.25))),
+    Wire("A", 0.16, ((6.16, 1.47), (6.16, 2.25), (6.50, 2.25), (6.50, 2.84))),
 
-    # XN, PMOS side
-    Wire("XN", 0.26, ((3.81, 3.60), (3.81, 3.28))),
-    Wire("XN", 0.26, ((4.83, 3.60), (4.83, 3.28))),
-    Wire("XN", 0.16, ((3.81, 3.23), (5.04, 3.23))),
+    # B: each PMOS bar down to a gate on the NMOS bar
+    Wire("B", 0.16, ((1.40, 1.47), (1.40, 2.84))),
+    Wire("B", 0.16, ((5.48, 1.47), (5.48, 2.84))),
+    Wire("B", 0.33, ((5.395, 2.25), (5.395, 2.76))),
 
-    # p1 under the PMOS gate contacts
-    Wire("p1", 0.26, ((0.75, 3.60), (0.75, 3.28))),
-    Wire("p1", 0.26, ((1.77, 3.60), (1.77, 3.28))),
-    Wire("p1", 0.26, ((2.28, 3.60), (2.28, 3.28))),
-    Wire("p1", 0.26, ((3.30, 3.60), (3.30, 3.28))),
-    Wire("p1", 0.16, ((0.75, 3.23), (3.30, 3.23))),
-
-    # p2 between the PMOS and the VDD rail
-    Wire("p2", 0.26, ((2.79, 4.00), (2.79, 4.36))),
-    Wire("p2", 0.26, ((4.32, 4.00), (4.32, 4.36))),
-    Wire("p2", 0.16, ((2.79, 4.41), (4.32, 4.41))),
-
-    # inputs across the gap
-    Wire("A", 0.26, ((0.48, 1.48), (0.48, 2.84))),
-    Wire("B", 0.26, ((1.92, 1.48), (1.92, 2.84))),
-    Wire("C", 0.26, ((2.88, 1.48), (2.88, 1.87), (3.36, 1.87), (3.36, 2.84))),
-    Wire("A", 0.26, ((3.84, 1.48), (3.84, 2.84), (4.52, 2.84))),
+    # C: over the PMOS pads left of the middle wall, under the NMOS pads right of it
+    Wire("C", 0.16, ((2.08, 1.47), (2.08, 2.25), (2.40, 2.25), (2.40, 2.84), (3.44, 2.84), (3.44, 1.47))),
+    Wire("C", 0.16, ((4.12, 1.47), (4.94, 1.47))),
+    Wire("C", 0.16, ((4.80, 1.47), (4.80, 2.84), (4.64, 2.84))),
 
     # output
-    Wire("X", 0.26, ((6.015, 0.70), (6.015, 4.30))),
+    Wire("X", 0.16, ((7.47, 1.00), (7.47, 3.60))),
 ]
 
-# A crosses under B and C in GatPoly between the two rings
-JUMPERS = [Jumper("A", 0.48, 3.84)]
+JUMPERS = [
+    Jumper("A", 0.96, 2.96, y=2.25),
+    Jumper("A", 2.96, 4.29, y=2.25),
+    Jumper("A", 4.29, 6.29, y=2.25),
+]
 
 PINS = [
-    Pin("A", 0.48, 1.48, 2.84),
-    Pin("B", 1.92, 1.48, 2.84),
-    Pin("C", 3.36, 1.87, 2.84),
-    Pin("X", 6.24, 1.60, 2.90),
+    Pin("A", 0.96, 1.60, 2.70, width=0.26),
+    Pin("B", 5.28, 2.25, 2.84, width=0.21),
+    Pin("C", 2.40, 2.25, 2.84, width=0.26),
+    Pin("X", 7.68, 1.60, 2.90, width=0.26),
 ]

@@ -30,11 +30,13 @@ GatPoly cannot cross a ring, because poly over tap Activ would be a gate. Each t
 | --- | --- | --- | --- | --- |
 | HINV_X1 | Y = !A | NMOS 0.80, PMOS 1.48 | 4 | 9.68 |
 | HBUF_X2 | X = A | first stage 0.80 / 1.48, output two fingers of 0.80 / 1.48 | 7 | 16.93 |
-| HMAJ3_X1 | X = A&B \| B&C \| A&C | AOI222 of 0.42 / 0.80, output inverter 0.80 / 1.20 | 14 | 33.87 |
+| HMAJ3_X1 | X = A&B \| B&C \| A&C | two copies of three series pairs of 0.52 / 1.14, output inverter of two fingers of 0.52 / 1.14 | 18 | 43.55 |
 | TAP | solid ptap1 and ntap1, each with a column of contacts to its rail | none | 2 | 4.84 |
 | FILL | solid uncontacted tap Activ | none | 1 | 2.42 |
 
-HINV_X1 and HBUF_X2 are at least as wide as sg13g2_inv_1 (0.74 / 1.12 um) and the output stage of sg13g2_buf_2 (two fingers of 0.74 / 1.12 um). Their PMOS fill the band's 1.48 um, because a strike that pulls their output down against the PMOS is their weaker sense, and the wider PMOS costs no site. It lifts HINV_X1's least critical charge from 27.04 to 31.48 fC at tt and HBUF_X2's from 28.50 to 33.18 fC (`doc/reports/qcrit.md`). HMAJ3_X1's A, B and C pins lie 1.44 um apart. Its input A reaches both ends of the AOI222 through a short GatPoly crossing between the two inner ring sides, under the B and C wires. The areas are those that signoff's lvs check reports.
+HINV_X1 and HBUF_X2 are at least as wide as sg13g2_inv_1 (0.74 / 1.12 um) and the output stage of sg13g2_buf_2 (two fingers of 0.74 / 1.12 um). Their PMOS fill the band's 1.48 um, because a strike that pulls their output down against the PMOS is their weaker sense, and the wider PMOS costs no site. It lifts HINV_X1's least critical charge from 27.04 to 31.48 fC at tt and HBUF_X2's from 28.50 to 33.18 fC (`doc/reports/qcrit.md`). The areas are those that signoff's lvs check reports.
+
+HMAJ3_X1 votes three copies of a net, so a strike on any of its nodes must take at least the charge that upsets HINV_X1. Its inner node xn is pulled down through two copies of the series pairs of A and B, B and C, and C and A, and pulled up through the same pairs of PMOS, so every input vector holds xn through at least two stacks of two. A two-finger inverter drives X. Each NMOS column of xn rises through the channel to a Metal1 track under the PMOS and so forms a wall across it. The NMOS gates of B hang from a GatPoly bar under the NMOS row, A runs along the channel in a GatPoly jumper, and C passes the middle wall in the bar of its two NMOS gates there. A gate contact next to a wall has Metal1 0.16 um wide and sits 0.34 um from it. The A, B and C pins lie at least 1.18 um apart.
 
 Each cell folder holds its sources.
 
