@@ -178,10 +178,10 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
        node XN may fall below HINV_X1's.
      - serious
      - HMAJ3_X1 is redrawn as two copies of three series pairs (0.52 / 1.14 um) and a two-finger inverter,
-       at 18 sites instead of 14, and the PMOS of HINV_X1 and HBUF_X2 fill the band (1.48 um). A script
-       outside the repository, with the method of the critical-charge plan on the extracted netlists,
-       gave the voter's least node 36.5 fC at tt and 25.7 fC at ss, and HINV_X1's 31.4 and 21.6 fC.
-     - not built yet: ``plan:qcrit:HMAJ3_X1``
+       at 18 sites instead of 14, and the PMOS of HINV_X1 and HBUF_X2 fill the band (1.48 um). ``make qcrit``
+       on the extracted netlists gives the voter's least node 36.65 fC at tt (xn) and 25.71 fC at ss (X),
+       against HINV_X1's 31.48 and 21.55 fC, margins of +15.8 % and +19.2 % (``doc/reports/qcrit.md``).
+     - signoff row ``voter_margin`` (qcrit bench at tt and ss); signoff drc, lvs and abutment on HMAJ3_X1
    * - 23
      - The kit's LVS deck purges every circuit without devices, so its database has no tap nets for TAP and
        FILL, and RING.c could not be read there.
@@ -323,6 +323,7 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
      - serious
      - The qcrit bench prints the voter's least node over HINV_X1's from the same run, and the binding row
        ``voter_margin`` holds it at or above zero. An upset below Qmin prints no margin, so the row fails.
+       HMAJ3_X1 is redrawn to meet it (row 22).
      - signoff row ``voter_margin``; ``tests/test_qcrit.py::test_bench_prints_the_least_node_in_both_orders``
        and ``test_bench_prints_no_margin_for_an_upset_below_qmin``
    * - 42

@@ -160,7 +160,15 @@ The `qcrit` bench of `signoff/hlib.toml` runs the same searches at each of signo
 | `hinv_over_kit` | HINV_X1's least node over sg13g2_inv_1's | at least 0 % | no (stretch) |
 | `hbuf_over_kit` | HBUF_X2's least node over sg13g2_buf_2's | at least 0 % | no (stretch) |
 
-HMAJ3_X1 misses the voter row today. Its least node is the AOI222's output xn, at 14.37 fC at tt and 11.37 fC at ss against HINV_X1's 31.48 and 21.55 fC (`doc/reports/qcrit.md`), because its pull-up is three PMOS deep and its NMOS are 0.42 um wide, held there by the Metal1 track that joins xn between the NMOS and their gate contacts. The row stands in `signoff/pending` with those margins until the cell is redrawn. On hand-written netlists with estimated junctions and 3 fF of wiring on xn, a mirror majority of series pairs (0.80 um NMOS, 1.48 um PMOS) with a three-finger output inverter reached 34.98 fC at tt and 27.68 fC at ss, and the AOI222 widened to the band's limits with the same inverter stayed at about 25 fC at tt. These estimates are no sign-off figure, and the mirror's layout, which must join xn and three inputs in Metal1 alone, is not drawn.
+HMAJ3_X1 meets the voter row. Its least node is xn at tt, at 36.65 fC against HINV_X1's 31.48 fC (+15.8 %), and its output X at ss, at 25.71 fC against 21.55 fC (+19.2 %) (`doc/reports/qcrit.md`, `make qcrit` of the commit that holds it). The AOI222 of 0.42 / 0.80 um that it replaces upset at 14.37 and 11.37 fC on xn, because its pull-up was three PMOS deep. The redraw costs area and input load and buys speed. From the committed Liberty before and after, at 50 ps input slew and 10 fF load:
+
+| HMAJ3_X1 | AOI222 (14 sites) | series pairs (18 sites) |
+| --- | --- | --- |
+| area | 33.87 um2 | 43.55 um2 |
+| slowest arc at tt (rise / fall) | 191.0 / 212.8 ps from A | 157.9 / 150.7 ps from A |
+| slowest arc at ss (rise / fall) | 308.9 / 330.9 ps from A | 251.9 / 232.8 ps from A |
+| input capacitance at tt | 4.2 to 5.8 fF | 12.2 to 13.0 fF |
+| leakage at tt | 161 pW | 397 pW |
 
 The injected charge is checked by integrating the source current in ngspice (10 fC within 1 %, in both senses). The figure of HINV_X1 is checked against a batch run of its own, in which the double exponential is a behavioural source and no bisection is used, at 0.97 and 1.03 times the figure, and against a hand estimate, C times VDD/2 plus the restoring current over the 50 ps fall, with C from four times the committed Liberty's pin capacitance and the current from a DC run with the output held at VDD/2. The estimate comes to 0.69 of the figure on the tests' hand-written netlist and must lie between 0.5 and 0.85, which a doubled or halved figure or a lost load leaves. A rectangular pulse of the same charge does not serve as a second method, because its figure follows its width (15.3 fC against 28.3 fC for the double exponential at 45 ps).
 
@@ -216,8 +224,8 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | check | state |
 | --- | --- |
 | lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
-| spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass, and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met; the voter row fails and stands in `signoff/pending` until HMAJ3_X1 is redrawn |
-| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 128 devices (both `.ci/run` runs of the build times below) |
+| spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass, and the voter row and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met |
+| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 180 devices (`make test` on the commit that redrew HMAJ3_X1) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |
 
 The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.

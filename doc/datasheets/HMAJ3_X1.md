@@ -13,9 +13,9 @@ HMAJ3_X1 drives X = (A&B)|(B&C)|(A&C). Its ptap1 ring is tied to VSS and its nta
 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
-| A | input | signal | 5.84 | 5.66 |
-| B | input | signal | 4.24 | 4.04 |
-| C | input | signal | 4.83 | 4.66 |
+| A | input | signal | 12.8 | 12.3 |
+| B | input | signal | 13.0 | 12.5 |
+| C | input | signal | 12.2 | 11.8 |
 | X | output | signal | - | - |
 | VDD | inout | power | - | - |
 | VSS | inout | ground | - | - |
@@ -26,11 +26,11 @@ Capacitance is the Liberty `capacitance` of each input.
 
 | Figure | Value |
 | --- | ---: |
-| Width | 6.72 um |
+| Width | 8.64 um |
 | Height | 5.04 um |
-| Area | 33.8688 um² |
-| Liberty area, tt | 33.8688 um² |
-| Liberty area, ss | 33.8688 um² |
+| Area | 43.5456 um² |
+| Liberty area, tt | 43.5456 um² |
+| Liberty area, ss | 43.5456 um² |
 
 ## Guard rings
 
@@ -54,12 +54,12 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| A to X | tt | 191 | 213 | 62.8 | 60.7 |
-| A to X | ss | 309 | 331 | 99.2 | 97.8 |
-| B to X | tt | 191 | 209 | 62.8 | 59.3 |
-| B to X | ss | 309 | 322 | 99.2 | 95.3 |
-| C to X | tt | 178 | 205 | 62.6 | 60.7 |
-| C to X | ss | 285 | 318 | 99.1 | 97.8 |
+| A to X | tt | 158 | 151 | 42.4 | 48.6 |
+| A to X | ss | 252 | 233 | 67.5 | 78.6 |
+| B to X | tt | 149 | 148 | 43.2 | 48.6 |
+| B to X | ss | 238 | 227 | 68.9 | 78.6 |
+| C to X | tt | 148 | 143 | 42.4 | 45.3 |
+| C to X | ss | 236 | 222 | 67.4 | 73.2 |
 
 ## Internal energy
 
@@ -67,32 +67,32 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | ---: | ---: |
-| A input when (!B&!C)\|(B&C) | tt | -3.37 | 3.71 |
-| A input when (!B&!C)\|(B&C) | ss | -2.65 | 2.91 |
-| B input when (!A&!C)\|(A&C) | tt | -2.71 | 2.77 |
-| B input when (!A&!C)\|(A&C) | ss | -2.10 | 2.15 |
-| C input when (!A&!B)\|(A&B) | tt | -2.76 | 3.39 |
-| C input when (!A&!B)\|(A&B) | ss | -2.18 | 2.65 |
-| A to X | tt | 5.70 | 14.7 |
-| A to X | ss | 4.77 | 11.6 |
-| B to X | tt | 5.89 | 14.8 |
-| B to X | ss | 4.92 | 11.7 |
-| C to X | tt | 5.27 | 13.3 |
-| C to X | ss | 4.43 | 10.6 |
+| A input when (!B&!C)\|(B&C) | tt | -8.19 | 8.55 |
+| A input when (!B&!C)\|(B&C) | ss | -6.38 | 6.66 |
+| B input when (!A&!C)\|(A&C) | tt | -8.02 | 8.66 |
+| B input when (!A&!C)\|(A&C) | ss | -6.26 | 6.75 |
+| C input when (!A&!B)\|(A&B) | tt | -8.36 | 9.27 |
+| C input when (!A&!B)\|(A&B) | ss | -6.55 | 7.24 |
+| A to X | tt | 7.52 | 33.3 |
+| A to X | ss | 6.60 | 26.4 |
+| B to X | tt | 7.38 | 30.8 |
+| B to X | ss | 6.45 | 24.5 |
+| C to X | tt | 5.98 | 31.9 |
+| C to X | ss | 5.42 | 25.3 |
 
 ## Leakage
 
 | State | tt (pW) | ss (pW) |
 | --- | ---: | ---: |
-| Cell (cell_leakage_power) | 161 | 765 |
-| when `!A&!B&!C` | 167 | 577 |
-| when `!A&!B&C` | 153 | 644 |
-| when `!A&B&!C` | 177 | 658 |
-| when `!A&B&C` | 166 | 1030 |
-| when `A&!B&!C` | 165 | 651 |
-| when `A&!B&C` | 193 | 835 |
-| when `A&B&!C` | 153 | 1276 |
-| when `A&B&C` | 119 | 448 |
+| Cell (cell_leakage_power) | 397 | 1950 |
+| when `!A&!B&!C` | 383 | 1149 |
+| when `!A&!B&C` | 355 | 1339 |
+| when `!A&B&!C` | 371 | 1349 |
+| when `!A&B&C` | 451 | 2913 |
+| when `A&!B&!C` | 387 | 1359 |
+| when `A&!B&C` | 395 | 3210 |
+| when `A&B&!C` | 506 | 2615 |
+| when `A&B&C` | 328 | 1666 |
 
 ## Deck results
 
@@ -101,10 +101,10 @@ Rules CRIT.a and COL.a had no object to check in HMAJ3_X1.
 
 | Rule | Deck | Limit | Findings | Checked | Worst |
 | --- | --- | --- | --- | --- | --- |
-| RING.a | rings | 0 openings | 0 | 2 | - |
-| RING.b | rings | 0 openings | 0 | 4 | - |
+| RING.a | rings | 0 openings | 0 | 1 | - |
+| RING.b | rings | 0 openings | 0 | 1 | - |
 | RING.c | supply | 0 rings on another net | 0 | 2 | - |
-| TAP.a | taps | 1.2 um | 0 | 6 | greatest 1.135 um |
+| TAP.a | taps | 1.2 um | 0 | 2 | greatest 1.135 um |
 | CRIT.a | spacing | 2 um | 0 | 0 | - |
 | COL.a | collinear | 0.5 um | 0 | 0 | - |
 
@@ -115,8 +115,8 @@ One strike on the voter defeats all three copies, so its least figure must be at
 
 | Corner | Least (fC) | Node | Inputs | Charge | Against | Its least (fC) | Ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 14.37 | xn | A:0 B:1 C:0 | removed | HINV_X1 | 31.48 | 0.45 |
-| ss | 11.37 | xn | A:0 B:1 C:0 | removed | HINV_X1 | 21.55 | 0.53 |
+| tt | 36.65 | xn | A:0 B:1 C:0 | removed | HINV_X1 | 31.48 | 1.16 |
+| ss | 25.71 | X | A:0 B:0 C:0 | added | HINV_X1 | 21.55 | 1.19 |
 
 ## Layout
 

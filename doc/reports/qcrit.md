@@ -8,7 +8,7 @@ This file is made by `make qcrit` on the netlists of the commit that holds it, a
 
 ## tt (1.2 V, 25 C)
 
-HMAJ3_X1's least node is 14.37 fC (xn, inputs A:0 B:1 C:0) against 31.48 fC for HINV_X1 (Y, inputs A:0), a margin of -54.6 %, which misses the voter row.
+HMAJ3_X1's least node is 36.65 fC (xn, inputs A:0 B:1 C:0) against 31.48 fC for HINV_X1 (Y, inputs A:0), a margin of +15.8 %, which meets the voter row.
 
 | hlib cell | least (fC) | kit cell | least (fC) | hlib / kit | |
 | --- | --- | --- | --- | --- | --- |
@@ -25,13 +25,20 @@ Every node of hlib at tt, with the input vector of its least figure:
 | HBUF_X2 | X | 51.77 | A:1 | removed | 2 |
 | HBUF_X2 | net1 | 33.18 | A:0 | removed | 2 |
 | HINV_X1 | Y | 31.48 | A:0 | removed | 2 |
-| HMAJ3_X1 | X | 28.17 | A:1 B:1 C:1 | removed | 8 |
-| HMAJ3_X1 | m1 | 14.54 | A:1 B:0 C:0 | removed | 8 |
-| HMAJ3_X1 | m2 | 14.89 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | m3 | 14.89 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | p1 | 20.30 | A:1 B:1 C:0 | added | 8 |
-| HMAJ3_X1 | p2 | 17.95 | A:0 B:1 C:1 | added | 8 |
-| HMAJ3_X1 | xn | 14.37 | A:0 B:1 C:0 | removed | 8 |
+| HMAJ3_X1 | X | 39.55 | A:0 B:0 C:0 | added | 8 |
+| HMAJ3_X1 | n1 | 37.09 | A:0 B:1 C:0 | removed | 8 |
+| HMAJ3_X1 | n4 | 43.94 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | n5 | 37.09 | A:0 B:1 C:0 | removed | 8 |
+| HMAJ3_X1 | n6 | 39.32 | A:1 B:0 C:0 | removed | 8 |
+| HMAJ3_X1 | net_1_04_3_42 | 42.68 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | net_2_06_0_71 | 43.94 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | net_2_06_3_42 | 42.68 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | net_3_08_0_71 | 43.94 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | net_3_08_3_42 | 40.96 | A:0 B:1 C:1 | added | 8 |
+| HMAJ3_X1 | net_4_1_3_42 | 40.96 | A:0 B:1 C:1 | added | 8 |
+| HMAJ3_X1 | net_5_12_3_42 | 42.68 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | net_6_14_3_42 | 42.68 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | xn | 36.65 | A:0 B:1 C:0 | removed | 8 |
 
 Every node of the kit's cells at tt:
 
@@ -50,7 +57,7 @@ Every node of the kit's cells at tt:
 
 ## ss (1.08 V, 125 C)
 
-HMAJ3_X1's least node is 11.37 fC (xn, inputs A:0 B:1 C:0) against 21.55 fC for HINV_X1 (Y, inputs A:0), a margin of -47.3 %, which misses the voter row.
+HMAJ3_X1's least node is 25.71 fC (X, inputs A:0 B:0 C:0) against 21.55 fC for HINV_X1 (Y, inputs A:0), a margin of +19.2 %, which meets the voter row.
 
 | hlib cell | least (fC) | kit cell | least (fC) | hlib / kit | |
 | --- | --- | --- | --- | --- | --- |
@@ -67,13 +74,20 @@ Every node of hlib at ss, with the input vector of its least figure:
 | HBUF_X2 | X | 34.67 | A:1 | removed | 2 |
 | HBUF_X2 | net1 | 23.56 | A:0 | removed | 2 |
 | HINV_X1 | Y | 21.55 | A:0 | removed | 2 |
-| HMAJ3_X1 | X | 19.62 | A:1 B:1 C:1 | removed | 8 |
-| HMAJ3_X1 | m1 | 11.55 | A:1 B:0 C:0 | removed | 8 |
-| HMAJ3_X1 | m2 | 11.87 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | m3 | 11.87 | A:0 B:0 C:1 | removed | 8 |
-| HMAJ3_X1 | p1 | 15.91 | A:1 B:1 C:0 | added | 8 |
-| HMAJ3_X1 | p2 | 13.73 | A:0 B:1 C:1 | added | 8 |
-| HMAJ3_X1 | xn | 11.37 | A:0 B:1 C:0 | removed | 8 |
+| HMAJ3_X1 | X | 25.71 | A:0 B:0 C:0 | added | 8 |
+| HMAJ3_X1 | n1 | 29.86 | A:0 B:1 C:0 | removed | 8 |
+| HMAJ3_X1 | n4 | 37.46 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | n5 | 29.86 | A:0 B:1 C:0 | removed | 8 |
+| HMAJ3_X1 | n6 | 32.09 | A:1 B:0 C:0 | removed | 8 |
+| HMAJ3_X1 | net_1_04_3_42 | 32.69 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | net_2_06_0_71 | 37.51 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | net_2_06_3_42 | 32.69 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | net_3_08_0_71 | 37.51 | A:0 B:0 C:1 | removed | 8 |
+| HMAJ3_X1 | net_3_08_3_42 | 31.29 | A:0 B:1 C:1 | added | 8 |
+| HMAJ3_X1 | net_4_1_3_42 | 31.29 | A:0 B:1 C:1 | added | 8 |
+| HMAJ3_X1 | net_5_12_3_42 | 32.69 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | net_6_14_3_42 | 32.69 | A:1 B:0 C:1 | added | 8 |
+| HMAJ3_X1 | xn | 27.36 | A:1 B:1 C:0 | added | 8 |
 
 Every node of the kit's cells at ss:
 
@@ -98,7 +112,7 @@ Before the redraw, at commit ef59377, HINV_X1 and HBUF_X2 had PMOS of 1.20 um an
 | --- | --- | --- | --- | --- | --- |
 | HBUF_X2 | tt | 28.50 | net1 | 33.18 | net1 |
 | HINV_X1 | tt | 27.04 | Y | 31.48 | Y |
-| HMAJ3_X1 | tt | 14.29 | xn | 14.37 | xn |
+| HMAJ3_X1 | tt | 14.29 | xn | 36.65 | xn |
 | HBUF_X2 | ss | 20.43 | net1 | 23.56 | net1 |
 | HINV_X1 | ss | 18.73 | Y | 21.55 | Y |
-| HMAJ3_X1 | ss | 11.27 | xn | 11.37 | xn |
+| HMAJ3_X1 | ss | 11.27 | xn | 25.71 | X |
