@@ -10,7 +10,9 @@ finding D3. Rows 32 and 33 are the findings C1 and C2 of the review of the chang
 rows 34 to 36 were found while the spacing and collinear decks were built, and rows 37 to 40 while the
 separation deck was built. Row 41 is the finding C3 of that review, rows 42 to 45 were found while
 the critical charge was measured, and rows 46 to 49 are the findings G1, G3, G4 and G5 of the review
-of that work (G2 is merged into row 43). Where nothing covers a row yet, its key in ``signoff/pending`` is named.
+of that work (G2 is merged into row 43). Rows 50 to 54 come from the review of the decks' cost on a
+routed block, rows 50, 52 and 53 being its findings E1, E4 and E5. Where nothing covers a row yet, its
+key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -394,3 +396,53 @@ of that work (G2 is merged into row 43). Where nothing covers a row yet, its key
        by that low end.
      - ``tests/test_qcrit.py::test_margin_counts_from_the_low_end`` and
        ``test_least_by_the_low_end_in_both_orders``
+   * - 50
+     - A single sizing of the taps by TAP.a cannot decide it: a PMOS corner at (0.88, 0.88) um from the end
+       of a contacted ntap strip is 1.245 um away and must fail, but a square sizing covers it, and other
+       modes reach 1.25 um or stop at 0.85 um (E1).
+     - serious
+     - The taps deck decides every active by a branch and bound with exact point-to-edge distances, until
+       its bounds lie within 0.5 nm and on one side of the limit and the cap; an active still undecided
+       after 20000 cuts is a finding with the outcome 'undecided'. No sizing clears actives before the
+       search, because the deck gives each active's figure and the search alone costs 0.04 of the kit DRC.
+     - ``tests/test_taps.py::test_strip_end`` (corners at 1.191 and 1.209 um, each as drawn and mirrored
+       about either axis, against the hand calculation), ``test_strip_end_pmos`` (the case of E1) and
+       ``test_undecided_is_a_finding``
+   * - 51
+     - On the flow's gcd example (3804 MOS actives) the taps deck took 111.7 s of CPU against 83.5 s for
+       the kit's run_drc.py on one core, 1.35 where the plan asks for 0.5, because it ran a bisection of
+       Minkowski sums for every active.
+     - serious
+     - The branch and bound: the distance to the taps is 1-Lipschitz and, over a convex piece, greatest at a
+       vertex for one tap edge, so a piece's upper bound is the least over the edges of the greatest vertex
+       distance; a piece is cut across x or y at its middle or halfway between two parallel tap edges,
+       whichever lowers its halves' bounds most. Figures are the upper bound rounded up to 0.1 nm.
+     - ``make bench-decks`` on 2026-12-20: gcd 0.040 (rings 1.5 s, taps 2.2 s, kit DRC 92.0 s), flat kit
+       cells 0.052 (README); ``tests/test_taps.py::test_against_minkowski_on_the_test_layouts``,
+       ``test_against_minkowski_on_hlib`` and ``test_against_minkowski_on_the_kit`` (every active, within
+       the earlier method's stated error)
+   * - 52
+     - ``write_cdl`` without ``-include_fillers`` leaves out the decap fillers, which hold MOS devices, so the
+       rings deck's device count fails on gcd (4334 gates against 1813) and a ratio would be timed on a
+       failed run (E4).
+     - medium
+     - The bench writes gcd's CDL with ``write_cdl -include_fillers`` after the kit's CDL, and a device-count
+       finding, a failed flow run or a missing ``write_cdl`` output stops it with no ratio.
+     - ``tests/test_bench_decks.py::test_a_device_count_finding_stops_the_bench``,
+       ``test_a_failed_flow_run_stops_the_bench``, ``test_a_flow_run_without_final_files_stops_the_bench``
+       and ``test_a_missing_write_cdl_output_stops_the_bench`` (runs of stand-in tools, no timing)
+   * - 53
+     - run_drc.py's defaults use every core, and the same flat layout took 111 s of its time at one review
+       and 25.0 s at the next, so the ratio had no fixed denominator (E5).
+     - medium
+     - One fixed command line, ``--run_mode=deep --mp=1 --density_thr=1`` with the default rule set, printed
+       with the ratios, and CPU time with child processes included on both sides.
+     - ``make bench-decks`` (its printed command line); ``tests/test_bench_decks.py`` (the DRC run's
+       markers, a failed or inconsistent run, a deck that did not finish)
+   * - 54
+     - The taps deck merged tap Activ with maximum coherence before its contact test, so an uncontacted
+       tap piece that meets a contacted one only at a corner point counted as contacted.
+     - medium
+     - Tap Activ is merged with minimum coherence before the contact test, as in the rings deck.
+     - ``tests/test_taps.py::test_piece_meeting_at_a_point_is_not_contacted`` (1.749 um to the strip's end,
+       a hand calculation) and ``test_piece_sharing_an_edge_is_contacted`` (a 5 nm shared edge, 1.082 um)

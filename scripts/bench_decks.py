@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Times the rings and taps decks against the kit's DRC on the kit's cells, placed flat in one cell, on one core."""
+"""Times the rings and taps decks against the kit's DRC on one core, on two layouts: the kit's cells placed flat
+in one cell, and the flow's own gcd example for ihp-sg13g2, routed into build/."""
 
 import argparse
 import hashlib
@@ -38,7 +39,13 @@ GAP = 5.0
 # run_drc.py's default rule set on one worker runs these decks one after the other. --density_thr sets
 # the KLayout threads of every deck, not only of the density deck, and defaults to all cores.
 DRC_DECKS = ("main", "density", "sg13g2_maximal")
-DRC_OPTIONS = ("--mp=1", "--density_thr=1")
+DRC_OPTIONS = ("--run_mode=deep", "--mp=1", "--density_thr=1")
+
+# THE ROUTED BLOCK: the flow's own example, run as the flow ships it
+GCD = "gcd"
+GCD_CONFIG = Path("designs") / "ihp-sg13g2" / GCD / "config.mk"
+GCD_RESULTS = Path("results") / "ihp-sg13g2" / GCD / "base"
+COUNT_OBJECTS = ("nmos gates", "pmos gates")        # the rings deck's device count against the CDL
 
 
 class BenchError(RuntimeError):
@@ -208,15 +215,37 @@ def deck_counts(path, deck, totals):
     return lines
 
 
-def run_deck(deck, gds, netlist, out, core, totals):
-    folder = out / deck
-    log = out / f"{deck}.log"
+def block_counts(path, deck):
+    """Count lines of one deck's report on the routed block; a device-count finding fails."""
+    try:
+        record = report.read(path)
+    except report.ReportError as error:
+        raise BenchError(str(error)) from None
+    if record["deck"] != deck:
+        raise BenchError(f"{path}: is a report of the {record['deck']} deck, not {deck}")
+    for finding in record["findings"]:
+        if any(name in COUNT_OBJECTS for name in finding.get("objects", [])):
+            raise BenchError(f"{path}: the {deck} deck found a device count unlike the CDL's "
+                             f"({finding.get('message')}), so the layout was not read as the netlist")
+    lines = []
+    for rule in DECK_RULES[deck]:
+        found = sum(finding.get("rule") == rule for finding in record["findings"])
+        checked = sum(cell["checked"].get(rule, 0) for cell in record["cells"])
+        worst = [cell["worst"][rule] for cell in record["cells"] if rule in cell.get("worst", {})]
+        lines.append(f"{rule} {found} findings of {checked} checked" + (f", greatest {max(worst):g} um" if worst else ""))
+    return lines
+
+
+def run_deck(deck, gds, netlist, out, core, counts, folder_name=None):
+    """One timed deck run; counts reads its report and stops the bench on what it must not hold."""
+    folder = out / (folder_name or deck)
+    log = out / f"{folder_name or deck}.log"
     command = [sys.executable, "-m", "pulse_warden.cli", "check", gds, "--cdl", netlist, "--decks", deck,
                "--out", folder]
     code, wall, cpu = timed(pinned(core, command), log)
     if code != 0:
         raise BenchError(f"the {deck} deck exited with {code}, see {log}:\n{tail(log)}")
-    return Run(deck, wall, cpu, deck_counts(folder / f"{deck}.json", deck, totals))
+    return Run(deck, wall, cpu, counts(folder / f"{deck}.json", deck))
 
 
 # KIT DRC
@@ -248,9 +277,9 @@ def drc_markers(code, log, run_dir, gds, top_name=TOP):
     return markers, rules
 
 
-def run_drc(kit, python, gds, out, core, top_name=TOP):
-    run_dir = out / "drc"
-    log = out / "drc.log"
+def run_drc(kit, python, gds, out, core, top_name=TOP, name="drc"):
+    run_dir = out / name
+    log = out / f"{name}.log"
     shutil.rmtree(run_dir, ignore_errors=True)
     command = [python, kit.drc, f"--path={gds}", f"--topcell={top_name}", f"--run_dir={run_dir}", *DRC_OPTIONS]
     code, wall, cpu = timed(pinned(core, command), log)
@@ -259,7 +288,7 @@ def run_drc(kit, python, gds, out, core, top_name=TOP):
 
 
 # RESULT
-def result_lines(runs):
+def result_lines(runs, layout="flat"):
     """A line a run and the ratio; a missing run gives no ratio."""
     by_name = {run.name: run for run in runs}
     for name in ("rings", "taps", "kit DRC"):
@@ -270,26 +299,112 @@ def result_lines(runs):
         raise BenchError(f"the kit DRC took {drc.cpu:g} s of CPU time, so no ratio")
     ratio = (rings.cpu + taps.cpu) / drc.cpu
     return [run.line() for run in runs] + [
-        f"ratio (rings + taps) / kit DRC = {ratio:.3f} in CPU time, target at most {TARGET:g}"]
+        f"{layout} ratio (rings + taps) / kit DRC = {ratio:.3f} in CPU time, target at most {TARGET:g}"]
 
 
 def md5(path):
     return hashlib.md5(Path(path).read_bytes()).hexdigest()
 
 
-def bench(out, core, drc_python, gap=GAP, environ=os.environ):
+# THE ROUTED BLOCK
+def flow_home(environ=os.environ):
+    home = environ.get("FLOW_HOME")
+    if not home:
+        raise BenchError("FLOW_HOME is not set, so the flow's gcd example cannot be run")
+    for path in (Path(home) / "Makefile", Path(home) / GCD_CONFIG):
+        if not path.is_file():
+            raise BenchError(f"{path}: the flow's file is missing (FLOW_HOME={home})")
+    return Path(home)
+
+
+def run_flow(flow, work, cores, make="make"):
+    """Runs the flow's gcd example into work and returns its final GDS and ODB; a failed run stops the bench."""
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    log = work / "flow.log"
+    command = [make, "-j1", "-C", work, "-f", flow / "Makefile", f"DESIGN_CONFIG={flow / GCD_CONFIG}",
+               f"WORK_HOME={work}", f"FLOW_HOME={flow}", f"NUM_CORES={cores}"]
+    try:
+        with open(log, "w") as handle:
+            code = subprocess.run(list(map(str, command)), stdout=handle, stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise BenchError(f"{make} cannot be started: {error}") from None
+    if code != 0:
+        raise BenchError(f"the flow's {GCD} run failed with exit {code}, see {log}:\n{tail(log)}")
+    final = {suffix: work / GCD_RESULTS / f"6_final.{suffix}" for suffix in ("gds", "odb")}
+    for path in final.values():
+        if not path.is_file():
+            raise BenchError(f"{path}: the flow's {GCD} run left no final file")
+    return final["gds"], final["odb"]
+
+
+def block_netlist(odb, kit_cdl, out, openroad="openroad"):
+    """The kit's CDL followed by the block's, from OpenROAD's write_cdl with the fillers, whose decaps hold MOS."""
+    written = out / f"{GCD}.write_cdl.cdl"
+    written.unlink(missing_ok=True)
+    script = out / "write_cdl.tcl"
+    script.write_text(f"read_db {{{odb}}}\nwrite_cdl -include_fillers -masters {{{kit_cdl}}} {{{written}}}\n")
+    log = out / "write_cdl.log"
+    try:
+        with open(log, "w") as handle:
+            code = subprocess.run([openroad, "-no_init", "-exit", str(script)], stdout=handle,
+                                  stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise BenchError(f"{openroad} cannot be started: {error}") from None
+    if code != 0:
+        raise BenchError(f"OpenROAD's write_cdl exited with {code}, see {log}:\n{tail(log)}")
+    if not written.is_file():
+        raise BenchError(f"{written}: OpenROAD's write_cdl wrote no CDL, see {log}")
+    text = Path(kit_cdl).read_text().rstrip("\n") + "\n\n" + written.read_text()
+    netlist = cdl.parse(text, written)
+    netlist.subckt(GCD)
+    path = out / f"{GCD}.cdl"
+    path.write_text(text)
+    return path
+
+
+def timed_runs(gds, netlist, out, core, counts, kit, drc_python, top_name, layout):
+    runs = []
+    for deck in DECK_RULES:
+        runs.append(run_deck(deck, gds, netlist, out, core, counts))
+        print(runs[-1].line(), flush=True)
+    runs.append(run_drc(kit, drc_python, gds, out, core, top_name))
+    print(runs[-1].line(), flush=True)
+    results = result_lines(runs, layout)
+    print(results[-1], flush=True)
+    return results
+
+
+def block_bench(out, core, kit, drc_python, flow, cores, make="make", openroad="openroad"):
+    """The rings and taps decks and the kit's DRC on the flow's gcd example, routed into out."""
+    gds, odb = run_flow(flow, out / "flow", cores, make)
+    netlist = block_netlist(odb, kit.cdl, out, openroad)
+    layout = layers.read_gds(gds)
+    size = layout.cell(GCD).dbbox() if layout.cell(GCD) else None
+    if size is None:
+        raise BenchError(f"{gds}: holds no cell {GCD}")
+    lines = [f"{GCD} of {flow / GCD_CONFIG}, routed by the flow on {cores} cores ({size.width():g} x "
+             f"{size.height():g} um), its CDL from write_cdl -include_fillers; each timed run on core {core}"]
+    print(lines[0], flush=True)
+    return lines + timed_runs(gds, netlist, out, core, block_counts, kit, drc_python, GCD, GCD)
+
+
+def bench(out, core, drc_python, gap=GAP, environ=os.environ, cores=None):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "bench_decks.txt").unlink(missing_ok=True)
 
     # CHECKS BEFORE ANY RUN
     kit = kit_files(environ)
+    flow = flow_home(environ)
     if not drc_python:
         raise BenchError("PYTHON_EXE is not set, and run_drc.py needs a Python with the klayout module")
     if shutil.which(drc_python) is None:
         raise BenchError(f"{drc_python}: the Python of run_drc.py cannot be run")
-    if shutil.which("taskset") is None:
-        raise BenchError("taskset is not on PATH, so the runs cannot be held to one core")
+    for tool, why in (("taskset", "the runs cannot be held to one core"), ("openroad", "write_cdl cannot run"),
+                      ("make", "the flow cannot run")):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH, so {why}")
     totals = kit_totals()
 
     # FLAT LAYOUT AND NETLIST
@@ -301,25 +416,23 @@ def bench(out, core, drc_python, gap=GAP, environ=os.environ):
     netlist.write_text(top_netlist(kit.cdl, sorted(placed)))
     size = layout.top_cell().dbbox()
 
-    lines = [f"{len(placed)} cells of {LIBRARY} placed flat in {TOP} ({size.width():g} x {size.height():g} um), "
-             f"{gap:g} um apart, each run on core {core}",
-             f"rings.py md5 {md5(ROOT / 'pulse_warden/decks/rings.py')}, "
+    lines = [f"rings.py md5 {md5(ROOT / 'pulse_warden/decks/rings.py')}, "
              f"taps.py md5 {md5(ROOT / 'pulse_warden/decks/taps.py')}",
-             f"run_drc.py {' '.join(DRC_OPTIONS)}, default rule set"]
+             f"run_drc.py {' '.join(DRC_OPTIONS)}, default rule set, CPU time with child processes included",
+             f"{len(placed)} cells of {LIBRARY} placed flat in {TOP} ({size.width():g} x {size.height():g} um), "
+             f"{gap:g} um apart, each run on core {core}"]
     for line in lines:
         print(line, flush=True)
 
     # TIMED RUNS
-    runs = []
-    for deck in DECK_RULES:
-        runs.append(run_deck(deck, gds, netlist, out, core, totals))
-        print(runs[-1].line(), flush=True)
-    runs.append(run_drc(kit, drc_python, gds, out, core))
-    print(runs[-1].line(), flush=True)
+    def flat_counts(path, deck):
+        return deck_counts(path, deck, totals)
 
-    results = result_lines(runs)
-    print(results[-1])
-    (out / "bench_decks.txt").write_text("".join(line + "\n" for line in lines + results))
+    flat = timed_runs(gds, netlist, out, core, flat_counts, kit, drc_python, TOP, "flat")
+    block = block_bench(out / GCD, core, kit, drc_python, flow, cores or os.cpu_count())
+    ratios = [flat[-1], block[-1]]
+    (out / "bench_decks.txt").write_text("".join(line + "\n" for line in lines + flat + block))
+    print("\n".join(ratios))
 
 
 def main(argv=None):
@@ -328,11 +441,12 @@ def main(argv=None):
     parser.add_argument("--core", type=int, default=0, help="the one core of every run")
     parser.add_argument("--drc-python", default=os.environ.get("PYTHON_EXE"), help="Python of run_drc.py")
     parser.add_argument("--gap", type=float, default=GAP, help="space between the placed cells in um")
+    parser.add_argument("--flow-cores", type=int, default=os.cpu_count(), help="cores of the flow's gcd run")
     args = parser.parse_args(argv)
     if args.gap < 0:
         parser.error("--gap must not be negative")
     try:
-        bench(ROOT / args.out, args.core, args.drc_python, args.gap)
+        bench(ROOT / args.out, args.core, args.drc_python, args.gap, cores=args.flow_cores)
     except (BenchError, cdl.CdlError, layers.LayoutError) as error:
         print(f"bench-decks: error: {error}", file=sys.stderr)
         return 1

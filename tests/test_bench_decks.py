@@ -322,13 +322,14 @@ def test_the_ratio_is_of_cpu_times(bench):
     lines = bench.result_lines(runs(bench))
     assert lines == ["rings: 1.2 s wall, 1.0 s CPU; RING.a 2 findings of 2 checked", "taps: 4.1 s wall, 4.0 s CPU",
                      "kit DRC: 10.5 s wall, 10.0 s CPU",
-                     "ratio (rings + taps) / kit DRC = 0.500 in CPU time, target at most 0.5"]
+                     "flat ratio (rings + taps) / kit DRC = 0.500 in CPU time, target at most 0.5"]
+    assert bench.result_lines(runs(bench), "gcd")[-1].startswith("gcd ratio")
 
 
 @pytest.mark.parametrize("deck", ["rings", "taps"])
 def test_a_failed_deck_run_gives_no_run(bench, tmp_path, deck):
     with pytest.raises(bench.BenchError, match=f"the {deck} deck exited with 2"):
-        bench.run_deck(deck, tmp_path / "none.gds", tmp_path / "none.cdl", tmp_path, 0, {})
+        bench.run_deck(deck, tmp_path / "none.gds", tmp_path / "none.cdl", tmp_path, 0, bench.block_counts)
 
 
 def test_a_missing_run_or_a_drc_without_time_gives_no_ratio(bench):
@@ -336,3 +337,71 @@ def test_a_missing_run_or_a_drc_without_time_gives_no_ratio(bench):
         bench.result_lines([run for run in runs(bench) if run.name != "taps"])
     with pytest.raises(bench.BenchError, match="0 s of CPU time"):
         bench.result_lines(runs(bench, kit_DRC={"cpu": 0.0}))
+
+
+# THE ROUTED BLOCK: the flow, write_cdl and the device count, as runs of stand-in tools
+def stand_in(path, text):
+    path.write_text("#!/bin/sh\n" + text)
+    path.chmod(0o755)
+    return path
+
+
+def fake_flow(root, recipe):
+    """A FLOW_HOME whose Makefile runs recipe, with the gcd config the bench looks for."""
+    (root / "designs" / "ihp-sg13g2" / "gcd").mkdir(parents=True)
+    (root / "designs" / "ihp-sg13g2" / "gcd" / "config.mk").write_text("export DESIGN_NAME = gcd\n")
+    (root / "Makefile").write_text(f"all:\n\t{recipe}\n")
+    return root
+
+
+def test_a_missing_flow_home_fails(bench, tmp_path):
+    with pytest.raises(bench.BenchError, match="FLOW_HOME is not set"):
+        bench.flow_home({})
+    with pytest.raises(bench.BenchError, match="the flow's file is missing"):
+        bench.flow_home({"FLOW_HOME": str(tmp_path)})
+
+
+def test_a_failed_flow_run_stops_the_bench(bench, tmp_path):
+    flow = fake_flow(tmp_path / "flow", "echo placement failed; exit 3")
+    assert bench.flow_home({"FLOW_HOME": str(flow)}) == flow
+    with pytest.raises(bench.BenchError, match=r"(?s)the flow's gcd run failed with exit 2.*placement failed"):
+        bench.run_flow(flow, tmp_path / "work", 1)
+
+
+def test_a_flow_run_without_final_files_stops_the_bench(bench, tmp_path):
+    flow = fake_flow(tmp_path / "flow", "true")
+    with pytest.raises(bench.BenchError, match="6_final.gds: the flow's gcd run left no final file"):
+        bench.run_flow(flow, tmp_path / "work", 1)
+
+
+def test_a_missing_write_cdl_output_stops_the_bench(bench, tmp_path):
+    openroad = stand_in(tmp_path / "openroad", "exit 0\n")
+    (tmp_path / "kit.cdl").write_text(LIBRARY_CDL)
+    with pytest.raises(bench.BenchError, match="write_cdl wrote no CDL"):
+        bench.block_netlist(tmp_path / "6_final.odb", tmp_path / "kit.cdl", tmp_path, str(openroad))
+    failing = stand_in(tmp_path / "failing", "echo no such file 6_final.odb; exit 1\n")
+    with pytest.raises(bench.BenchError, match="write_cdl exited with 1"):
+        bench.block_netlist(tmp_path / "6_final.odb", tmp_path / "kit.cdl", tmp_path, str(failing))
+
+
+def test_write_cdl_output_follows_the_kit_cdl(bench, tmp_path):
+    top = ".SUBCKT gcd A Y VDD VSS\nX0 A Y VDD VSS inv\n.ENDS\n"
+    openroad = stand_in(tmp_path / "openroad", f"printf '{top}' > {tmp_path / 'gcd.write_cdl.cdl'}\n")
+    (tmp_path / "kit.cdl").write_text(LIBRARY_CDL)
+    path = bench.block_netlist(tmp_path / "6_final.odb", tmp_path / "kit.cdl", tmp_path, str(openroad))
+    assert cdl.read(path).mos_fingers("gcd", "nmos") == 2
+    assert "-include_fillers" in (tmp_path / "write_cdl.tcl").read_text()
+
+
+def test_a_device_count_finding_stops_the_bench(bench, tmp_path):
+    from tests.cases import layouts
+    gds = layouts.write(["extra_nmos"], tmp_path / "extra.gds")
+    with pytest.raises(bench.BenchError, match="device count unlike the CDL's"):
+        bench.run_deck("rings", gds, REPO / "tests" / "cases" / "rings.cdl", tmp_path, 0, bench.block_counts)
+
+
+def test_a_block_report_without_count_findings_gives_its_lines(bench, tmp_path):
+    from tests.cases import layouts
+    gds = layouts.write(["pair"], tmp_path / "pair.gds")
+    run = bench.run_deck("rings", gds, REPO / "tests" / "cases" / "rings.cdl", tmp_path, 0, bench.block_counts)
+    assert run.counts == ["RING.a 0 findings of 1 checked", "RING.b 0 findings of 1 checked"]

@@ -225,11 +225,34 @@ def far_devices(layout, name, distances, hole_height=2.6):
     return cell
 
 
-def diagonal(layout, name, x=0.9, y=0.9):
-    """A contacted ptap strip ending at the origin, and an NMOS whose far corner is at (x, y)."""
+def diagonal(layout, name, x=0.9, y=0.9, mirror=None, kind="nmos"):
+    """A contacted tap strip ending at the origin, and a MOS whose far corner is at (x, y).
+
+    An NMOS gets a ptap strip, and a PMOS an ntap strip in one NWell with it. mirror "x" mirrors the
+    cell about the x axis and "y" about the y axis.
+    """
+    cell = layout.create_cell(name)
+    strip(cell, "ptap" if kind == "nmos" else "ntap", -2.0, -SIDE, 0.0, 0.0)
+    mos(cell, kind, round(x - DEVICE_WIDTH, 3), round(y - DEVICE_HEIGHT, 3))
+    if kind == "pmos":
+        draw(cell, NWELL, box(-2.0 - NWELL_OVER_ACTIV, -SIDE - NWELL_OVER_ACTIV, x + NWELL_OVER_ACTIV,
+                              y + NWELL_OVER_ACTIV))
+    if mirror is not None:
+        cell.transform(db.Trans(db.Trans.M0 if mirror == "x" else db.Trans.M90, 0, 0))
+    return cell
+
+
+def corner_tap(layout, name, overlap=0.0):
+    """A contacted ptap strip ending at the origin, an uncontacted ptap box beside it from the origin, and an
+    NMOS nearer the box.
+
+    With no overlap the box meets the strip only at the origin. An overlap takes the box that far below
+    the origin, so that the two share an edge of that length.
+    """
     cell = layout.create_cell(name)
     strip(cell, "ptap", -2.0, -SIDE, 0.0, 0.0)
-    mos(cell, "nmos", round(x - DEVICE_WIDTH, 3), round(y - DEVICE_HEIGHT, 3))
+    strip(cell, "ptap", 0.0, -overlap, 0.6, SIDE, contacted=False)
+    mos(cell, "nmos", 0.7, 0.4)
     return cell
 
 
@@ -295,6 +318,15 @@ CASES = {
     "near_far": partial(far_devices, name="NEAR_FAR", distances=[1.25, 1.35], hole_height=3.0),
     "far_near": partial(far_devices, name="FAR_NEAR", distances=[1.35, 1.25], hole_height=3.0),
     "diagonal": partial(diagonal, name="DIAGONAL"),
+    "strip_end_in": partial(diagonal, name="STRIP_END_IN", x=0.84, y=0.845),
+    "strip_end_in_x": partial(diagonal, name="STRIP_END_IN_X", x=0.84, y=0.845, mirror="x"),
+    "strip_end_in_y": partial(diagonal, name="STRIP_END_IN_Y", x=0.84, y=0.845, mirror="y"),
+    "strip_end_out": partial(diagonal, name="STRIP_END_OUT", x=0.855, y=0.855),
+    "strip_end_out_x": partial(diagonal, name="STRIP_END_OUT_X", x=0.855, y=0.855, mirror="x"),
+    "strip_end_out_y": partial(diagonal, name="STRIP_END_OUT_Y", x=0.855, y=0.855, mirror="y"),
+    "strip_end_pmos": partial(diagonal, name="STRIP_END_PMOS", x=0.88, y=0.88, kind="pmos"),
+    "corner_tap": partial(corner_tap, name="CORNER_TAP"),
+    "edge_tap": partial(corner_tap, name="EDGE_TAP", overlap=0.005),
     "uncontacted": partial(uncontacted, name="UNCONTACTED"),
     "between_strips": partial(between_strips, name="BETWEEN_STRIPS"),
     "between_strips_mirrored": partial(between_strips, name="BETWEEN_STRIPS_MIRRORED", left=0.3, right=0.2),

@@ -92,7 +92,7 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 | --- | --- | --- | --- |
 | rings | RING.a, RING.b | no opening | tap Activ of each kind is merged with minimum coherence, so two sides that touch only at a corner point stay apart and leave the ring open; every NMOS active must lie inside a hole of a ptap ring, and every PMOS active inside a hole of an ntap ring, in the cell alone; the gate count of each kind must equal the CDL's fingers (ng times m) |
 | supply | RING.c | the side file's supply | the kit's LVS deck (`sg13g2.lvs`, deep mode, one KLayout process a cell) extracts and compares the cell, and the net of each tap polygon is read from its LVS database; it must carry the named port and no other supply |
-| taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by bisection over Minkowski sums with a 64-point circle, against the taps inside a window of the active's box grown by four times TAP.a (4.8 um) |
+| taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by a branch and bound over the active with exact point-to-edge distances, against the tap edges inside a window of the active's box grown by four times TAP.a (4.8 um); tap pieces that meet only at a corner point stay apart before the contact test |
 | spacing | CRIT.a | 2.0 um | the least edge distance between the junctions of every node of one copy of a critical group and every node of each other copy; a pair closer than the limit is a finding |
 | collinear | COL.a | 0.5 um | for every triple that takes one node from each copy of a triplicated group, the least over all straight lines of the largest distance from the line to the three nodes' junctions; a triple at or below the limit is a finding |
 | separation | SEP.a | 1.0 um for 10 um | on a routed block's DEF, per metal layer, the edges of a net of one copy that face a net of another copy of the same group closer than 1.0 um; their facing lengths are summed per net pair and layer, and a sum over 10 um is a finding |
@@ -100,8 +100,9 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 The spacing and collinear decks read the side file's groups, where each copy lists every node that it holds between two votes. They run the kit's LVS deck on the cell against its CDL and map each node to its layout net through the LVS cross-reference, never by a label, so an unlabelled inner net is found as surely as a port. A node's junctions are the source and drain Activ on its net (the kit's `nsd_fet` and `psd_fet`). The deck stops when the LVS does not match, when a node has no layout net, or when it is matched only by ambiguity, because a net that LVS could swap may belong to another copy. On a block it also stops on a copy's instance that has the same nets on every pin as another instance of its cell, or a pin on an ambiguous net, because LVS reports such instances as matched although either could be either. A cell whose side file names no group has nothing to check, and its report says so.
 
 Notes on the methods:
-- The 64-point circle is inscribed and its vertices are rounded toward the centre, and the bisection returns the upper end of its bracket. A distance is therefore read at most 0.12% and about 2 nm long, never short. A well with MOS actives and no contacted tap is a finding of its own, with the outcome `no contacted tap` and no value.
-- Each active is measured against the contacted taps of its well that lie in its window, clipped to the window, and the taps are found through a box tree, so the deck's time grows with the number of actives. Every point of an active lies at least 4.8 um inside its window, so a distance up to that cap is the same as against every tap of the well. An active with a point farther than the cap from every tap in its window is a finding with the outcome `over the cap` and no value, and the cell's greatest distance leaves it out, with a note.
+- The distance from a point to the contacted taps changes by at most the distance that the point moves, and over a convex piece of an active the distance to one tap edge is greatest at a vertex. The deck cuts each active into convex pieces. Its lower bound is the greatest distance found at a vertex, and a piece's upper bound is, over the tap edges, the least of that edge's greatest distance to the piece's vertices. The piece of greatest upper bound is cut in two, across x or y, at its middle or halfway between two parallel tap edges, whichever lowers the bounds of its halves most, until the bounds lie within 0.5 nm of each other and on one side of the limit and of the cap. The figure is the upper bound rounded up to 0.1 nm, so it is never short and at most 1 nm long, and a finding is taken only when the lower bound is past the limit. An active whose bounds still straddle the limit or the cap after 20000 cuts is a finding with the outcome `undecided` and no value. A well with MOS actives and no contacted tap is a finding of its own, with the outcome `no contacted tap` and no value.
+- Tap Activ is merged with minimum coherence before the contact test, as in the rings deck, so an uncontacted piece that meets a contacted one only at a corner point is not contacted, and a piece that shares an edge of any length with a contacted one is.
+- Each active is measured against the edges of the contacted taps of its well that touch its window, found through a box tree, so the deck's time grows with the number of actives. Every point of an active lies at least 4.8 um inside its window, so a distance up to that cap is the same as against every tap of the well. An active with a point farther than the cap from every tap in its window is a finding with the outcome `over the cap` and no value, and the cell's greatest distance leaves it out, with a note.
 - The kit's LVS deck purges every circuit that holds no device, so its database has no nets for TAP and FILL. For such a cell the supply deck extracts the tap nets with klayout.db itself (taps, wells, contacts, metals and their labels, connected as the kit connects them), and the report says so in a note.
 - The spacing is measured between polygons, so two junctions corner to corner are as far apart as their nearest corners. A finding gives the box between the two junctions and both nodes with their copies.
 - The collinear margin is exact. For three convex junctions and one direction of the line, the best line lies halfway between the largest lower end and the least upper end of their projections on the line's normal. Between two directions at which a pair of vertices lines up along the normal, that gap is one sinusoid whose least value lies at an end, so the deck evaluates every such direction and needs no sweep or error bound. A node with several junctions takes the one nearest the line. The figure is rounded down to 1e-6 um, and a finding is taken at or below the limit with 1e-9 um allowed for float error, so the deck errs toward reporting.
@@ -119,18 +120,18 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 
 ### The kit's cells
 
-`make kit-report` runs the rings, supply and taps decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1). The kit names no critical groups, so the spacing and collinear decks are not run on it.
+`make kit-report` runs the rings, supply and taps decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1). The kit names no critical groups, so the spacing and collinear decks are not run on it. The taps deck's branch and bound leaves every figure of that report as it was (`make kit-report` on 2026-12-20 wrote the same file), so the report was not made again.
 
-`make bench-decks` (`scripts/bench_decks.py`) weighs the cost of the decks against the kit's DRC on the same shapes. Every top cell of the kit's sg13g2_stdcell GDS is placed once, 5 um from its neighbours, in one flat cell `sg13g2_stdcell_flat`, and its CDL holds a copy of the kit's CDL and a top subcircuit with one instance of each cell. Both land in `build/bench/`. The rings deck, the taps deck and the kit's `run_drc.py` then run on that layout one after the other, each held to core 0 by `taskset`. `run_drc.py` keeps its default rule set and gets `--mp=1` and `--density_thr=1`, because the second sets the KLayout threads of all its decks and defaults to every core. The bench prints the wall and CPU time of each run, the deck counts and the DRC markers, and the ratio of the rings and taps CPU time to the kit DRC's, and writes the same lines to `build/bench/bench_decks.txt`. We take the ratio in CPU time because other jobs may share the core. The target is a ratio of at most 0.5. The deck counts must equal the totals of the committed kit report, and a failed run or a count that differs stops the bench with no ratio. The bench is not part of `make test`.
+`make bench-decks` (`scripts/bench_decks.py`) weighs the cost of the decks against the kit's DRC on the same shapes, on two layouts that we did not draw. The first is every top cell of the kit's sg13g2_stdcell GDS placed once, 5 um from its neighbours, in one flat cell `sg13g2_stdcell_flat`, whose CDL holds a copy of the kit's CDL and a top subcircuit with one instance of each cell. The second is the flow's own example design for ihp-sg13g2, gcd, which the bench runs from `$FLOW_HOME` as the flow ships it into `build/bench/gcd/flow/`, on every core. OpenROAD's `write_cdl -include_fillers` then writes its CDL from the final ODB over the kit's CDL, because the flow's decap fillers hold MOS devices that the rings deck counts, and the bench puts the kit's CDL before it. Nothing of either layout is committed. On each layout the rings deck, the taps deck and the kit's `run_drc.py` run one after the other, each held to core 0 by `taskset`. `run_drc.py` keeps its default rule set and gets one fixed command line, `--run_mode=deep --mp=1 --density_thr=1`, which the bench prints, because its defaults use every core and its time changes severalfold with its options. The bench prints the wall and CPU time of each run (child processes included), the deck counts and the DRC markers, and the ratio of the rings and taps CPU time to the kit DRC's for each layout, and writes the same lines to `build/bench/bench_decks.txt`. We take the ratio in CPU time because other jobs may share the core. The target is a ratio of at most 0.5 on each layout. On the flat layout the deck counts must equal the totals of the committed kit report. A failed flow run, a missing tool or `write_cdl` output, a deck that stops on an error, a device-count finding of the rings deck, or a failed DRC run stops the bench with no ratio. The bench is not part of `make test`.
 
-The bench was run on 2026-12-20 with the decks of cfe8d0a, once as `make bench-decks` and once with the cells abutting (`scripts/bench_decks.py --gap 0 --core 1`). The taps deck of f55d443, before this repair, took 575 s of CPU on the layout with 5 um gaps, about 12 times the kit DRC.
+The bench was run on 2026-12-20 as `make bench-decks` with the taps deck of the branch and bound (taps.py md5 dbec52e9dace546d2efcc972d707c8dd, committed in the commit that adds this paragraph). Every count of the committed kit report was read on the flat layout, and on gcd the rings deck counted as many gates as its CDL.
 
-| placement | rings | taps | kit DRC | ratio |
-| --- | --- | --- | --- | --- |
-| 5 um apart (91.84 x 98.29 um) | 0.9 s | 11.8 s | 46.0 s | 0.275 |
-| abutting (46.14 x 52.68 um) | 0.8 s | 19.5 s | 42.7 s | 0.473 |
+| layout | MOS actives | rings | taps | kit DRC | ratio |
+| --- | --- | --- | --- | --- | --- |
+| kit cells 5 um apart (91.84 x 98.29 um) | 327 | 0.6 s | 0.7 s | 24.8 s | 0.052 |
+| gcd, routed by the flow (186.2 x 186.2 um) | 3804 | 1.5 s | 2.2 s | 92.0 s | 0.040 |
 
-Both runs read every count of the committed kit report. The taps deck takes longer on the abutting layout because more taps of the neighbouring cells lie inside each window.
+Before the branch and bound, the taps deck measured each active by a bisection over Minkowski sums with a 64-point circle. The review of the decks' cost measured 111.7 s for it on gcd against 83.5 s for the kit DRC (1.35), and 0.40 on the flat layout. On this machine the same deck (the taps.py of 32abaea, run once outside the bench on one core, on the final GDS of an earlier run of the same flow) took 92 s of CPU, and gave the same 2059 findings of 3804 actives as the new deck on that GDS, with figures within 0.1 nm of the new ones. The taps deck of f55d443, before the window of the cap, took 575 s of CPU on the flat layout.
 
 ## Critical charge
 
