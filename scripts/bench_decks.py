@@ -190,25 +190,33 @@ def kit_totals(path=KIT_REPORT):
     return totals
 
 
-def deck_counts(path, deck, totals):
-    """Count lines of one deck's report; a count of findings or of objects checked unlike the kit report's fails."""
+def deck_record(path, deck):
     try:
         record = report.read(path)
     except report.ReportError as error:
         raise BenchError(str(error)) from None
     if record["deck"] != deck:
         raise BenchError(f"{path}: is a report of the {record['deck']} deck, not {deck}")
+    return record
+
+
+def rule_counts(record, rule):
+    """Findings, objects checked and the line that says both, with the greatest figure where there is one."""
+    found = sum(finding.get("rule") == rule for finding in record["findings"])
+    checked = sum(cell["checked"].get(rule, 0) for cell in record["cells"])
+    worst = [cell["worst"][rule] for cell in record["cells"] if rule in cell.get("worst", {})]
+    line = f"{rule} {found} findings of {checked} checked" + (f", greatest {max(worst):g} um" if worst else "")
+    return found, checked, line
+
+
+def deck_counts(path, deck, totals):
+    """Count lines of one deck's report; a count of findings or of objects checked unlike the kit report's fails."""
+    record = deck_record(path, deck)
     lines = []
     for rule in DECK_RULES[deck]:
-        found = sum(finding.get("rule") == rule for finding in record["findings"])
-        checked = sum(cell["checked"].get(rule, 0) for cell in record["cells"])
-        worst = [cell["worst"][rule] for cell in record["cells"] if rule in cell.get("worst", {})]
+        found, checked, line = rule_counts(record, rule)
         kit_found, kit_checked = totals[rule]
-        line = f"{rule} {found} findings of {checked} checked"
-        if worst:
-            line += f", greatest {max(worst):g} um"
         lines.append(line + f" (kit report {kit_found} of {kit_checked})")
-
         if (found, checked) != (kit_found, kit_checked):
             raise BenchError(f"{path}: {rule} has {found} findings of {checked} checked and the kit report "
                              f"{kit_found} of {kit_checked}, so the flat layout was not read as the kit's cells")
@@ -217,23 +225,12 @@ def deck_counts(path, deck, totals):
 
 def block_counts(path, deck):
     """Count lines of one deck's report on the routed block; a device-count finding fails."""
-    try:
-        record = report.read(path)
-    except report.ReportError as error:
-        raise BenchError(str(error)) from None
-    if record["deck"] != deck:
-        raise BenchError(f"{path}: is a report of the {record['deck']} deck, not {deck}")
+    record = deck_record(path, deck)
     for finding in record["findings"]:
         if any(name in COUNT_OBJECTS for name in finding.get("objects", [])):
             raise BenchError(f"{path}: the {deck} deck found a device count unlike the CDL's "
                              f"({finding.get('message')}), so the layout was not read as the netlist")
-    lines = []
-    for rule in DECK_RULES[deck]:
-        found = sum(finding.get("rule") == rule for finding in record["findings"])
-        checked = sum(cell["checked"].get(rule, 0) for cell in record["cells"])
-        worst = [cell["worst"][rule] for cell in record["cells"] if rule in cell.get("worst", {})]
-        lines.append(f"{rule} {found} findings of {checked} checked" + (f", greatest {max(worst):g} um" if worst else ""))
-    return lines
+    return [rule_counts(record, rule)[2] for rule in DECK_RULES[deck]]
 
 
 def run_deck(deck, gds, netlist, out, core, counts, folder_name=None):

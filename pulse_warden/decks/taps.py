@@ -270,28 +270,25 @@ def check(layers, cell, table):
                 [polygon.to_dtype(layers.dbu) for polygon in item.well.each()], NO_TAP))
             continue
         checked += 1
-        where = layers.box_um(item.polygon.bbox())
-        marker = [item.polygon.to_dtype(layers.dbu)]
+
+        def finding(value, message, outcome=None):
+            result.findings.append(Finding(RULE, cell, layers.box_um(item.polygon.bbox()), value, limit_um,
+                                           [f"{kind} active"], f"{kind.upper()} active {message}",
+                                           [item.polygon.to_dtype(layers.dbu)], outcome))
+
         if item.low is None:
             undecided += 1
-            result.findings.append(Finding(
-                RULE, cell, where, None, limit_um, [f"{kind} active"],
-                f"{kind.upper()} active: the bounds of its farthest point still straddle the limit or the cap "
-                f"after {CUTS} cuts", marker, UNDECIDED))
-            continue
-        if item.high is None:
+            finding(None, f"still has bounds of its farthest point on both sides of the limit or the cap "
+                          f"after {CUTS} cuts", UNDECIDED)
+        elif item.high is None:
             over += 1
-            result.findings.append(Finding(
-                RULE, cell, where, None, limit_um, [f"{kind} active"],
-                f"{kind.upper()} active has points farther than the cap of {layers.um(cap):g} um "
-                f"from contacted tap of its well", marker, OVER_CAP))
-            continue
-        distance = ceil_um(layers, item.high)
-        worst = distance if worst is None else max(worst, distance)
-        if item.low > limit + EPSILON:
-            result.findings.append(Finding(
-                RULE, cell, where, distance, limit_um, [f"{kind} active"],
-                f"{kind.upper()} active reaches {distance:.4f} um from contacted tap of its well", marker))
+            finding(None, f"has points farther than the cap of {layers.um(cap):g} um from contacted tap of its "
+                          f"well", OVER_CAP)
+        else:
+            distance = ceil_um(layers, item.high)
+            worst = distance if worst is None else max(worst, distance)
+            if item.low > limit + EPSILON:
+                finding(distance, f"reaches {distance:.4f} um from contacted tap of its well")
     result.checked[RULE] = checked
     if worst is not None:
         result.worst[RULE] = worst
