@@ -404,7 +404,7 @@ key in ``signoff/pending`` is named.
      - The taps deck decides every active by a branch and bound with exact point-to-edge distances, until
        its bounds lie within 0.5 nm and on one side of the limit and the cap; an active still undecided
        after 20000 cuts is a finding with the outcome 'undecided'. No sizing clears actives before the
-       search, because the deck gives each active's figure and the search alone costs 0.04 of the kit DRC.
+       search, because the deck gives each active's figure and the decks cost 0.032 of the kit DRC on gcd.
      - ``tests/test_taps.py::test_strip_end`` (corners at 1.191 and 1.209 um, each as drawn and mirrored
        about either axis, against the hand calculation), ``test_strip_end_pmos`` (the case of E1) and
        ``test_undecided_is_a_finding``
@@ -417,7 +417,7 @@ key in ``signoff/pending`` is named.
        vertex for one tap edge, so a piece's upper bound is the least over the edges of the greatest vertex
        distance; a piece is cut across x or y at its middle or halfway between two parallel tap edges,
        whichever lowers its halves' bounds most. Figures are the upper bound rounded up to 0.1 nm.
-     - ``make bench-decks`` on 2026-12-20: gcd 0.040 (rings 1.5 s, taps 2.2 s, kit DRC 92.0 s), flat kit
+     - ``make bench-decks`` on 2026-12-20: gcd 0.032 (rings 1.1 s, taps 1.7 s, kit DRC 89.1 s), flat kit
        cells 0.052 (README); ``tests/test_taps.py::test_against_minkowski_on_the_test_layouts``,
        ``test_against_minkowski_on_hlib`` and ``test_against_minkowski_on_the_kit`` (every active, within
        the earlier method's stated error)

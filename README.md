@@ -124,12 +124,12 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 
 `make bench-decks` (`scripts/bench_decks.py`) weighs the cost of the decks against the kit's DRC on the same shapes, on two layouts that we did not draw. The first is every top cell of the kit's sg13g2_stdcell GDS placed once, 5 um from its neighbours, in one flat cell `sg13g2_stdcell_flat`, whose CDL holds a copy of the kit's CDL and a top subcircuit with one instance of each cell. The second is the flow's own example design for ihp-sg13g2, gcd, which the bench runs from `$FLOW_HOME` as the flow ships it into `build/bench/gcd/flow/`, on every core. OpenROAD's `write_cdl -include_fillers` then writes its CDL from the final ODB over the kit's CDL, because the flow's decap fillers hold MOS devices that the rings deck counts, and the bench puts the kit's CDL before it. Nothing of either layout is committed. On each layout the rings deck, the taps deck and the kit's `run_drc.py` run one after the other, each held to core 0 by `taskset`. `run_drc.py` keeps its default rule set and gets one fixed command line, `--run_mode=deep --mp=1 --density_thr=1`, which the bench prints, because its defaults use every core and its time changes severalfold with its options. The bench prints the wall and CPU time of each run (child processes included), the deck counts and the DRC markers, and the ratio of the rings and taps CPU time to the kit DRC's for each layout, and writes the same lines to `build/bench/bench_decks.txt`. We take the ratio in CPU time because other jobs may share the core. The target is a ratio of at most 0.5 on each layout. On the flat layout the deck counts must equal the totals of the committed kit report. A failed flow run, a missing tool or `write_cdl` output, a deck that stops on an error, a device-count finding of the rings deck, or a failed DRC run stops the bench with no ratio. The bench is not part of `make test`.
 
-The bench was run on 2026-12-20 as `make bench-decks` with the taps deck of the branch and bound (taps.py md5 dbec52e9dace546d2efcc972d707c8dd, committed in the commit that adds this paragraph). Every count of the committed kit report was read on the flat layout, and on gcd the rings deck counted as many gates as its CDL.
+The bench was run on 2026-12-20 as `make bench-decks` on the commit that brings this paragraph (taps.py md5 f3019aa11d147c6f42412fd92f8f6d30, rings.py md5 b2632f3b379269cc7ee049786045f91a). Every count of the committed kit report was read on the flat layout, and on gcd the rings deck counted as many gates as its CDL.
 
 | layout | MOS actives | rings | taps | kit DRC | ratio |
 | --- | --- | --- | --- | --- | --- |
-| kit cells 5 um apart (91.84 x 98.29 um) | 327 | 0.6 s | 0.7 s | 24.8 s | 0.052 |
-| gcd, routed by the flow (186.2 x 186.2 um) | 3804 | 1.5 s | 2.2 s | 92.0 s | 0.040 |
+| kit cells 5 um apart (91.84 x 98.29 um) | 327 | 0.6 s | 0.7 s | 26.7 s | 0.052 |
+| gcd, routed by the flow (186.2 x 186.2 um) | 3804 | 1.1 s | 1.7 s | 89.1 s | 0.032 |
 
 Before the branch and bound, the taps deck measured each active by a bisection over Minkowski sums with a 64-point circle. The review of the decks' cost measured 111.7 s for it on gcd against 83.5 s for the kit DRC (1.35), and 0.40 on the flat layout. On this machine the same deck (the taps.py of 32abaea, run once outside the bench on one core, on the final GDS of an earlier run of the same flow) took 92 s of CPU, and gave the same 2059 findings of 3804 actives as the new deck on that GDS, with figures within 0.1 nm of the new ones. The taps deck of f55d443, before the window of the cap, took 575 s of CPU on the flat layout.
 
