@@ -25,7 +25,7 @@ CHECK = $(PYTHON) -m pulse_warden.cli check
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 .SECONDEXPANSION:
-.PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report bench-decks block qcrit update-qcrit signoff test pending clean
+.PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report bench-decks block qcrit update-qcrit rule-study update-rule-study signoff test pending clean
 
 all: views
 
@@ -193,8 +193,20 @@ build/reports/qcrit.md: build/reports/qcrit.json $(QCRIT_BEFORE) $(QCRIT_CODE)
 update-qcrit: qcrit
 	cp build/reports/qcrit.md doc/reports/
 
+# RULE STUDY
+# TAP.a and CRIT.a against the committed critical-charge report, and the template's own tap distance.
+RULE_STUDY := build/reports/rule_study.md
+
+rule-study: $(RULE_STUDY)
+
+$(RULE_STUDY): doc/reports/qcrit.md $(RULES) $(DECK_CODE) $(QCRIT_CODE) $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m pulse_warden.rule_study --qcrit doc/reports/qcrit.md --gds build/gds --out $@
+
+update-rule-study: rule-study
+	cp $(RULE_STUDY) doc/reports/
+
 # SIGN-OFF
-signoff: views decks kit-report docs block qcrit
+signoff: views decks kit-report docs block qcrit rule-study
 	signoff run $(CONFIG)
 
 pending:

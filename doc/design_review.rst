@@ -11,8 +11,8 @@ rows 34 to 36 were found while the spacing and collinear decks were built, and r
 separation deck was built. Row 41 is the finding C3 of that review, rows 42 to 45 were found while
 the critical charge was measured, and rows 46 to 49 are the findings G1, G3, G4 and G5 of the review
 of that work (G2 is merged into row 43). Rows 50 to 54 come from the review of the decks' cost on a
-routed block, rows 50, 52 and 53 being its findings E1, E4 and E5. Where nothing covers a row yet, its
-key in ``signoff/pending`` is named.
+routed block, rows 50, 52 and 53 being its findings E1, E4 and E5. Rows 55 to 60 are the findings H1 to H6
+of the review of the rule study. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,8 @@ key in ``signoff/pending`` is named.
        1.135 um (PMOS, hole from y = 2.62 to 4.89 um), both under 1.2 um.
      - signoff fault ``tap_distance`` (FAR_NMOS, 1.205 um); ``tests/test_taps.py::test_one_step_inside`` and
        ``test_one_step_outside_from_command_line``; ``test_template_pmos_bound`` (the taps deck reads
-       1.135 um on HBUF_X2); the written bound in ``doc/rules.rst``: ``plan:rules:study``
+       1.135 um on HBUF_X2); the written bound in ``doc/rules.rst``, from ``make rule-study``
+       (``tests/test_rule_study.py::test_template_bound``)
    * - 2
      - Square sizing passes an active corner 1.27 um from a tap, and a cell with no tap returns the bracket.
      - serious
@@ -446,3 +447,56 @@ key in ``signoff/pending`` is named.
      - Tap Activ is merged with minimum coherence before the contact test, as in the rings deck.
      - ``tests/test_taps.py::test_piece_meeting_at_a_point_is_not_contacted`` (1.749 um to the strip's end,
        a hand calculation) and ``test_piece_sharing_an_edge_is_contacted`` (a 5 nm shared edge, 1.082 um)
+   * - 55
+     - Twice the collection radius guards only tracks square to the die: two junctions 4.5 um apart, under
+       a first draft's CRIT.a of 4.0 um, both upset from a track that enters 1.8 um from the first and
+       leans 45 degrees toward the second (H1).
+     - serious
+     - CRIT.a is derived for tracks up to ANGLE.max (60 degrees) from the normal, as the collection radius
+       times 1 + 1/cos(angle), 6.0 um. The note says that no spacing guards a track closer to the die's
+       plane, and leaves those to the layout's geometry.
+     - ``tests/test_rules.py::test_derivations_by_hand`` (2 and 3 times the radius at 0 and 60 degrees) and
+       ``test_rounding_limit``; ``make rule-study``
+   * - 56
+     - COL.a stayed at the stated 0.5 um, although a track grazing the die along a line 0.6 um from
+       junctions of all three copies frees well over the critical charge in each (H2).
+     - serious
+     - COL.a is derived from the grazing chord through a junction's hemisphere, 2.0 um, which tightens the
+       stated 0.5 um. The test layouts follow the table, and ``signoff/pending`` says that the planned
+       double-height variant no longer meets it.
+     - ``tests/test_rules.py::test_derivations_by_hand`` and ``test_rounding_limit``;
+       ``tests/test_critical.py::test_margin_one_grid_step_inside`` and ``..._outside``;
+       ``plan:template:double_height``
+   * - 57
+     - A first draft derived TAP.a from the collection radius, but a tap on the far side of a device from
+       a track lies outside that track's collection region, and a milder design LET tightened TAP.a below
+       HBUF_X2's 1.135 um (H3).
+     - medium
+     - No derivation of TAP.a: the collection model has no term for a tap, and its stated 1.2 um stands
+       with the reason in the table and the note.
+     - ``tests/test_rules.py::test_shipped_derivations``
+   * - 58
+     - A first draft copied the least critical charge, the depth and the design LET into each derived row,
+       so two rows could disagree and the table loaded whatever the report said (H4).
+     - medium
+     - Each input is one row of the table (DEPTH.c, LET.design, ANGLE.max, QCRIT.least), and the derived
+       rows name them. ``make rule-study``, which signoff's rebuilt check runs, stops while QCRIT.least and
+       the report differ.
+     - ``tests/test_rules.py::test_broken_derived_row`` (an unknown or missing input row) and
+       ``tests/test_rule_study.py::test_table_input_unlike_the_report``
+   * - 59
+     - A node that upsets below Qmin beside nodes with figures would have left the cell's least figure
+       overstated (H5).
+     - low
+     - Any node that upsets below Qmin stops the study, and a node with no upset up to Qmax is left out of
+       the least, as the note says.
+     - ``tests/test_rule_study.py::test_broken_report`` (upset below, no upset, missing cell or corner,
+       garbled row)
+   * - 60
+     - One collection depth serves NMOS and PMOS drains, so a node whose charge a PMOS drain collects shows
+       up to half its threshold LET (H6).
+     - low
+     - The study marks each least node's sense, and the note says that the 2 um understates the threshold
+       LET of the nodes marked "added". The least figure of hlib, from which the limits derive, is an NMOS
+       drain's. No well depth is among the inputs, so no second depth is used.
+     - ``tests/test_rule_study.py::test_least_of_hlib_at_ss`` and ``test_written_study``

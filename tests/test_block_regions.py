@@ -16,8 +16,9 @@ TRIANGLE = {"a": (10.08, 30.24, 28.08, 45.36), "b": (41.28, 80.64, 59.28, 95.76)
 
 
 def raised(height):
-    """Unit squares at x = 0, 3 and 6, the middle one lifted so its bottom sits at height."""
-    return {"a": (0, 0, 1, 1), "b": (3, height, 4, height + 1), "c": (6, 0, 7, 1)}
+    """Unit squares CRIT.a + 1 um apart in x, the middle one lifted so its bottom sits at height."""
+    gap = CRIT + 1
+    return {"a": (0, 0, 1, 1), "b": (1 + gap, height, 2 + gap, height + 1), "c": (2 + 2 * gap, 0, 3 + 2 * gap, 1)}
 
 
 # SPACING
@@ -66,18 +67,20 @@ def test_in_line():
 def test_triangle():
     result = regions.check(TRIANGLE)
     assert result.passed
-    assert result.margin > 10 * COL
+    assert result.margin > 5 * COL
     assert result.margin - result.bound < 1e-3 * 1e-3
 
 
 def test_diagonal():
-    # Along the normal (-1, 1)/sqrt 2 the end squares span [-1, 1]/sqrt 2 and the middle one [3, 5]/sqrt 2,
-    # so the best line is y = x + 2 and its margin is 1/sqrt 2.
-    result = regions.check({"a": (0, 0, 1, 1), "b": (3, 7, 4, 8), "c": (10, 10, 11, 11)})
-    assert result.margin == pytest.approx(1 / math.sqrt(2), abs=1e-4)
+    # In units of size, along the normal (-1, 1)/sqrt 2 the end squares span [-1, 1]/sqrt 2 and the middle
+    # one [3, 5]/sqrt 2, so the best line is y = x + 2 size and its margin is size/sqrt 2, over COL.a.
+    size = 2 * COL
+    boxes = {"a": (0, 0, 1, 1), "b": (3, 7, 4, 8), "c": (10, 10, 11, 11)}
+    result = regions.check({name: tuple(size * value for value in box) for name, box in boxes.items()})
+    assert result.margin == pytest.approx(size / math.sqrt(2), abs=1e-4)
     assert result.line.angle == pytest.approx(45.0, abs=0.01)
     for x, y in result.line.points:
-        assert y - x == pytest.approx(2.0, abs=1e-4)
+        assert y - x == pytest.approx(2 * size, abs=1e-4)
     assert result.passed
 
 

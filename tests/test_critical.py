@@ -49,26 +49,29 @@ def lined(cases):
 
 
 # SPACING
+CRIT = TABLE.limit("CRIT.a")
+
+
 def test_one_grid_step_inside(spaced):
     found, = findings(spaced, "SPACE_INSIDE")
-    assert found["rule"] == "CRIT.a" and found["limit"] == 2.0
-    assert found["value"] == pytest.approx(1.995, abs=1e-9)
+    assert found["rule"] == "CRIT.a" and found["limit"] == CRIT
+    assert found["value"] == pytest.approx(CRIT - 0.005, abs=1e-9)
     assert found["objects"] == ["nodes", "copy 1 D1", "copy 2 D2"]
-    assert found["location"] == [0.6, 0.0, 2.595, 0.5]
+    assert found["location"] == pytest.approx([0.6, 0.0, 0.6 + CRIT - 0.005, 0.5], abs=1e-9)
 
 
 def test_one_grid_step_outside(spaced):
     assert findings(spaced, "SPACE_OUTSIDE") == []
     assert entry(spaced, "SPACE_OUTSIDE")["checked"] == {"CRIT.a": 1}
-    assert entry(spaced, "SPACE_OUTSIDE")["worst"]["CRIT.a"] == pytest.approx(2.005, abs=1e-9)
+    assert entry(spaced, "SPACE_OUTSIDE")["worst"]["CRIT.a"] == pytest.approx(CRIT + 0.005, abs=1e-9)
 
 
 @pytest.mark.parametrize("cell, nearest", [("SPACE_NEAR_FAR", "copy 3 D3"), ("SPACE_FAR_NEAR", "copy 2 D2")])
 def test_least_of_unequal_distances(spaced, cell, nearest):
     values = {finding["objects"][2]: finding["value"] for finding in findings(spaced, cell)}
-    assert sorted(values.values()) == pytest.approx([1.90, 1.95], abs=1e-9)
-    assert values[nearest] == pytest.approx(1.90, abs=1e-9)
-    assert entry(spaced, cell)["worst"]["CRIT.a"] == pytest.approx(1.90, abs=1e-9)
+    assert sorted(values.values()) == pytest.approx([CRIT - 0.10, CRIT - 0.05], abs=1e-9)
+    assert values[nearest] == pytest.approx(CRIT - 0.10, abs=1e-9)
+    assert entry(spaced, cell)["worst"]["CRIT.a"] == pytest.approx(CRIT - 0.10, abs=1e-9)
     assert entry(spaced, cell)["checked"] == {"CRIT.a": 3}
 
 
@@ -76,7 +79,7 @@ def test_pair_across_positions(spaced):
     """M1 of copy 1 beside D2 of copy 2, which a comparison of like positions (D1-D2, M1-M2) never makes."""
     found, = findings(spaced, "CROSS_PAIR")
     assert found["objects"] == ["nodes", "copy 1 M1", "copy 2 D2"]
-    assert found["value"] == pytest.approx(1.5, abs=1e-9)
+    assert found["value"] == pytest.approx(0.75 * CRIT, abs=1e-9)
     assert entry(spaced, "CROSS_PAIR")["checked"] == {"CRIT.a": 4}
 
 
@@ -103,18 +106,21 @@ def test_markers_open_over_layout(cases):
 
 
 # COLLINEAR
+COL = TABLE.limit("COL.a")
+
+
 def test_margin_one_grid_step_inside(lined):
     found, = findings(lined, "COL_INSIDE")
-    assert found["rule"] == "COL.a" and found["limit"] == 0.5
+    assert found["rule"] == "COL.a" and found["limit"] == COL
     assert found["objects"] == ["nodes", "copy 1 D1", "copy 2 D2", "copy 3 D3"]
-    # the middle junction's bottom edge is 1.49 um up and the outer ones are 0.5 um high, so the
-    # best line is horizontal, halfway between: (1.49 - 0.5) / 2
-    assert found["value"] == pytest.approx((1.49 - 0.5) / 2, abs=1e-9)
+    # the middle junction's bottom edge is 2 x (COL.a - 0.005) over the outer ones' tops, so the
+    # best line is horizontal, halfway between
+    assert found["value"] == pytest.approx(COL - 0.005, abs=1e-9)
 
 
 def test_margin_one_grid_step_outside(lined):
     assert findings(lined, "COL_OUTSIDE") == []
-    assert entry(lined, "COL_OUTSIDE")["worst"]["COL.a"] == pytest.approx((1.51 - 0.5) / 2, abs=1e-9)
+    assert entry(lined, "COL_OUTSIDE")["worst"]["COL.a"] == pytest.approx(COL + 0.005, abs=1e-9)
     assert entry(lined, "COL_OUTSIDE")["checked"] == {"COL.a": 1}
 
 
@@ -205,8 +211,9 @@ def test_polygon_distance(first, second, expected):
 def test_spacing_picks_the_least_in_both_orders():
     def group(*copies):
         return junctions.GroupNodes("g", "triplicated", tuple((node,) for node in copies))
-    near, far = Node("b", 1, (2.9, 0, 3.9, 1)), Node("c", 2, (-2.8, 0, -1.8, 1))
-    first = Node("a", 0, (0, 0, 1, 1))
+    # b and c lie 1.9 and 1.8 um beyond either end of a long a, and 13.7 um from each other
+    near, far = Node("b", 1, (11.9, 0, 12.9, 1)), Node("c", 2, (-2.8, 0, -1.8, 1))
+    first = Node("a", 0, (0, 0, 10, 1))
     for order in ((first, near, far), (first, far, near)):
         result = spacing.check([group(*order)], "T", TABLE, 0.001, lambda box: [box.left, box.bottom, box.right, box.top])
         expected = [1.9, 1.8] if order[1] is near else [1.8, 1.9]

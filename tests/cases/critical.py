@@ -4,6 +4,7 @@ from functools import partial
 
 import klayout.db as db
 
+from pulse_warden import rules
 from pulse_warden.layout.template import DBU
 from tests.cases import layouts
 from tests.cases.layouts import (ACTIV, CONT, CONTACT, GATE_LENGTH, GATPOLY, GRID, METAL1, METAL1_LABEL,
@@ -13,6 +14,11 @@ from tests.cases.layouts import (ACTIV, CONT, CONTACT, GATE_LENGTH, GATPOLY, GRI
 SOURCE = 0.30                   # n+ source between the last gate and its butted ptap
 TAP = 0.45                      # butted ptap, long enough for the 0.25 um2 pSD area rule
 PAD_OVER_CONTACT = 0.07         # Metal1 pad of 0.30, which meets the 0.09 um2 area rule
+
+TABLE = rules.load()
+CRIT = TABLE.limit("CRIT.a")
+COL = TABLE.limit("COL.a")
+STEP = 0.005                    # one grid step
 
 
 @dataclass(frozen=True)
@@ -120,9 +126,25 @@ def triple(right_gap, left_gap):
             Stack("D3", (-0.6 - left_gap, 0.0, -left_gap, 0.5), "left"))
 
 
-# M1 and D2 are 1.5 um apart, and every other pair of the two copies is over 2 um
-CROSS_PAIR = (Stack("D1", (0.0, 0.0, 0.6, 0.5), "right", inner=(("M1", 3.0),)),
-              Stack("D2", (3.0, 2.0, 3.5, 2.6), "up", inner=(("M2", 0.6),)))
+def on_grid(value):
+    return round(round(value / STEP) * STEP, 3)
+
+
+def cross_pair(limit):
+    """M1 of copy 1 lies 0.75 x limit under D2 of copy 2, and every other pair of the two copies is over limit.
+
+    D2 sits over the far end of M1, far enough right of D1 and tall enough that M2, above it, clears M1.
+    """
+    gap = on_grid(0.75 * limit)
+    left = on_grid(0.6 + (limit ** 2 - gap ** 2) ** 0.5 + 0.3)
+    height = on_grid(max(0.6, 0.25 * limit + 0.2))
+    m1 = on_grid(left + 0.5 + 0.3 - 0.6 - GATE_LENGTH)
+    return (Stack("D1", (0.0, 0.0, 0.6, 0.5), "right", inner=(("M1", m1),)),
+            Stack("D2", (left, 0.5 + gap, on_grid(left + 0.5), on_grid(0.5 + gap + height)), "up",
+                  inner=(("M2", 0.6),)))
+
+
+CROSS_PAIR = cross_pair(CRIT)
 
 
 # D1 and D2 carry no label and their stacks are alike, so LVS can pair them only by ambiguity
@@ -132,7 +154,10 @@ AMBIGUOUS = (Stack("D1", (0.0, 0.0, 0.6, 0.5), "left", labelled=False),
 
 # COLLINEAR CELLS
 def in_line(middle):
-    """Three junctions with their gates below, the middle one raised to the given bottom edge."""
+    """Three junctions with their gates below, the middle one raised to the given bottom edge.
+
+    The outer junctions are 0.5 um high, so the best line is horizontal, (middle - 0.5) / 2 from each.
+    """
     return (Stack("D1", (0.0, 0.0, 0.6, 0.5), "down"),
             Stack("D2", (5.0, middle, 5.6, middle + 0.5), "down"),
             Stack("D3", (10.0, 0.0, 10.6, 0.5), "down"))
@@ -165,17 +190,17 @@ def twin_stacks(layout, name):
 
 # NAMED CASES
 CASES = {
-    "space_inside": partial(critical, name="SPACE_INSIDE", stacks=pair(1.995)),
-    "space_outside": partial(critical, name="SPACE_OUTSIDE", stacks=pair(2.005)),
-    "space_near_far": partial(critical, name="SPACE_NEAR_FAR", stacks=triple(1.95, 1.90)),
-    "space_far_near": partial(critical, name="SPACE_FAR_NEAR", stacks=triple(1.90, 1.95)),
+    "space_inside": partial(critical, name="SPACE_INSIDE", stacks=pair(round(CRIT - STEP, 3))),
+    "space_outside": partial(critical, name="SPACE_OUTSIDE", stacks=pair(round(CRIT + STEP, 3))),
+    "space_near_far": partial(critical, name="SPACE_NEAR_FAR", stacks=triple(round(CRIT - 0.05, 3), round(CRIT - 0.10, 3))),
+    "space_far_near": partial(critical, name="SPACE_FAR_NEAR", stacks=triple(round(CRIT - 0.10, 3), round(CRIT - 0.05, 3))),
     "cross_pair": partial(critical, name="CROSS_PAIR", stacks=CROSS_PAIR),
-    "col_inside": partial(critical, name="COL_INSIDE", stacks=in_line(1.49)),
-    "col_outside": partial(critical, name="COL_OUTSIDE", stacks=in_line(1.51)),
+    "col_inside": partial(critical, name="COL_INSIDE", stacks=in_line(round(0.5 + 2 * (COL - STEP), 3))),
+    "col_outside": partial(critical, name="COL_OUTSIDE", stacks=in_line(round(0.5 + 2 * (COL + STEP), 3))),
     "col_diagonal": partial(critical, name="COL_DIAGONAL", stacks=DIAGONAL),
     "col_unequal": partial(critical, name="COL_UNEQUAL", stacks=UNEQUAL),
     "col_unequal_mirrored": partial(critical, name="COL_UNEQUAL_MIRRORED", stacks=UNEQUAL_MIRRORED),
-    "no_node_net": partial(critical, name="NO_NODE_NET", stacks=pair(2.005)),
+    "no_node_net": partial(critical, name="NO_NODE_NET", stacks=pair(round(CRIT + STEP, 3))),
     "ambiguous": partial(critical, name="AMBIGUOUS", stacks=AMBIGUOUS),
     "twin_stacks": partial(twin_stacks, name="TWIN_STACKS"),
 }

@@ -49,6 +49,8 @@ A flow setting that could touch the netlist belongs in the generator's `config.m
 
 Every limit of the decks lives once in `rules/rule_table.toml`. A row has an id, the words of its rule, a value and a unit, and either a derivation (a function of `pulse_warden/rules.py` with its inputs and rounding step) or a written reason. `rules.load` recomputes every derived row and refuses a table whose value has drifted from its recomputation by more than half a rounding step, so a deck never runs on a stale limit.
 
+An input of a derivation may name another rule (`let_q = "LET.q"`), which lends its value. A derived row with a `stated` value and a `bound` (`most` for a greatest allowed value, `least` for a least one) rounds its derivation toward the tighter side and must hold the tighter of the two; where the derivation is looser, the row keeps the stated value and needs a reason. TAP.a and CRIT.a take `qcrit_fc`, the least critical charge of hlib at ss. After `make update-qcrit` moves that figure, write the new one into both rows, then run `make update-rule-study` and commit `doc/reports/rule_study.md`, whose study stops while the table and the report differ. A limit that tightens reruns every deck through the Makefile's dependence on the table, and the test layouts of `tests/cases/critical.py` follow CRIT.a.
+
 A cell's side file `cells/CELL/CELL.guard.toml` names the supply of each ring and, once a cell has them, its critical groups as lists of copies. `pulse_warden/sidefile.py` refuses a missing or unknown key, a supply that is not a port, a node that the CDL does not have, a node in two copies, and a group with the wrong number of copies.
 
 A deck module takes the derived layers of one cell (`decks/layers.py`) and returns a `CellResult` with its findings and its count of objects checked. A finding that has no figure gives its outcome instead (`no contacted tap`, `over the cap`), and never a value that was not measured. `decks/run.py` runs the decks asked for, writes nothing until every cell has been read, and removes a stale report first. A new deck gets a prefix in `report.FIGURES`, so the bench prints its `_findings` and `_checked`.

@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The rule study and the later cells are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table with its study, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The later cells are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -93,8 +93,8 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 | rings | RING.a, RING.b | no opening | tap Activ of each kind is merged with minimum coherence, so two sides that touch only at a corner point stay apart and leave the ring open; every NMOS active must lie inside a hole of a ptap ring, and every PMOS active inside a hole of an ntap ring, in the cell alone; the gate count of each kind must equal the CDL's fingers (ng times m) |
 | supply | RING.c | the side file's supply | the kit's LVS deck (`sg13g2.lvs`, deep mode, one KLayout process a cell) extracts and compares the cell, and the net of each tap polygon is read from its LVS database; it must carry the named port and no other supply |
 | taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by a branch and bound over the active with exact point-to-edge distances, against the tap edges inside a window of the active's box grown by four times TAP.a (4.8 um); tap pieces that meet only at a corner point stay apart before the contact test |
-| spacing | CRIT.a | 2.0 um | the least edge distance between the junctions of every node of one copy of a critical group and every node of each other copy; a pair closer than the limit is a finding |
-| collinear | COL.a | 0.5 um | for every triple that takes one node from each copy of a triplicated group, the least over all straight lines of the largest distance from the line to the three nodes' junctions; a triple at or below the limit is a finding |
+| spacing | CRIT.a | 6.0 um | the least edge distance between the junctions of every node of one copy of a critical group and every node of each other copy; a pair closer than the limit is a finding |
+| collinear | COL.a | 2.0 um | for every triple that takes one node from each copy of a triplicated group, the least over all straight lines of the largest distance from the line to the three nodes' junctions; a triple at or below the limit is a finding |
 | separation | SEP.a | 1.0 um for 10 um | on a routed block's DEF, per metal layer, the edges of a net of one copy that face a net of another copy of the same group closer than 1.0 um; their facing lengths are summed per net pair and layer, and a sum over 10 um is a finding |
 
 The spacing and collinear decks read the side file's groups, where each copy lists every node that it holds between two votes. They run the kit's LVS deck on the cell against its CDL and map each node to its layout net through the LVS cross-reference, never by a label, so an unlabelled inner net is found as surely as a port. A node's junctions are the source and drain Activ on its net (the kit's `nsd_fet` and `psd_fet`). The deck stops when the LVS does not match, when a node has no layout net, or when it is matched only by ambiguity, because a net that LVS could swap may belong to another copy. On a block it also stops on a copy's instance that has the same nets on every pin as another instance of its cell, or a pin on an ambiguous net, because LVS reports such instances as matched although either could be either. A cell whose side file names no group has nothing to check, and its report says so.
@@ -117,6 +117,12 @@ python -m pulse_warden.cli check my_lib.gds --cdl my_lib.cdl --default-sidefiles
 ```
 
 The package also installs the same command as `pulse-warden`. `--cell` limits the run to some cells, `{cell}` in a path stands for the cell name, and `--fail-on-findings` turns any finding into exit 1. `--default-sidefiles` puts the ptap1 ring on VSS and the ntap1 ring on VDD of every cell, and a cell with no closed ring is then listed for RING.c as not checked, with no LVS run.
+
+### The rule table
+
+`rules/rule_table.toml` holds every limit of the decks once, each with its derivation or its written reason, and `pulse_warden/rules.py` recomputes every derived value from the inputs in the table. The table refuses to load where a value differs from its recomputation on the stated grid, or where a derived limit with a stated one is not the tighter of the two. A derived value looser than the stated one leaves the stated one in force, with its reason.
+
+The rule study (`doc/rules.rst`) derives CRIT.a and COL.a from LET.q, a collection depth of 2 um, a design LET of 37 MeV cm2/mg and the least critical charge of hlib at ss, HINV_X1's 21.55 fC, each a row of the table that the derived rows name. A junction is taken to collect all the charge that a track frees within a hemisphere of the collection depth around it, so a track square to the die at the design LET upsets a node from up to 1.999 um away. A track that leans up to 60 degrees from the die's normal reaches two junctions up to three times that apart, 6.0 um on the 5 nm grid, and a track grazing the die upsets every junction within 2.0 um of its line. Both tighten the stated limits, CRIT.a from 2.0 um and COL.a from 0.5 um. The model has no term for a tap, so TAP.a stays at its stated 1.2 um. `make rule-study` writes the figures that the note uses, the threshold LET of every cell (1.00 MeV cm2/mg for HINV_X1 at ss) and the template's own tap distance (0.795 um for NMOS, 1.135 um for PMOS), to `build/reports/rule_study.md`, and signoff's rebuilt check holds the committed `doc/reports/rule_study.md` equal to it. A missing critical-charge report, a cell missing from it, a node that upsets below Qmin, or a table figure unlike the report's least stops the study.
 
 ### The kit's cells
 
@@ -236,7 +242,7 @@ The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extr
 | ring_gap | `tests/faults/ring_gap.patch`: HINV_X1's recipe cuts a 0.16 um gap through the inner side of its ptap1 ring | spec row ring_findings |
 | ring_supply | `tests/faults/ring_supply.patch`: HINV_X1's recipe moves its ptap1 ring contacts from VSS to a wire to VDD | spec row supply_findings |
 | tap_distance | `tests/faults/tap_distance.patch`: the test cell FAR_NMOS of `tests/cases/layouts.py`, whose ring hole is 2.6 um high, joins the taps deck with an NMOS 1.205 um from its ring | spec row tap_findings |
-| critical_pair | `tests/faults/critical_pair.patch`: the test cell SPACE_INSIDE of `tests/cases/critical.py`, whose two copies' junctions lie 1.995 um apart, joins the spacing deck | spec row spacing_findings |
+| critical_pair | `tests/faults/critical_pair.patch`: the test cell SPACE_INSIDE of `tests/cases/critical.py`, whose two copies' junctions lie one grid step inside CRIT.a (5.995 um apart), joins the spacing deck | spec row spacing_findings |
 | collinear | `tests/faults/collinear.patch`: the test cell COL_DIAGONAL of `tests/cases/critical.py`, whose three copies' junctions lie on one diagonal, joins the collinear deck | spec row collinear_findings |
 | parallel_nets | `tests/faults/parallel_nets.patch`: the separation deck reads a copy of the final DEF in which x_1_a and x_1_b gain 15 um of Metal4 side by side, 0.4 um apart edge to edge | spec row separation_findings |
 | tap_untied | `tests/faults/tap_untied.patch`: TAP's recipe takes away every contact of its taps, so its ptap1 and ntap1 tie nothing | spec row supply_findings |
@@ -300,6 +306,8 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `block` | the platform, the region check, the flow on tmr_chain and the net-list check, into `build/block/tmr_chain/`, and the separation deck |
 | `qcrit` | the critical-charge study at tt and ss on hlib's and the kit's extracted cells, into `build/reports/qcrit.md`, which it prints |
 | `update-qcrit` | copies the study's report over `doc/reports/qcrit.md` |
+| `rule-study` | the rule study's figures (threshold LET of every cell, TAP.a and CRIT.a derived, the template's tap distance), into `build/reports/rule_study.md` |
+| `update-rule-study` | copies them over `doc/reports/rule_study.md` |
 
 After a change to a cell, run `make update-views`, then `make update-docs`, and commit the views and documents, because signoff's rebuilt check holds them equal to the ones just built.
 

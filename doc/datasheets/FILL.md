@@ -54,8 +54,8 @@ Rules RING.a, RING.b, TAP.a, CRIT.a and COL.a had no object to check in FILL.
 | RING.b | rings | 0 openings | 0 | 0 | - |
 | RING.c | supply | 0 rings on another net | 0 | 2 | - |
 | TAP.a | taps | 1.2 um | 0 | 0 | - |
-| CRIT.a | spacing | 2 um | 0 | 0 | - |
-| COL.a | collinear | 0.5 um | 0 | 0 | - |
+| CRIT.a | spacing | 6 um | 0 | 0 | - |
+| COL.a | collinear | 2 um | 0 | 0 | - |
 
 ## Critical charge
 

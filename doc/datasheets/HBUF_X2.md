@@ -83,8 +83,8 @@ Rules CRIT.a and COL.a had no object to check in HBUF_X2.
 | RING.b | rings | 0 openings | 0 | 2 | - |
 | RING.c | supply | 0 rings on another net | 0 | 2 | - |
 | TAP.a | taps | 1.2 um | 0 | 4 | greatest 1.135 um |
-| CRIT.a | spacing | 2 um | 0 | 0 | - |
-| COL.a | collinear | 0.5 um | 0 | 0 | - |
+| CRIT.a | spacing | 6 um | 0 | 0 | - |
+| COL.a | collinear | 2 um | 0 | 0 | - |
 
 ## Critical charge
 
