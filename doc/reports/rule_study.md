@@ -23,6 +23,7 @@ Threshold LET = critical charge / (LET.q x 2 um), in MeV cm2/mg.
 | HINV_X1 | 31.48 fC (Y, removed), 1.46 | 21.55 fC (Y, removed), 1.00 |
 | HBUF_X2 | 33.18 fC (net1, removed), 1.54 | 23.56 fC (net1, removed), 1.09 |
 | HMAJ3_X1 | 36.65 fC (xn, removed), 1.70 | 25.71 fC (X, added), 1.19 |
+| HNAND2_X1 | 32.42 fC (Y, removed), 1.50 | 22.46 fC (Y, removed), 1.04 |
 | sg13g2_inv_1 | 26.57 fC (Y, removed), 1.23 | 18.48 fC (Y, removed), 0.86 |
 | sg13g2_buf_2 | 25.35 fC (net1, removed), 1.17 | 18.25 fC (net1, removed), 0.84 |
 | sg13g2_nand2_1 | 23.50 fC (Y, added), 1.09 | 16.46 fC (Y, added), 0.76 |
