@@ -1,10 +1,10 @@
-* HNAND2_X1: Y = !(A&B), two NMOS stacks in parallel
+* HNAND2_X1: Y = !(A&B), two NMOS stacks in parallel with A next to Y in one and B in the other
 .SUBCKT HNAND2_X1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
-MN0 Y A n1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
-MN1 n1 B VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
-MN2 Y A n2 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
-MN3 n2 B VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+MN0 Y A n1 VSS sg13_lv_nmos w=0.57u l=0.13u ng=1 m=1
+MN1 n1 B VSS VSS sg13_lv_nmos w=0.57u l=0.13u ng=1 m=1
+MN2 Y B n2 VSS sg13_lv_nmos w=0.57u l=0.13u ng=1 m=1
+MN3 n2 A VSS VSS sg13_lv_nmos w=0.57u l=0.13u ng=1 m=1
 MP0 Y A VDD VDD sg13_lv_pmos w=1.48u l=0.13u ng=1 m=1
 MP1 Y B VDD VDD sg13_lv_pmos w=1.48u l=0.13u ng=1 m=1
 .ENDS
