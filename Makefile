@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT FLOW_HOME PYTHON_EXE
 
 CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 TAP FILL HNAND2_X1 HNOR2_X1 HAOI21_X1
-BLOCK := tmr_chain
+BLOCK := tmr_xor
 BLOCK_SOURCE := block/$(BLOCK)
 BLOCK_RUN := build/block/$(BLOCK)
 BLOCK_FINAL := $(addprefix $(BLOCK_RUN)/6_final.,odb def gds v)
@@ -87,8 +87,9 @@ $(DATASHEETS) &: $(LIBS) $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds) $(SIDE_
 	$(PYTHON) -m pulse_warden.views.datasheet $(CELLS) $(LIBS:%=--lib %) --out build/datasheets --reports build/reports/cells \
 	    --qcrit build/reports/qcrit.json
 
-build/reports/kit_compare.md: $(LIBS) $(DOC_CODE)
-	$(PYTHON) -m pulse_warden.views.kit_compare --tt $(word 1,$(LIBS)) --ss $(word 2,$(LIBS)) --out $@
+build/reports/kit_compare.md: $(LIBS) $(DOC_CODE) build/reports/qcrit.json
+	$(PYTHON) -m pulse_warden.views.kit_compare --tt $(word 1,$(LIBS)) --ss $(word 2,$(LIBS)) \
+	    --qcrit build/reports/qcrit.json --out $@
 
 update-docs: docs
 	cp build/datasheets/*.md build/datasheets/*.png doc/datasheets/
@@ -141,7 +142,8 @@ $(PLATFORM): scripts/platform.py lef/hlib_site.lef $(CELLS:%=lef/%.lef) $(LIBS) 
 # files are copied into place only once the netlist check passes, so a failed check leaves no block.
 # The flow's own Makefile fails under a parallel make, so it runs with -j1 and its tools take the cores.
 $(BLOCK_FINAL) &: $(PLATFORM) $(wildcard $(addprefix $(BLOCK_SOURCE)/*.,v sdc tcl toml mk)) $(wildcard pulse_warden/block/*.py) $(RULES)
-	$(PYTHON) -m pulse_warden.block.regions $(BLOCK_SOURCE)/$(BLOCK).regions.toml
+	$(PYTHON) -m pulse_warden.block.regions $(BLOCK_SOURCE)/$(BLOCK).regions.toml \
+	    --groups $(BLOCK_SOURCE)/$(BLOCK).groups.toml --list $(BLOCK_SOURCE)/$(BLOCK).list.toml --lef lef
 	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
 	@began=$$(date +%s); \
 	if ! $(MAKE) -j1 -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(BLOCK_SOURCE)/config.mk) \

@@ -12,7 +12,9 @@ separation deck was built. Row 41 is the finding C3 of that review, rows 42 to 4
 the critical charge was measured, and rows 46 to 49 are the findings G1, G3, G4 and G5 of the review
 of that work (G2 is merged into row 43). Rows 50 to 54 come from the review of the decks' cost on a
 routed block, rows 50, 52 and 53 being its findings E1, E4 and E5. Rows 55 to 60 are the findings H1 to H6
-of the review of the rule study. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
+of the review of the rule study, and rows 61 to 63 are the findings D1, D4 and D5 of the review of the
+decks' cost, ring closure, the block check and tmr_xor. Where nothing covers a row yet, its key in
+``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -500,3 +502,43 @@ of the review of the rule study. Where nothing covers a row yet, its key in ``si
        LET of the nodes marked "added". The least figure of hlib, from which the limits derive, is an NMOS
        drain's. No well depth is among the inputs, so no second depth is used.
      - ``tests/test_rule_study.py::test_least_of_hlib_at_ss`` and ``test_written_study``
+   * - 61
+     - With HINV_X4 at the output and no inverter in the tree, tmr_xor would leave out HINV_X1, and signoff's
+       routed check, which needs every row cell in the block, would fail (D1).
+     - serious
+     - Each copy drives its parity to the last voter through an HINV_X1, and the generator stops with a
+       message when its netlist lacks a row cell that ``signoff/hlib.toml`` names.
+     - ``tests/test_block.py::test_generator_stops_on_a_row_cell_it_does_not_use`` and
+       ``test_verilog_instances_are_the_list``; signoff routed on tmr_xor
+   * - 62
+     - The example regions could not hold a copy of tmr_xor: about 90 um of hlib row in an 18 um by 4-row
+       region, 89 % or more against a placement density of 0.65 (D4).
+     - medium
+     - The generator sizes each copy's region from the copy's cell area in the committed LEF at the flow's
+       density (``PLACE_DENSITY = 0.65``, written into ``config.mk`` and the region file), and the region
+       check before placement confirms the size with the spacing and collinear margins.
+     - ``tests/test_block.py::test_regions_hold_their_copies_and_pass_the_limits``;
+       ``tests/test_block_regions.py::test_region_just_big_enough_or_not`` and
+       ``test_missing_lef_or_instance_fails``; the region check of ``make block``
+   * - 63
+     - Characterisation was under-budgeted: 16 of release 1's 44 arcs took 256 s on two cores (D5).
+     - medium
+     - ``.ci/run`` prints each step's time, and the README's build table is measured again on two cores
+       with the new cells. The release-1 budget stays open until release 1's last cell is drawn.
+     - the README's build table; ``plan:budget:release1``
+   * - 64
+     - The characteriser's check that a quiet edge leaves the output where it is starts from a settled
+       state. In HAOI21_X1, an A1 rise with B1 high leaves net2 at 1.2 to 1.37 V, and a B1 fall after it
+       moves Y by 14.9 % of VDD at ss, which no run sees.
+     - minor
+     - None yet; the cell's settled quiet edges stay under 10 % of VDD (8.9 % at most), and the case is open.
+     - ``plan:char:quiet_history``
+   * - 65
+     - With A1 and A2 high, HAOI21_X1 has no path from VDD, so a B1 edge only couples charge into VDD on its
+       rise and draws it back on its fall. signoff's arcs check counts both as energy (1.575 fJ at tt),
+       where the Liberty's signed rise and fall energies sum to almost nothing.
+     - minor
+     - None in the cell: the Liberty keeps the signed energies, and the two arcs items stand in
+       ``signoff/pending`` as a fault of the tool. A second ngspice run stands in.
+     - ``tests/test_characterise.py::test_quiet_energy_of_an_edge_with_no_path_from_vdd``;
+       ``hlib:arcs:HAOI21_X1/tt/energy/B1``

@@ -37,9 +37,9 @@ Inputs
      - Stated by us, the steepest incidence of the heavy-ion tests in SEU Performance of TAG Based Flip
        Flops, Test Procedure and Data, Table 1.
    * - least critical charge of hlib at ss (QCRIT.least)
-     - 21.55 fC (HINV_X1, node Y)
-     - ``doc/reports/qcrit.md``, the least figure over every node and input vector of HINV_X1, HBUF_X2 and
-       HMAJ3_X1 at 1.08 V and 125 C. ``make rule-study`` stops while the table and the report differ, when
+     - 16.50 fC (HNOR2_X1, node Y)
+     - ``doc/reports/qcrit.md``, the least figure over every node and input vector of hlib's six cells with
+       logic at 1.08 V and 125 C. ``make rule-study`` stops while the table and the report differ, when
        the report or a cell is missing, or when a node upsets below the bracket's 0.5 fC. A node that does
        not upset up to 200 fC is left out of a cell's least figure.
 
@@ -51,7 +51,7 @@ within the collection depth at the threshold LET
 
    LET_th = Qc / (LET.q x h).
 
-For HINV_X1 at ss, 0.02155 pC / (0.0108 pC/um x 2 um) = 1.00 MeV cm2/mg. The table gives each cell's least
+For HNOR2_X1 at ss, 0.01650 pC / (0.0108 pC/um x 2 um) = 0.76 MeV cm2/mg. The table gives each cell's least
 node and whether the strike removed charge from a node at 1, which an NMOS drain collects, or added it to a
 node at 0, which a PMOS drain collects.
 
@@ -71,6 +71,15 @@ node at 0, which a PMOS drain collects.
    * - HMAJ3_X1
      - 36.65 fC (xn, removed), 1.70
      - 25.71 fC (X, added), 1.19
+   * - HNAND2_X1
+     - 29.52 fC (Y, added), 1.37
+     - 20.10 fC (Y, added), 0.93
+   * - HNOR2_X1
+     - 22.95 fC (Y, removed), 1.06
+     - 16.50 fC (Y, removed), 0.76
+   * - HAOI21_X1
+     - 23.91 fC (Y, removed), 1.11
+     - 17.14 fC (Y, removed), 0.79
    * - sg13g2_inv_1
      - 26.57 fC (Y, removed), 1.23
      - 18.48 fC (Y, removed), 0.86
@@ -103,12 +112,12 @@ A junction, taken as a point on the surface, collects all the charge that a trac
 of radius h around it. A node upsets when the length of track inside its hemisphere frees Qc. At the design
 LET that length, the critical track, is
 
-   l_c = Qc / (LET.q x LET_design) = 0.02155 / (0.0108 x 37) = 0.0539 um.
+   l_c = Qc / (LET.q x LET_design) = 0.01650 / (0.0108 x 37) = 0.0413 um.
 
 A track square to the die at a distance r from the junction runs inside the hemisphere from the surface down
 to sqrt(h^2 - r^2), so it upsets the node from up to the collection radius
 
-   r_c = sqrt(h^2 - l_c^2) = sqrt(4 - 0.0539^2) = 1.9993 um.
+   r_c = sqrt(h^2 - l_c^2) = sqrt(4 - 0.0413^2) = 1.9996 um.
 
 The model is generous to the strike where it counts: the whole charge within the hemisphere goes to one
 node, and no other junction, well or recombination takes any of it. It leaves out charge that diffuses from
@@ -126,7 +135,7 @@ junctions up to a spacing of
 which is 2 r_c for a track square to the die. A track closer to the die's plane can reach two junctions at any
 spacing, so no spacing guards every angle. CRIT.a guards tracks up to ANGLE.max, 60 degrees:
 
-   CRIT.a derived = 1.9993 x (1 + 2) = 5.9978 um, rounded up to the 5 nm grid: 6.000 um.
+   CRIT.a derived = 1.9996 x (1 + 2) = 5.9987 um, rounded up to the 5 nm grid: 6.000 um.
 
 A least spacing is rounded up, so the rounding never loosens it. This tightens the stated 2.0 um, which took a
 track square to the die through one junction and the other within the depth, and so CRIT.a is now 6.0 um. The
@@ -140,7 +149,7 @@ COL.a: collinear nodes
 A track grazing the die at a distance d from a junction cuts a chord of 2 sqrt(h^2 - d^2) through its
 hemisphere, so it upsets the node from up to
 
-   sqrt(h^2 - (l_c / 2)^2) = 1.9998 um, rounded up to the 5 nm grid: 2.000 um,
+   sqrt(h^2 - (l_c / 2)^2) = 1.9999 um, rounded up to the 5 nm grid: 2.000 um,
 
 and a line that passes within that distance of a junction of each of three copies upsets all three. COL.a asks
 that every straight line pass farther than the limit from the junctions of at least one copy of a triplicated
@@ -184,9 +193,10 @@ The decks and the block were run again under CRIT.a of 6.0 um and COL.a of 2.0 u
 ``make decks``, and CI):
 
 - hlib's cells hold no critical group, so the spacing and collinear decks have nothing to check in them.
-- tmr_chain's copy regions are 42.07 um apart at their closest, and no line passes within 15.12 um of all
+- tmr_xor's copy regions are 15.86 um apart at their closest, and no line passes within 6.64 um of all
   three, so the region check before placement passes. On the routed block the spacing deck finds the closest
-  junctions of two copies 44.95 um apart and the collinear deck a least margin of 18.80 um, with no finding.
+  junctions of two copies 19.32 um apart and the collinear deck a least margin of 8.04 um, with no finding
+  (``make block`` and ``make decks`` of the commit that brought tmr_xor).
 - The test layouts of the spacing and collinear decks follow the table: SPACE_INSIDE and SPACE_OUTSIDE lie one
   grid step either side of CRIT.a, COL_INSIDE and COL_OUTSIDE either side of COL.a, and the fault critical_pair
   plants SPACE_INSIDE.
@@ -198,6 +208,6 @@ Sensitivity
 -----------
 
 The collection radius approaches h once the design LET is a few times the threshold LET: at a design LET of
-10 MeV cm2/mg CRIT.a is 5.97 um, at 5 it is 5.88 um, and at the threshold LET itself it is 0. COL.a stays
-within 0.01 um of h down to a design LET of about 5. The collection depth and the angle set the limits almost
+10 MeV cm2/mg CRIT.a is 5.98 um, at 5 it is 5.93 um, and at the threshold LET itself it is 0. COL.a stays
+within 0.01 um of h down to a design LET of about 4. The collection depth and the angle set the limits almost
 alone: a deeper collection tightens both in proportion, and ANGLE.max at 45 degrees would give CRIT.a 4.83 um.

@@ -123,3 +123,62 @@ def test_command(capsys, name, code, lines):
 def test_command_bad_file(capsys, name):
     assert regions.main([str(CASES / name)]) == 2
     assert capsys.readouterr().err.startswith("error: ")
+
+
+# SIZE
+REPO = Path(__file__).resolve().parents[1]
+LIST = """design = "t"
+[instances]
+u_a0 = "HINV_X1"
+u_a1 = "HINV_X1"
+u_b0 = "HINV_X1"
+u_b1 = "HINV_X1"
+u_c0 = "HINV_X1"
+u_c1 = "HINV_X1"
+"""
+GROUPS = """[[group]]
+name = "g"
+kind = "triplicated"
+copies = [["u_a0", "u_a1"], ["u_b0", "u_b1"], ["u_c0", "u_c1"]]
+"""
+
+
+def sizing(tmp_path):
+    (tmp_path / "t.list.toml").write_text(LIST)
+    (tmp_path / "t.groups.toml").write_text(GROUPS)
+    return tmp_path / "t.groups.toml", tmp_path / "t.list.toml"
+
+
+def test_copy_area_from_the_lef(tmp_path):
+    groups, listed = sizing(tmp_path)
+    # two HINV_X1 of 1.92 x 5.04 um each
+    assert regions.copy_areas(groups, listed, REPO / "lef") == pytest.approx([2 * 9.6768] * 3)
+
+
+@pytest.mark.parametrize("width, fails", [(29.8, False), (29.7, True)])
+def test_region_just_big_enough_or_not(tmp_path, width, fails):
+    # 19.3536 um2 at a density of 0.65 needs 29.775 um2, so a region 1 um high and 29.8 um wide holds it
+    groups, listed = sizing(tmp_path)
+    areas = regions.copy_areas(groups, listed, REPO / "lef")
+    boxes = {"a": (0, 0, width, 1), "b": (0, 10, 30, 11), "c": (0, 20, 30, 21)}
+    failures = regions.check_size(boxes, areas, 0.65)
+    assert bool(failures) is fails
+    if fails:
+        assert failures == ["region a holds 19.4 um2 of cells, over 0.65 of its 29.7 um2"]
+
+
+def test_missing_lef_or_instance_fails(tmp_path):
+    groups, listed = sizing(tmp_path)
+    with pytest.raises(RegionError, match="no such LEF file"):
+        regions.copy_areas(groups, listed, tmp_path)
+    listed.write_text(LIST.replace('u_c1 = "HINV_X1"\n', ""))
+    with pytest.raises(RegionError, match="no instance u_c1 of group g"):
+        regions.copy_areas(groups, listed, REPO / "lef")
+
+
+@pytest.mark.parametrize("text", ["", "density = 1.5\n", 'density = "0.65"\n'])
+def test_missing_or_wrong_density_fails(tmp_path, text):
+    path = tmp_path / "r.toml"
+    path.write_text(text + '[[group]]\nname = "g"\nregions = { a = [0, 0, 1, 1], b = [5, 0, 6, 1] }\n')
+    with pytest.raises(RegionError, match="density must be a number"):
+        regions.load_density(path)

@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 from pulse_warden.views import characterise, function, liberty, spice, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
+REPO = Path(__file__).resolve().parents[1]
 CELL = "TINV_X1"
 POINT = (1, 1)               # fine indices of the 3 x 3 test grid: 100 ps and 10 fF
 
@@ -243,3 +244,80 @@ def test_filler_with_pins_fails(characterised):
     root, record = characterised
     with pytest.raises(liberty.LibertyError, match="filler"):
         liberty.cell_group(record, function.read(CELL, root), 9.6768, filler=True)
+
+
+# AN AOI21
+AOI21 = "module A (A1, A2, B1, Y);\n input A1, A2, B1;\n output Y;\n assign Y = ~((A1 & A2) | B1);\nendmodule\n"
+
+
+def test_aoi21_arcs_and_side_states():
+    logic = function.parse(AOI21, "A")
+    arcs = {arc.pin: arc for arc in logic.arcs()}
+    assert {arc.sense for arc in arcs.values()} == {"negative_unate"}
+    assert arcs["A1"].states == [{"A2": True, "B1": False}]
+    assert arcs["A2"].states == [{"A1": True, "B1": False}]
+    assert arcs["B1"].states == [{"A1": False, "A2": False}, {"A1": False, "A2": True}, {"A1": True, "A2": False}]
+
+
+@pytest.mark.parametrize("delays", [(30e-12, 45e-12, 40e-12), (45e-12, 40e-12, 30e-12), (40e-12, 30e-12, 45e-12)])
+def test_slowest_of_unequal_side_states_in_any_order(delays):
+    # the three side states of B1, each with its own delay; the slowest is picked wherever it stands
+    from types import SimpleNamespace
+
+    from pulse_warden.views import measure
+
+    states = function.parse(AOI21, "A").arcs()[2].states
+    candidates = [(state, SimpleNamespace(delay=delay)) for state, delay in zip(states, delays)]
+    state, edge = measure.slowest(candidates)
+    assert edge.delay == 45e-12 and state == states[delays.index(45e-12)]
+
+
+# A QUIET EDGE WITH NO PATH FROM VDD
+# With A1 and A2 high, HAOI21_X1's PMOS to VDD are off, so a B1 edge only couples charge into VDD on its
+# rise and draws it back on its fall. The Liberty gives each edge's signed energy, which sum to almost
+# nothing; a second ngspice run of the extracted cell integrates the supply current over both edges.
+QUIET_DECK = """* B1 quiet edges of HAOI21_X1, A1 = A2 = 1
+.lib {models} mos_tt
+.temp 25
+.include "{netlist}"
+xdut a1 a2 b1 y vdd vss HAOI21_X1
+vvdd vdd 0 1.2
+vvss vss 0 0
+va1 a1 0 1.2
+va2 a2 0 1.2
+vb1 b1 0 pwl(0 0 1n 0 1.01n 1.2 3n 1.2 3.01n 0 5n 0)
+cload y 0 1f
+.control
+tran 1p 5n
+meas tran rise integ i(vvdd) from=0.9n to=2.9n
+meas tran fall integ i(vvdd) from=2.9n to=4.9n
+quit
+.endc
+.end
+"""
+
+
+def test_quiet_energy_of_an_edge_with_no_path_from_vdd(tmp_path):
+    import subprocess
+
+    from liberty.parser import parse_liberty
+
+    netlist = REPO / "build" / "extracted" / "HAOI21_X1.spice"
+    (tmp_path / "b1.sp").write_text(QUIET_DECK.format(models=spice.pdk_root() / "libs.tech" / "ngspice" / "models" /
+                                                      "cornerMOSlv.lib", netlist=netlist))
+    (tmp_path / ".spiceinit").write_text(spice.spiceinit())
+    out = subprocess.run(["ngspice", "-b", "b1.sp"], cwd=tmp_path, capture_output=True, text=True, check=True).stdout
+    charges = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", out, re.M)[1]) for name in ("rise", "fall")}
+    # the charge moves both ways, about 0.65 fC each, and its sum is under 1 % of either
+    assert charges["rise"] > 0.3e-15 and charges["fall"] < -0.3e-15
+    net = -(charges["rise"] + charges["fall"]) * 1.2
+    assert abs(net) < 0.01 * abs(charges["rise"]) * 1.2
+
+    library = parse_liberty((REPO / "lib" / "hlib_tt_1p20V_25C.lib").read_text())
+    cell, = [group for group in library.get_groups("cell") if group.args[0].strip('"') == "HAOI21_X1"]
+    pin, = [group for group in cell.get_groups("pin") if group.args[0].strip('"') == "B1"]
+    power, = [group for group in pin.get_groups("internal_power") if group.get("when")]
+    rise = [float(value) for value in str(power.get_groups("rise_power")[0].get_array("values")[0][0]).split()]
+    fall = [float(value) for value in str(power.get_groups("fall_power")[0].get_array("values")[0][0]).split()]
+    # pJ in the Liberty: the first point's rise and fall come to less than 0.05 fJ together, as ngspice's do
+    assert abs(rise[0] + fall[0]) * 1e-12 < 0.05e-15

@@ -9,12 +9,15 @@ from pulse_warden.views import kit_compare, libtables
 REPO = Path(__file__).resolve().parents[1]
 LIBERTY = Path(__file__).resolve().parent / "cases" / "liberty"
 TT, SS = LIBERTY / "small_tt.lib", LIBERTY / "small_ss.lib"
+SMALL = ["HINV_X1", "HBUF_X2"]             # the cells of the small test Liberty
+QCRIT = Path(__file__).resolve().parent / "fixtures" / "qcrit_least.json"
 
 
 @pytest.fixture(scope="module")
 def report(tmp_path_factory):
     out = tmp_path_factory.mktemp("kit") / "kit_compare.md"
-    assert kit_compare.main(["--tt", str(TT), "--ss", str(SS), "--out", str(out)]) == 0
+    assert kit_compare.main(["--tt", str(TT), "--ss", str(SS), "--out", str(out), "--cells", *SMALL,
+                             "--qcrit", str(QCRIT)]) == 0
     return out.read_text(encoding="utf-8")
 
 
@@ -56,10 +59,12 @@ def test_report_from_lib_names_the_make_run(tmp_path, monkeypatch):
     shutil.copy(TT, tmp_path / "lib" / "hlib_tt_1p20V_25C.lib")
     shutil.copy(SS, tmp_path / "lib" / "hlib_ss_1p08V_125C.lib")
     monkeypatch.chdir(tmp_path)
-    out = kit_compare.compare("lib/hlib_tt_1p20V_25C.lib", "lib/hlib_ss_1p08V_125C.lib", "doc/reports/kit_compare.md")
+    out = kit_compare.compare("lib/hlib_tt_1p20V_25C.lib", "lib/hlib_ss_1p08V_125C.lib", "doc/reports/kit_compare.md",
+                              cells=SMALL)
     text = out.read_text(encoding="utf-8")
-    assert ("`python -m pulse_warden.views.kit_compare --tt lib/hlib_tt_1p20V_25C.lib --ss lib/hlib_ss_1p08V_125C.lib` "
-            "from the Liberty files committed in lib/, made by `make lib`") in text
+    assert ("`python -m pulse_warden.views.kit_compare --tt lib/hlib_tt_1p20V_25C.lib --ss lib/hlib_ss_1p08V_125C.lib "
+            "--cells HINV_X1 HBUF_X2` from the Liberty files committed in lib/, made by `make lib`") in text
+    assert "No critical-charge study was given to this run" in text
 
 
 def test_report_from_the_committed_liberty(tmp_path, monkeypatch):
@@ -95,7 +100,7 @@ def test_broken_input_fails_and_writes_nothing(tmp_path, capsys, case, words):
           "unit": lambda: broken(tmp_path, 'leakage_power_unit : "1pW"', 'leakage_power_unit : "1pJ"'),
           "corner": lambda: SS}[case]()
     out = tmp_path / "report" / "kit_compare.md"
-    assert kit_compare.main(["--tt", str(tt), "--ss", str(SS), "--out", str(out)]) == 1
+    assert kit_compare.main(["--tt", str(tt), "--ss", str(SS), "--out", str(out), "--cells", *SMALL]) == 1
     error = capsys.readouterr().err
     assert error.startswith("error: ") and words in error
     assert not out.parent.exists()
@@ -104,6 +109,53 @@ def test_broken_input_fails_and_writes_nothing(tmp_path, capsys, case, words):
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit"))
     out = tmp_path / "kit_compare.md"
-    assert kit_compare.main(["--tt", str(TT), "--ss", str(SS), "--out", str(out)]) == 1
+    assert kit_compare.main(["--tt", str(TT), "--ss", str(SS), "--out", str(out), "--cells", *SMALL]) == 1
     assert "sg13g2_stdcell_typ_1p20V_25C.lib: no such Liberty file in the kit" in capsys.readouterr().err
     assert not out.exists()
+
+
+# ENERGY AND CRITICAL CHARGE
+def test_report_holds_energy_and_critical_charge(report):
+    # the fixture gives HINV_X1 at tt an upset at 31.48 fC and none at 31.30 fC, against 26.57 fC
+    for line in ("| Least critical charge (fC) | tt | 31.48 | 26.57 | 1.18 |",
+                 "| Least critical charge (fC) | ss | 21.55 | 18.48 | 1.16 |"):
+        assert line in report
+    assert report.count("| Internal energy (fJ) |") == 4
+
+
+def test_a_cell_without_a_kit_counterpart_or_a_study_record_fails(tmp_path, capsys):
+    out = tmp_path / "kit_compare.md"
+    assert kit_compare.main(["--tt", str(TT), "--ss", str(SS), "--out", str(out), "--cells", "HMAJ3_X1"]) == 1
+    assert "HMAJ3_X1 has no kit counterpart" in capsys.readouterr().err
+    study = tmp_path / "qcrit_least.json"
+    study.write_text(QCRIT.read_text().replace('"sg13g2_buf_2"', '"sg13g2_buf_4"'))
+    assert kit_compare.main(["--tt", str(TT), "--ss", str(SS), "--out", str(out), "--cells", *SMALL,
+                             "--qcrit", str(study)]) == 1
+    assert "no record of sg13g2_buf_2 at tt" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_the_worst_side_state_gives_the_energy():
+    # the greatest energy over an arc's internal_power groups is taken, whatever their order
+    from types import SimpleNamespace
+
+    class Power:
+        def __init__(self, rise, fall):
+            self.values = {"rise_power": rise, "fall_power": fall}
+
+        def has(self, key):
+            return key == "related_pin"
+
+        def text(self, key):
+            return "A"
+
+        def table(self, kind, quantity):
+            return SimpleNamespace(at=lambda slew, load: self.values[kind])
+
+    for order in ((Power(1e-15, 3e-15), Power(2e-15, 4e-15)), (Power(2e-15, 4e-15), Power(1e-15, 3e-15))):
+        timing = SimpleNamespace(table=lambda kind, quantity: SimpleNamespace(at=lambda slew, load: 1e-11))
+        output = SimpleNamespace(direction="output", name="Y", timings=lambda related: [timing],
+                                 internal_power=lambda: list(order))
+        cell = SimpleNamespace(pins=lambda: [output], number=lambda key: 1.0, leakage=lambda: 1e-12,
+                               fail=lambda message: pytest.fail(message))
+        assert kit_compare.figures(cell, "A")["energy"] == pytest.approx(3e-15)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import rules, tomlfile
+from .. import rules, sidefile, tomlfile
+from ..layout import lef
 
 STEPS = 16384            # coarse directions over half a turn
 ROUNDS = 40              # bisections of the intervals near the least margin
@@ -205,12 +206,61 @@ def report(result, name="regions", file=None):
     print(summary(result, name), file=file or sys.stdout)
 
 
+# SIZE
+def copy_areas(groups_path, list_path, lef_folder):
+    """Cell area in um2 of each copy's instances over every group, in the order of the copies."""
+    listed = sidefile.read_list(groups_path)
+    document = tomlfile.read(list_path, RegionError, "list of the block")
+    cells = document.get("instances")
+    if not isinstance(cells, dict):
+        raise RegionError(f"{list_path}: no [instances] table")
+    sizes, areas = {}, None
+    for name, (_, copies) in listed.items():
+        areas = areas or [0.0] * len(copies)
+        if len(copies) != len(areas):
+            raise RegionError(f"{groups_path}: group {name} has {len(copies)} copies, another {len(areas)}")
+        for index, copy in enumerate(copies):
+            for instance in copy:
+                if instance not in cells:
+                    raise RegionError(f"{list_path}: no instance {instance} of group {name}")
+                cell = cells[instance]
+                if cell not in sizes:
+                    try:
+                        width, height = lef.read_macro(Path(lef_folder) / f"{cell}.lef", cell)[0]
+                    except lef.LefError as error:
+                        raise RegionError(str(error)) from None
+                    sizes[cell] = width * height
+                areas[index] += sizes[cell]
+    return areas
+
+
+def check_size(boxes, areas, density):
+    """Failures of regions too small to hold their copy's cells at the placement density."""
+    failures = []
+    if len(boxes) != len(areas):
+        return [f"{len(boxes)} regions for {len(areas)} copies"]
+    for (name, (x1, y1, x2, y2)), area in zip(boxes.items(), areas):
+        room = (x2 - x1) * (y2 - y1) * density
+        if area > room:
+            failures.append(f"region {name} holds {area:.1f} um2 of cells, over {density:g} of its "
+                            f"{(x2 - x1) * (y2 - y1):.1f} um2")
+    return failures
+
+
 # GROUP FILE
+def load_density(path):
+    document = tomlfile.read(Path(path), RegionError, "region file")
+    density = document.get("density")
+    if not number(density) or not 0 < density <= 1:
+        raise RegionError(f"{path}: density must be a number in (0, 1], not {density!r}")
+    return float(density)
+
+
 def load(path):
     path = Path(path)
     document = tomlfile.read(path, RegionError, "region file")
 
-    extra = sorted(set(document) - {"group"})
+    extra = sorted(set(document) - {"group", "density"})
     if extra:
         raise RegionError(f"{path}: unknown key {extra[0]!r}")
     groups = document.get("group")
@@ -235,14 +285,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pulse_warden.block.regions",
                                      description="Check the placement regions of critical groups for spacing and collinearity")
     parser.add_argument("file", help="TOML file of [[group]] tables with name and regions")
+    parser.add_argument("--groups", help="the generator's list of groups, to size the regions")
+    parser.add_argument("--list", help="the block's list of instances and their cells")
+    parser.add_argument("--lef", help="folder of the cells' LEF")
     args = parser.parse_args(argv)
+    sizing = (args.groups, args.list, args.lef)
+    if any(sizing) and not all(sizing):
+        parser.error("--groups, --list and --lef go together")
     try:
-        results = [(name, check(boxes)) for name, boxes in load(args.file)]
-    except (RegionError, rules.RuleTableError) as error:
+        loaded = load(args.file)
+        results = [(name, check(boxes)) for name, boxes in loaded]
+        if all(sizing):
+            areas = copy_areas(args.groups, args.list, args.lef)
+            density = load_density(args.file)
+            for (name, boxes), (_, result) in zip(loaded, results):
+                result.failures += check_size(boxes, areas, density)
+    except (RegionError, rules.RuleTableError, sidefile.SideFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for name, result in results:
         report(result, name)
+    if all(sizing):
+        print(f"sizes: each copy holds {areas[0]:.1f} um2 of cells, at most {density:g} of its region")
     return 0 if all(result.passed for _, result in results) else 1
 
 

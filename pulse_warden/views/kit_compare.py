@@ -1,14 +1,18 @@
 """Area, delay and leakage of hlib cells against the kit's cells of the same function."""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
+from ..see import study as see_study
 from . import libtables as lt
 
-PAIRS = (("HINV_X1", "sg13g2_inv_1"), ("HBUF_X2", "sg13g2_buf_2"))
-RELATED = "A"
+# hlib cell, the kit's cell of the same function and drive, and the input of the compared arc
+PAIRS = (("HINV_X1", "sg13g2_inv_1", "A"), ("HBUF_X2", "sg13g2_buf_2", "A"),
+         ("HNAND2_X1", "sg13g2_nand2_1", "A"), ("HNOR2_X1", "sg13g2_nor2_1", "A"),
+         ("HAOI21_X1", "sg13g2_a21oi_1", "A1"))
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 KIT_CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 ERRORS = (ValueError, OSError)
@@ -46,18 +50,48 @@ def corner(library):
     return library.top.number("nom_voltage", "voltage"), library.top.number("nom_temperature")
 
 
-def figures(cell):
-    """Area, delays of the arc from A and leakage of a cell with one output."""
+def figures(cell, related):
+    """Area, delays, internal energy of the arc from related and leakage of a cell with one output.
+
+    The energy is the mean of the rise and fall energy, and where the Liberty gives the arc's energy
+    for several side states (`when`), the greatest of them.
+    """
     outputs = [pin for pin in cell.pins() if pin.direction == "output"]
     if len(outputs) != 1:
         cell.fail(f"has {len(outputs)} outputs, where the comparison needs exactly one")
-    timings = outputs[0].timings(RELATED)
+    timings = outputs[0].timings(related)
     if len(timings) != 1:
-        cell.fail(f"has {len(timings)} timing groups from {RELATED} to {outputs[0].name}, needs exactly one")
+        cell.fail(f"has {len(timings)} timing groups from {related} to {outputs[0].name}, needs exactly one")
     rise = timings[0].table("cell_rise", "time").at(lt.SLEW, lt.LOAD)
     fall = timings[0].table("cell_fall", "time").at(lt.SLEW, lt.LOAD)
+    powers = [power for power in outputs[0].internal_power()
+              if power.has("related_pin") and related in power.text("related_pin").split()]
+    if not powers:
+        cell.fail(f"has no internal_power group from {related} to {outputs[0].name}")
+    energy = max((power.table("rise_power", "energy").at(lt.SLEW, lt.LOAD)
+                  + power.table("fall_power", "energy").at(lt.SLEW, lt.LOAD)) / 2 for power in powers)
     return {"output": outputs[0].name, "area": cell.number("area"), "rise": rise, "fall": fall,
-            "worse": lt.worse(rise, fall), "leakage": cell.leakage()}
+            "worse": lt.worse(rise, fall), "leakage": cell.leakage(), "energy": energy}
+
+
+def least_charges(path, names):
+    """{corner: {cell: least record}} of the critical-charge study of make qcrit."""
+    try:
+        made = json.loads(Path(path).read_text())
+        corners = {key: see_study.summary(corner["records"]) for key, corner in made["corners"].items()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CompareError(f"{path}: unreadable critical-charge study ({error})") from None
+    for key in KIT_CORNERS:
+        if key not in corners:
+            raise CompareError(f"{path}: no {key} corner")
+        missing = [name for name in names if name not in corners[key]]
+        if missing:
+            raise CompareError(f"{path}: no record of {', '.join(missing)} at {key}")
+    return corners
+
+
+def femto(value):
+    return lt.significant(value * 1e15)
 
 
 def pico(value):
@@ -70,19 +104,24 @@ def ratio(hlib, kit, what, corner_name):
     return f"{hlib / kit:.2f}"
 
 
-def compare(tt, ss, out, pdk_root=None):
-    """Writes the report to out once every figure has been read."""
+def compare(tt, ss, out, pdk_root=None, qcrit=None, cells=None):
+    """Writes the report to out once every figure has been read; cells limits it to some hlib cells."""
+    pairs = PAIRS if cells is None else [pair for pair in PAIRS if pair[0] in cells]
+    unknown = sorted(set(cells or ()) - {pair[0] for pair in PAIRS})
+    if unknown:
+        raise CompareError(f"{', '.join(unknown)} has no kit counterpart to compare with")
     hlib_paths = {"tt": Path(tt), "ss": Path(ss)}
     for path in hlib_paths.values():
         if not path.is_file():
             raise CompareError(f"{path}: no such Liberty file")
-    hlib_cells = [name for name, _ in PAIRS]
+    hlib_cells = [name for name, _, _ in pairs]
     hlib = {key: lt.load(path, cells=hlib_cells) for key, path in hlib_paths.items()}
     for library in hlib.values():
         for name in hlib_cells:
             library.cell(name)
     paths = kit_paths(pdk_root)
-    kit = {key: lt.load(path, cells=[name for _, name in PAIRS]) for key, path in paths.items()}
+    kit = {key: lt.load(path, cells=[name for _, name, _ in pairs]) for key, path in paths.items()}
+    charges = None if qcrit is None else least_charges(qcrit, [name for pair in pairs for name in pair[:2]])
 
     # CORNERS
     cwd = Path.cwd()
@@ -104,8 +143,9 @@ def compare(tt, ss, out, pdk_root=None):
 
     # FIGURES
     sections = []
-    for hlib_name, kit_name in PAIRS:
-        values = {key: (figures(hlib[key].cell(hlib_name)), figures(kit[key].cell(kit_name))) for key in KIT_CORNERS}
+    for hlib_name, kit_name, related in pairs:
+        values = {key: (figures(hlib[key].cell(hlib_name), related), figures(kit[key].cell(kit_name), related))
+                  for key in KIT_CORNERS}
         rows = []
         for key, (ours, theirs) in values.items():
             rows.append(["Area (um²)", key, f"{ours['area']:g}", f"{theirs['area']:g}",
@@ -114,18 +154,27 @@ def compare(tt, ss, out, pdk_root=None):
             rows.append(["Worse delay (ps)", key, *(f"{pico(side['worse'][0])} ({side['worse'][1]})"
                                                     for side in (ours, theirs)),
                          ratio(ours["worse"][0], theirs["worse"][0], f"delay of {kit_name}", key)])
-        for edge in ("rise", "fall", "leakage"):
+        for edge in ("rise", "fall", "leakage", "energy"):
             for key, (ours, theirs) in values.items():
-                label = "Leakage (pW)" if edge == "leakage" else f"{edge.capitalize()} delay (ps)"
-                rows.append([label, key, pico(ours[edge]), pico(theirs[edge]),
+                label = {"leakage": "Leakage (pW)", "energy": "Internal energy (fJ)"}.get(
+                    edge, f"{edge.capitalize()} delay (ps)")
+                shown = femto if edge == "energy" else pico
+                rows.append([label, key, shown(ours[edge]), shown(theirs[edge]),
                              ratio(ours[edge], theirs[edge], f"{edge} of {kit_name}", key)])
+        if charges is not None:
+            for key in KIT_CORNERS:
+                ours, theirs = charges[key][hlib_name], charges[key][kit_name]
+                value, bound = see_study.margin(ours, theirs)
+                shown = "none" if value is None else f"{'at least ' if bound else ''}{1 + value / 100:.2f}"
+                rows.append(["Least critical charge (fC)", key, see_study.figure_text(ours).replace(" fC", ""),
+                             see_study.figure_text(theirs).replace(" fC", ""), shown])
 
         ours, theirs = values["tt"]
         if ours["output"] == theirs["output"]:
-            arc = f"The arc is {RELATED} to {ours['output']} in both cells."
+            arc = f"The arc is {related} to {ours['output']} in both cells."
         else:
-            arc = (f"The arc is {RELATED} to {ours['output']} in {hlib_name} "
-                   f"and {RELATED} to {theirs['output']} in {kit_name}.")
+            arc = (f"The arc is {related} to {ours['output']} in {hlib_name} "
+                   f"and {related} to {theirs['output']} in {kit_name}.")
         sections += [f"## {hlib_name} against {kit_name}", "", arc, "",
                      f"| Figure | Corner | {hlib_name} | {kit_name} | Ratio |",
                      "| --- | --- | ---: | ---: | ---: |"]
@@ -136,6 +185,10 @@ def compare(tt, ss, out, pdk_root=None):
     shown = {key: lt.shown(path, cwd) for key, path in hlib_paths.items()}
     sources = [shown["tt"], shown["ss"]] + [lt.shown(path, cwd) for path in paths.values()]
     command = f"python -m pulse_warden.views.kit_compare --tt {shown['tt']} --ss {shown['ss']}"
+    if qcrit is not None:
+        command += f" --qcrit {lt.shown(Path(qcrit), cwd)}"
+    if cells is not None:
+        command += f" --cells {' '.join(cells)}"
     if all(Path(text).parts[0] == "lib" for text in shown.values()):
         run = "the Liberty files committed in lib/, made by `make lib`"
     else:
@@ -158,7 +211,15 @@ def compare(tt, ss, out, pdk_root=None):
               f"{lt.LOAD * 1e15:g} fF, interpolated bilinearly in its table as a static timing tool does. "
               "The worse delay is the greater of rise and fall. Area is the Liberty `area`, and leakage the "
               f"`cell_leakage_power`, converted from each library's leakage_power_unit ({units}). "
-              "A ratio is hlib over kit.", ""]
+              "The internal energy is the mean of the arc's rise_power and fall_power at the same point, the "
+              "greatest over its side states where the Liberty gives several. A ratio is hlib over kit."]
+    if charges is not None:
+        lines += ["The least critical charge over every node and input vector comes from the study of `make qcrit` "
+                  f"(`{lt.shown(Path(qcrit), cwd)}`), and its ratio sets hlib's greatest charge seen not to upset "
+                  "against the kit cell's least charge seen to upset, so it is a lower bound."]
+    else:
+        lines += ["No critical-charge study was given to this run, so the report has no critical charge."]
+    lines.append("")
     if notes:
         lines += notes + [""]
     lines += sections
@@ -180,9 +241,11 @@ def main(argv=None):
     parser.add_argument("--tt", required=True, help="hlib Liberty at 1.2 V and 25 °C")
     parser.add_argument("--ss", required=True, help="hlib Liberty at 1.08 V and 125 °C")
     parser.add_argument("--out", default="doc/reports/kit_compare.md")
+    parser.add_argument("--qcrit", help="the critical-charge study of make qcrit (build/reports/qcrit.json)")
+    parser.add_argument("--cells", nargs="+", help="hlib cells to compare (default: every pair)")
     args = parser.parse_args(argv)
     try:
-        print(compare(args.tt, args.ss, args.out))
+        print(compare(args.tt, args.ss, args.out, qcrit=args.qcrit, cells=args.cells))
     except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

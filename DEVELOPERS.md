@@ -37,7 +37,7 @@ The strike's sense is the ngspice parameter `sense`, never `sgn`, which ngspice 
 
 ## The routed block
 
-Change tmr_chain in `block/tmr_chain/generate.py` and run it, which rewrites every other file of the folder. Commit them together, because `tests/test_block.py` holds the committed files equal to the generator's. The flow's own files land in `build/block/tmr_chain/` (`logs/`, `reports/` and `results/` under `ihp-sg13g2/tmr_chain/base/`, and the whole output in `flow.log`), and `make block` removes that folder before each run, so a stale step is never reused.
+Change tmr_xor in `block/tmr_xor/generate.py` and run it, which rewrites every other file of the folder. Commit them together, because `tests/test_block.py` holds the committed files equal to the generator's. The flow's own files land in `build/block/tmr_xor/` (`logs/`, `reports/` and `results/` under `ihp-sg13g2/tmr_xor/base/`, and the whole output in `flow.log`), and `make block` removes that folder before each run, so a stale step is never reused.
 
 A flow setting that could touch the netlist belongs in the generator's `config.mk`, and a platform setting in `scripts/platform.py`. After any change to either, `make block` must still end with the net-list check's line "matches the generator's list". When it reports a difference, find the step in the flow log that made it, and keep the netlist as written rather than widening the list.
 

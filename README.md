@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first five cells with their LEF, Liberty, timed Verilog and datasheets, the rule table with its study, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_chain, a triplicated block that routes the first five cells through OpenROAD-flow-scripts. The later cells are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first eight cells with their LEF, Liberty, timed Verilog and datasheets, the rule table with its study, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_xor, a triplicated block that routes every row cell through OpenROAD-flow-scripts. The later cells are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -31,12 +31,23 @@ GatPoly cannot cross a ring, because poly over tap Activ would be a gate. Each t
 | HINV_X1 | Y = !A | NMOS 0.80, PMOS 1.48 | 4 | 9.68 |
 | HBUF_X2 | X = A | first stage 0.80 / 1.48, output two fingers of 0.80 / 1.48 | 7 | 16.93 |
 | HMAJ3_X1 | X = A&B \| B&C \| A&C | two copies of three series pairs of 0.52 / 1.14, output inverter of two fingers of 0.52 / 1.14 | 18 | 43.55 |
+| HNAND2_X1 | Y = !(A&B) | two series NMOS stacks of 0.57 in parallel, A next to Y in one and B in the other, PMOS A and B of 1.48 | 7 | 16.93 |
+| HNOR2_X1 | Y = !(A\|B) | NMOS A and B of 0.80, series PMOS of 1.48 | 5 | 12.10 |
+| HAOI21_X1 | Y = !(A1&A2 \| B1) | NMOS 0.57 (B1, and two A1 and A2 stacks in opposite order), PMOS A1 and A2 of 1.48 and B1 of two fingers of 0.80 | 9 | 21.77 |
 | TAP | solid ptap1 and ntap1, each with a column of contacts to its rail | none | 2 | 4.84 |
 | FILL | solid uncontacted tap Activ | none | 1 | 2.42 |
 
 HINV_X1 and HBUF_X2 are at least as wide as sg13g2_inv_1 (0.74 / 1.12 um) and the output stage of sg13g2_buf_2 (two fingers of 0.74 / 1.12 um). Their PMOS fill the band's 1.48 um, because a strike that pulls their output down against the PMOS is their weaker sense, and the wider PMOS costs no site. It lifts HINV_X1's least critical charge from 27.04 to 31.48 fC at tt and HBUF_X2's from 28.50 to 33.18 fC (`doc/reports/qcrit.md`). The areas are those that signoff's lvs check reports.
 
 HMAJ3_X1 votes three copies of a net, so a strike on any of its nodes must take at least the charge that upsets HINV_X1. Its inner node xn is pulled down through two copies of the series pairs of A and B, B and C, and C and A, and pulled up through the same pairs of PMOS, so every input vector holds xn through at least two stacks of two. A two-finger inverter drives X. Each NMOS column of xn rises through the channel to a Metal1 track under the PMOS and so forms a wall across it. The NMOS gates of B hang from a GatPoly bar under the NMOS row, A runs along the channel in a GatPoly jumper, and C passes the middle wall in the bar of its two NMOS gates there. A gate contact next to a wall has Metal1 0.16 um wide and sits 0.34 um from it. The A, B and C pins lie at least 1.18 um apart.
+
+HNAND2_X1, HNOR2_X1 and HAOI21_X1 must hold more charge than their kit counterparts (sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1) at tt and ss. Every device starts at the band's limits, 0.80 um of NMOS and 1.48 um of PMOS, and a finger or a second stack is added where the weakest node and vector of the extracted cell needed one. Two limits of the characteriser also shaped them: an input edge that leaves the output where it is may move it by no more than 10 % of VDD, and a wide inner node or a wide device next to the output breaks that.
+
+- sg13g2_nand2_1 is weakest with its output low, held by its NMOS stack, and one stack of 0.80 um came to about 6 % over it on a hand-written netlist, so HNAND2_X1 puts two stacks in parallel. With A next to Y in both, an edge on A with B low shared Y with both inner nodes and moved it by 10.3 % of VDD at tt, so each stack puts a different input next to Y. The two A gates then meet in a GatPoly bar under the NMOS row, which raises the NMOS and leaves them 0.57 um wide.
+- HNOR2_X1 at the band's limits beats sg13g2_nor2_1 by about 14 %, and a second PMOS finger would have cost two more sites.
+- HAOI21_X1's output high is held through one A PMOS and B1. A first draft with B1 of two 1.48 um fingers coupled a quiet B1 edge into Y by 15.7 % of VDD at ss, so B1 has two fingers of 0.80 um, and the NMOS are two A1 and A2 stacks in opposite order beside B1, at 0.57 um for the bar under the row that joins the A1 gates.
+
+The figures are in `doc/reports/qcrit.md` and the datasheets, and the cells' area, delay, energy and critical charge against the kit's in `doc/reports/kit_compare.md`.
 
 Each cell folder holds its sources.
 
@@ -80,7 +91,7 @@ Every failure stops the run with a message that names the cell, pin, corner and 
 
 The Verilog views are the functional models with a specify block from the tt Liberty. Each path delay is the middle entry of its `cell_rise` and `cell_fall` tables, so it lies within the tables' range.
 
-Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file, the deck reports and the critical-charge study of `make qcrit`, whose least node it sets against the kit counterpart's (HINV_X1's for the voter). `doc/reports/kit_compare.md` sets HINV_X1 against sg13g2_inv_1 and HBUF_X2 against sg13g2_buf_2 in area, delay at 50 ps and 10 fF, and leakage, at tt and ss, from the kit's Liberty of each corner. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
+Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file, the deck reports and the critical-charge study of `make qcrit`, whose least node it sets against the kit counterpart's (HINV_X1's for the voter). `doc/reports/kit_compare.md` sets each of HINV_X1, HBUF_X2, HNAND2_X1, HNOR2_X1 and HAOI21_X1 against its kit counterpart in area, delay at 50 ps and 10 fF, internal energy and leakage, at tt and ss, from the kit's Liberty of each corner, and in least critical charge from the study of `make qcrit`. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
 
 In the kit comparison made by `make docs` from the Liberty of the commit that widened their PMOS to 1.48 um, HINV_X1 is 0.89 times sg13g2_inv_1's worse delay at tt and 0.87 times at ss, at 1.78 times its area, and HBUF_X2 is 0.86 times sg13g2_buf_2's at both corners, at 1.87 times its area. The wider PMOS leaks more, so the leakage ratios lie between 1.12 and 1.31.
 
@@ -122,7 +133,7 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 
 `rules/rule_table.toml` holds every limit of the decks once, each with its derivation or its written reason, and `pulse_warden/rules.py` recomputes every derived value from the inputs in the table. The table refuses to load where a value differs from its recomputation on the stated grid, or where a derived limit with a stated one is not the tighter of the two. A derived value looser than the stated one leaves the stated one in force, with its reason.
 
-The rule study (`doc/rules.rst`) derives CRIT.a and COL.a from LET.q, a collection depth of 2 um, a design LET of 37 MeV cm2/mg and the least critical charge of hlib at ss, HINV_X1's 21.55 fC, each a row of the table that the derived rows name. A junction is taken to collect all the charge that a track frees within a hemisphere of the collection depth around it, so a track square to the die at the design LET upsets a node from up to 1.999 um away. A track that leans up to 60 degrees from the die's normal reaches two junctions up to three times that apart, 6.0 um on the 5 nm grid, and a track grazing the die upsets every junction within 2.0 um of its line. Both tighten the stated limits, CRIT.a from 2.0 um and COL.a from 0.5 um. The model has no term for a tap, so TAP.a stays at its stated 1.2 um. `make rule-study` writes the figures that the note uses, the threshold LET of every cell (1.00 MeV cm2/mg for HINV_X1 at ss) and the template's own tap distance (0.795 um for NMOS, 1.135 um for PMOS), to `build/reports/rule_study.md`, and signoff's rebuilt check holds the committed `doc/reports/rule_study.md` equal to it. A missing critical-charge report, a cell missing from it, a node that upsets below Qmin, or a table figure unlike the report's least stops the study.
+The rule study (`doc/rules.rst`) derives CRIT.a and COL.a from LET.q, a collection depth of 2 um, a design LET of 37 MeV cm2/mg and the least critical charge of hlib at ss, HNOR2_X1's 16.50 fC, each a row of the table that the derived rows name. A junction is taken to collect all the charge that a track frees within a hemisphere of the collection depth around it, so a track square to the die at the design LET upsets a node from up to 2.000 um away. A track that leans up to 60 degrees from the die's normal reaches two junctions up to three times that apart, 6.0 um on the 5 nm grid, and a track grazing the die upsets every junction within 2.0 um of its line. Both tighten the stated limits, CRIT.a from 2.0 um and COL.a from 0.5 um. The model has no term for a tap, so TAP.a stays at its stated 1.2 um. `make rule-study` writes the figures that the note uses, the threshold LET of every cell (0.76 MeV cm2/mg for HNOR2_X1 at ss) and the template's own tap distance (0.795 um for NMOS, 1.135 um for PMOS), to `build/reports/rule_study.md`, and signoff's rebuilt check holds the committed `doc/reports/rule_study.md` equal to it. A missing critical-charge report, a cell missing from it, a node that upsets below Qmin, or a table figure unlike the report's least stops the study.
 
 ### The kit's cells
 
@@ -166,6 +177,9 @@ The `qcrit` bench of `signoff/hlib.toml` runs the same searches at each of signo
 | `voter_margin` | HMAJ3_X1's least node over HINV_X1's | at least 0 % | yes |
 | `hinv_over_kit` | HINV_X1's least node over sg13g2_inv_1's | at least 0 % | no (stretch) |
 | `hbuf_over_kit` | HBUF_X2's least node over sg13g2_buf_2's | at least 0 % | no (stretch) |
+| `hnand2_over_kit` | HNAND2_X1's least node over sg13g2_nand2_1's | at least 0 % | no (stretch) |
+| `hnor2_over_kit` | HNOR2_X1's least node over sg13g2_nor2_1's | at least 0 % | no (stretch) |
+| `haoi21_over_kit` | HAOI21_X1's least node over sg13g2_a21oi_1's | at least 0 % | no (stretch) |
 
 HMAJ3_X1 meets the voter row. Its least node is xn at tt, at 36.65 fC against HINV_X1's 31.48 fC (+15.8 %), and its output X at ss, at 25.71 fC against 21.55 fC (+19.2 %) (`doc/reports/qcrit.md`, `make qcrit` of the commit that holds it). The AOI222 of 0.42 / 0.80 um that it replaces upset at 14.37 and 11.37 fC on xn, because its pull-up was three PMOS deep. The redraw costs area and input load and buys speed. From the committed Liberty before and after, at 50 ps input slew and 10 fF load:
 
@@ -181,45 +195,47 @@ The injected charge is checked by integrating the source current in ngspice (10 
 
 ## The routed block
 
-tmr_chain proves that the first five cells place, route and pass the kit's DRC and LVS in a real block. It holds three copies of a four-stage chain, each stage an HINV_X1 driving an HBUF_X2, and one HMAJ3_X1 after each stage votes the three copies and drives all three copies of the next stage. TAP and FILL are placed by the flow.
+tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in a real block. It is the parity of eight inputs in three copies. Each copy buffers the eight inputs through its own HBUF_X2 and builds a tree of seven XOR2 in three levels. Level 1 builds its XOR2 from four HNAND2_X1, levels 2 and 3 from an HNOR2_X1 into the B1 input of an HAOI21_X1 (`!(a&b | !(a|b))`). After level 2 each copy has its own HMAJ3_X1 for each of the two voted nets, which reads all three copies and drives only its own copy, so no single voter feeds all three. Each copy drives its parity through an HINV_X1 to the last HMAJ3_X1, which drives the output port through an HBUF_X2, so `dout` is the inverted parity. TAP and FILL are placed by the flow. The generator stops with a message when its netlist lacks a row cell that `signoff/hlib.toml` names.
 
 | item | value |
 | --- | --- |
-| ports | `din` (input), `dout` (output), VDD and VSS |
-| instances | `u_S_inv_C` and `u_S_buf_C` for stage S = 1 to 4 and copy C = a, b, c; voters `u_S_vote` |
-| nets | `n_S_C` (inverter to buffer) and `x_S_C` (buffer to voter) belong to one copy; `y_S` and `din` are shared |
-| die and core | 141.12 um square die, 100.8 um square core (20 rows, 210 sites) 20.16 um inside it |
-| copy regions | a at x = 30.24 to 48.96 um and c at x = 92.16 to 110.88 um, rows 2 to 4; b at x = 61.44 to 80.16 um, rows 13 to 15; voters between them |
-| group rule | `sep`, hard spacing of SEP.a's distance (1.0 um) on Metal2 to Metal5, on the 24 nets of single copies |
+| ports | `din0` to `din7` (inputs), `dout` (output), VDD and VSS |
+| instances of copy C (a, b, c) | input buffers `u_ibI_C`, level 1 `u_l1xK_nJ_C`, level 2 `u_l2xK_nor_C` and `u_l2xK_aoi_C`, voters `u_v0_C` and `u_v1_C`, level 3 `u_l3x_nor_C` and `u_l3x_aoi_C`, inverter `u_inv_C` |
+| shared instances | the last voter `u_vote` and the output buffer `u_out` |
+| groups | `tree` (the input buffers and levels 1 and 2 of each copy) and `parity` (the voters, level 3 and the inverter of each copy) |
+| voted nets | `l2_0_C` and `l2_1_C`, read by the voters of all three copies |
+| die and core | 165.60 x 136.08 um die, 125.28 x 95.76 um core (19 rows, 261 sites) 20.16 um inside it |
+| copy regions | 67 sites by 6 rows each: a at x = 29.76 to 61.92 um and c at x = 103.68 to 135.84 um, rows 2 to 7; b at x = 66.72 to 98.88 um, rows 11 to 16, above the gap between them; the last voter and the output buffer in the gap under b |
+| group rule | `sep`, hard spacing of SEP.a's distance (1.0 um) on Metal2 to Metal5, on the 99 nets that touch one copy of one group |
 | taps | TAP every 20 um of row (the kit's latch-up distance LU.b), since every hlib cell taps its wells through its own rings |
 
-`block/tmr_chain/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_chain.list.toml`), its list of groups (`tmr_chain.groups.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes. The side file names, for each stage, the instances of each copy between two voters (`u_1_*_a`). The list of groups names the same instances as the generator builds the netlist, and the copy regions and the `sep` rule take their copies from it. The block CDL holds the top and a copy of the CDL of every cell that it uses, so the kit LVS reads one file.
+`block/tmr_xor/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_xor.list.toml`), its list of groups (`tmr_xor.groups.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes, checks both XOR2 forms and the whole block against their truth tables through the cells' Verilog models, and checks that each voter reads all three copies and drives only its own. The side file names, for each group, the instances of each copy by pattern (`u_ib*_a`), and the list of groups names the same instances as the generator builds the netlist. The copy regions and the `sep` rule take their copies from that list. The generator sizes each copy's region from the copy's cell area in the committed LEF at the flow's placement density of 0.65 (written into `config.mk` and the region file), with two sites to spare, and places b above the gap between a and c, never over either, so that no straight line comes near all three. The block CDL holds the top and a copy of the CDL of every cell that it uses, so the kit LVS reads one file.
 
-`scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the five cells), Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
+`scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the eight cells), Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
 
 The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLIST_FILES`, and `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, `SKIP_INCREMENTAL_REPAIR = 1`, `SKIP_CTS_REPAIR_TIMING = 1` and `SKIP_REPAIR_TIE_FANOUT = 1` keep the later steps from adding, removing or resizing cells (hlib has no tie cells yet). The floorplan hook sets dont_touch on every instance and net before the floorplan's timing repair and creates the four placement regions. It joins the supplies first, because `global_connect` skips instances that are already dont_touch. The hook before global routing gives every net of a single copy the `sep` rule.
 
 `make block` runs four steps, and each one stops the build when it fails. A finding of the separation deck does not stop it, because the spec row judges the findings and the markers are wanted.
 
 1. `pulse_warden.block.regions` checks the copy regions before anything is placed. The boxes must stay at least CRIT.a apart, and no straight line may pass within COL.a of all three. The collinear margin is the least, over all lines, of the largest distance from the line to a box. It is found by sampling the line's direction and refining, with a bound on the sampling error, and a result inside that bound fails as undecided.
-2. The flow runs in `build/block/tmr_chain` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
-3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_chain/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. TAP and FILL cells may be added. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
+2. The flow runs in `build/block/tmr_xor` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
+3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_xor/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. TAP and FILL cells may be added. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
 
-4. The separation deck reads the final DEF and writes `build/reports/block/tmr_chain/separation.json` beside the spacing and collinear reports (see below).
+4. The separation deck reads the final DEF and writes `build/reports/block/tmr_xor/separation.json` beside the spacing and collinear reports (see below).
 
-`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inverter output is measured against copy b's buffer as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_chain holds three nodes a stage (`n_S_C`, `x_S_C` and the buffer's inner net), so each deck checks 108 node pairs or triples. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
+`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inner NAND2 nodes are measured against copy b's buffers as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_xor holds 76 nodes in the tree and 35 in the parity stage, so the spacing deck checks 21003 node pairs and the collinear deck 481851 triples, the latter in about six minutes on one core. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
 
-The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din`, `y_S`) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give. On tmr_chain they are 48 (four stages, three pairs of copies, two nets a copy).
+The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din0`, or the voted net `l2_0_a` within the parity group, whose three voters all read it) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give. On tmr_xor they are 2427.
 
-klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, and a stacked via to the net of the via below it. Each pair of nets is measured per layer with KLayout's separation check in projection metrics below 1.0 um. The facing length of each edge pair, the shorter of its two clipped edges, is summed per pair and layer, and a sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs. The markers open over `6_final.gds`. On tmr_chain, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of c3dc9f7).
+klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, and a stacked via to the net of the via below it. Each pair of nets is measured per layer with KLayout's separation check in projection metrics below 1.0 um. The facing length of each edge pair, the shorter of its two clipped edges, is summed per pair and layer, and a sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs. The markers open over `6_final.gds`. On tmr_xor, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of the commit that brought tmr_xor).
 
 The deck stops, and writes no report, on any reader error or warning, on a net or net pair unlike the lists, on a group net without routing, and on two copies' nets that touch. KLayout's reader only warns of a cell or via that its LEF lacks and reads on, and it reads a DEF that stops short of `END DESIGN` without complaint, so the deck catches its output and needs OpenDB's read as well.
 
 ```
-python -m pulse_warden.cli separation build/block/tmr_chain/6_final.def \
+python -m pulse_warden.cli separation build/block/tmr_xor/6_final.def \
     --lef build/platform/hlib/lef/sg13g2_tech.lef --lef build/platform/hlib/lef/hlib.lef \
-    --sidefile block/tmr_chain/tmr_chain.guard.toml --list block/tmr_chain/tmr_chain.list.toml \
-    --groups block/tmr_chain/tmr_chain.groups.toml --gds build/block/tmr_chain/6_final.gds --out build/reports/block/tmr_chain
+    --sidefile block/tmr_xor/tmr_xor.guard.toml --list block/tmr_xor/tmr_xor.list.toml \
+    --groups block/tmr_xor/tmr_xor.groups.toml --gds build/block/tmr_xor/6_final.gds --out build/reports/block/tmr_xor
 ```
 
 signoff's routed check reads the final ODB and GDS named under `[routed]` in `signoff/hlib.toml`. It requires every row cell to be used as now drawn, and runs the kit's DRC and LVS on the block.
@@ -230,9 +246,9 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 
 | check | state |
 | --- | --- |
-| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all five cells, at tt and ss where a corner applies |
+| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all eight cells, at tt and ss where a corner applies, but for two energy items of HAOI21_X1's arcs, which stand open in `signoff/pending` as a fault of the tool: with A1 and A2 high no PMOS joins VDD, and signoff counts the charge that a B1 edge couples into VDD and draws back as energy both ways, where the Liberty's signed rise and fall energies sum to almost nothing, as a second ngspice run finds (`tests/test_characterise.py`) |
 | spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass, and the voter row and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met |
-| routed | pass on tmr_chain: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching 180 devices (`make test` on the commit that redrew HMAJ3_X1) |
+| routed | pass on tmr_xor: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching (`make test` on the commit that brought tmr_xor) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |
 
 The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.
@@ -244,7 +260,7 @@ The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extr
 | tap_distance | `tests/faults/tap_distance.patch`: the test cell FAR_NMOS of `tests/cases/layouts.py`, whose ring hole is 2.6 um high, joins the taps deck with an NMOS 1.205 um from its ring | spec row tap_findings |
 | critical_pair | `tests/faults/critical_pair.patch`: the test cell SPACE_INSIDE of `tests/cases/critical.py`, whose two copies' junctions lie one grid step inside CRIT.a (5.995 um apart), joins the spacing deck | spec row spacing_findings |
 | collinear | `tests/faults/collinear.patch`: the test cell COL_DIAGONAL of `tests/cases/critical.py`, whose three copies' junctions lie on one diagonal, joins the collinear deck | spec row collinear_findings |
-| parallel_nets | `tests/faults/parallel_nets.patch`: the separation deck reads a copy of the final DEF in which x_1_a and x_1_b gain 15 um of Metal4 side by side, 0.4 um apart edge to edge | spec row separation_findings |
+| parallel_nets | `tests/faults/parallel_nets.patch`: the separation deck reads a copy of the final DEF in which l1_0_a and l1_0_b, the first level-1 XOR2 outputs of copies a and b, gain 15 um of Metal4 side by side, 0.4 um apart edge to edge | spec row separation_findings |
 | tap_untied | `tests/faults/tap_untied.patch`: TAP's recipe takes away every contact of its taps, so its ptap1 and ntap1 tie nothing | spec row supply_findings |
 | rail_cut | `tests/faults/rail_cut.patch`: TAP's recipe cuts its VDD rail through beside the tap column, 0.18 um wide from x = 0.61 um, and takes away the rail contact of the far end, which is left on no net | spec row tap_cap |
 
@@ -303,7 +319,7 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
 | `bench-decks` | times the rings and taps decks against the kit's DRC on the kit's cells placed flat, into `build/bench/` (`BENCH_GAP` sets the space between the cells, 5 um by default) |
 | `signoff` | the whole sign-off run |
-| `block` | the platform, the region check, the flow on tmr_chain and the net-list check, into `build/block/tmr_chain/`, and the separation deck |
+| `block` | the platform, the region check, the flow on tmr_xor and the net-list check, into `build/block/tmr_xor/`, and the separation deck |
 | `qcrit` | the critical-charge study at tt and ss on hlib's and the kit's extracted cells, into `build/reports/qcrit.md`, which it prints |
 | `update-qcrit` | copies the study's report over `doc/reports/qcrit.md` |
 | `rule-study` | the rule study's figures (threshold LET of every cell, TAP.a and CRIT.a derived, the template's tap distance), into `build/reports/rule_study.md` |

@@ -14,14 +14,18 @@ HMAJ3_X1's least node is 36.65 fC (xn, inputs A:0 B:1 C:0) against 31.48 fC for 
 | --- | --- | --- | --- | --- | --- |
 | HINV_X1 | 31.48 | sg13g2_inv_1 | 26.57 | 1.18 |  |
 | HBUF_X2 | 33.18 | sg13g2_buf_2 | 25.35 | 1.30 |  |
-| HNAND2_X1 | 32.42 | sg13g2_nand2_1 | 23.50 | 1.37 |  |
-| HNOR2_X1 | not built | sg13g2_nor2_1 | 19.95 | | not built |
-| HAOI21_X1 | not built | sg13g2_a21oi_1 | 19.95 | | not built |
+| HNAND2_X1 | 29.52 | sg13g2_nand2_1 | 23.50 | 1.25 |  |
+| HNOR2_X1 | 22.95 | sg13g2_nor2_1 | 19.95 | 1.14 |  |
+| HAOI21_X1 | 23.91 | sg13g2_a21oi_1 | 19.95 | 1.19 |  |
 
 Every node of hlib at tt, with the input vector of its least figure:
 
 | cell | node | least (fC) | inputs | charge | searches |
 | --- | --- | --- | --- | --- | --- |
+| HAOI21_X1 | Y | 23.91 | A1:0 A2:1 B1:0 | removed | 8 |
+| HAOI21_X1 | net1 | 24.34 | A1:0 A2:1 B1:0 | removed | 8 |
+| HAOI21_X1 | net2 | 32.99 | A1:1 A2:1 B1:0 | added | 8 |
+| HAOI21_X1 | net3 | 24.34 | A1:1 A2:0 B1:0 | removed | 8 |
 | HBUF_X2 | X | 51.77 | A:1 | removed | 2 |
 | HBUF_X2 | net1 | 33.18 | A:0 | removed | 2 |
 | HINV_X1 | Y | 31.48 | A:0 | removed | 2 |
@@ -39,9 +43,11 @@ Every node of hlib at tt, with the input vector of its least figure:
 | HMAJ3_X1 | net_5_12_3_42 | 42.68 | A:1 B:0 C:1 | added | 8 |
 | HMAJ3_X1 | net_6_14_3_42 | 42.68 | A:1 B:0 C:1 | added | 8 |
 | HMAJ3_X1 | xn | 36.65 | A:0 B:1 C:0 | removed | 8 |
-| HNAND2_X1 | Y | 32.42 | A:0 B:1 | removed | 4 |
-| HNAND2_X1 | net_0_98_0_48 | 33.57 | A:1 B:0 | removed | 4 |
-| HNAND2_X1 | net_2_0_48 | 33.57 | A:1 B:0 | removed | 4 |
+| HNAND2_X1 | Y | 29.52 | A:1 B:1 | added | 4 |
+| HNAND2_X1 | n1 | 32.80 | A:1 B:0 | removed | 4 |
+| HNAND2_X1 | n2 | 32.99 | A:0 B:1 | removed | 4 |
+| HNOR2_X1 | Y | 22.95 | A:0 B:0 | removed | 4 |
+| HNOR2_X1 | p1 | 35.60 | A:1 B:0 | added | 4 |
 
 Every node of the kit's cells at tt:
 
@@ -66,14 +72,18 @@ HMAJ3_X1's least node is 25.71 fC (X, inputs A:0 B:0 C:0) against 21.55 fC for H
 | --- | --- | --- | --- | --- | --- |
 | HINV_X1 | 21.55 | sg13g2_inv_1 | 18.48 | 1.16 |  |
 | HBUF_X2 | 23.56 | sg13g2_buf_2 | 18.25 | 1.29 |  |
-| HNAND2_X1 | 22.46 | sg13g2_nand2_1 | 16.46 | 1.36 |  |
-| HNOR2_X1 | not built | sg13g2_nor2_1 | 14.47 | | not built |
-| HAOI21_X1 | not built | sg13g2_a21oi_1 | 14.53 | | not built |
+| HNAND2_X1 | 20.10 | sg13g2_nand2_1 | 16.46 | 1.22 |  |
+| HNOR2_X1 | 16.50 | sg13g2_nor2_1 | 14.47 | 1.14 |  |
+| HAOI21_X1 | 17.14 | sg13g2_a21oi_1 | 14.53 | 1.18 |  |
 
 Every node of hlib at ss, with the input vector of its least figure:
 
 | cell | node | least (fC) | inputs | charge | searches |
 | --- | --- | --- | --- | --- | --- |
+| HAOI21_X1 | Y | 17.14 | A1:0 A2:1 B1:0 | removed | 8 |
+| HAOI21_X1 | net1 | 17.68 | A1:0 A2:1 B1:0 | removed | 8 |
+| HAOI21_X1 | net2 | 23.20 | A1:1 A2:1 B1:0 | added | 8 |
+| HAOI21_X1 | net3 | 17.63 | A1:1 A2:0 B1:0 | removed | 8 |
 | HBUF_X2 | X | 34.67 | A:1 | removed | 2 |
 | HBUF_X2 | net1 | 23.56 | A:0 | removed | 2 |
 | HINV_X1 | Y | 21.55 | A:0 | removed | 2 |
@@ -91,9 +101,11 @@ Every node of hlib at ss, with the input vector of its least figure:
 | HMAJ3_X1 | net_5_12_3_42 | 32.69 | A:1 B:0 C:1 | added | 8 |
 | HMAJ3_X1 | net_6_14_3_42 | 32.69 | A:1 B:0 C:1 | added | 8 |
 | HMAJ3_X1 | xn | 27.36 | A:1 B:1 C:0 | added | 8 |
-| HNAND2_X1 | Y | 22.46 | A:0 B:1 | removed | 4 |
-| HNAND2_X1 | net_0_98_0_48 | 23.39 | A:1 B:0 | removed | 4 |
-| HNAND2_X1 | net_2_0_48 | 23.36 | A:1 B:0 | removed | 4 |
+| HNAND2_X1 | Y | 20.10 | A:1 B:1 | added | 4 |
+| HNAND2_X1 | n1 | 22.97 | A:1 B:0 | removed | 4 |
+| HNAND2_X1 | n2 | 23.04 | A:0 B:1 | removed | 4 |
+| HNOR2_X1 | Y | 16.50 | A:0 B:0 | removed | 4 |
+| HNOR2_X1 | p1 | 24.01 | A:1 B:0 | added | 4 |
 
 Every node of the kit's cells at ss:
 

@@ -12,7 +12,7 @@ The figures of `doc/rules.rst`, from `doc/reports/qcrit.md`, the rule table `rul
 | collection depth (DEPTH.c) | 2 um |
 | design LET (LET.design) | 37 MeV cm2/mg |
 | steepest track guarded by CRIT.a (ANGLE.max) | 60 deg from the normal |
-| least critical charge of hlib at ss (QCRIT.least) | 21.55 fC (HINV_X1, node Y) |
+| least critical charge of hlib at ss (QCRIT.least) | 16.50 fC (HNOR2_X1, node Y) |
 
 ## Threshold LET
 
@@ -23,7 +23,9 @@ Threshold LET = critical charge / (LET.q x 2 um), in MeV cm2/mg.
 | HINV_X1 | 31.48 fC (Y, removed), 1.46 | 21.55 fC (Y, removed), 1.00 |
 | HBUF_X2 | 33.18 fC (net1, removed), 1.54 | 23.56 fC (net1, removed), 1.09 |
 | HMAJ3_X1 | 36.65 fC (xn, removed), 1.70 | 25.71 fC (X, added), 1.19 |
-| HNAND2_X1 | 32.42 fC (Y, removed), 1.50 | 22.46 fC (Y, removed), 1.04 |
+| HNAND2_X1 | 29.52 fC (Y, added), 1.37 | 20.10 fC (Y, added), 0.93 |
+| HNOR2_X1 | 22.95 fC (Y, removed), 1.06 | 16.50 fC (Y, removed), 0.76 |
+| HAOI21_X1 | 23.91 fC (Y, removed), 1.11 | 17.14 fC (Y, removed), 0.79 |
 | sg13g2_inv_1 | 26.57 fC (Y, removed), 1.23 | 18.48 fC (Y, removed), 0.86 |
 | sg13g2_buf_2 | 25.35 fC (net1, removed), 1.17 | 18.25 fC (net1, removed), 0.84 |
 | sg13g2_nand2_1 | 23.50 fC (Y, added), 1.09 | 16.46 fC (Y, added), 0.76 |
@@ -32,12 +34,12 @@ Threshold LET = critical charge / (LET.q x 2 um), in MeV cm2/mg.
 
 ## Derived limits
 
-Critical track at the design LET: 21.55 fC / (LET.q x 37) = 0.0539 um. Collection radius of a track square to the die: sqrt(2^2 - 0.0539^2) = 1.9993 um.
+Critical track at the design LET: 16.50 fC / (LET.q x 37) = 0.0413 um. Collection radius of a track square to the die: sqrt(2^2 - 0.0413^2) = 1.9996 um.
 
 | rule | derived (um) | on the grid | stated (um) | in force (um) |
 | --- | --- | --- | --- | --- |
-| CRIT.a | 5.9978 | 6 | 2 | 6 |
-| COL.a | 1.9998 | 2 | 0.5 | 2 |
+| CRIT.a | 5.9987 | 6 | 2 | 6 |
+| COL.a | 1.9999 | 2 | 0.5 | 2 |
 
 ## The template's own bound on tap distance
 
