@@ -67,7 +67,7 @@ def test_in_line():
 def test_triangle():
     result = regions.check(TRIANGLE)
     assert result.passed
-    assert result.margin > 5 * COL
+    assert result.margin > 5 * COL          # 14.9 um on this fixture
     assert result.margin - result.bound < 1e-3 * 1e-3
 
 

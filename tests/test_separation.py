@@ -286,9 +286,11 @@ def test_side_file_helpers_agree():
 
 # THE BUILT BLOCK
 def test_block_report():
-    """tmr_chain: four stages of three copies, each copy an inverter output and a buffer output."""
-    path = REPO / "build" / "reports" / "block" / "tmr_chain" / "separation.json"
+    """tmr_xor: the net pairs of different copies in each group, as the generator's lists give them."""
+    path = REPO / "build" / "reports" / "block" / "tmr_xor" / "separation.json"
     record = json.loads(path.read_text())
     cell = only(record)
-    assert cell["block"] and cell["checked"] == {"SEP.a": 4 * 3 * 2 * 2}
+    # the tree: 28 signal nets a copy; the parity stage: 5 a copy (v0, v1, l3x_o, par, npar), the voted nets
+    # that reach all three copies left out
+    assert cell["block"] and cell["checked"] == {"SEP.a": 3 * 28 ** 2 + 3 * 5 ** 2}
     assert record["findings"] == []
