@@ -329,21 +329,21 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone of 32abaea on 2026-12-20, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 1137 s). The flow of the flow's gcd example and the kit's DRC ran on other cores of the machine at the same time, so the steps may be slower than on an idle machine. The characterisation took 294 s on two processes, against 127 s in the run of 9c24e66 before HMAJ3_X1 was redrawn with 28 transistors in place of 14, and its time falls nearly in proportion to the cores. The critical-charge study runs 328 searches over the two corners (216 before the redraw), about 8 minutes of one core, and signoff's qcrit bench runs the same searches again at each corner inside the test step. The flow on tmr_chain runs nearly all of its steps on one core and takes about a minute.
+These are the step times that `.ci/run` printed on a clean clone of ad05cae on 2026-12-20, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 1862 s). Helpers' runs shared the machine's other cores at times, so the steps may be slower than on an idle machine. The characterisation of the eight cells took 409 s on two processes. The critical-charge study runs 432 searches over the two corners, and signoff's qcrit bench runs the same searches again at each corner inside the test step. The decks step is mostly the collinear deck on tmr_xor, whose 481851 triples take about six minutes of one core. The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
 
 | step | two cores |
 | --- | --- |
-| setup | 7 s |
-| cells | 3 s |
-| extract | 6 s |
-| characterisation (two corners) | 297 s |
-| views | 5 s |
-| block (platform, region check, flow, net-list check, separation deck) | 53 s |
-| decks (hlib, five kit LVS runs for the cells and one for the block) | 31 s |
-| kit (the decks on 84 kit cells, no LVS) | 10 s |
-| qcrit (the study at tt and ss on hlib's three cells with logic and the kit's five) | 252 s |
+| setup | 8 s |
+| cells | 6 s |
+| extract | 10 s |
+| characterisation (two corners) | 412 s |
+| views | 8 s |
+| block (platform, region check, flow, net-list check, separation deck) | 69 s |
+| decks (hlib, eight kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 409 s |
+| kit (the decks on 84 kit cells, no LVS) | 2 s |
+| qcrit (the study at tt and ss on hlib's six cells with logic and the kit's five) | 304 s |
 | docs | 5 s |
-| test (632 unit tests and the whole signoff run, eight faults) | 467 s |
-| total | 1137 s |
+| test (722 unit tests and the whole signoff run, eight faults) | 629 s |
+| total | 1862 s |
 
-The kit LVS of the routed block, which the decks step prints, took 11.1 s.
+The kit LVS of the routed block, which the decks step prints, took 13.1 s.
