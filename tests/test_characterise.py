@@ -60,6 +60,37 @@ def test_garbled_models_fail(body, message):
         function.parse(f"module T (A, Y);\n {body}\nendmodule\n", "T")
 
 
+def test_constant_outputs_read_as_tie_functions():
+    high = function.parse("module T (HI);\n output HI;\n assign HI = 1'b1;\nendmodule\n", "T")
+    low = function.parse("module T (LO);\n output LO;\n assign LO = 1'b0;\nendmodule\n", "T")
+    assert (high.inputs, high.functions, high.arcs(), list(high.vectors())) == ([], {"HI": "1"}, [], [{}])
+    assert high.value("HI", {}) is True and low.value("LO", {}) is False
+    assert low.functions == {"LO": "0"}
+
+
+def test_constant_of_more_than_one_bit_fails():
+    with pytest.raises(function.FunctionError, match="not read"):
+        function.parse("module T (HI);\n output HI;\n assign HI = 2'b1;\nendmodule\n", "T")
+
+
+# DRIVE
+@pytest.mark.parametrize("cell, strength", [("HINV_X1", 1), ("HBUF_X2", 2), ("HINV_X4", 4)])
+def test_drive_is_read_from_the_name(cell, strength):
+    assert characterise.drive(cell) == strength
+
+
+@pytest.mark.parametrize("cell", ["TIEHI", "HINV_XL", "HINV_X0", "HINV_X4B"])
+def test_name_without_a_drive_fails(cell):
+    with pytest.raises(characterise.CharacteriseError, match="gives no drive"):
+        characterise.drive(cell)
+
+
+def test_load_index_scales_with_the_drive():
+    one, four = characterise.load_grid("HINV_X1", 5), characterise.load_grid("HINV_X4", 5)
+    assert one[0] == pytest.approx(1e-15) and one[-1] == pytest.approx(100e-15)
+    assert four == pytest.approx([4 * load for load in one], rel=1e-3)
+
+
 # GRID
 def test_linear_table_gets_no_extra_point():
     index = [1.0, 2.0, 3.0, 4.0, 5.0]

@@ -32,8 +32,16 @@ def geometric(low, high, count):
 
 
 def drive(cell):
-    found = re.search(r"_X(\d+)$", cell)
-    return int(found.group(1)) if found else 1
+    """The drive strength that a cell's name ends in (HINV_X4: 4); loads and settling scale with it."""
+    found = re.search(r"_X([1-9]\d*)$", cell)
+    if not found:
+        raise CharacteriseError(f"{cell}: the name gives no drive (it must end in _X1, _X2, _X4 and so on)")
+    return int(found.group(1))
+
+
+def load_grid(cell, count=FINE):
+    strength = drive(cell)
+    return geometric(LOADS[0] * strength, LOADS[1] * strength, count)
 
 
 def window(slew, load, strength):
@@ -118,7 +126,7 @@ def run_arcs(job):
         raise measure.MeasureError(f"{job.pin} switches no output")
     strength = drive(job.cell)
     slews = geometric(*SLEWS, job.fine)
-    loads = geometric(LOADS[0] * strength, LOADS[1] * strength, job.fine)
+    loads = load_grid(job.cell, job.fine)
     results = []
     for arc in arcs:
         folder = worker_folder()
@@ -259,6 +267,8 @@ def jobs_of(cells, corners, root, netlists, fine=FINE):
             logic = function.read(cell, root)
             found.append(Job(cell, corner, None, netlist, str(root), fine))
             pins = dict.fromkeys(arc.pin for arc in logic.arcs())
+            if pins:
+                drive(cell)
             found += [Job(cell, corner, pin, netlist, str(root), fine) for pin in pins]
     return found
 

@@ -10,7 +10,7 @@ class FunctionError(ValueError):
     pass
 
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(.))")
+TOKEN = re.compile(r"\s*(?:1'b([01])|([A-Za-z_][A-Za-z0-9_]*)|(.))")
 
 
 @dataclass
@@ -67,8 +67,10 @@ def translate(expression, names, where):
     """Verilog operators to Python ones over the known names."""
     words = []
     for match in TOKEN.finditer(expression):
-        name, symbol = match.groups()
-        if name:
+        constant, name, symbol = match.groups()
+        if constant:
+            words.append(" True " if constant == "1" else " False ")
+        elif name:
             if name not in names:
                 raise FunctionError(f"{where}: '{name}' is not an input of the module")
             words.append(name)
@@ -104,7 +106,7 @@ def parse(text, cell, where="<verilog>"):
         if name not in declared:
             raise FunctionError(f"{where}: assignment to {name}, which is not an output")
         outputs[name] = translate(expression, inputs, f"{where}: assign {name}")
-        functions[name] = re.sub(r"\s+", "", expression).replace("~", "!")
+        functions[name] = re.sub(r"1'b([01])", r"\1", re.sub(r"\s+", "", expression)).replace("~", "!")
     missing = [name for name in declared if name not in outputs]
     if missing:
         raise FunctionError(f"{where}: output {', '.join(missing)} has no assign")
