@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from pulse_warden.views import characterise, function, liberty, spice, verilog
+from pulse_warden.views import characterise, function, liberty, libtables, spice, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
 REPO = Path(__file__).resolve().parents[1]
@@ -352,3 +352,61 @@ def test_quiet_energy_of_an_edge_with_no_path_from_vdd(tmp_path):
     fall = [float(value) for value in str(power.get_groups("fall_power")[0].get_array("values")[0][0]).split()]
     # pJ in the Liberty: the first point's rise and fall come to less than 0.05 fJ together, as ngspice's do
     assert abs(rise[0] + fall[0]) * 1e-12 < 0.05e-15
+
+
+# A TIE CELL
+TIE = "TTIEHI"
+
+
+def characterise_tie(root, netlist):
+    (root / "cells" / TIE).mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / f"{TIE}.v", root / "cells" / TIE)
+    (root / "signoff").mkdir(exist_ok=True)
+    shutil.copy(CASES / "limits.toml", root / spice.LIMITS)
+    (root / "build" / "lef").mkdir(parents=True, exist_ok=True)
+    (root / "build" / "lef" / f"{TIE}.lef").write_text(f"MACRO {TIE}\n  SIZE 1.92 BY 5.04 ;\nEND {TIE}\n")
+    written, = characterise.characterise([TIE], root, root / "build" / "char", str(netlist), processes=1, fine=3)
+    return json.loads(written.read_text())
+
+
+@pytest.fixture(scope="module")
+def tied(tmp_path_factory):
+    root = tmp_path_factory.mktemp("tie")
+    return root, characterise_tie(root, CASES / f"{TIE}.spice")
+
+
+def test_tie_record_has_leakage_and_output_capacitance(tied):
+    root, record = tied
+    assert record["arcs"] == [] and record["quiet"] == {}
+    state, = record["leakage"]
+    assert state["when"] == {} and state["power"] > 0
+    assert 2e-15 < record["outputs"]["HI"] < 10e-15
+
+
+def test_tie_output_capacitance_against_its_wire(tied, tmp_path):
+    """Taking the netlist's 2 fF wire capacitor away must take 2 fF off the figure."""
+    root, record = tied
+    bare = tmp_path / f"{TIE}.spice"
+    bare.write_text((CASES / f"{TIE}.spice").read_text().replace("Cw0 HI VSS 2f\n", ""))
+    without = characterise_tie(tmp_path / "bare", bare)
+    assert record["outputs"]["HI"] - without["outputs"]["HI"] == pytest.approx(2e-15, rel=0.01)
+
+
+def test_tie_liberty_read_back(tied):
+    root, record = tied
+    corner, = spice.corners(root / spice.LIMITS)
+    path = liberty.write([TIE], corner, root)
+    cell = libtables.load(path).cell(TIE)
+    pin, = cell.pins()
+    assert (pin.name, pin.direction, pin.text("function")) == ("HI", "output", "1")
+    assert pin.timings() == [] and pin.internal_power() == [] and not pin.has("max_capacitance")
+    assert pin.number("capacitance", "capacitance") == pytest.approx(record["outputs"]["HI"], rel=1e-5)
+    assert cell.leakage_states() == []
+    assert cell.leakage() == pytest.approx(record["leakage"][0]["power"], rel=1e-5)
+
+
+def test_tie_record_without_output_capacitance_fails(tied):
+    root, record = tied
+    logic = function.read(TIE, root)
+    with pytest.raises(liberty.LibertyError, match="no measured capacitance"):
+        liberty.cell_group({key: value for key, value in record.items() if key != "outputs"}, logic, 9.6768)

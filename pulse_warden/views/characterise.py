@@ -21,6 +21,7 @@ FINE = 9                     # points an axis; the even ones form the 5 x 5 grid
 BEND = (0.02, 1e-12)         # a midpoint joins the grid when interpolation misses it by both
 SETTLE = 40e3                # ohm for a drive of 1; sets the window after each edge
 START = 50e-12               # s, first input edge
+PROBE = 100e6                # Hz, where a tie cell's output capacitance is read
 
 class CharacteriseError(RuntimeError):
     pass
@@ -116,7 +117,27 @@ def run_leakage(job):
         if not math.isfinite(power) or power < 0:
             raise measure.MeasureError(f"leakage of state {index} is {power:g} W")
         states.append({"when": {name: int(value) for name, value in vector.items()}, "power": power})
-    return {"kind": "leakage", "states": states}
+    found = {"kind": "leakage", "states": states}
+    if not logic.inputs and logic.outputs:
+        found["outputs"] = run_outputs(job, logic)
+    return found
+
+
+def run_outputs(job, logic):
+    """Capacitance of each output of a cell without inputs, such as a tie cell, at the level it holds."""
+    levels = {name: logic.value(name, {}) for name in logic.outputs}
+    deck = spice.output_deck(job.cell, job.netlist, job.corner, levels, PROBE)
+    text = spice.run(deck, worker_folder(), "outputs")
+    found = {}
+    for name in logic.outputs:
+        value = re.findall(rf"^cout_{name.lower()}\s*=\s*(\S+)", text, re.M)
+        if len(value) != 1:
+            raise measure.MeasureError(f"ngspice printed no output capacitance of {name}")
+        capacitance = float(value[0])
+        if not math.isfinite(capacitance) or capacitance <= 0:
+            raise measure.MeasureError(f"output {name} reads {capacitance:g} F")
+        found[name] = capacitance
+    return found
 
 
 def run_arcs(job):
@@ -319,6 +340,8 @@ def characterise(cells, root=".", out="build/char", netlists="build/extracted/{c
                     continue
                 if result["kind"] == "leakage":
                     record["leakage"] = result["states"]
+                    if "outputs" in result:
+                        record["outputs"] = result["outputs"]
                 else:
                     record["arcs"] += result["arcs"]
                     if result["quiet"]:

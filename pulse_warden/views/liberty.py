@@ -122,6 +122,11 @@ def cell_group(record, logic, cell_area, filler=False):
             raise LibertyError(f"{record['cell']}: output {output} has no measured arc")
         group = Group("pin", args=[output])
         group.attributes += [Attribute("direction", "output"), Attribute("function", text(logic.functions[output]))]
+        held = record.get("outputs", {}).get(output)
+        if not logic.inputs:
+            if held is None:
+                raise LibertyError(f"{record['cell']}: output {output} of a cell without inputs has no measured capacitance")
+            group.attributes.append(Attribute("capacitance", figure(held * PF)))
         if own:
             group.attributes.append(Attribute("max_capacitance", figure(min(max(arc["loads"]) for arc in own) * PF)))
         for arc in own:

@@ -151,6 +151,26 @@ def leakage_deck(cell, netlist, corner, inputs, vectors):
     return "\n".join(lines) + "\n"
 
 
+def output_deck(cell, netlist, corner, levels, frequency):
+    """Small-signal admittance of each output held at its own level, printed as cout_NAME in F.
+
+    The source sits at the level that the cell drives, so no DC current flows, and the imaginary
+    part of its current over 2 pi f is the capacitance whatever the conductance of the driver.
+    """
+    order = ports(netlist, cell)
+    lines = [f"* {cell} output capacitance at {corner.name}", *header(corner), f".include {Path(netlist).resolve()}",
+             "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    for name, level in levels.items():
+        lines.append(f"vout_{name.lower()} {name.lower()} 0 dc {{{int(level)}*vdd}} ac 1")
+    lines.append(f"xdut {' '.join(name.lower() for name in order)} {cell}")
+    lines += [".control", f"ac lin 1 {number(frequency)} {number(frequency)}"]
+    for name in levels:
+        lines += [f"let cout_{name.lower()} = -imag(i(vout_{name.lower()}))/(2*pi*{number(frequency)})",
+                  f"print cout_{name.lower()}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # RUNNING
 ERRORS = re.compile(r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)", re.I | re.M)
 
