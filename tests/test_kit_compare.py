@@ -159,3 +159,63 @@ def test_the_worst_side_state_gives_the_energy():
         cell = SimpleNamespace(pins=lambda: [output], number=lambda key: 1.0, leakage=lambda: 1e-12,
                                fail=lambda message: pytest.fail(message))
         assert kit_compare.figures(cell, "A")["energy"] == pytest.approx(3e-15)
+
+
+def test_report_holds_each_nodes_charge(report):
+    for line in ("| HINV_X1 | Y | 31.48 | 21.55 |", "| sg13g2_buf_2 | net1 | 25.35 | 18.25 |"):
+        assert line in report
+
+
+def test_a_node_measured_at_one_corner_only_fails(tmp_path, capsys):
+    study = tmp_path / "qcrit_least.json"
+    text = QCRIT.read_text()
+    cut = text.rindex('"node": "net1"')
+    study.write_text(text[:cut] + '"node": "net9"' + text[cut + len('"node": "net1"'):])
+    out = tmp_path / "kit_compare.md"
+    assert kit_compare.main(["--tt", str(TT), "--ss", str(SS), "--out", str(out), "--cells", *SMALL,
+                             "--qcrit", str(study)]) == 1
+    assert "node net1 is not measured at every corner" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# TIE CELLS
+TIE = """  cell (TIEHI) {
+    area : 9.6768;
+    cell_leakage_power : 40.5;
+    pin (HI) {
+      direction : "output";
+      function : "1";
+      capacitance : 0.004;
+    }
+  }
+"""
+
+
+def with_tie(tmp_path, corner, source):
+    text = source.read_text().rstrip()
+    assert text.endswith("}")
+    path = tmp_path / f"tie_{corner}.lib"
+    path.write_text(text[:-1] + TIE + "}\n")
+    return path
+
+
+def test_tie_cells_compare_area_and_leakage_only(tmp_path):
+    tt, ss = with_tie(tmp_path, "tt", TT), with_tie(tmp_path, "ss", SS)
+    text = kit_compare.compare(tt, ss, tmp_path / "kit_compare.md", cells=["TIEHI"]).read_text(encoding="utf-8")
+    assert "## TIEHI against sg13g2_tiehi" in text
+    assert "| Area (um²) | tt | 9.6768 | 7.2576 | 1.33 |" in text
+    assert "| Leakage (pW) | tt | 40.5 | 58.1 | 0.70 |" in text
+    assert "Tie cells have no arc" in text and "delay (ps)" not in text and "energy" not in text.split("## TIEHI")[1]
+
+
+def test_a_tie_cell_with_an_arc_fails(tmp_path, capsys):
+    tt = with_tie(tmp_path, "tt", TT)
+    tt.write_text(tt.read_text().replace('      function : "1";\n',
+                                         '      function : "1";\n      timing () {\n        related_pin : "A";\n'
+                                         '        cell_rise (scalar) {\n          values ("0.01");\n        }\n'
+                                         '      }\n'))
+    ss = with_tie(tmp_path, "ss", SS)
+    out = tmp_path / "kit_compare.md"
+    assert kit_compare.main(["--tt", str(tt), "--ss", str(ss), "--out", str(out), "--cells", "TIEHI"]) == 1
+    assert "cell TIEHI: has a timing group on HI, where a tie cell has none" in capsys.readouterr().err
+    assert not out.exists()

@@ -21,6 +21,9 @@ PAIRS = (                                # hlib cell and its kit counterpart
     ("HNAND2_X1", "sg13g2_nand2_1"),
     ("HNOR2_X1", "sg13g2_nor2_1"),
     ("HAOI21_X1", "sg13g2_a21oi_1"),
+    ("HINV_X4", "sg13g2_inv_4"),
+    ("TIEHI", "sg13g2_tiehi"),
+    ("TIELO", "sg13g2_tielo"),
 )
 KIT = tuple(kit for _, kit in PAIRS)
 VOTER, REFERENCE = "HMAJ3_X1", "HINV_X1"
@@ -162,6 +165,14 @@ def summary(records):
     for record in records:
         cells.setdefault(record["cell"], []).append(record)
     return {cell: least_record(found) for cell, found in cells.items()}
+
+
+def node_summary(records):
+    """The least record of each node of each cell, over its input vectors."""
+    nodes = {}
+    for record in records:
+        nodes.setdefault(record["cell"], {}).setdefault(record["node"], []).append(record)
+    return {cell: {node: least_record(found) for node, found in sorted(held.items())} for cell, held in nodes.items()}
 
 
 # STUDY

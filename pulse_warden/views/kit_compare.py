@@ -9,10 +9,9 @@ from pathlib import Path
 from ..see import study as see_study
 from . import libtables as lt
 
-# hlib cell, the kit's cell of the same function and drive, and the input of the compared arc
-PAIRS = (("HINV_X1", "sg13g2_inv_1", "A"), ("HBUF_X2", "sg13g2_buf_2", "A"),
-         ("HNAND2_X1", "sg13g2_nand2_1", "A"), ("HNOR2_X1", "sg13g2_nor2_1", "A"),
-         ("HAOI21_X1", "sg13g2_a21oi_1", "A1"))
+# The pairs are the study's; each has the input of its compared arc, and a tie cell has none.
+RELATED = {"HAOI21_X1": "A1", "TIEHI": None, "TIELO": None}
+PAIRS = tuple((ours, kit, RELATED.get(ours, "A")) for ours, kit in see_study.PAIRS)
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 KIT_CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 ERRORS = (ValueError, OSError)
@@ -54,11 +53,16 @@ def figures(cell, related):
     """Area, delays, internal energy of the arc from related and leakage of a cell with one output.
 
     The energy is the mean of the rise and fall energy, and where the Liberty gives the arc's energy
-    for several side states (`when`), the greatest of them.
+    for several side states (`when`), the greatest of them. A tie cell (related None) has area and
+    leakage only, and must have no arc.
     """
     outputs = [pin for pin in cell.pins() if pin.direction == "output"]
     if len(outputs) != 1:
         cell.fail(f"has {len(outputs)} outputs, where the comparison needs exactly one")
+    if related is None:
+        if outputs[0].timings():
+            cell.fail(f"has a timing group on {outputs[0].name}, where a tie cell has none")
+        return {"output": outputs[0].name, "area": cell.number("area"), "leakage": cell.leakage()}
     timings = outputs[0].timings(related)
     if len(timings) != 1:
         cell.fail(f"has {len(timings)} timing groups from {related} to {outputs[0].name}, needs exactly one")
@@ -75,10 +79,10 @@ def figures(cell, related):
 
 
 def least_charges(path, names):
-    """{corner: {cell: least record}} of the critical-charge study of make qcrit."""
+    """{corner: {cell: {node: least record}}} of the critical-charge study of make qcrit."""
     try:
         made = json.loads(Path(path).read_text())
-        corners = {key: see_study.summary(corner["records"]) for key, corner in made["corners"].items()}
+        corners = {key: see_study.node_summary(corner["records"]) for key, corner in made["corners"].items()}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CompareError(f"{path}: unreadable critical-charge study ({error})") from None
     for key in KIT_CORNERS:
@@ -150,27 +154,41 @@ def compare(tt, ss, out, pdk_root=None, qcrit=None, cells=None):
         for key, (ours, theirs) in values.items():
             rows.append(["Area (um²)", key, f"{ours['area']:g}", f"{theirs['area']:g}",
                          ratio(ours["area"], theirs["area"], f"area of {kit_name}", key)])
-        for key, (ours, theirs) in values.items():
-            rows.append(["Worse delay (ps)", key, *(f"{pico(side['worse'][0])} ({side['worse'][1]})"
-                                                    for side in (ours, theirs)),
-                         ratio(ours["worse"][0], theirs["worse"][0], f"delay of {kit_name}", key)])
-        for edge in ("rise", "fall", "leakage", "energy"):
+        if related is not None:
+            for key, (ours, theirs) in values.items():
+                rows.append(["Worse delay (ps)", key, *(f"{pico(side['worse'][0])} ({side['worse'][1]})"
+                                                        for side in (ours, theirs)),
+                             ratio(ours["worse"][0], theirs["worse"][0], f"delay of {kit_name}", key)])
+        edges = ("rise", "fall", "leakage", "energy") if related is not None else ("leakage",)
+        for edge in edges:
             for key, (ours, theirs) in values.items():
                 label = {"leakage": "Leakage (pW)", "energy": "Internal energy (fJ)"}.get(
                     edge, f"{edge.capitalize()} delay (ps)")
                 shown = femto if edge == "energy" else pico
                 rows.append([label, key, shown(ours[edge]), shown(theirs[edge]),
                              ratio(ours[edge], theirs[edge], f"{edge} of {kit_name}", key)])
+        node_rows = []
         if charges is not None:
             for key in KIT_CORNERS:
-                ours, theirs = charges[key][hlib_name], charges[key][kit_name]
+                least = {name: see_study.least_record(list(charges[key][name].values()))
+                         for name in (hlib_name, kit_name)}
+                ours, theirs = least[hlib_name], least[kit_name]
                 value, bound = see_study.margin(ours, theirs)
                 shown = "none" if value is None else f"{'at least ' if bound else ''}{1 + value / 100:.2f}"
                 rows.append(["Least critical charge (fC)", key, see_study.figure_text(ours).replace(" fC", ""),
                              see_study.figure_text(theirs).replace(" fC", ""), shown])
+            for name in (hlib_name, kit_name):
+                for node in charges["tt"][name]:
+                    records = [charges[key][name].get(node) for key in KIT_CORNERS]
+                    if None in records:
+                        raise CompareError(f"{qcrit}: {name} node {node} is not measured at every corner")
+                    node_rows.append([name, node, *(see_study.figure_text(record).replace(" fC", "")
+                                                    for record in records)])
 
         ours, theirs = values["tt"]
-        if ours["output"] == theirs["output"]:
+        if related is None:
+            arc = f"Tie cells have no arc, so only area and leakage are compared ({ours['output']} and {theirs['output']})."
+        elif ours["output"] == theirs["output"]:
             arc = f"The arc is {related} to {ours['output']} in both cells."
         else:
             arc = (f"The arc is {related} to {ours['output']} in {hlib_name} "
@@ -179,6 +197,11 @@ def compare(tt, ss, out, pdk_root=None, qcrit=None, cells=None):
                      f"| Figure | Corner | {hlib_name} | {kit_name} | Ratio |",
                      "| --- | --- | ---: | ---: | ---: |"]
         sections += ["| " + " | ".join(row) + " |" for row in rows]
+        if node_rows:
+            sections += ["", "The least critical charge of each node, over its input vectors:", "",
+                         "| Cell | Node | " + " | ".join(f"{key} (fC)" for key in KIT_CORNERS) + " |",
+                         "| --- | --- | " + " | ".join("---:" for _ in KIT_CORNERS) + " |"]
+            sections += ["| " + " | ".join(row) + " |" for row in node_rows]
         sections.append("")
 
     # TEXT
