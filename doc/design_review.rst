@@ -13,7 +13,8 @@ the critical charge was measured, and rows 46 to 49 are the findings G1, G3, G4 
 of that work (G2 is merged into row 43). Rows 50 to 54 come from the review of the decks' cost on a
 routed block, rows 50, 52 and 53 being its findings E1, E4 and E5. Rows 55 to 60 are the findings H1 to H6
 of the review of the rule study, and rows 61 to 63 are the findings D1, D4 and D5 of the review of the
-decks' cost, ring closure, the block check and tmr_xor. Where nothing covers a row yet, its key in
+decks' cost, ring closure, the block check and tmr_xor. Row 66 is that review's finding D2, taken up
+when the tie cells were drawn. Where nothing covers a row yet, its key in
 ``signoff/pending`` is named.
 
 .. list-table::
@@ -542,3 +543,15 @@ decks' cost, ring closure, the block check and tmr_xor. Where nothing covers a r
        ``signoff/pending`` as a fault of the tool. A second ngspice run stands in.
      - ``tests/test_characterise.py::test_quiet_energy_of_an_edge_with_no_path_from_vdd``;
        ``hlib:arcs:HAOI21_X1/tt/energy/B1``
+   * - 66
+     - The tie cells had nothing to drive: an eight-input parity has no constant input, the floorplan
+       step's dead-logic pass removed an unloaded tie pair, and its tie repair replaced a loaded TIELO
+       with a new instance (D2).
+     - serious
+     - Each copy of tmr_xor has a configuration stage, an HAOI21_X1 with A2 on the copy's own TIEHI and
+       B1 on its own TIELO. dont_touch is set on every instance and net in ``PRE_FLOORPLAN_TCL``,
+       ``SKIP_REPAIR_TIE_FANOUT = 1`` stays, and the net-list check names a tie cell that the flow
+       added, removed or moved, or whose fan-out differs from the generator's.
+     - ``tests/test_block.py::test_each_copy_ties_its_own_configuration_stage``;
+       ``tests/test_block_netlist.py::test_tie_change_is_found`` (added, removed, moved, fan-out);
+       ``make block`` on tmr_xor

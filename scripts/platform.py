@@ -33,7 +33,10 @@ export FILL_CELLS = FILL
 export TAP_CELL_NAME = TAP
 export MIN_BUF_CELL_AND_PORTS = HBUF_X2 A X
 
-# hlib has no tie cells yet, so the flow inserts none
+# TIE CELLS
+# A block's netlist places its own tie cells, and the floorplan step's repair would replace them.
+export TIEHI_CELL_AND_PORT = TIEHI HI
+export TIELO_CELL_AND_PORT = TIELO LO
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 # FLOORPLAN
@@ -100,6 +103,9 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 """
 
 
+TIE_CELLS = ("TIEHI", "TIELO")
+
+
 class PlatformError(RuntimeError):
     pass
 
@@ -130,6 +136,9 @@ def split_header(text, path):
 
 
 def build(flow_home, destination, cells, lef_folder, libraries, gds_folder):
+    missing = [cell for cell in TIE_CELLS if cell not in cells]
+    if missing:
+        raise PlatformError(f"the platform names the tie cell {missing[0]}, which is not among the cells")
     source = Path(flow_home) / "platforms" / "ihp-sg13g2"
     if not source.is_dir():
         raise PlatformError(f"{source}: no ihp-sg13g2 platform under FLOW_HOME")

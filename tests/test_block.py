@@ -11,7 +11,8 @@ from pulse_warden.views import function
 
 REPO = Path(__file__).resolve().parents[1]
 SOURCE = REPO / "block" / "tmr_xor"
-OUTPUTS = {"HINV_X1": "Y", "HBUF_X2": "X", "HMAJ3_X1": "X", "HNAND2_X1": "Y", "HNOR2_X1": "Y", "HAOI21_X1": "Y"}
+OUTPUTS = {"HINV_X1": "Y", "HBUF_X2": "X", "HMAJ3_X1": "X", "HNAND2_X1": "Y", "HNOR2_X1": "Y", "HAOI21_X1": "Y",
+           "HINV_X4": "Y", "TIEHI": "HI", "TIELO": "LO"}
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +53,7 @@ def test_generator_stops_on_a_row_cell_it_does_not_use(generator, tmp_path):
 # NETLIST
 def test_verilog_instances_are_the_list(generator):
     text = (SOURCE / "tmr_xor.v").read_text()
-    written = dict((name, cell) for cell, name in re.findall(r"^\s+(H\w+) (u_\w+) \(", text, re.M))
+    written = dict((name, cell) for cell, name in re.findall(r"^\s+([A-Z]\w+) (u_\w+) \(", text, re.M))
     assert written == {name: cell for name, cell, _ in generator.instances()}
     assert set(written.values()) == set(generator.row_cells())
 
@@ -140,8 +141,32 @@ def test_rule_covers_every_net_of_one_copy_within_a_stage_and_no_shared_net(gene
                 expected.add(net)
     assigned = set(re.findall(r"assign_ndr -ndr sep -net (\S+)", (SOURCE / "ndr.tcl").read_text()))
     assert assigned == expected
-    assert {"l2_0_a", "v0_a", "npar_a"} <= assigned
+    assert {"l2_0_a", "v0_a", "npar_a", "hi_a", "lo_c"} <= assigned
     assert "din0" not in assigned and "vout" not in assigned
+
+
+# TIE CELLS
+def test_each_copy_ties_its_own_configuration_stage(generator):
+    placed = generator.instances()
+    members = generator.copy_members(placed)
+    owner = {name: copy for copy in generator.COPIES for name in members[copy]}
+    cells = {name: cell for name, cell, _ in placed}
+    nets = generator.nets(placed)
+    ties = [name for name, cell, _ in placed if cell in generator.TIES]
+    assert sorted(cells[name] for name in ties) == ["TIEHI"] * 3 + ["TIELO"] * 3
+    assert sorted(owner[name] for name in ties) == sorted(generator.COPIES * 2)
+    for name in ties:
+        net, = [net for net, connections in nets.items() if f"{name} {OUTPUTS[cells[name]]}" in connections]
+        loads = [item.split() for item in nets[net] if not item.startswith(name + " ")]
+        assert loads == [[f"u_cfg_{owner[name]}", "A2" if cells[name] == "TIEHI" else "B1"]], (name, loads)
+
+
+def test_list_names_the_tie_cells(generator):
+    from pulse_warden.block import netlist
+
+    listing = netlist.read_list(SOURCE / "tmr_xor.list.toml")
+    assert listing.ties == generator.TIES
+    assert not set(listing.ties) & set(listing.physical)
 
 
 # FLOW SETTINGS

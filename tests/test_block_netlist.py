@@ -339,3 +339,60 @@ def test_command_line_unreadable(odbs, tmp_path, capsys, list_text, odb_name, re
     output = capsys.readouterr()
     assert output.out == ""
     assert output.err.startswith("error: ") and reason in output.err
+
+
+# TIE CELLS
+TIES = CASES / "ties.toml"
+
+
+def tie_design(changes=(), added=None, removed=()):
+    """The design of ties.toml as an ODB would give it, with instances and connections changed."""
+    listing = netlist.read_list(TIES)
+    components = {name: master for name, master in listing.instances.items() if name not in removed}
+    components.update(added or {})
+    nets = {net: set(connections) for net, connections in listing.nets.items()}
+    for net, connection, add in changes:
+        nets.setdefault(net, set())
+        (nets[net].add if add else nets[net].discard)(connection)
+    nets = {net: frozenset(connections) for net, connections in nets.items() if connections}
+    nets.update({"VDD": frozenset(), "VSS": frozenset()})
+    uses = {net: "SIGNAL" for net in nets}
+    uses.update({"VDD": "POWER", "VSS": "GROUND"})
+    pins = {"din": netlist.Pin("din", "input", "SIGNAL", False), "dout": netlist.Pin("dout", "output", "SIGNAL", False)}
+    return listing, netlist.Design(TIES, "ties", components, pins, nets, uses, ("VDD", "VSS"), {})
+
+
+# The added case is what the flow's tie repair does: a new tie cell for the load, and the old one unloaded.
+TIE_CHANGES = {
+    "added": (dict(changes=[("hi_a", "u_cfg_a A2", False), ("hi_b", "u_cfg_a A2", True), ("hi_b", "u_tiehi_b HI", True)],
+                   added={"u_tiehi_b": "TIEHI"}),
+              ["signal net hi_b is in the ODB but not in the list", "net hi_a lacks the connection u_cfg_a A2",
+               "tie cell u_tiehi_b (TIEHI) was added by the flow",
+               "tie cell u_tiehi_a has a fan-out of 0 in the ODB, 1 in the list"]),
+    "removed": (dict(changes=[("lo_a", "u_tielo_a LO", False)], removed=["u_tielo_a"]),
+                ["net lo_a lacks the connection u_tielo_a LO", "tie cell u_tielo_a (TIELO) was removed by the flow"]),
+    "moved": (dict(changes=[("hi_a", "u_tiehi_a HI", False), ("lo_a", "u_tiehi_a HI", True)]),
+              ["net hi_a lacks the connection u_tiehi_a HI", "net lo_a has the extra connection u_tiehi_a HI",
+               "tie cell u_tiehi_a drives lo_a in the ODB, hi_a in the list",
+               "tie cell u_tielo_a has a fan-out of 2 in the ODB, 1 in the list"]),
+    "fanout": (dict(changes=[("hi_a", "u_cfg_a A1", True), ("din", "u_cfg_a A1", False)]),
+               ["net din lacks the connection u_cfg_a A1", "net hi_a has the extra connection u_cfg_a A1",
+                "tie cell u_tiehi_a has a fan-out of 2 in the ODB, 1 in the list"]),
+}
+
+
+def test_unchanged_ties_match():
+    listing, design = tie_design()
+    assert netlist.compare(listing, design) == []
+
+
+@pytest.mark.parametrize("name", TIE_CHANGES)
+def test_tie_change_is_found(name):
+    changes, expected = TIE_CHANGES[name]
+    listing, design = tie_design(**changes)
+    assert netlist.compare(listing, design) == expected
+
+
+def test_tie_master_that_is_also_physical_fails(tmp_path):
+    path = written(tmp_path, TIES, [('ties = ["TIEHI", "TIELO"]', 'ties = ["TIEHI", "FILL"]')], "ties.toml")
+    refused(netlist.read_list, path, "ties: FILL is also physical")

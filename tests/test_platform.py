@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
-CELLS = ["HINV_X1", "HBUF_X2", "HMAJ3_X1", "TAP", "FILL"]
+CELLS = ["HINV_X1", "HBUF_X2", "HMAJ3_X1", "TAP", "FILL", "TIEHI", "TIELO"]
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
 
@@ -43,7 +43,8 @@ def test_platform_replaces_the_kit_cells(platform, gds, tmp_path):
     config = (out / "config.mk").read_text()
     assert "PLACE_SITE = hlib_site" in config and "FILL_CELLS = FILL" in config and "TAP_CELL_NAME = TAP" in config
     assert "sg13g2_" not in config.replace("sg13g2_tech.lef", "").replace("sg13g2_minimal", "")
-    assert "TIEHI" not in config and "SKIP_REPAIR_TIE_FANOUT = 1" in config
+    assert "TIEHI_CELL_AND_PORT = TIEHI HI" in config and "TIELO_CELL_AND_PORT = TIELO LO" in config
+    assert "SKIP_REPAIR_TIE_FANOUT = 1" in config
     assert "-pitch {10.08} -offset {0} -followpins" in (out / "pdn.tcl").read_text()
     assert "tapcell_master TAP" in (out / "tapcell.tcl").read_text()
     assert sorted(path.name for path in (out / "lef").iterdir()) == ["hlib.lef", "sg13g2_tech.lef"]
@@ -56,6 +57,12 @@ def test_missing_cell_view_stops(platform, gds, tmp_path):
         platform.build(FLOW_HOME, tmp_path / "hlib", CELLS, REPO / "lef", libraries(), gds)
     with pytest.raises(platform.PlatformError, match="no LEF of NOCELL"):
         platform.merged_lef(REPO / "lef", CELLS + ["NOCELL"])
+
+
+def test_platform_without_its_tie_cells_stops(platform, gds, tmp_path):
+    with pytest.raises(platform.PlatformError, match="names the tie cell TIELO, which is not among the cells"):
+        platform.build(FLOW_HOME, tmp_path / "hlib", [cell for cell in CELLS if cell != "TIELO"], REPO / "lef",
+                       libraries(), gds)
 
 
 def test_missing_flow_stops(platform, gds, tmp_path):

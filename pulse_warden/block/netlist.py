@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import tomlfile
 
 LIST_KEYS = ("design", "supplies", "physical", "ports", "instances", "nets")
-OPTIONAL_KEYS = ("rules",)
+OPTIONAL_KEYS = ("rules", "ties")
 DIRECTIONS = ("input", "output", "inout", "feedthru")
 SUPPLY_USES = ("POWER", "GROUND")
 
@@ -33,6 +33,7 @@ class Listing:
     design: str
     supplies: tuple
     physical: tuple          # masters the flow may place, such as TAP and FILL
+    ties: tuple              # tie-cell masters, which only the netlist may place
     ports: dict              # port to input, output, inout or feedthru
     instances: dict          # instance to master
     nets: dict               # signal net to a frozenset of "INSTANCE PIN" and "PIN PORT"
@@ -115,6 +116,10 @@ def read_list(path):
     design = one_word(path, "design", data["design"])
     supplies = name_list(path, "supplies", data["supplies"])
     physical = name_list(path, "physical", data["physical"])
+    ties = name_list(path, "ties", data.get("ties", []))
+    for master in ties:
+        if master in physical:
+            refuse(path, "ties", f"{master} is also physical, which the flow may place")
 
     ports = table(path, "ports", data["ports"])
     for port, direction in ports.items():
@@ -165,7 +170,7 @@ def read_list(path):
             if net in rules:
                 refuse(path, f"rules.{rule}", f"{net} already has the rule {rules[net]}")
             rules[net] = rule
-    return Listing(path, design, supplies, physical, dict(ports), dict(instances), nets, rules)
+    return Listing(path, design, supplies, physical, ties, dict(ports), dict(instances), nets, rules)
 
 
 # OPENDB RECORDS
@@ -370,11 +375,12 @@ def compare(listing, design):
     for instance, master in sorted(listing.instances.items()):
         placed = design.components.get(instance)
         if placed is None:
-            differences.append(f"instance {instance} ({master}) is missing from the {design.kind}")
+            if master not in listing.ties:
+                differences.append(f"instance {instance} ({master}) is missing from the {design.kind}")
         elif placed != master:
             differences.append(f"instance {instance} is {master} in the list but {placed} in the {design.kind}")
     for instance, master in sorted(design.components.items()):
-        if instance not in listing.instances and master not in listing.physical:
+        if instance not in listing.instances and master not in listing.physical + listing.ties:
             differences.append(f"instance {instance} ({master}) is in the {design.kind} but not in the list")
 
     # signal nets
@@ -417,6 +423,8 @@ def compare(listing, design):
         elif f"PIN {port}" not in design.nets.get(pin.net, ()):
             differences.append(f"port {port} names net {pin.net}, which does not connect PIN {port}")
 
+    differences += tie_differences(listing, design)
+
     # non-default rules
     for net in sorted(set(listing.nets) & set(placed_nets)):
         wanted, placed = listing.rules.get(net), design.rules.get(net)
@@ -431,6 +439,36 @@ def compare(listing, design):
     for net in listing.supplies:
         if net not in placed_supplies:
             differences.append(f"supply {net} is not a net of the {design.kind}")
+    return differences
+
+
+def tie_fanout(nets, instance):
+    """The net on a tie instance and the count of other connections on it, or (None, 0)."""
+    for net, connections in nets.items():
+        if any(connection.split(" ")[0] == instance for connection in connections):
+            return net, len([connection for connection in connections if connection.split(" ")[0] != instance])
+    return None, 0
+
+
+def tie_differences(listing, design):
+    """Tie cells that the flow added, removed or moved, or whose fan-out is not the generator's."""
+    differences = []
+    listed = {instance for instance, master in listing.instances.items() if master in listing.ties}
+    placed = {instance for instance, master in design.components.items() if master in listing.ties}
+    placed_nets = design.signal_nets()
+    for instance in sorted(placed - set(listing.instances)):
+        differences.append(f"tie cell {instance} ({design.components[instance]}) was added by the flow")
+    for instance in sorted(listed - set(design.components)):
+        differences.append(f"tie cell {instance} ({listing.instances[instance]}) was removed by the flow")
+    for instance in sorted(listed & placed):
+        wanted, wanted_fanout = tie_fanout(listing.nets, instance)
+        found, found_fanout = tie_fanout(placed_nets, instance)
+        if found != wanted:
+            differences.append(f"tie cell {instance} drives {found or 'no net'} in the {design.kind}, "
+                               f"{wanted} in the list")
+        elif found_fanout != wanted_fanout:
+            differences.append(f"tie cell {instance} has a fan-out of {found_fanout} in the {design.kind}, "
+                               f"{wanted_fanout} in the list")
     return differences
 
 

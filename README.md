@@ -166,9 +166,9 @@ Before the branch and bound, the taps deck measured each active by a bisection o
 
 One ngspice process runs the whole search of a node and vector. It is driven through a pipe, so the models load once and each trial is an `alterparam` of the charge, a `reset` and a transient, with one thread. The searches run in a pool of one worker a core, each worker in its own folder. An ngspice error line, a measure that is missing or printed twice, an output that does not sit within 10 % of a rail at the operating point, a netlist that is missing, cut short, or holds a device other than the kit's LV MOS and capacitors, and a search with no reply within 300 s each stop the run with a message and no figure.
 
-The kit's five counterparts (sg13g2_inv_1, sg13g2_buf_2, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1) are extracted by the same command, `signoff extract signoff/hlib.toml sg13g2_inv_1`, which reads the kit's GDS and CDL under `$PDK_ROOT` and writes `build/extracted/sg13g2_inv_1.spice`. Nothing of the kit is copied. They are struck the same way under the same four HINV_X1.
+The kit's eight counterparts (sg13g2_inv_1, sg13g2_buf_2, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_inv_4, sg13g2_tiehi and sg13g2_tielo) are extracted by the same command, `signoff extract signoff/hlib.toml sg13g2_inv_1`, which reads the kit's GDS and CDL under `$PDK_ROOT` and writes `build/extracted/sg13g2_inv_1.spice`. Nothing of the kit is copied. They are struck the same way under the same four HINV_X1.
 
-`make qcrit` runs the study at tt, then each ss search from its tt figure, and writes `build/reports/qcrit.json` (every search with its trials) and `build/reports/qcrit.md`, which it prints. `make update-qcrit` copies the report to `doc/reports/qcrit.md`, and signoff's rebuilt check holds the two equal. The report gives every node of hlib and of the kit's cells at each corner, the five pairs side by side with a miss marked and a pair without an hlib cell marked as not built, the voter's margin, and the figures before and after the sizes below, the earlier ones kept in `doc/reports/qcrit_before.json`.
+`make qcrit` runs the study at tt, then each ss search from its tt figure, and writes `build/reports/qcrit.json` (every search with its trials) and `build/reports/qcrit.md`, which it prints. `make update-qcrit` copies the report to `doc/reports/qcrit.md`, and signoff's rebuilt check holds the two equal. The report gives every node of hlib and of the kit's cells at each corner, the eight pairs side by side with a miss marked and a pair without an hlib cell marked as not built, the voter's margin, and the figures before and after the sizes below, the earlier ones kept in `doc/reports/qcrit_before.json`.
 
 The `qcrit` bench of `signoff/hlib.toml` runs the same searches at each of signoff's corners on the netlists that signoff passes in (`$SIGNOFF_NETLIST`, with `$SIGNOFF_HEADER` for the models) and on the kit's extracted netlists. It prints each cell's least figure in fC (`hinv_x1_fc`) with its node and vector, the voter's margin over HINV_X1 (`voter_margin_pct`) and each built cell's margin over its kit counterpart (`hinv_x1_over_kit_pct`). signoff runs the two corners at the same time, so the ss run starts from the tt figures of `make qcrit` where that study measured the same netlist, and from the whole bracket otherwise, and says which.
 
