@@ -161,7 +161,7 @@ def critical_charge(name, made):
         if name not in least:
             continue
         own = least[name]
-        row = [label, see_study.figure_text(own).replace(" fC", ""), own["node"], own["vector"], own["sense"]]
+        row = [label, see_study.figure_text(own).replace(" fC", ""), own["node"], own["vector"] or "none", own["sense"]]
         if against is None:
             row += ["-", "-", "-"]
         elif against not in least:
@@ -214,6 +214,7 @@ def sheet(name, corners, root, reports=None, qcrit=None):
     if extra:
         raise DatasheetError(f"{corners[0][1].path}: cell {name} has pins {extra}, which its LEF has not as signals")
     logic = bool(liberty_pins)
+    tie = logic and "input" not in liberty_pins.values()
 
     sources = [lt.shown(library.path, root, Path.cwd()) for _, library in corners]
     sources += [lt.shown(path, root) for path in (lef_path, side_path)]
@@ -264,7 +265,7 @@ def sheet(name, corners, root, reports=None, qcrit=None):
     for pin in lef_pins:
         row = [pin["name"], pin["direction"].lower(), pin["use"].lower()]
         if logic:
-            if pin["use"] == "SIGNAL" and liberty_pins[pin["name"]] == "input":
+            if pin["use"] == "SIGNAL" and (tie or liberty_pins[pin["name"]] == "input"):
                 row += [femto(cell.pin(pin["name"]).number("capacitance", "capacitance")) for _, cell in cells]
             else:
                 row += ["-"] * len(cells)
@@ -273,7 +274,9 @@ def sheet(name, corners, root, reports=None, qcrit=None):
     if logic:
         header += [f"Capacitance {label} (fF)" for label in labels]
     lines += markdown_table(header, rows, numeric_from=3)
-    if logic:
+    if tie:
+        lines += ["", "Capacitance is the Liberty `capacitance` of the output, held at the level that it ties."]
+    elif logic:
         lines += ["", "Capacitance is the Liberty `capacitance` of each input."]
     lines.append("")
 
@@ -309,7 +312,9 @@ def sheet(name, corners, root, reports=None, qcrit=None):
     lines += markdown_table(["Corner", "Liberty", "Voltage (V)", "Temperature (°C)"], rows, numeric_from=2)
     lines.append("")
 
-    if logic:
+    if tie:
+        lines += ["## Timing", "", f"{name} has no input, so it has no timing arc and no internal energy.", ""]
+    elif logic:
         point = f"an input transition of {lt.SLEW * 1e12:g} ps and a load of {lt.LOAD * 1e15:g} fF"
 
         # TIMING
