@@ -74,7 +74,7 @@ The Liberty of each corner of the locked limits file, `lib/hlib_tt_1p20V_25C.lib
 | transition thresholds | 20 % and 80 %, `slew_derate_from_library` 1 |
 | input | a straight ramp from rail to rail whose 20 to 80 % time is the index slew |
 | slew index | 10 ps to 1 ns, geometric |
-| load index | 1 fF to 100 fF times the drive (X2: 2 to 200 fF), geometric |
+| load index | 1 fF to 100 fF times the drive that the name ends in (X2: 2 to 200 fF, X4: 4 to 400 fF), geometric; a cell with arcs whose name has no `_Xn` stops the run |
 | grid | 9 points an axis are simulated; every other one, the ends included, forms the 5 x 5 grid, and a midpoint joins it where linear interpolation of its neighbours misses its delay by more than 2 % and 1 ps |
 | side state | at each point and edge, the slowest of the states that sensitise the arc, because the arcs carry no `when` |
 | window | each edge is followed by 2 ramps + 400 ps + load x 40 kOhm / drive, and the output must end within 1 % of its rail |
@@ -82,6 +82,7 @@ The Liberty of each corner of the locked limits file, `lib/hlib_tt_1p20V_25C.lib
 | leakage | power of every source at the operating point of each input vector, VDD and the held inputs, because gate leakage is fed through the inputs; `cell_leakage_power` is the mean |
 | internal energy | energy from VDD over the edge's window, less leakage and, for a rising output, the load's C V^2 |
 | quiet energy | an input edge that switches no output (HMAJ3_X1 with the other two inputs equal), in the costliest such state, as the input pin's `internal_power` with its `when` |
+| tie cells | a model that assigns `1'b1` or `1'b0` has no arc; its Liberty has the function (`1` or `0`), area, `cell_leakage_power` of its one state and the output's `capacitance`, the imaginary part of the admittance at 100 MHz with the output held at its own level, so the driver's conductance does not enter |
 
 Leakage is split at the input's 50 % point, the old state's current before it and the new state's after. The energy of an edge counts VDD alone, so the charge that a rising input pushes into VDD through the PMOS gate shows up as a small negative fall energy of HINV_X1 (about -0.5 fJ). Rise plus fall is the energy of a whole cycle, and that sum is what signoff's arcs check compares.
 
@@ -91,7 +92,7 @@ Every failure stops the run with a message that names the cell, pin, corner and 
 
 The Verilog views are the functional models with a specify block from the tt Liberty. Each path delay is the middle entry of its `cell_rise` and `cell_fall` tables, so it lies within the tables' range.
 
-Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file, the deck reports and the critical-charge study of `make qcrit`, whose least node it sets against the kit counterpart's (HINV_X1's for the voter). `doc/reports/kit_compare.md` sets each of HINV_X1, HBUF_X2, HNAND2_X1, HNOR2_X1 and HAOI21_X1 against its kit counterpart in area, delay at 50 ps and 10 fF, internal energy and leakage, at tt and ss, from the kit's Liberty of each corner, and in least critical charge from the study of `make qcrit`. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
+Each cell has a one-page datasheet in `doc/datasheets/` with a layout picture rendered by KLayout in the kit's layer colours, made by `make docs` from the committed Liberty, the LEF, the side file, the deck reports and the critical-charge study of `make qcrit`, whose least node it sets against the kit counterpart's (HINV_X1's for the voter). `doc/reports/kit_compare.md` sets each of HINV_X1, HBUF_X2, HNAND2_X1, HNOR2_X1, HAOI21_X1 and HINV_X4 against its kit counterpart in area, delay at 50 ps and 10 fF, internal energy and leakage, at tt and ss, from the kit's Liberty of each corner, and TIEHI and TIELO against sg13g2_tiehi and sg13g2_tielo in area and leakage (a tie cell has no arc). Each pair also gets its least critical charge and every node's least figure at tt and ss from the study of `make qcrit`. signoff's rebuilt check holds the committed Liberty, Verilog, datasheets and kit comparison equal to the ones just built.
 
 In the kit comparison made by `make docs` from the Liberty of the commit that widened their PMOS to 1.48 um, HINV_X1 is 0.89 times sg13g2_inv_1's worse delay at tt and 0.87 times at ss, at 1.78 times its area, and HBUF_X2 is 0.86 times sg13g2_buf_2's at both corners, at 1.87 times its area. The wider PMOS leaks more, so the leakage ratios lie between 1.12 and 1.31.
 
@@ -195,14 +196,14 @@ The injected charge is checked by integrating the source current in ngspice (10 
 
 ## The routed block
 
-tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in a real block. It is the parity of eight inputs in three copies. Each copy buffers the eight inputs through its own HBUF_X2 and builds a tree of seven XOR2 in three levels. Level 1 builds its XOR2 from four HNAND2_X1, levels 2 and 3 from an HNOR2_X1 into the B1 input of an HAOI21_X1 (`!(a&b | !(a|b))`). After level 2 each copy has its own HMAJ3_X1 for each of the two voted nets, which reads all three copies and drives only its own copy, so no single voter feeds all three. Each copy drives its parity through an HINV_X1 to the last HMAJ3_X1, which drives the output port through an HBUF_X2, so `dout` is the inverted parity. TAP and FILL are placed by the flow. The generator stops with a message when its netlist lacks a row cell that `signoff/hlib.toml` names.
+tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in a real block. It is the parity of eight inputs in three copies. Each copy buffers the eight inputs through its own HBUF_X2 and builds a tree of seven XOR2 in three levels. Level 1 builds its XOR2 from four HNAND2_X1, levels 2 and 3 from an HNOR2_X1 into the B1 input of an HAOI21_X1 (`!(a&b | !(a|b))`). After level 2 each copy has its own HMAJ3_X1 for each of the two voted nets, which reads all three copies and drives only its own copy, so no single voter feeds all three. Each copy then passes its parity through a configuration stage, an HAOI21_X1 with A2 on the copy's own TIEHI and B1 on its own TIELO, and an HINV_X1 to the last HMAJ3_X1, which drives the output port through HINV_X4, so `dout` is the inverted parity. Every tie cell so has a real load, and none is shared by two copies. TAP and FILL are placed by the flow. The generator stops with a message when its netlist lacks a row cell that `signoff/hlib.toml` names.
 
 | item | value |
 | --- | --- |
 | ports | `din0` to `din7` (inputs), `dout` (output), VDD and VSS |
-| instances of copy C (a, b, c) | input buffers `u_ibI_C`, level 1 `u_l1xK_nJ_C`, level 2 `u_l2xK_nor_C` and `u_l2xK_aoi_C`, voters `u_v0_C` and `u_v1_C`, level 3 `u_l3x_nor_C` and `u_l3x_aoi_C`, inverter `u_inv_C` |
-| shared instances | the last voter `u_vote` and the output buffer `u_out` |
-| groups | `tree` (the input buffers and levels 1 and 2 of each copy) and `parity` (the voters, level 3 and the inverter of each copy) |
+| instances of copy C (a, b, c) | input buffers `u_ibI_C`, level 1 `u_l1xK_nJ_C`, level 2 `u_l2xK_nor_C` and `u_l2xK_aoi_C`, voters `u_v0_C` and `u_v1_C`, level 3 `u_l3x_nor_C` and `u_l3x_aoi_C`, tie cells `u_tiehi_C` and `u_tielo_C`, configuration stage `u_cfg_C`, inverter `u_inv_C` |
+| shared instances | the last voter `u_vote` and the output inverter `u_out` (HINV_X4) |
+| groups | `tree` (the input buffers and levels 1 and 2 of each copy) and `parity` (the voters, level 3, the tie cells, the configuration stage and the inverter of each copy, so the tie nets `hi_C` and `lo_C` are group nets) |
 | voted nets | `l2_0_C` and `l2_1_C`, read by the voters of all three copies |
 | die and core | 165.60 x 136.08 um die, 125.28 x 95.76 um core (19 rows, 261 sites) 20.16 um inside it |
 | copy regions | 67 sites by 6 rows each: a at x = 29.76 to 61.92 um and c at x = 103.68 to 135.84 um, rows 2 to 7; b at x = 66.72 to 98.88 um, rows 11 to 16, above the gap between them; the last voter and the output buffer in the gap under b |
@@ -213,13 +214,13 @@ tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in
 
 `scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the eight cells), Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
 
-The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLIST_FILES`, and `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, `SKIP_INCREMENTAL_REPAIR = 1`, `SKIP_CTS_REPAIR_TIMING = 1` and `SKIP_REPAIR_TIE_FANOUT = 1` keep the later steps from adding, removing or resizing cells (hlib has no tie cells yet). The floorplan hook sets dont_touch on every instance and net before the floorplan's timing repair and creates the four placement regions. It joins the supplies first, because `global_connect` skips instances that are already dont_touch. The hook before global routing gives every net of a single copy the `sep` rule.
+The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLIST_FILES`, and `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, `SKIP_INCREMENTAL_REPAIR = 1`, `SKIP_CTS_REPAIR_TIMING = 1` and `SKIP_REPAIR_TIE_FANOUT = 1` keep the later steps from adding, removing or resizing cells. The platform names TIEHI and TIELO as the tie cells, and `SKIP_REPAIR_TIE_FANOUT = 1` stays because the floorplan step's repair would replace the netlist's own tie cells, and its dead-logic pass would remove an unloaded one (design review row 66). The floorplan hook sets dont_touch on every instance and net before the floorplan's timing repair and creates the four placement regions. It joins the supplies first, because `global_connect` skips instances that are already dont_touch. The hook before global routing gives every net of a single copy the `sep` rule.
 
 `make block` runs four steps, and each one stops the build when it fails. A finding of the separation deck does not stop it, because the spec row judges the findings and the markers are wanted.
 
 1. `pulse_warden.block.regions` checks the copy regions before anything is placed. The boxes must stay at least CRIT.a apart, and no straight line may pass within COL.a of all three. The collinear margin is the least, over all lines, of the largest distance from the line to a box. It is found by sampling the line's direction and refining, with a bound on the sampling error, and a result inside that bound fails as undecided.
 2. The flow runs in `build/block/tmr_xor` with `NUM_CORES` from `nproc` and `OR_SEED` = 1, and prints its time.
-3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_xor/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. TAP and FILL cells may be added. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
+3. `pulse_warden.block.netlist` compares the final ODB with the generator's list, and only when it passes are the final ODB, DEF, GDS and Verilog copied to `build/block/tmr_xor/`, where signoff reads them. The ODB is opened by OpenDB in `openroad -python`, which prints the block's instances, ports and nets for the check to compare, so whatever the flow writes is read by the flow's own database. It fails on any instance or net that the flow added, removed or renamed, on a changed master, connection, port or supply, on a TAP or FILL on a signal net, on a group net without its rule and on a net that gained one. A tie cell that the flow added, removed or moved, or whose fan-out differs from the generator's, is named as such. TAP and FILL cells may be added, tie cells never. A missing, truncated or unreadable ODB is an error, and so are a missing `openroad`, a failed or timed-out run and output that is not the expected record.
 
 4. The separation deck reads the final DEF and writes `build/reports/block/tmr_xor/separation.json` beside the spacing and collinear reports (see below).
 
