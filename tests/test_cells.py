@@ -17,6 +17,7 @@ TRUTH = {
     "HNAND2_X1": ("Y", lambda v: not (v["A"] and v["B"])),
     "HNOR2_X1": ("Y", lambda v: not (v["A"] or v["B"])),
     "HAOI21_X1": ("Y", lambda v: not ((v["A1"] and v["A2"]) or v["B1"])),
+    "HINV_X4": ("Y", lambda v: not v["A"]),
 }
 
 
