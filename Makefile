@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT FLOW_HOME PYTHON_EXE
 
-CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 TAP FILL HNAND2_X1 HNOR2_X1 HAOI21_X1 HINV_X4
+CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 TAP FILL HNAND2_X1 HNOR2_X1 HAOI21_X1 HINV_X4 TIEHI TIELO
 BLOCK := tmr_xor
 BLOCK_SOURCE := block/$(BLOCK)
 BLOCK_RUN := build/block/$(BLOCK)
@@ -172,8 +172,8 @@ $(SEPARATION_REPORT): $(SEPARATION_DEF) $(BLOCK_RUN)/6_final.gds $(PLATFORM) $(R
 
 # CRITICAL CHARGE
 # The kit's cells are extracted from the kit's own GDS by the same command as hlib's.
-QCRIT_CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 HNAND2_X1 HNOR2_X1 HAOI21_X1 HINV_X4
-QCRIT_KIT := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_inv_4
+QCRIT_CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 HNAND2_X1 HNOR2_X1 HAOI21_X1 HINV_X4 TIEHI TIELO
+QCRIT_KIT := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_inv_4 sg13g2_tiehi sg13g2_tielo
 KIT_EXTRACTED = $(QCRIT_KIT:%=build/extracted/%.spice)
 QCRIT_CODE := $(wildcard pulse_warden/see/*.py) pulse_warden/views/spice.py
 QCRIT_BEFORE := doc/reports/qcrit_before.json

@@ -1,0 +1,6 @@
+// Tie-low cell, LO = 0.
+module TIELO (LO);
+  output LO;
+
+  assign LO = 1'b0;
+endmodule
