@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from pulse_warden import rule_study
 from pulse_warden.see import bench, netlist, report, search, simulator, study
 from pulse_warden.views import libtables, spice
 
@@ -345,6 +346,19 @@ def test_report_of_a_missing_kit_cell_or_garbled_study(tmp_path):
     with pytest.raises(report.ReportError, match="unreadable"):
         report.read(path)
     assert report.main([str(tmp_path / "none.json"), "--out", str(tmp_path / "out.md")]) == 1
+
+
+def test_cell_with_no_input_reads_back_from_the_report(tmp_path):
+    cell = netlist.read(CELLS, "TTIEHI")
+    assert (cell.inputs, cell.output, cell.nodes) == ((), "HI", ("HI", "n1"))
+    assert list(cell.vectors()) == [()]
+    load = netlist.read(CELLS, "HINV_X1")
+    jobs = [study.Job("tt", tuple(spice.header(TT)), cell, load, node, ()) for node in cell.nodes]
+    records = {found["node"]: found for _, found in study.run_pool(jobs, work_root=str(tmp_path / "work"))}
+    assert records["HI"]["sense"] == "removed" and 10.0 < records["HI"]["figure_fc"] < 60.0
+    assert records["n1"]["outcome"] == search.NO_UPSET
+    rows = report.node_table(list(records.values()), ["TTIEHI"])[2:]
+    assert [rule_study.ROW.fullmatch(row)[4] for row in rows] == ["none", "none"]
 
 
 # WHOLE RUNS

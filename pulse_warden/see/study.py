@@ -43,7 +43,9 @@ def digest(cell):
 
 
 def vector_text(vector):
-    return " ".join(f"{name}:{level}" for name, level in vector)
+    # A cell with no input has one empty vector. It is written as a word, because an empty column
+    # in the report's node table cannot be read back by the rule study.
+    return " ".join(f"{name}:{level}" for name, level in vector) or "none"
 
 
 # JOBS

@@ -33,3 +33,7 @@ X1 Y A VSS VSS sg13_lv_nmos w=0.8u l=0.01u
 X0 Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 X1 Y VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends HALF
+.subckt TTIEHI HI VDD VSS
+X0 HI n1 VDD VDD sg13_lv_pmos w=1.48u l=0.13u
+X1 n1 HI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends TTIEHI
