@@ -80,6 +80,15 @@ node at 0, which a PMOS drain collects.
    * - HAOI21_X1
      - 23.91 fC (Y, removed), 1.11
      - 17.14 fC (Y, removed), 0.79
+   * - HINV_X4
+     - 87.14 fC (Y, removed), 4.03
+     - 55.97 fC (Y, removed), 2.59
+   * - TIEHI
+     - 33.77 fC (HI, removed), 1.56
+     - 23.59 fC (HI, removed), 1.09
+   * - TIELO
+     - 64.28 fC (LO, added), 2.98
+     - 40.51 fC (LO, added), 1.88
    * - sg13g2_inv_1
      - 26.57 fC (Y, removed), 1.23
      - 18.48 fC (Y, removed), 0.86
@@ -95,13 +104,23 @@ node at 0, which a PMOS drain collects.
    * - sg13g2_a21oi_1
      - 19.95 fC (Y, removed), 0.92
      - 14.53 fC (Y, removed), 0.67
+   * - sg13g2_inv_4
+     - 69.76 fC (Y, removed), 3.23
+     - 45.67 fC (Y, removed), 2.11
+   * - sg13g2_tiehi
+     - 26.41 fC (L_HI, removed), 1.22
+     - 18.20 fC (L_HI, removed), 0.84
+   * - sg13g2_tielo
+     - 35.18 fC (L_LO, added), 1.63
+     - 22.91 fC (L_LO, added), 1.06
 
 Section II of the report puts the collection depth of a PMOS drain at about half the well depth, so for the
 nodes marked "added" the same 2 um understates the threshold LET, by up to a factor of 2 for a well about 2 um
 deep. The least figure of hlib, and so every derived limit, comes from an NMOS drain.
 
-Every node of hlib and of the kit's cells upsets at about 1 MeV cm2/mg, as the report's section II foresees
-for 0.18 micron designs ("no higher than 1 MeV-cm2/mg"). At the design LET every node upsets, so hlib's
+The least node of every single-drive cell of hlib and of the kit upsets at about 1 MeV cm2/mg, as the report's
+section II foresees for 0.18 micron designs ("no higher than 1 MeV-cm2/mg"), and the four-finger inverters
+and TIELO's two-finger output at 2 to 4. At the design LET every one of them upsets, so hlib's
 hardness rests on redundancy: one track must not upset two copies of a voted group (CRIT.a), nor all three
 copies of a triplicated one along a line (COL.a).
 

@@ -12,11 +12,12 @@ export GPL_TIMING_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_CTS_REPAIR_TIMING = 1
+# The netlist places each copy's tie cells, and the flow's repair would replace them.
 export SKIP_REPAIR_TIE_FANOUT = 1
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/floorplan.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(BLOCK_DIR)/ndr.tcl
 
 # FLOORPLAN
 export PLACE_DENSITY = 0.65
-export DIE_AREA = 0 0 165.60 136.08
-export CORE_AREA = 20.16 20.16 145.44 115.92
+export DIE_AREA = 0 0 171.36 136.08
+export CORE_AREA = 20.16 20.16 151.20 115.92

@@ -27,6 +27,12 @@ assign_ndr -ndr sep -net b6_c
 assign_ndr -ndr sep -net b7_a
 assign_ndr -ndr sep -net b7_b
 assign_ndr -ndr sep -net b7_c
+assign_ndr -ndr sep -net cpar_a
+assign_ndr -ndr sep -net cpar_b
+assign_ndr -ndr sep -net cpar_c
+assign_ndr -ndr sep -net hi_a
+assign_ndr -ndr sep -net hi_b
+assign_ndr -ndr sep -net hi_c
 assign_ndr -ndr sep -net l1_0_a
 assign_ndr -ndr sep -net l1_0_b
 assign_ndr -ndr sep -net l1_0_c
@@ -90,6 +96,9 @@ assign_ndr -ndr sep -net l2x1_o_c
 assign_ndr -ndr sep -net l3x_o_a
 assign_ndr -ndr sep -net l3x_o_b
 assign_ndr -ndr sep -net l3x_o_c
+assign_ndr -ndr sep -net lo_a
+assign_ndr -ndr sep -net lo_b
+assign_ndr -ndr sep -net lo_c
 assign_ndr -ndr sep -net npar_a
 assign_ndr -ndr sep -net npar_b
 assign_ndr -ndr sep -net npar_c

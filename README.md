@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first eight cells with their LEF, Liberty, timed Verilog and datasheets, the rule table with its study, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_xor, a triplicated block that routes every row cell through OpenROAD-flow-scripts. The later cells are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first eleven cells with their LEF, Liberty, timed Verilog and datasheets, the rule table with its study, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_xor, a triplicated block that routes every row cell through OpenROAD-flow-scripts. The later cells are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -34,6 +34,9 @@ GatPoly cannot cross a ring, because poly over tap Activ would be a gate. Each t
 | HNAND2_X1 | Y = !(A&B) | two series NMOS stacks of 0.57 in parallel, A next to Y in one and B in the other, PMOS A and B of 1.48 | 7 | 16.93 |
 | HNOR2_X1 | Y = !(A\|B) | NMOS A and B of 0.80, series PMOS of 1.48 | 5 | 12.10 |
 | HAOI21_X1 | Y = !(A1&A2 \| B1) | NMOS 0.57 (B1, and two A1 and A2 stacks in opposite order), PMOS A1 and A2 of 1.48 and B1 of two fingers of 0.80 | 9 | 21.77 |
+| HINV_X4 | Y = !A | NMOS and PMOS of four fingers, 0.80 / 1.48 | 7 | 16.93 |
+| TIEHI | HI = 1 | output PMOS 1.48, holding NMOS 0.30 (gate on HI, drain on the PMOS gate) | 4 | 9.68 |
+| TIELO | LO = 0 | output NMOS of two fingers of 0.80, holding PMOS 0.30 (gate on LO, drain on the NMOS gate) | 5 | 12.10 |
 | TAP | solid ptap1 and ntap1, each with a column of contacts to its rail | none | 2 | 4.84 |
 | FILL | solid uncontacted tap Activ | none | 1 | 2.42 |
 
@@ -45,7 +48,10 @@ HNAND2_X1, HNOR2_X1 and HAOI21_X1 must hold more charge than their kit counterpa
 
 - sg13g2_nand2_1 is weakest with its output low, held by its NMOS stack, and one stack of 0.80 um came to about 6 % over it on a hand-written netlist, so HNAND2_X1 puts two stacks in parallel. With A next to Y in both, an edge on A with B low shared Y with both inner nodes and moved it by 10.3 % of VDD at tt, so each stack puts a different input next to Y. The two A gates then meet in a GatPoly bar under the NMOS row, which raises the NMOS and leaves them 0.57 um wide.
 - HNOR2_X1 at the band's limits beats sg13g2_nor2_1 by about 14 %, and a second PMOS finger would have cost two more sites.
+- HINV_X4 has four fingers of the HINV_X1 widths in one device of each kind. Six sites cannot hold the 2.34 um of Activ with its clearance to the rings, so it takes seven.
 - HAOI21_X1's output high is held through one A PMOS and B1. A first draft with B1 of two 1.48 um fingers coupled a quiet B1 edge into Y by 15.7 % of VDD at ss, so B1 has two fingers of 0.80 um, and the NMOS are two A1 and A2 stacks in opposite order beside B1, at 0.57 um for the bar under the row that joins the A1 gates.
+
+No gate of a tie cell is tied to a rail. Each is a held pair: the output device's gate is the drain of a small device whose gate is the output, so the output holds the pair on, and the inner node has no path to the other rail, so the operating point has no second state. `tests/cases/ties/ties_dc.sp` forces each output to the wrong rail for 1 ns and checks that it returns. The output device is sized for critical charge, because the output is the node that a strike can move. TIELO's NMOS has two fingers, since one finger of 0.80 um came to only 3 % over sg13g2_tielo at tt on a hand-written netlist.
 
 The figures are in `doc/reports/qcrit.md` and the datasheets, and the cells' area, delay, energy and critical charge against the kit's in `doc/reports/kit_compare.md`.
 
@@ -212,7 +218,7 @@ tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in
 
 `block/tmr_xor/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_xor.list.toml`), its list of groups (`tmr_xor.groups.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes, checks both XOR2 forms and the whole block against their truth tables through the cells' Verilog models, and checks that each voter reads all three copies and drives only its own. The side file names, for each group, the instances of each copy by pattern (`u_ib*_a`), and the list of groups names the same instances as the generator builds the netlist. The copy regions and the `sep` rule take their copies from that list. The generator sizes each copy's region from the copy's cell area in the committed LEF at the flow's placement density of 0.65 (written into `config.mk` and the region file), with two sites to spare, and places b above the gap between a and c, never over either, so that no straight line comes near all three. The block CDL holds the top and a copy of the CDL of every cell that it uses, so the kit LVS reads one file.
 
-`scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the eight cells), Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
+`scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the eleven cells), with TIEHI and TIELO named as its tie cells, Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
 
 The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLIST_FILES`, and `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, `SKIP_INCREMENTAL_REPAIR = 1`, `SKIP_CTS_REPAIR_TIMING = 1` and `SKIP_REPAIR_TIE_FANOUT = 1` keep the later steps from adding, removing or resizing cells. The platform names TIEHI and TIELO as the tie cells, and `SKIP_REPAIR_TIE_FANOUT = 1` stays because the floorplan step's repair would replace the netlist's own tie cells, and its dead-logic pass would remove an unloaded one (design review row 66). The floorplan hook sets dont_touch on every instance and net before the floorplan's timing repair and creates the four placement regions. It joins the supplies first, because `global_connect` skips instances that are already dont_touch. The hook before global routing gives every net of a single copy the `sep` rule.
 
@@ -247,7 +253,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 
 | check | state |
 | --- | --- |
-| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all eight cells, at tt and ss where a corner applies, but for two energy items of HAOI21_X1's arcs, which stand open in `signoff/pending` as a fault of the tool: with A1 and A2 high no PMOS joins VDD, and signoff counts the charge that a B1 edge couples into VDD and draws back as energy both ways, where the Liberty's signed rise and fall energies sum to almost nothing, as a second ngspice run finds (`tests/test_characterise.py`) |
+| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all eleven cells, at tt and ss where a corner applies, but for two energy items of HAOI21_X1's arcs, which stand open in `signoff/pending` as a fault of the tool: with A1 and A2 high no PMOS joins VDD, and signoff counts the charge that a B1 edge couples into VDD and draws back as energy both ways, where the Liberty's signed rise and fall energies sum to almost nothing, as a second ngspice run finds (`tests/test_characterise.py`) |
 | spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass, and the voter row and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met |
 | routed | pass on tmr_xor: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching (`make test` on the commit that brought tmr_xor) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |

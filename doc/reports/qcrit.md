@@ -17,6 +17,9 @@ HMAJ3_X1's least node is 36.65 fC (xn, inputs A:0 B:1 C:0) against 31.48 fC for 
 | HNAND2_X1 | 29.52 | sg13g2_nand2_1 | 23.50 | 1.25 |  |
 | HNOR2_X1 | 22.95 | sg13g2_nor2_1 | 19.95 | 1.14 |  |
 | HAOI21_X1 | 23.91 | sg13g2_a21oi_1 | 19.95 | 1.19 |  |
+| HINV_X4 | 87.14 | sg13g2_inv_4 | 69.76 | 1.24 |  |
+| TIEHI | 33.77 | sg13g2_tiehi | 26.41 | 1.27 |  |
+| TIELO | 64.28 | sg13g2_tielo | 35.18 | 1.82 |  |
 
 Every node of hlib at tt, with the input vector of its least figure:
 
@@ -29,6 +32,7 @@ Every node of hlib at tt, with the input vector of its least figure:
 | HBUF_X2 | X | 51.77 | A:1 | removed | 2 |
 | HBUF_X2 | net1 | 33.18 | A:0 | removed | 2 |
 | HINV_X1 | Y | 31.48 | A:0 | removed | 2 |
+| HINV_X4 | Y | 87.14 | A:0 | removed | 2 |
 | HMAJ3_X1 | X | 39.55 | A:0 B:0 C:0 | added | 8 |
 | HMAJ3_X1 | n1 | 37.09 | A:0 B:1 C:0 | removed | 8 |
 | HMAJ3_X1 | n4 | 43.94 | A:0 B:0 C:1 | removed | 8 |
@@ -48,6 +52,10 @@ Every node of hlib at tt, with the input vector of its least figure:
 | HNAND2_X1 | n2 | 32.99 | A:0 B:1 | removed | 4 |
 | HNOR2_X1 | Y | 22.95 | A:0 B:0 | removed | 4 |
 | HNOR2_X1 | p1 | 35.60 | A:1 B:0 | added | 4 |
+| TIEHI | HI | 33.77 | none | removed | 1 |
+| TIEHI | n1 | no upset up to Qmax | none | added | 1 |
+| TIELO | LO | 64.28 | none | added | 1 |
+| TIELO | n1 | 154.60 | none | removed | 1 |
 
 Every node of the kit's cells at tt:
 
@@ -59,10 +67,19 @@ Every node of the kit's cells at tt:
 | sg13g2_buf_2 | X | 42.93 | A:1 | removed | 2 |
 | sg13g2_buf_2 | net1 | 25.35 | A:0 | removed | 2 |
 | sg13g2_inv_1 | Y | 26.57 | A:0 | removed | 2 |
+| sg13g2_inv_4 | Y | 69.76 | A:0 | removed | 2 |
 | sg13g2_nand2_1 | Y | 23.50 | A:1 B:1 | added | 4 |
 | sg13g2_nand2_1 | net1 | 28.00 | A:1 B:0 | removed | 4 |
 | sg13g2_nor2_1 | Y | 19.95 | A:0 B:0 | removed | 4 |
 | sg13g2_nor2_1 | net1 | 32.80 | A:1 B:0 | added | 4 |
+| sg13g2_tiehi | L_HI | 26.41 | none | removed | 1 |
+| sg13g2_tiehi | net1 | no upset up to Qmax | none | added | 1 |
+| sg13g2_tiehi | net2 | no upset up to Qmax | none | removed | 1 |
+| sg13g2_tiehi | net3 | no upset up to Qmax | none | added | 1 |
+| sg13g2_tielo | L_LO | 35.18 | none | added | 1 |
+| sg13g2_tielo | net1 | no upset up to Qmax | none | removed | 1 |
+| sg13g2_tielo | net2 | no upset up to Qmax | none | removed | 1 |
+| sg13g2_tielo | net3 | no upset up to Qmax | none | added | 1 |
 
 ## ss (1.08 V, 125 C)
 
@@ -75,6 +92,9 @@ HMAJ3_X1's least node is 25.71 fC (X, inputs A:0 B:0 C:0) against 21.55 fC for H
 | HNAND2_X1 | 20.10 | sg13g2_nand2_1 | 16.46 | 1.22 |  |
 | HNOR2_X1 | 16.50 | sg13g2_nor2_1 | 14.47 | 1.14 |  |
 | HAOI21_X1 | 17.14 | sg13g2_a21oi_1 | 14.53 | 1.18 |  |
+| HINV_X4 | 55.97 | sg13g2_inv_4 | 45.67 | 1.22 |  |
+| TIEHI | 23.59 | sg13g2_tiehi | 18.20 | 1.29 |  |
+| TIELO | 40.51 | sg13g2_tielo | 22.91 | 1.77 |  |
 
 Every node of hlib at ss, with the input vector of its least figure:
 
@@ -87,6 +107,7 @@ Every node of hlib at ss, with the input vector of its least figure:
 | HBUF_X2 | X | 34.67 | A:1 | removed | 2 |
 | HBUF_X2 | net1 | 23.56 | A:0 | removed | 2 |
 | HINV_X1 | Y | 21.55 | A:0 | removed | 2 |
+| HINV_X4 | Y | 55.97 | A:0 | removed | 2 |
 | HMAJ3_X1 | X | 25.71 | A:0 B:0 C:0 | added | 8 |
 | HMAJ3_X1 | n1 | 29.86 | A:0 B:1 C:0 | removed | 8 |
 | HMAJ3_X1 | n4 | 37.46 | A:0 B:0 C:1 | removed | 8 |
@@ -106,6 +127,10 @@ Every node of hlib at ss, with the input vector of its least figure:
 | HNAND2_X1 | n2 | 23.04 | A:0 B:1 | removed | 4 |
 | HNOR2_X1 | Y | 16.50 | A:0 B:0 | removed | 4 |
 | HNOR2_X1 | p1 | 24.01 | A:1 B:0 | added | 4 |
+| TIEHI | HI | 23.59 | none | removed | 1 |
+| TIEHI | n1 | no upset up to Qmax | none | added | 1 |
+| TIELO | LO | 40.51 | none | added | 1 |
+| TIELO | n1 | 131.10 | none | removed | 1 |
 
 Every node of the kit's cells at ss:
 
@@ -117,10 +142,19 @@ Every node of the kit's cells at ss:
 | sg13g2_buf_2 | X | 28.99 | A:1 | removed | 2 |
 | sg13g2_buf_2 | net1 | 18.25 | A:0 | removed | 2 |
 | sg13g2_inv_1 | Y | 18.48 | A:0 | removed | 2 |
+| sg13g2_inv_4 | Y | 45.67 | A:0 | removed | 2 |
 | sg13g2_nand2_1 | Y | 16.46 | A:1 B:1 | added | 4 |
 | sg13g2_nand2_1 | net1 | 19.72 | A:1 B:0 | removed | 4 |
 | sg13g2_nor2_1 | Y | 14.47 | A:0 B:0 | removed | 4 |
 | sg13g2_nor2_1 | net1 | 22.09 | A:1 B:0 | added | 4 |
+| sg13g2_tiehi | L_HI | 18.20 | none | removed | 1 |
+| sg13g2_tiehi | net1 | no upset up to Qmax | none | added | 1 |
+| sg13g2_tiehi | net2 | no upset up to Qmax | none | removed | 1 |
+| sg13g2_tiehi | net3 | no upset up to Qmax | none | added | 1 |
+| sg13g2_tielo | L_LO | 22.91 | none | added | 1 |
+| sg13g2_tielo | net1 | no upset up to Qmax | none | removed | 1 |
+| sg13g2_tielo | net2 | no upset up to Qmax | none | removed | 1 |
+| sg13g2_tielo | net3 | no upset up to Qmax | none | added | 1 |
 
 ## Sizes
 

@@ -26,11 +26,17 @@ Threshold LET = critical charge / (LET.q x 2 um), in MeV cm2/mg.
 | HNAND2_X1 | 29.52 fC (Y, added), 1.37 | 20.10 fC (Y, added), 0.93 |
 | HNOR2_X1 | 22.95 fC (Y, removed), 1.06 | 16.50 fC (Y, removed), 0.76 |
 | HAOI21_X1 | 23.91 fC (Y, removed), 1.11 | 17.14 fC (Y, removed), 0.79 |
+| HINV_X4 | 87.14 fC (Y, removed), 4.03 | 55.97 fC (Y, removed), 2.59 |
+| TIEHI | 33.77 fC (HI, removed), 1.56 | 23.59 fC (HI, removed), 1.09 |
+| TIELO | 64.28 fC (LO, added), 2.98 | 40.51 fC (LO, added), 1.88 |
 | sg13g2_inv_1 | 26.57 fC (Y, removed), 1.23 | 18.48 fC (Y, removed), 0.86 |
 | sg13g2_buf_2 | 25.35 fC (net1, removed), 1.17 | 18.25 fC (net1, removed), 0.84 |
 | sg13g2_nand2_1 | 23.50 fC (Y, added), 1.09 | 16.46 fC (Y, added), 0.76 |
 | sg13g2_nor2_1 | 19.95 fC (Y, removed), 0.92 | 14.47 fC (Y, removed), 0.67 |
 | sg13g2_a21oi_1 | 19.95 fC (Y, removed), 0.92 | 14.53 fC (Y, removed), 0.67 |
+| sg13g2_inv_4 | 69.76 fC (Y, removed), 3.23 | 45.67 fC (Y, removed), 2.11 |
+| sg13g2_tiehi | 26.41 fC (L_HI, removed), 1.22 | 18.20 fC (L_HI, removed), 0.84 |
+| sg13g2_tielo | 35.18 fC (L_LO, added), 1.63 | 22.91 fC (L_LO, added), 1.06 |
 
 ## Derived limits
 
