@@ -212,10 +212,10 @@ The decks and the block were run again under CRIT.a of 6.0 um and COL.a of 2.0 u
 ``make decks``, and CI):
 
 - hlib's cells hold no critical group, so the spacing and collinear decks have nothing to check in them.
-- tmr_xor's copy regions are 15.86 um apart at their closest, and no line passes within 6.64 um of all
+- tmr_xor's copy regions are 15.86 um apart at their closest, and no line passes within 6.74 um of all
   three, so the region check before placement passes. On the routed block the spacing deck finds the closest
-  junctions of two copies 19.32 um apart and the collinear deck a least margin of 8.04 um, with no finding
-  (``make block`` and ``make decks`` of the commit that brought tmr_xor).
+  junctions of two copies 20.72 um apart and the collinear deck a least margin of 8.04 um, with no finding
+  (``make block`` and ``make decks`` of the commit that brought the tie cells into tmr_xor).
 - The test layouts of the spacing and collinear decks follow the table: SPACE_INSIDE and SPACE_OUTSIDE lie one
   grid step either side of CRIT.a, COL_INSIDE and COL_OUTSIDE either side of COL.a, and the fault critical_pair
   plants SPACE_INSIDE.

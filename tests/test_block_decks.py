@@ -11,8 +11,8 @@ SOURCE = REPO / "block" / "tmr_xor"
 GDS = REPO / "build" / "block" / "tmr_xor" / "6_final.gds"
 BUILT = REPO / "build" / "reports" / "block" / "tmr_xor"
 DATABASE = BUILT / "lvs" / "tmr_xor"
-# every diffusion net of a copy: 76 in the tree and 35 in the parity stage
-NODES = {"tree": 76, "parity": 35}
+# every diffusion net of a copy: 76 in the tree and 43 in the parity stage
+NODES = {"tree": 76, "parity": 43}
 PAIRS = sum(3 * count ** 2 for count in NODES.values())
 TRIPLES = sum(count ** 3 for count in NODES.values())
 
@@ -74,7 +74,7 @@ def test_junctions_lie_in_their_copy_region(database, side):
 
 
 # GROUPS AGAINST THE GENERATOR'S LIST
-# These cases run the spacing deck alone, because the collinear deck takes minutes on tmr_xor's 481851
+# These cases run the spacing deck alone, because the collinear deck takes minutes on tmr_xor's 518483
 # triples; both decks compare their groups with the list through the same code (decks/run.py).
 def check(out, groups=None, side_file=SOURCE / "tmr_xor.guard.toml"):
     arguments = ["check", str(GDS), "--cell", "tmr_xor", "--decks", "spacing", "--block",

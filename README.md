@@ -211,9 +211,9 @@ tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in
 | shared instances | the last voter `u_vote` and the output inverter `u_out` (HINV_X4) |
 | groups | `tree` (the input buffers and levels 1 and 2 of each copy) and `parity` (the voters, level 3, the tie cells, the configuration stage and the inverter of each copy, so the tie nets `hi_C` and `lo_C` are group nets) |
 | voted nets | `l2_0_C` and `l2_1_C`, read by the voters of all three copies |
-| die and core | 165.60 x 136.08 um die, 125.28 x 95.76 um core (19 rows, 261 sites) 20.16 um inside it |
-| copy regions | 67 sites by 6 rows each: a at x = 29.76 to 61.92 um and c at x = 103.68 to 135.84 um, rows 2 to 7; b at x = 66.72 to 98.88 um, rows 11 to 16, above the gap between them; the last voter and the output buffer in the gap under b |
-| group rule | `sep`, hard spacing of SEP.a's distance (1.0 um) on Metal2 to Metal5, on the 99 nets that touch one copy of one group |
+| die and core | 171.36 x 136.08 um die, 131.04 x 95.76 um core (19 rows, 273 sites) 20.16 um inside it |
+| copy regions | 71 sites by 6 rows each: a at x = 29.76 to 63.84 um and c at x = 107.52 to 141.60 um, rows 2 to 7; b at x = 68.64 to 102.72 um, rows 11 to 16, above the gap between them; the last voter and the output inverter in the gap under b |
+| group rule | `sep`, hard spacing of SEP.a's distance (1.0 um) on Metal2 to Metal5, on the 108 nets that touch one copy of one group |
 | taps | TAP every 20 um of row (the kit's latch-up distance LU.b), since every hlib cell taps its wells through its own rings |
 
 `block/tmr_xor/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_xor.list.toml`), its list of groups (`tmr_xor.groups.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes, checks both XOR2 forms and the whole block against their truth tables through the cells' Verilog models, and checks that each voter reads all three copies and drives only its own. The side file names, for each group, the instances of each copy by pattern (`u_ib*_a`), and the list of groups names the same instances as the generator builds the netlist. The copy regions and the `sep` rule take their copies from that list. The generator sizes each copy's region from the copy's cell area in the committed LEF at the flow's placement density of 0.65 (written into `config.mk` and the region file), with two sites to spare, and places b above the gap between a and c, never over either, so that no straight line comes near all three. The block CDL holds the top and a copy of the CDL of every cell that it uses, so the kit LVS reads one file.
@@ -230,9 +230,9 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 
 4. The separation deck reads the final DEF and writes `build/reports/block/tmr_xor/separation.json` beside the spacing and collinear reports (see below).
 
-`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inner NAND2 nodes are measured against copy b's buffers as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_xor holds 76 nodes in the tree and 35 in the parity stage, so the spacing deck checks 21003 node pairs and the collinear deck 481851 triples, the latter in about six minutes on one core. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
+`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inner NAND2 nodes are measured against copy b's buffers as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_xor holds 76 nodes in the tree and 43 in the parity stage, so the spacing deck checks 22875 node pairs and the collinear deck 518483 triples, the latter in about seven minutes on one core. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
 
-The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din0`, or the voted net `l2_0_a` within the parity group, whose three voters all read it) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give. On tmr_xor they are 2427.
+The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din0`, or the voted net `l2_0_a` within the parity group, whose three voters all read it) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give. On tmr_xor they are 2544.
 
 klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, and a stacked via to the net of the via below it. Each pair of nets is measured per layer with KLayout's separation check in projection metrics below 1.0 um. The facing length of each edge pair, the shorter of its two clipped edges, is summed per pair and layer, and a sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs. The markers open over `6_final.gds`. On tmr_xor, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of the commit that brought tmr_xor).
 

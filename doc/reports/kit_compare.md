@@ -34,6 +34,13 @@ The arc is A to Y in both cells.
 | Least critical charge (fC) | tt | 31.48 | 26.57 | 1.18 |
 | Least critical charge (fC) | ss | 21.55 | 18.48 | 1.16 |
 
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| HINV_X1 | Y | 31.48 | 21.55 |
+| sg13g2_inv_1 | Y | 26.57 | 18.48 |
+
 ## HBUF_X2 against sg13g2_buf_2
 
 The arc is A to X in both cells.
@@ -54,6 +61,15 @@ The arc is A to X in both cells.
 | Internal energy (fJ) | ss | 9.08 | 7.67 | 1.18 |
 | Least critical charge (fC) | tt | 33.18 | 25.35 | 1.30 |
 | Least critical charge (fC) | ss | 23.56 | 18.25 | 1.29 |
+
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| HBUF_X2 | X | 51.77 | 34.67 |
+| HBUF_X2 | net1 | 33.18 | 23.56 |
+| sg13g2_buf_2 | X | 42.93 | 28.99 |
+| sg13g2_buf_2 | net1 | 25.35 | 18.25 |
 
 ## HNAND2_X1 against sg13g2_nand2_1
 
@@ -76,6 +92,16 @@ The arc is A to Y in both cells.
 | Least critical charge (fC) | tt | 29.52 | 23.50 | 1.25 |
 | Least critical charge (fC) | ss | 20.10 | 16.46 | 1.22 |
 
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| HNAND2_X1 | Y | 29.52 | 20.10 |
+| HNAND2_X1 | n1 | 32.80 | 22.97 |
+| HNAND2_X1 | n2 | 32.99 | 23.04 |
+| sg13g2_nand2_1 | Y | 23.50 | 16.46 |
+| sg13g2_nand2_1 | net1 | 28.00 | 19.72 |
+
 ## HNOR2_X1 against sg13g2_nor2_1
 
 The arc is A to Y in both cells.
@@ -97,6 +123,15 @@ The arc is A to Y in both cells.
 | Least critical charge (fC) | tt | 22.95 | 19.95 | 1.14 |
 | Least critical charge (fC) | ss | 16.50 | 14.47 | 1.14 |
 
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| HNOR2_X1 | Y | 22.95 | 16.50 |
+| HNOR2_X1 | p1 | 35.60 | 24.01 |
+| sg13g2_nor2_1 | Y | 19.95 | 14.47 |
+| sg13g2_nor2_1 | net1 | 32.80 | 22.09 |
+
 ## HAOI21_X1 against sg13g2_a21oi_1
 
 The arc is A1 to Y in both cells.
@@ -117,3 +152,91 @@ The arc is A1 to Y in both cells.
 | Internal energy (fJ) | ss | 4.54 | 3.09 | 1.47 |
 | Least critical charge (fC) | tt | 23.91 | 19.95 | 1.19 |
 | Least critical charge (fC) | ss | 17.14 | 14.53 | 1.18 |
+
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| HAOI21_X1 | Y | 23.91 | 17.14 |
+| HAOI21_X1 | net1 | 24.34 | 17.68 |
+| HAOI21_X1 | net2 | 32.99 | 23.20 |
+| HAOI21_X1 | net3 | 24.34 | 17.63 |
+| sg13g2_a21oi_1 | Y | 19.95 | 14.53 |
+| sg13g2_a21oi_1 | net1 | 20.66 | 15.19 |
+| sg13g2_a21oi_1 | net2 | 25.06 | 17.86 |
+
+## HINV_X4 against sg13g2_inv_4
+
+The arc is A to Y in both cells.
+
+| Figure | Corner | HINV_X4 | sg13g2_inv_4 | Ratio |
+| --- | --- | ---: | ---: | ---: |
+| Area (um²) | tt | 16.9344 | 10.8864 | 1.56 |
+| Area (um²) | ss | 16.9344 | 10.8864 | 1.56 |
+| Worse delay (ps) | tt | 32.4 (fall) | 30.2 (rise) | 1.08 |
+| Worse delay (ps) | ss | 42.7 (fall) | 42.4 (rise) | 1.01 |
+| Rise delay (ps) | tt | 31.0 | 30.2 | 1.03 |
+| Rise delay (ps) | ss | 41.1 | 42.4 | 0.97 |
+| Fall delay (ps) | tt | 32.4 | 29.2 | 1.11 |
+| Fall delay (ps) | ss | 42.7 | 40.9 | 1.04 |
+| Leakage (pW) | tt | 282 | 252 | 1.12 |
+| Leakage (pW) | ss | 1540 | 1226 | 1.26 |
+| Internal energy (fJ) | tt | 6.27 | 5.10 | 1.23 |
+| Internal energy (fJ) | ss | 5.24 | 4.15 | 1.26 |
+| Least critical charge (fC) | tt | 87.14 | 69.76 | 1.24 |
+| Least critical charge (fC) | ss | 55.97 | 45.67 | 1.22 |
+
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| HINV_X4 | Y | 87.14 | 55.97 |
+| sg13g2_inv_4 | Y | 69.76 | 45.67 |
+
+## TIEHI against sg13g2_tiehi
+
+Tie cells have no arc, so only area and leakage are compared (HI and L_HI).
+
+| Figure | Corner | TIEHI | sg13g2_tiehi | Ratio |
+| --- | --- | ---: | ---: | ---: |
+| Area (um²) | tt | 9.6768 | 7.2576 | 1.33 |
+| Area (um²) | ss | 9.6768 | 7.2576 | 1.33 |
+| Leakage (pW) | tt | 30.8 | 58.1 | 0.53 |
+| Leakage (pW) | ss | 8.20 | 14.3 | 0.57 |
+| Least critical charge (fC) | tt | 33.77 | 26.41 | 1.27 |
+| Least critical charge (fC) | ss | 23.59 | 18.20 | 1.29 |
+
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| TIEHI | HI | 33.77 | 23.59 |
+| TIEHI | n1 | no upset up to Qmax | no upset up to Qmax |
+| sg13g2_tiehi | L_HI | 26.41 | 18.20 |
+| sg13g2_tiehi | net1 | no upset up to Qmax | no upset up to Qmax |
+| sg13g2_tiehi | net2 | no upset up to Qmax | no upset up to Qmax |
+| sg13g2_tiehi | net3 | no upset up to Qmax | no upset up to Qmax |
+
+## TIELO against sg13g2_tielo
+
+Tie cells have no arc, so only area and leakage are compared (LO and L_LO).
+
+| Figure | Corner | TIELO | sg13g2_tielo | Ratio |
+| --- | --- | ---: | ---: | ---: |
+| Area (um²) | tt | 12.096 | 7.2576 | 1.67 |
+| Area (um²) | ss | 12.096 | 7.2576 | 1.67 |
+| Leakage (pW) | tt | 55.9 | 57.8 | 0.97 |
+| Leakage (pW) | ss | 9.88 | 12.6 | 0.78 |
+| Least critical charge (fC) | tt | 64.28 | 35.18 | 1.82 |
+| Least critical charge (fC) | ss | 40.51 | 22.91 | 1.77 |
+
+The least critical charge of each node, over its input vectors:
+
+| Cell | Node | tt (fC) | ss (fC) |
+| --- | --- | ---: | ---: |
+| TIELO | LO | 64.28 | 40.51 |
+| TIELO | n1 | 154.60 | 131.10 |
+| sg13g2_tielo | L_LO | 35.18 | 22.91 |
+| sg13g2_tielo | net1 | no upset up to Qmax | no upset up to Qmax |
+| sg13g2_tielo | net2 | no upset up to Qmax | no upset up to Qmax |
+| sg13g2_tielo | net3 | no upset up to Qmax | no upset up to Qmax |
