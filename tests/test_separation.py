@@ -290,7 +290,7 @@ def test_block_report():
     path = REPO / "build" / "reports" / "block" / "tmr_xor" / "separation.json"
     record = json.loads(path.read_text())
     cell = only(record)
-    # the tree: 28 signal nets a copy; the parity stage: 5 a copy (v0, v1, l3x_o, par, npar), the voted nets
-    # that reach all three copies left out
-    assert cell["block"] and cell["checked"] == {"SEP.a": 3 * 28 ** 2 + 3 * 5 ** 2}
+    # the tree: 28 signal nets a copy; the parity stage: 8 a copy (v0, v1, l3x_o, par, hi, lo, npar, cpar),
+    # the voted nets that reach all three copies left out
+    assert cell["block"] and cell["checked"] == {"SEP.a": 3 * 28 ** 2 + 3 * 8 ** 2}
     assert record["findings"] == []
