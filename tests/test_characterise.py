@@ -410,3 +410,29 @@ def test_tie_record_without_output_capacitance_fails(tied):
     logic = function.read(TIE, root)
     with pytest.raises(liberty.LibertyError, match="no measured capacitance"):
         liberty.cell_group({key: value for key, value in record.items() if key != "outputs"}, logic, 9.6768)
+
+
+# A THREE-STATE OUTPUT
+TAG = "module T (A, B, Y);\n input A, B;\n output Y;\n assign Y = (A == B) ? ~A : 1'bz;\nendmodule\n"
+
+
+def test_three_state_enable_against_the_function_for_every_input_pair():
+    logic = function.parse(TAG, "T")
+    expected = {(False, False): True, (False, True): None, (True, False): None, (True, True): False}
+    for (a, b), level in expected.items():
+        assert logic.driven("Y", {"A": a, "B": b}) == (level is not None)
+        assert logic.value("Y", {"A": a, "B": b}) == level
+    assert logic.functions == {"Y": "!A"} and logic.three_state("Y") == "(!A&B)|(A&!B)"
+
+
+def test_three_state_gate_has_enable_arcs_only():
+    logic = function.parse(TAG, "T")
+    assert logic.arcs() == [] and logic.quiet("A") == [] and logic.quiet("B") == []
+    assert logic.enable_arcs() == [("A", "Y", [({"B": False}, True, False), ({"B": True}, False, True)]),
+                                   ("B", "Y", [({"A": False}, True, False), ({"A": True}, False, True)])]
+
+
+@pytest.mark.parametrize("condition", ["A = B", "A != B", "(A"])
+def test_garbled_three_state_condition_fails(condition):
+    with pytest.raises(function.FunctionError):
+        function.parse(TAG.replace("(A == B)", f"({condition})"), "T")
