@@ -1,12 +1,14 @@
 import json
+import math
 import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from pulse_warden.views import characterise, function, liberty, libtables, spice, verilog
+from pulse_warden.views import characterise, function, liberty, libtables, measure, spice, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
 REPO = Path(__file__).resolve().parents[1]
@@ -436,3 +438,179 @@ def test_three_state_gate_has_enable_arcs_only():
 def test_garbled_three_state_condition_fails(condition):
     with pytest.raises(function.FunctionError):
         function.parse(TAG.replace("(A == B)", f"({condition})"), "T")
+
+
+# A THREE-STATE CELL
+THREE = "TTAG_X1"
+EPSILON_OXIDE = 3.9 * 8.854e-12
+OXIDE, OVERLAP = 2.2404e-9, 2.9423e-8                 # m: toxo and lov of sg13g2_lv_nmos in the kit's PSP cards
+# JUNCAP2 bottom, STI and gate-edge zero-bias capacitance, built-in voltage and grading, from the same cards
+JUNCTIONS = {"nmos": ((0.00097636, 0.70829, 0.31309), (2.5279e-11, 0.79368, 0.27362), (3e-11, 2.0, 0.5424)),
+             "pmos": ((0.00086306, 0.7686, 0.3618), (3.1915e-11, 1.7036, 0.2548), (2.7474e-11, 1.399, 0.6475))}
+
+
+def spice_devices(path, cell):
+    """(kind, drain, gate, source, parameters in SI) of each MOS, and (net, net, F) of each capacitor."""
+    body = re.search(rf"^\.subckt {cell}\b.*?\n(.*?)^\.ends", Path(path).read_text(), re.M | re.S | re.I)[1]
+    devices, capacitors = [], []
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0].upper() == "C":
+            capacitors.append((fields[1], fields[2], float(fields[3].lower().rstrip("f")) * 1e-15))
+            continue
+        params = {key.lower(): float(value.lower().rstrip("upm")) * {"u": 1e-6, "p": 1e-12, "m": 1e-3}.get(value[-1].lower(), 1.0)
+                  for key, value in (field.split("=") for field in fields[6:])}
+        kind = "nmos" if "nmos" in fields[5] else "pmos"
+        devices.append((kind, fields[1], fields[2], fields[3], params))
+    return devices, capacitors
+
+
+def junction(kind, area, perimeter, width, reverse):
+    (bottom, v_bottom, p_bottom), (sti, v_sti, p_sti), (gate, v_gate, p_gate) = JUNCTIONS[kind]
+    return (bottom * area / (1 + reverse / v_bottom) ** p_bottom + sti * (perimeter - width) / (1 + reverse / v_sti) ** p_sti
+            + gate * width / (1 + reverse / v_gate) ** p_gate)
+
+
+def floating_capacitance_by_hand(path, cell, output, off_vectors, vdd):
+    """Junctions and gate overlaps of every diffusion on the output's net, and on every net that an
+    on device joins to it, at VDD/2 of reverse bias, the channel of each such on device at full oxide
+    capacitance, and the wire capacitors on those nets; the mean over the vectors that float it."""
+    devices, capacitors = spice_devices(path, cell)
+    oxide = EPSILON_OXIDE / OXIDE
+    totals = []
+    for vector in off_vectors:
+        levels = {name.lower(): value for name, value in vector.items()}
+
+        def on(kind, gate):
+            return levels.get(gate.lower()) == (kind == "nmos")
+        nets, grown = {output}, True
+        while grown:
+            grown = False
+            for kind, drain, gate, source, _ in devices:
+                if on(kind, gate) and (drain in nets) != (source in nets) and {drain, source} - {"VDD", "VSS"} == {drain, source}:
+                    nets |= {drain, source}
+                    grown = True
+        total = sum(value for first, second, value in capacitors if first in nets or second in nets)
+        for kind, drain, gate, source, params in devices:
+            width = params["w"]
+            for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                if terminal in nets:
+                    total += junction(kind, params[area], params[perimeter], width, vdd / 2) + oxide * OVERLAP * width
+            if on(kind, gate) and drain in nets and source in nets:
+                total += oxide * width * params["l"]
+        totals.append(total)
+    return sum(totals) / len(totals)
+
+
+@pytest.fixture(scope="module")
+def three_state(tmp_path_factory):
+    root = tmp_path_factory.mktemp("three")
+    (root / "cells" / THREE).mkdir(parents=True)
+    shutil.copy(CASES / f"{THREE}.v", root / "cells" / THREE)
+    (root / "signoff").mkdir()
+    shutil.copy(CASES / "limits.toml", root / spice.LIMITS)
+    (root / "build" / "lef").mkdir(parents=True)
+    (root / "build" / "lef" / f"{THREE}.lef").write_text(f"MACRO {THREE}\n  SIZE 2.88 BY 5.04 ;\nEND {THREE}\n")
+    written, = characterise.characterise([THREE], root, root / "build" / "char", str(CASES / "{cell}.spice"),
+                                         processes=2, fine=3)
+    return root, json.loads(written.read_text())
+
+
+def test_three_state_record_holds_enable_and_disable_arcs(three_state):
+    root, record = three_state
+    kinds = sorted((arc["pin"], arc["timing_type"], arc["sense"]) for arc in record["arcs"])
+    assert kinds == [("A", "three_state_disable", "non_unate"), ("A", "three_state_enable", "non_unate"),
+                     ("B", "three_state_disable", "non_unate"), ("B", "three_state_enable", "non_unate")]
+    for arc in record["arcs"]:
+        assert all(value > 0 for row in arc["rise"]["transition"] for value in row)
+        assert arc["charge"]["rise"] > 0 and arc["charge"]["fall"] > 0
+
+
+def test_three_state_liberty_read_back(three_state):
+    root, record = three_state
+    corner, = spice.corners(root / spice.LIMITS)
+    cell = libtables.load(liberty.write([THREE], corner, root)).cell(THREE)
+    pin = cell.pin("Y")
+    assert pin.text("three_state") == "(!A&B)|(A&!B)" and pin.text("function") == "!A"
+    assert pin.number("capacitance", "capacitance") == pytest.approx(record["outputs"]["Y"], rel=1e-5)
+    kinds = sorted((timing.text("related_pin"), timing.text("timing_type")) for timing in pin.timings())
+    assert kinds == [("A", "three_state_disable"), ("A", "three_state_enable"),
+                     ("B", "three_state_disable"), ("B", "three_state_enable")]
+    assert len(pin.internal_power()) == 2
+
+
+def test_driver_off_capacitance_against_a_hand_calculation(three_state):
+    """Junctions, overlaps, the on device's channel and the 1 fF wire; the channel at full oxide
+    capacitance overstates a device that is barely on at VDD/2, so the figure lies a little under."""
+    root, record = three_state
+    logic = function.read(THREE, root)
+    off = [vector for vector in logic.vectors() if not logic.driven("Y", vector)]
+    hand = floating_capacitance_by_hand(CASES / f"{THREE}.spice", THREE, "Y", off, 1.2)
+    assert 0.65 < record["outputs"]["Y"] / hand < 1.35
+    assert not 0.65 < 2 * record["outputs"]["Y"] / hand < 1.35 and not 0.65 < record["outputs"]["Y"] / hand / 2 < 1.35
+
+
+@pytest.mark.parametrize("states, side, sense", [
+    ([({"A": 0}, True, False)], "enable", "negative_unate"),       # an active-low enable
+    ([({"A": 0}, True, False)], "disable", "positive_unate"),
+    ([({"A": 0}, True, True)], "enable", "positive_unate"),
+    ([({"B": 0}, True, False), ({"B": 1}, False, True)], "enable", "non_unate"),
+    ([({"B": 1}, False, True), ({"B": 0}, True, False)], "disable", "non_unate"),
+])
+def test_three_state_sense_follows_the_driver_against_the_pin(states, side, sense):
+    assert characterise.three_state_sense(states, side) == sense
+
+
+def synthetic(level, move_at, before=None, tau=200e-12):
+    """A pulled output that stands at its driven rail (or before) and leaves it exponentially from move_at,
+    after an input edge that crosses VDD/2 at 100 ps."""
+    time = np.linspace(0, 3e-9, 30001)
+    start = (1.2 if level else 0.0) if before is None else before
+    target = 0.0 if level else 1.2
+    output = np.where(time < move_at, start, target + (start - target) * np.exp(-(time - move_at) / tau))
+    source = np.clip((time - 50e-12) / 100e-12, 0, 1) * 1.2
+    return {"time": time, "v(a)": source, "v(y)": output}
+
+
+@pytest.mark.parametrize("level", [True, False])
+def test_disable_delay_against_the_exponential(level):
+    delay, transition = measure.disable(synthetic(level, 150e-12), "v(a)", "v(y)", 1.2, 0.0, 3e-9, level, True)
+    assert delay == pytest.approx(50e-12 + 200e-12 * math.log(1 / 0.9), abs=0.2e-12)
+    assert transition == pytest.approx(200e-12 * math.log(4), abs=0.5e-12)
+
+
+@pytest.mark.parametrize("before, fails", [(0.901, False), (0.899, True)])
+def test_disable_refuses_an_output_that_was_not_driven(before, fails):
+    wave = synthetic(True, 150e-12, before=before)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="not near its driven rail"):
+            measure.disable(wave, "v(a)", "v(y)", 1.2, 0.0, 3e-9, True, True)
+    else:
+        measure.disable(wave, "v(a)", "v(y)", 1.2, 0.0, 3e-9, True, True)
+
+
+def test_disable_of_an_output_that_never_leaves_fails():
+    wave = synthetic(True, 5e-9)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.disable(wave, "v(a)", "v(y)", 1.2, 0.0, 3e-9, True, True)
+
+
+def test_disable_delay_against_a_second_simulation(three_state, tmp_path):
+    """ngspice measures the pulled output itself, from a deck of its own."""
+    root, record = three_state
+    corner, = spice.corners(root / spice.LIMITS)
+    arc = next(arc for arc in record["arcs"] if arc["pin"] == "A" and arc["timing_type"] == "three_state_disable")
+    slew, load = arc["slews"][1], arc["loads"][1]
+    ramp = measure.THRESHOLDS.ramp(slew)
+    # rise of a disable arc: Y driven to 0 (A=B=1) and let go by A falling, pulled up through 40 kOhm
+    body = [f"va a 0 pwl(0 1.2 100p 1.2 {100e-12 + ramp:.6g} 0)", "vb b 0 1.2", f"cl y 0 {load:g}",
+            "rp y vdd 40k", ".control", "tran 1p 8n",
+            "meas tran v0 find v(y) at=100p", "meas tran tin when v(a)=0.6 fall=1",
+            "let target = v0 + 0.12", "meas tran tout when v(y)=target rise=1", "print tout-tin", ".endc"]
+    text = "\n".join([f"* second simulation of {THREE}", *spice.header(corner),
+                      f".include {CASES / (THREE + '.spice')}", "vdd vdd 0 {vdd}", "vss vss 0 0",
+                      f"xdut a b y vdd vss {THREE}", *body, ".end"]) + "\n"
+    delay = measured(spice.run(text, tmp_path), r"tout-tin")
+    assert arc["rise"]["delay"][1][1] == pytest.approx(delay, rel=0.03, abs=1e-12)

@@ -22,6 +22,7 @@ BEND = (0.02, 1e-12)         # a midpoint joins the grid when interpolation miss
 SETTLE = 40e3                # ohm for a drive of 1; sets the window after each edge
 START = 50e-12               # s, first input edge
 PROBE = 100e6                # Hz, where a tie cell's output capacitance is read
+PRECHARGE = (2e-3, 1e-9, 100e-12)   # S for a drive of 1, release time, release to edge: a floating output's start
 
 class CharacteriseError(RuntimeError):
     pass
@@ -119,17 +120,31 @@ def run_leakage(job):
         states.append({"when": {name: int(value) for name, value in vector.items()}, "power": power})
     found = {"kind": "leakage", "states": states}
     if not logic.inputs and logic.outputs:
-        found["outputs"] = run_outputs(job, logic)
+        found["outputs"] = run_outputs(job, {name: logic.value(name, {}) for name in logic.outputs})
+    elif logic.enables:
+        found["outputs"] = floating_outputs(job, logic)
     return found
 
 
-def run_outputs(job, logic):
-    """Capacitance of each output of a cell without inputs, such as a tie cell, at the level it holds."""
-    levels = {name: logic.value(name, {}) for name in logic.outputs}
-    deck = spice.output_deck(job.cell, job.netlist, job.corner, levels, PROBE)
+def floating_outputs(job, logic):
+    """Capacitance of each three-state output with its driver off, held at VDD/2: the mean over the
+    input vectors in which it floats."""
+    found = {}
+    for name in logic.enables:
+        off = [vector for vector in logic.vectors() if not logic.driven(name, vector)]
+        if not off:
+            raise measure.MeasureError(f"three-state output {name} is driven in every input vector")
+        values = [run_outputs(job, {name: 0.5}, vector)[name] for vector in off]
+        found[name] = sum(values) / len(values)
+    return found
+
+
+def run_outputs(job, levels, inputs=None):
+    """Capacitance of each output at the share of VDD given, such as a tie cell's at the level it holds."""
+    deck = spice.output_deck(job.cell, job.netlist, job.corner, levels, PROBE, inputs)
     text = spice.run(deck, worker_folder(), "outputs")
     found = {}
-    for name in logic.outputs:
+    for name in levels:
         value = re.findall(rf"^cout_{name.lower()}\s*=\s*(\S+)", text, re.M)
         if len(value) != 1:
             raise measure.MeasureError(f"ngspice printed no output capacitance of {name}")
@@ -143,8 +158,11 @@ def run_outputs(job, logic):
 def run_arcs(job):
     logic = function.read(job.cell, job.root)
     arcs = [arc for arc in logic.arcs() if arc.pin == job.pin]
-    if not arcs:
+    enables = [item for item in logic.enable_arcs() if item[0] == job.pin]
+    if not arcs and not enables:
         raise measure.MeasureError(f"{job.pin} switches no output")
+    if not arcs:
+        return {"kind": "arcs", "pin": job.pin, "arcs": run_enables(job, logic, enables), "quiet": None}
     strength = drive(job.cell)
     slews = geometric(*SLEWS, job.fine)
     loads = load_grid(job.cell, job.fine)
@@ -186,6 +204,113 @@ def run_arcs(job):
         results.append(tables(arc, slews, loads, edges))
         shutil.rmtree(folder)
     return {"kind": "arcs", "pin": job.pin, "arcs": results, "quiet": run_quiet(job, logic, slews, loads[0])}
+
+
+def run_enables(job, logic, enables):
+    """Three-state arcs of one pin: the edge that turns the driver on, with the output starting at the
+    other rail, and the edge that turns it off, each in every side state that does so.
+
+    The enable deck's second edge turns the driver off again and gives that edge's energy and input
+    charge. The delay of turning off is taken from a second deck, in which a resistor of SETTLE / drive
+    pulls the output toward the other rail, as the time until the output has moved 10 % of VDD.
+    """
+    strength = drive(job.cell)
+    slews = geometric(*SLEWS, job.fine)
+    loads = load_grid(job.cell, job.fine)
+    vdd = job.corner.vdd
+    results = []
+    for pin, output, states in enables:
+        folder = worker_folder()
+        vectors = probes(pin, logic)
+        net = f"v({output.lower()})"
+        decks = {"enable": [], "disable": []}
+        for state_index, (state, level, enabled_at) in enumerate(states):
+            for slew_index, slew in enumerate(slews):
+                for load_index, load in enumerate(loads):
+                    key = (state_index, slew_index, load_index)
+                    on = transient(slew, load, strength, state, f"e{len(decks['enable'])}.txt", key)
+                    conductance, release, wait = PRECHARGE
+                    on["params"].update({"p0": int(not enabled_at), f"yic_{output}": int(not level),
+                                         "gpre": conductance * strength, "tpre": release, "t1": release + wait})
+                    on["stop"] += release + wait - START
+                    off = transient(slew, load, strength, state, f"d{len(decks['disable'])}.txt", key)
+                    # the pulled output must get past the far slew threshold within the window
+                    off["params"].update({"p0": int(enabled_at), f"ypull_{output}": int(not level),
+                                          "rpull": SETTLE / strength, "half": 3 * off["params"]["half"]})
+                    off["stop"] = START + 2 * off["params"]["half"]
+                    decks["enable"].append(on)
+                    decks["disable"].append(off)
+        for kind, points in decks.items():
+            deck = spice.transient_deck(job.cell, job.netlist, job.corner, pin, logic.inputs, list(logic.outputs),
+                                        points, vectors, held=[output] if kind == "enable" else [],
+                                        pulled=[output] if kind == "disable" else [])
+            spice.run(deck, folder, f"{pin}_{output}_{kind}")
+
+        # MEASURE EVERY POINT
+        edges = {}
+        for on_point, off_point in zip(decks["enable"], decks["disable"]):
+            state, level, enabled_at = states[on_point["key"][0]]
+            half, load, begin = on_point["params"]["half"], on_point["params"]["cload"], on_point["params"]["t1"]
+            try:
+                wave = measure.read_wave(folder / on_point["file"], vectors)
+                on = measure.edge(wave, vectors[0], net, vdd=vdd, load=load, start=begin, stop=begin + half,
+                                  output_rising=level, input_rising=enabled_at, source_current=vectors[-1])
+                # the floating output may move on its input's coupling, so this is no quiet edge
+                energy = measure.input_energy(wave, vectors[0], vdd, begin + half, begin + 2 * half, not enabled_at)
+                charge = -measure.integral(wave["time"], wave[vectors[-1]], begin + half, begin + 2 * half)
+                pulled = measure.read_wave(folder / off_point["file"], vectors)
+                delay, transition = measure.disable(pulled, vectors[0], net, vdd, START, START + 3 * half, level,
+                                                    not enabled_at)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{pin} to {output} in state {state}, slew {on_point['params']['ramp']:.3g} s "
+                                           f"ramp, load {load:.3g} F: {error}") from None
+            off = measure.Edge(delay, transition, energy, charge)
+            rising, falling = (on, off) if enabled_at else (off, on)
+            edges[on_point["key"]] = {"enable": on, "disable": off, "input_rise": rising, "input_fall": falling}
+        for kind in ("three_state_enable", "three_state_disable"):
+            results.append(enable_tables(kind, pin, output, states, slews, loads, edges))
+        shutil.rmtree(folder)
+    return results
+
+
+def three_state_sense(states, side):
+    """The sense of the driver turning on (side "enable") or off against the pin's edge, as for an
+    enable pin: positive where only a rising pin does it, negative where only a falling one does."""
+    rising = {enabled_at == (side == "enable") for _, _, enabled_at in states}
+    return "non_unate" if len(rising) > 1 else ("positive_unate" if rising.pop() else "negative_unate")
+
+
+def enable_tables(kind, pin, output, states, slews, loads, edges):
+    """The slowest state at every point, per output edge; a disable edge's rise is from 0 and its fall from 1,
+    as Liberty names them, and the pin capacitance from the charges of both input edges."""
+    side = "enable" if kind == "three_state_enable" else "disable"
+    found = {"pin": pin, "output": output, "timing_type": kind, "slews": slews, "loads": loads,
+             "states": [{name: int(value) for name, value in state.items()} for state, _, _ in states]}
+    for sense in ("rise", "fall"):
+        # an enable edge rises to 1; a disable edge "rises" away from 0
+        wanted = [index for index, (_, level, _) in enumerate(states) if (level == (sense == "rise")) == (side == "enable")]
+        if not wanted:
+            raise measure.MeasureError(f"{pin} to {output}: no state gives a {sense} edge of {side}")
+        delay, transition, energy, chosen = [], [], [], []
+        for slew_index in range(len(slews)):
+            rows = [[], [], [], []]
+            for load_index in range(len(loads)):
+                candidates = [(index, edges[(index, slew_index, load_index)][side]) for index in wanted]
+                index, edge = measure.slowest(candidates)
+                for row, value in zip(rows, (edge.delay, edge.transition, edge.energy, index)):
+                    row.append(value)
+            for table, row in zip((delay, transition, energy, chosen), rows):
+                table.append(row)
+        found[sense] = {"delay": delay, "transition": transition, "energy": energy, "state": chosen}
+    found["sense"] = three_state_sense(states, side)
+
+    # PIN CAPACITANCE
+    slew_index, load_index = len(slews) // 2, 0
+    found["charge"] = {"rise": max(edges[(index, slew_index, load_index)]["input_rise"].charge for index in range(len(states))),
+                       "fall": max(-edges[(index, slew_index, load_index)]["input_fall"].charge for index in range(len(states)))}
+    found["grid_slews"] = bends([found["rise"]["delay"], found["fall"]["delay"]], slews, axis=0)
+    found["grid_loads"] = bends([found["rise"]["delay"], found["fall"]["delay"]], loads, axis=1)
+    return found
 
 
 def run_quiet(job, logic, slews, load):
@@ -287,7 +412,7 @@ def jobs_of(cells, corners, root, netlists, fine=FINE):
             netlist = str(Path(root) / netlists.format(cell=cell))
             logic = function.read(cell, root)
             found.append(Job(cell, corner, None, netlist, str(root), fine))
-            pins = dict.fromkeys(arc.pin for arc in logic.arcs())
+            pins = dict.fromkeys([*(arc.pin for arc in logic.arcs()), *(item[0] for item in logic.enable_arcs())])
             if pins:
                 drive(cell)
             found += [Job(cell, corner, pin, netlist, str(root), fine) for pin in pins]

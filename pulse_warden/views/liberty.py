@@ -123,9 +123,13 @@ def cell_group(record, logic, cell_area, filler=False):
         group = Group("pin", args=[output])
         group.attributes += [Attribute("direction", "output"), Attribute("function", text(logic.functions[output]))]
         held = record.get("outputs", {}).get(output)
-        if not logic.inputs:
+        floats = logic.three_state(output)
+        if floats:
+            group.attributes.append(Attribute("three_state", text(floats)))
+        if not logic.inputs or floats:
             if held is None:
-                raise LibertyError(f"{record['cell']}: output {output} of a cell without inputs has no measured capacitance")
+                kind = "a three-state output" if floats else "a cell without inputs"
+                raise LibertyError(f"{record['cell']}: output {output} of {kind} has no measured capacitance")
             group.attributes.append(Attribute("capacitance", figure(held * PF)))
         if own:
             group.attributes.append(Attribute("max_capacitance", figure(min(max(arc["loads"]) for arc in own) * PF)))
@@ -137,11 +141,13 @@ def cell_group(record, logic, cell_area, filler=False):
             timing = Group("timing")
             timing.attributes += [Attribute("related_pin", text(arc["pin"])),
                                   Attribute("timing_sense", arc["sense"]),
-                                  Attribute("timing_type", "combinational")]
+                                  Attribute("timing_type", arc.get("timing_type", "combinational"))]
             for kind, sense, key in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
                                      ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
                 timing.groups.append(table(kind, template, slews, loads, pick(arc[sense][key], rows, columns), NS))
             group.groups.append(timing)
+            if arc.get("timing_type") == "three_state_disable":
+                continue
             power = Group("internal_power")
             power.attributes.append(Attribute("related_pin", text(arc["pin"])))
             for kind, sense in (("rise_power", "rise"), ("fall_power", "fall")):

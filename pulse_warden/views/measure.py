@@ -132,6 +132,23 @@ def edge(wave, source, output, vdd, start, stop, output_rising, input_rising, lo
     return Edge(t_out - t_in, transition, energy, charge)
 
 
+def disable(wave, source, output, vdd, start, stop, level, input_rising, move=0.1, thresholds=THRESHOLDS):
+    """Delay from the input's threshold until a pulled output has moved by move x VDD from where
+    it stood at the edge, the driver having let go of it, and the output's transition between the
+    slew thresholds of its swing from there to the other rail; level is the output's driven level."""
+    time = wave["time"]
+    t_in = crossing(time, wave[source], thresholds.input * vdd, input_rising, start, stop, source)
+    before = sample(time, wave[output], start)
+    if abs(before - (vdd if level else 0.0)) > 0.25 * vdd:
+        raise MeasureError(f"{output} stands at {before:.3g} V before the edge, not near its driven rail")
+    target = before - move * vdd if level else before + move * vdd
+    t_out = crossing(time, wave[output], target, not level, start, stop, output)
+    far = 0.0 if level else vdd
+    begin = crossing(time, wave[output], before + (far - before) * thresholds.lower, not level, start, stop, output)
+    end = crossing(time, wave[output], before + (far - before) * thresholds.upper, not level, start, stop, output)
+    return t_out - t_in, end - begin
+
+
 def quiet_energy(wave, source, outputs, vdd, start, stop, input_rising, supply="i(vdd)"):
     """Energy from VDD of an input edge that leaves every output where it was."""
     time = wave["time"]
@@ -141,6 +158,12 @@ def quiet_energy(wave, source, outputs, vdd, start, stop, input_rising, supply="
         swing = float(np.max(level[inside]) - np.min(level[inside]))
         if swing > 0.1 * vdd:
             raise MeasureError(f"{output} moves {swing:.3g} V while it should hold")
+    return input_energy(wave, source, vdd, start, stop, input_rising, supply)
+
+
+def input_energy(wave, source, vdd, start, stop, input_rising, supply="i(vdd)"):
+    """Energy from VDD of an input edge, less leakage, whatever the outputs do."""
+    time = wave["time"]
     t_in = crossing(time, wave[source], 0.5 * vdd, input_rising, start, stop, source)
     drawn = -integral(time, wave[supply], start, stop) * vdd
     return drawn - leakage(wave[supply], time, vdd, start, t_in, stop)

@@ -99,24 +99,37 @@ def number(value):
 
 
 # DECKS
-def transient_deck(cell, netlist, corner, pin, inputs, outputs, points, vectors):
+def transient_deck(cell, netlist, corner, pin, inputs, outputs, points, vectors, held=(), pulled=()):
     """One deck that runs every point; a point sets the input ramp, load, window and side levels.
 
-    The switching pin rises at t1 and falls at t1 + half.
+    The switching pin rises at t1 and falls at t1 + half, or with p0=1 falls first and rises after.
+    Each held output is pulled by a conductance gpre toward the level that yic_NAME gives until tpre,
+    before t1, and so floats at that level if its driver is off. Each pulled output has rpull to the
+    level that ypull_NAME gives throughout.
     """
     order = ports(netlist, cell)
     lines = [f"* {cell} {pin} at {corner.name}", *header(corner), f".include {Path(netlist).resolve()}"]
-    params = {"ramp": 1e-11, "cload": 1e-15, "t1": 5e-11, "half": 1e-9}
+    params = {"ramp": 1e-11, "cload": 1e-15, "t1": 5e-11, "half": 1e-9, "p0": 0}
     params.update({f"v_{name}": 0.0 for name in inputs if name != pin})
+    params.update({"gpre": 1e-3, "tpre": 1e-9, **{f"yic_{name}": 0 for name in held}} if held else {})
+    params.update({"rpull": 1e5, **{f"ypull_{name}": 0 for name in pulled}} if pulled else {})
     lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in params.items()))
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
-    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t1+half}} {{vdd}} {{t1+half+ramp}} 0)")
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{p0*vdd}} {{t1}} {{p0*vdd}} {{t1+ramp}} {{(1-p0)*vdd}} "
+                 f"{{t1+half}} {{(1-p0)*vdd}} {{t1+half+ramp}} {{p0*vdd}})")
     for name in inputs:
         if name != pin:
             lines.append(f"v{name.lower()} {name.lower()} 0 {{v_{name}*vdd}}")
     lines.append(f"xdut {' '.join(name.lower() for name in order)} {cell}")
     for name in outputs:
         lines.append(f"c{name.lower()} {name.lower()} 0 {{cload}}")
+    if held:
+        lines.append("vgpre gpre 0 pwl(0 0 20e-12 0 50e-12 {gpre} {tpre-30e-12} {gpre} {tpre} 0)")
+    for name in held:
+        lines.append(f"bpre_{name.lower()} {name.lower()} 0 i=v(gpre)*(v({name.lower()})-yic_{name}*vdd)")
+    for name in pulled:
+        lines += [f"rpull_{name.lower()} {name.lower()} pull_{name.lower()} {{rpull}}",
+                  f"vpull_{name.lower()} pull_{name.lower()} 0 {{ypull_{name}*vdd}}"]
 
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, point in enumerate(points):
@@ -151,17 +164,20 @@ def leakage_deck(cell, netlist, corner, inputs, vectors):
     return "\n".join(lines) + "\n"
 
 
-def output_deck(cell, netlist, corner, levels, frequency):
-    """Small-signal admittance of each output held at its own level, printed as cout_NAME in F.
+def output_deck(cell, netlist, corner, levels, frequency, inputs=None):
+    """Small-signal admittance of each output held at a share of VDD, printed as cout_NAME in F.
 
-    The source sits at the level that the cell drives, so no DC current flows, and the imaginary
-    part of its current over 2 pi f is the capacitance whatever the conductance of the driver.
+    A driven output sits at the level that the cell drives, so no DC current flows, and the imaginary
+    part of its current over 2 pi f is the capacitance whatever the conductance of the driver. A
+    floating output is held at VDD/2 with its inputs where its driver is off.
     """
     order = ports(netlist, cell)
     lines = [f"* {cell} output capacitance at {corner.name}", *header(corner), f".include {Path(netlist).resolve()}",
              "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    for name, level in (inputs or {}).items():
+        lines.append(f"v{name.lower()} {name.lower()} 0 {{{int(level)}*vdd}}")
     for name, level in levels.items():
-        lines.append(f"vout_{name.lower()} {name.lower()} 0 dc {{{int(level)}*vdd}} ac 1")
+        lines.append(f"vout_{name.lower()} {name.lower()} 0 dc {{{float(level):g}*vdd}} ac 1")
     lines.append(f"xdut {' '.join(name.lower() for name in order)} {cell}")
     lines += [".control", f"ac lin 1 {number(frequency)} {number(frequency)}"]
     for name in levels:

@@ -36,11 +36,17 @@ def middle(table):
 
 
 def paths(library, cell):
-    """(input, output, rise, fall) in ns for every timing arc of the cell, from the table middles."""
+    """(input, output, rise, fall) in ns for every timing arc of the cell, from the table middles.
+
+    A three-state output's path takes the delays of its enable arc, from Z to each level; the
+    disable arc has no place in a two-value path delay.
+    """
     try:
         arcs = []
         for pin in library.cell(cell).pins():
             for timing in pin.timings():
+                if timing.has("timing_type") and timing.text("timing_type") == "three_state_disable":
+                    continue
                 rise, fall = (middle(timing.table(kind, "time")) for kind in ("cell_rise", "cell_fall"))
                 arcs.append((timing.text("related_pin"), pin.name, rise, fall))
         return arcs
