@@ -12,7 +12,7 @@ from pulse_warden.views import function
 REPO = Path(__file__).resolve().parents[1]
 SOURCE = REPO / "block" / "tmr_xor"
 OUTPUTS = {"HINV_X1": "Y", "HBUF_X2": "X", "HMAJ3_X1": "X", "HNAND2_X1": "Y", "HNOR2_X1": "Y", "HAOI21_X1": "Y",
-           "HINV_X4": "Y", "TIEHI": "HI", "TIELO": "LO"}
+           "HINV_X4": "Y", "TIEHI": "HI", "TIELO": "LO", "HTAG2_X1": "Y"}
 
 
 @pytest.fixture(scope="module")
@@ -97,6 +97,19 @@ def test_block_is_the_inverted_parity_of_its_inputs(generator):
     for bits in itertools.product((False, True), repeat=8):
         values = evaluate(placed, {f"din{index}": bit for index, bit in enumerate(bits)})
         assert values["dout"] == (sum(bits) % 2 == 0), bits
+        assert values["tag"] is not None and values["dtag"] == values["dout"], bits
+
+
+def test_transition_gate_compares_copies_a_and_b(generator):
+    placed = generator.instances()
+    tag = next(pins for name, cell, pins in placed if cell == "HTAG2_X1")
+    assert (tag["A"], tag["B"]) == ("cpar_a", "cpar_b")
+    reader = next(pins for name, cell, pins in placed if pins.get("A") == tag["Y"])
+    assert reader["X"] == "dtag"
+
+    # a copy that differs leaves the gate's output floating
+    logic = function.read("HTAG2_X1", REPO)
+    assert logic.value("Y", {"A": True, "B": False}) is None
 
 
 def test_each_voter_reads_every_copy_and_drives_only_its_own(generator):
@@ -239,7 +252,7 @@ def test_rule_and_regions_take_the_generators_list(generator):
     members = generator.copy_members(generator.instances())
     for copy_index, copy in enumerate("abc"):
         assert sorted(members[copy]) == sorted(name for _, copies in generator.group_list() for name in copies[copy_index])
-    assert members["vote"] == ["u_vote", "u_out"]
+    assert members["vote"] == ["u_vote", "u_out", "u_tag", "u_tagbuf"]
 
 
 def test_block_cdl_holds_every_cell_it_uses(generator):

@@ -24,6 +24,7 @@ TRUTH = {
     "HINV_X4": ("Y", lambda v: not v["A"]),
     "TIEHI": ("HI", lambda v: True),
     "TIELO": ("LO", lambda v: False),
+    "HTAG2_X1": ("Y", lambda v: (not v["A"]) if v["A"] == v["B"] else None),     # None: Y floats
 }
 
 
@@ -34,7 +35,8 @@ def test_verilog_model_is_the_cells_function(cell):
     assert list(logic.outputs) == [output]
     for bits in itertools.product((False, True), repeat=len(logic.inputs)):
         vector = dict(zip(logic.inputs, bits))
-        assert logic.value(output, vector) == bool(expected(vector)), (cell, vector)
+        wanted = expected(vector)
+        assert logic.value(output, vector) == (None if wanted is None else bool(wanted)), (cell, vector)
 
 
 # DRAWN SIZES
