@@ -449,6 +449,14 @@ JUNCTIONS = {"nmos": ((0.00097636, 0.70829, 0.31309), (2.5279e-11, 0.79368, 0.27
              "pmos": ((0.00086306, 0.7686, 0.3618), (3.1915e-11, 1.7036, 0.2548), (2.7474e-11, 1.399, 0.6475))}
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def si(text):
+    number, suffix = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.lower()).groups()
+    return float(number) * SUFFIXES[suffix]
+
+
 def spice_devices(path, cell):
     """(kind, drain, gate, source, parameters in SI) of each MOS, and (net, net, F) of each capacitor."""
     body = re.search(rf"^\.subckt {cell}\b.*?\n(.*?)^\.ends", Path(path).read_text(), re.M | re.S | re.I)[1]
@@ -458,10 +466,9 @@ def spice_devices(path, cell):
         if not fields or fields[0].startswith("*"):
             continue
         if fields[0][0].upper() == "C":
-            capacitors.append((fields[1], fields[2], float(fields[3].lower().rstrip("f")) * 1e-15))
+            capacitors.append((fields[1], fields[2], si(fields[3])))
             continue
-        params = {key.lower(): float(value.lower().rstrip("upm")) * {"u": 1e-6, "p": 1e-12, "m": 1e-3}.get(value[-1].lower(), 1.0)
-                  for key, value in (field.split("=") for field in fields[6:])}
+        params = {key.lower(): si(value) for key, value in (field.split("=") for field in fields[6:])}
         kind = "nmos" if "nmos" in fields[5] else "pmos"
         devices.append((kind, fields[1], fields[2], fields[3], params))
     return devices, capacitors
@@ -475,8 +482,10 @@ def junction(kind, area, perimeter, width, reverse):
 
 def floating_capacitance_by_hand(path, cell, output, off_vectors, vdd):
     """Junctions and gate overlaps of every diffusion on the output's net, and on every net that an
-    on device joins to it, at VDD/2 of reverse bias, the channel of each such on device at full oxide
-    capacitance, and the wire capacitors on those nets; the mean over the vectors that float it."""
+    on device joins to it, at VDD/2 of reverse bias, and the wire capacitors from those nets to others;
+    the mean over the vectors that float it. The channel of such an on device is left out: its gate
+    stands only VDD/2 from its source, a threshold or so, where the inversion charge is small (at full
+    oxide capacitance it would add 2.3 fF to TTAG_X1's 4.2 fF and 4.6 fF to HTAG2_X1's 7.0 fF)."""
     devices, capacitors = spice_devices(path, cell)
     oxide = EPSILON_OXIDE / OXIDE
     totals = []
@@ -492,14 +501,12 @@ def floating_capacitance_by_hand(path, cell, output, off_vectors, vdd):
                 if on(kind, gate) and (drain in nets) != (source in nets) and {drain, source} - {"VDD", "VSS"} == {drain, source}:
                     nets |= {drain, source}
                     grown = True
-        total = sum(value for first, second, value in capacitors if first in nets or second in nets)
+        total = sum(value for first, second, value in capacitors if (first in nets) != (second in nets))
         for kind, drain, gate, source, params in devices:
             width = params["w"]
             for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
                 if terminal in nets:
                     total += junction(kind, params[area], params[perimeter], width, vdd / 2) + oxide * OVERLAP * width
-            if on(kind, gate) and drain in nets and source in nets:
-                total += oxide * width * params["l"]
         totals.append(total)
     return sum(totals) / len(totals)
 
@@ -542,8 +549,8 @@ def test_three_state_liberty_read_back(three_state):
 
 
 def test_driver_off_capacitance_against_a_hand_calculation(three_state):
-    """Junctions, overlaps, the on device's channel and the 1 fF wire; the channel at full oxide
-    capacitance overstates a device that is barely on at VDD/2, so the figure lies a little under."""
+    """Junctions, overlaps and the 1 fF wire; the on device's channel, left out of the hand figure,
+    puts the simulated one a little above it."""
     root, record = three_state
     logic = function.read(THREE, root)
     off = [vector for vector in logic.vectors() if not logic.driven("Y", vector)]
@@ -614,3 +621,15 @@ def test_disable_delay_against_a_second_simulation(three_state, tmp_path):
                       f"xdut a b y vdd vss {THREE}", *body, ".end"]) + "\n"
     delay = measured(spice.run(text, tmp_path), r"tout-tin")
     assert arc["rise"]["delay"][1][1] == pytest.approx(delay, rel=0.03, abs=1e-12)
+
+
+def test_driver_off_capacitance_of_htag2_against_a_hand_calculation():
+    """The same hand calculation on HTAG2_X1 as signoff extracts it, against the committed Liberty."""
+    netlist = REPO / "build" / "extracted" / "HTAG2_X1.spice"
+    logic = function.read("HTAG2_X1", REPO)
+    off = [vector for vector in logic.vectors() if not logic.driven("Y", vector)]
+    for library, vdd in (("hlib_tt_1p20V_25C", 1.2), ("hlib_ss_1p08V_125C", 1.08)):
+        figure = libtables.load(REPO / "lib" / f"{library}.lib").cell("HTAG2_X1").pin("Y").number("capacitance",
+                                                                                                "capacitance")
+        hand = floating_capacitance_by_hand(netlist, "HTAG2_X1", "Y", off, vdd)
+        assert 0.65 < figure / hand < 1.35, (library, figure, hand)
