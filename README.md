@@ -35,6 +35,7 @@ GatPoly cannot cross a ring, because poly over tap Activ would be a gate. Each t
 | HNOR2_X1 | Y = !(A\|B) | NMOS A and B of 0.80, series PMOS of 1.48 | 5 | 12.10 |
 | HAOI21_X1 | Y = !(A1&A2 \| B1) | NMOS 0.57 (B1, and two A1 and A2 stacks in opposite order), PMOS A1 and A2 of 1.48 and B1 of two fingers of 0.80 | 9 | 21.77 |
 | HINV_X4 | Y = !A | NMOS and PMOS of four fingers, 0.80 / 1.48 | 7 | 16.93 |
+| HTAG2_X1 | Y = !A where A equals B, else Y floats | two series stacks of each kind in parallel, A next to Y in all four, NMOS 0.80, PMOS 1.48 | 7 | 16.93 |
 | TIEHI | HI = 1 | output PMOS 1.48, holding NMOS 0.30 (gate on HI, drain on the PMOS gate) | 4 | 9.68 |
 | TIELO | LO = 0 | output NMOS of two fingers of 0.80, holding PMOS 0.30 (gate on LO, drain on the NMOS gate) | 5 | 12.10 |
 | TAP | solid ptap1 and ntap1, each with a column of contacts to its rail | none | 2 | 4.84 |
@@ -88,6 +89,7 @@ The Liberty of each corner of the locked limits file, `lib/hlib_tt_1p20V_25C.lib
 | leakage | power of every source at the operating point of each input vector, VDD and the held inputs, because gate leakage is fed through the inputs; `cell_leakage_power` is the mean |
 | internal energy | energy from VDD over the edge's window, less leakage and, for a rising output, the load's C V^2 |
 | quiet energy | an input edge that switches no output (HMAJ3_X1 with the other two inputs equal), in the costliest such state, as the input pin's `internal_power` with its `when` |
+| three-state outputs | a model that assigns `(cond) ? value : 1'bz` gives the output `three_state` where cond is false, and every edge that turns the driver on or off is an arc: `three_state_enable` from the other rail (the floating output is pulled there through 2 mS x drive until 100 ps before the edge), `three_state_disable` against a pull of 40 kOhm / drive toward the other rail, its delay to a move of 10 % of VDD and its transition over 20 to 80 % of the swing from there; the sense is that of the driver turning on or off against the pin's edge, so non_unate where both edges of a pin do it; the output's `capacitance` is read with the driver off and the output held at VDD/2, the mean over the vectors that float it; the energy of an edge that turns the driver off is kept in the record but not written to Liberty |
 | tie cells | a model that assigns `1'b1` or `1'b0` has no arc; its Liberty has the function (`1` or `0`), area, `cell_leakage_power` of its one state and the output's `capacitance`, the imaginary part of the admittance at 100 MHz with the output held at its own level, so the driver's conductance does not enter |
 
 Leakage is split at the input's 50 % point, the old state's current before it and the new state's after. The energy of an edge counts VDD alone, so the charge that a rising input pushes into VDD through the PMOS gate shows up as a small negative fall energy of HINV_X1 (about -0.5 fJ). Rise plus fall is the energy of a whole cycle, and that sum is what signoff's arcs check compares.
@@ -202,13 +204,13 @@ The injected charge is checked by integrating the source current in ngspice (10 
 
 ## The routed block
 
-tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in a real block. It is the parity of eight inputs in three copies. Each copy buffers the eight inputs through its own HBUF_X2 and builds a tree of seven XOR2 in three levels. Level 1 builds its XOR2 from four HNAND2_X1, levels 2 and 3 from an HNOR2_X1 into the B1 input of an HAOI21_X1 (`!(a&b | !(a|b))`). After level 2 each copy has its own HMAJ3_X1 for each of the two voted nets, which reads all three copies and drives only its own copy, so no single voter feeds all three. Each copy then passes its parity through a configuration stage, an HAOI21_X1 with A2 on the copy's own TIEHI and B1 on its own TIELO, and an HINV_X1 to the last HMAJ3_X1, which drives the output port through HINV_X4, so `dout` is the inverted parity. Every tie cell so has a real load, and none is shared by two copies. TAP and FILL are placed by the flow. The generator stops with a message when its netlist lacks a row cell that `signoff/hlib.toml` names.
+tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in a real block. It is the parity of eight inputs in three copies. Each copy buffers the eight inputs through its own HBUF_X2 and builds a tree of seven XOR2 in three levels. Level 1 builds its XOR2 from four HNAND2_X1, levels 2 and 3 from an HNOR2_X1 into the B1 input of an HAOI21_X1 (`!(a&b | !(a|b))`). After level 2 each copy has its own HMAJ3_X1 for each of the two voted nets, which reads all three copies and drives only its own copy, so no single voter feeds all three. Each copy then passes its parity through a configuration stage, an HAOI21_X1 with A2 on the copy's own TIEHI and B1 on its own TIELO, and an HINV_X1 to the last HMAJ3_X1, which drives the output port through HINV_X4, so `dout` is the inverted parity. HTAG2_X1 compares the parity of copies a and b (`cpar_a` and `cpar_b`) and drives the second output port `dtag` through an HBUF_X2, as a TAG output feeds a gate input in the TAG latches, so `dtag` equals `dout` while the copies agree, and where they differ `tag` floats at its last level, which the buffer keeps driving. Every tie cell so has a real load, and none is shared by two copies. TAP and FILL are placed by the flow. The generator stops with a message when its netlist lacks a row cell that `signoff/hlib.toml` names.
 
 | item | value |
 | --- | --- |
-| ports | `din0` to `din7` (inputs), `dout` (output), VDD and VSS |
+| ports | `din0` to `din7` (inputs), `dout` and `dtag` (outputs), VDD and VSS |
 | instances of copy C (a, b, c) | input buffers `u_ibI_C`, level 1 `u_l1xK_nJ_C`, level 2 `u_l2xK_nor_C` and `u_l2xK_aoi_C`, voters `u_v0_C` and `u_v1_C`, level 3 `u_l3x_nor_C` and `u_l3x_aoi_C`, tie cells `u_tiehi_C` and `u_tielo_C`, configuration stage `u_cfg_C`, inverter `u_inv_C` |
-| shared instances | the last voter `u_vote` and the output inverter `u_out` (HINV_X4) |
+| shared instances | the last voter `u_vote`, the output inverter `u_out` (HINV_X4), the transition gate `u_tag` (HTAG2_X1) and its buffer `u_tagbuf` |
 | groups | `tree` (the input buffers and levels 1 and 2 of each copy) and `parity` (the voters, level 3, the tie cells, the configuration stage and the inverter of each copy, so the tie nets `hi_C` and `lo_C` are group nets) |
 | voted nets | `l2_0_C` and `l2_1_C`, read by the voters of all three copies |
 | die and core | 171.36 x 136.08 um die, 131.04 x 95.76 um core (19 rows, 273 sites) 20.16 um inside it |
