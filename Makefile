@@ -175,7 +175,7 @@ $(SEPARATION_REPORT): $(SEPARATION_DEF) $(BLOCK_RUN)/6_final.gds $(PLATFORM) $(R
 QCRIT_CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 HNAND2_X1 HNOR2_X1 HAOI21_X1 HINV_X4 TIEHI TIELO
 QCRIT_KIT := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_inv_4 sg13g2_tiehi sg13g2_tielo
 KIT_EXTRACTED = $(QCRIT_KIT:%=build/extracted/%.spice)
-QCRIT_CODE := $(wildcard pulse_warden/see/*.py) pulse_warden/views/spice.py
+QCRIT_CODE := $(wildcard pulse_warden/see/*.py) pulse_warden/views/spice.py pulse_warden/views/function.py
 QCRIT_BEFORE := doc/reports/qcrit_before.json
 
 qcrit: build/reports/qcrit.md
@@ -184,7 +184,8 @@ qcrit: build/reports/qcrit.md
 $(KIT_EXTRACTED): build/extracted/sg13g2_%.spice: $(KIT_CELLS)/gds/sg13g2_stdcell.gds $(KIT_CELLS)/cdl/sg13g2_stdcell.cdl
 	signoff extract $(CONFIG) sg13g2_$*
 
-build/reports/qcrit.json: $(QCRIT_CELLS:%=build/extracted/%.spice) $(KIT_EXTRACTED) $(QCRIT_CODE) signoff/hlib.limits.toml
+build/reports/qcrit.json: $(QCRIT_CELLS:%=build/extracted/%.spice) $(KIT_EXTRACTED) $(QCRIT_CODE) signoff/hlib.limits.toml \
+    $(foreach cell,$(QCRIT_CELLS),cells/$(cell)/$(cell).v)
 	@began=$$(date +%s); \
 	$(PYTHON) -m pulse_warden.see.study $(QCRIT_CELLS) $(QCRIT_KIT) --out $@ && \
 	echo "qcrit: the study took $$(( $$(date +%s) - began )) s"

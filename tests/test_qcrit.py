@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import re
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from pulse_warden import rule_study
-from pulse_warden.see import bench, netlist, report, search, simulator, study
+from pulse_warden.see import bench, hold, netlist, report, search, simulator, study
 from pulse_warden.views import libtables, spice
 
 REPO = Path(__file__).resolve().parents[1]
@@ -299,20 +300,21 @@ def test_bench_with_a_netlist_without_the_load(tmp_path):
 
 def test_starts_only_from_the_same_netlist(tmp_path):
     cell = netlist.read(CELLS, "TNAND2")
+    cases = {"TNAND2": hold.cases(cell, None)}
     made = {"digests": {"TNAND2": study.digest(cell)},
             "corners": {"tt": {"records": [record("TNAND2", "Y", 12.0, vector="A:1 B:1")]}}}
     path = tmp_path / "qcrit.json"
     path.write_text(json.dumps(made))
-    found, note = bench.starts("ss", [cell], path)
-    assert list(found) == [("TNAND2", "Y", (("A", 1), ("B", 1)))]
+    found, note = bench.starts("ss", [cell], cases, path)
+    assert list(found) == [("TNAND2", "Y", (("A", 1), ("B", 1)), None)]
     assert list(found.values())[0] * 1e15 == pytest.approx(12.0)
     made["digests"]["TNAND2"] = "other"
     path.write_text(json.dumps(made))
-    found, note = bench.starts("ss", [cell], path)
+    found, note = bench.starts("ss", [cell], cases, path)
     assert found == {} and "did not measure" in note
     path.write_text("{garbled")
     with pytest.raises(bench.BenchError, match="unreadable"):
-        bench.starts("ss", [cell], path)
+        bench.starts("ss", [cell], cases, path)
 
 
 def made_study(tmp_path, drop=None):
@@ -418,3 +420,261 @@ def test_figure_against_a_hand_estimate(tmp_path):
     ratio = estimate / figure
     assert 0.5 < ratio < 0.85
     assert not 0.5 < ratio / 2 < 0.85 and not 0.5 < ratio * 2 < 0.85
+
+
+# HELD OUTPUTS
+def ttag():
+    cell = netlist.read(CELLS, "TTAG")
+    return cell, hold.cases(cell, hold.model(cell, CASES))
+
+
+def test_held_cases_come_from_the_model():
+    cell, cases = ttag()
+    texts = [study.vector_text(vector, case) for vector, case in cases]
+    assert texts == ["A:0 B:0", "A:0 B:1 held 0", "A:0 B:1 held 1", "A:1 B:0 held 0", "A:1 B:0 held 1", "A:1 B:1"]
+    held = {study.vector_text(vector, case): case for vector, case in cases if case is not None}
+    assert held["A:0 B:1 held 1"] == hold.Held((("A", 0), ("B", 0)), "B", 1)
+    assert held["A:0 B:1 held 0"] == hold.Held((("A", 1), ("B", 1)), "A", 0)
+    assert held["A:1 B:0 held 1"] == hold.Held((("A", 0), ("B", 0)), "A", 1)
+    assert held["A:1 B:0 held 0"] == hold.Held((("A", 1), ("B", 1)), "B", 0)
+    assert all(case.after() == vector for vector, case in cases if case is not None)
+
+
+def test_kit_cell_is_driven_in_every_vector():
+    cell = dataclasses.replace(netlist.read(CELLS, "TTAG"), name=study.KIT[2])
+    assert study.cases([cell], CASES)[cell.name] == [(vector, None) for vector in cell.vectors()]
+
+
+def test_model_whose_ports_differ_from_the_netlist(tmp_path):
+    model = tmp_path / "cells" / "TTAG" / "TTAG.v"
+    model.parent.mkdir(parents=True)
+    text = (CASES / "cells" / "TTAG" / "TTAG.v").read_text()
+    model.write_text(text.replace("(A, B, Y)", "(A, C, Y)").replace("input B", "input C").replace("== B", "== C"))
+    with pytest.raises(hold.HoldError, match="the model's inputs"):
+        hold.model(netlist.read(CELLS, "TTAG"), tmp_path)
+    model.write_text(text.replace("Y", "Z"))
+    with pytest.raises(hold.HoldError, match="the model assigns Z"):
+        hold.model(netlist.read(CELLS, "TTAG"), tmp_path)
+
+
+def ttag_study(folder, root=CASES):
+    folder.mkdir(exist_ok=True)
+    for name in ("TTAG", "HINV_X1"):
+        (folder / f"{name}.spice").write_text(CELLS.read_text())
+    return ["TTAG", "--extracted", str(folder), "--root", str(root), "--out", str(folder / "qcrit.json")]
+
+
+def test_study_of_a_cell_without_its_model(tmp_path, capsys):
+    (tmp_path / "cells").mkdir()
+    arguments = ttag_study(tmp_path / "extracted", tmp_path)
+    Path(arguments[-1]).write_text("stale")
+    assert study.main(arguments) == 1
+    assert "TTAG.v: missing" in capsys.readouterr().err
+    assert not (tmp_path / "extracted" / "qcrit.json").exists()
+
+
+def test_study_of_a_model_that_does_not_parse(tmp_path, capsys):
+    model = tmp_path / "cells" / "TTAG" / "TTAG.v"
+    model.parent.mkdir(parents=True)
+    model.write_text((CASES / "cells" / "TTAG" / "TTAG.v").read_text().replace("endmodule", ""))
+    assert study.main(ttag_study(tmp_path / "extracted", tmp_path)) == 1
+    assert "no module TTAG" in capsys.readouterr().err
+    assert not (tmp_path / "extracted" / "qcrit.json").exists()
+
+
+# HOLD TIME
+VDD = 1.2
+MICRO = 1e-6
+
+
+def waveform(level, low_end, leave=5 * MICRO):
+    """A held level that steps away from its rail by low_end volts over 1 us from leave after the split."""
+    rail = VDD * level
+    away = -low_end if level else low_end
+    times = [0.0, hold.SPLIT, hold.SPLIT + leave, hold.SPLIT + leave + MICRO, hold.SPLIT + hold.WINDOW]
+    return times, [rail, rail, rail, rail + away, rail + away]
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_hold_time_just_outside_the_band(level):
+    seconds, outcome = hold.hold_time(*waveform(level, 0.121), VDD, level)
+    assert outcome is None
+    assert seconds / MICRO == pytest.approx(5 + 0.12 / 0.121, rel=1e-9)
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_hold_time_just_inside_the_band(level):
+    assert hold.hold_time(*waveform(level, 0.119), VDD, level) == (None, "held past 1000 us")
+
+
+def test_hold_time_past_the_far_side_of_the_rail():
+    times, volts = waveform(1, -0.121)
+    assert hold.hold_time(times, volts, VDD, 1)[0] / MICRO == pytest.approx(5 + 0.12 / 0.121, rel=1e-9)
+
+
+def test_hold_time_of_a_level_that_never_moves():
+    times = [0.0, hold.SPLIT + hold.WINDOW]
+    assert hold.hold_time(times, [0.0, 0.0], VDD, 0) == (None, "held past 1000 us")
+    assert hold.hold_time(times, [0.0, 0.0], VDD, 0, window=hold.WINDOW / 2) == (None, "held past 500 us")
+
+
+def test_hold_time_of_a_level_lost_before_the_split():
+    times = [0.0, hold.SPLIT / 2, hold.SPLIT + hold.WINDOW]
+    assert hold.hold_time(times, [1.2, 1.0, 1.0], VDD, 1) == (0.0, None)
+
+
+@pytest.mark.parametrize("times, volts, message", [
+    ([], [], "0 times"),
+    ([0.0, 1e-9], [1.2], "2 times and 1 values"),
+    ([0.0, hold.SPLIT + hold.WINDOW], [1.2, float("nan")], "not a number"),
+    ([0.0, 1e-9, 1e-9, hold.SPLIT + hold.WINDOW], [1.2] * 4, "do not rise"),
+    ([0.0, hold.SPLIT + hold.WINDOW / 2], [1.2, 1.2], "does not span"),
+    ([hold.SPLIT * 2, hold.SPLIT + hold.WINDOW], [1.2, 1.2], "does not span"),
+])
+def test_hold_time_of_a_broken_waveform(times, volts, message):
+    with pytest.raises(hold.HoldError, match=message):
+        hold.hold_time(times, volts, VDD, 1)
+
+
+def test_missing_and_garbled_waveform_files(tmp_path):
+    with pytest.raises(hold.HoldError, match="missing waveform"):
+        hold.read_waveform(tmp_path / "hold.txt")
+    path = tmp_path / "hold.txt"
+    path.write_text(" time v(y)\n 0.0 1.2\n 1e-9 1.2 3\n")
+    with pytest.raises(hold.HoldError, match="line 3"):
+        hold.read_waveform(path)
+    path.write_text(" time v(y)\n")
+    with pytest.raises(hold.HoldError, match="empty"):
+        hold.read_waveform(path)
+    path.write_text(" 0.0 1.2\n 1e-9 1.1\n")
+    with pytest.raises(hold.HoldError, match="no line of vector names"):
+        hold.read_waveform(path)
+    path.write_text(" time v(y)\n 0.0 1.2\n 1e-9 1.1\n")
+    assert hold.read_waveform(path) == ([0.0, 1e-9], [1.2, 1.1])
+
+
+# HELD OUTPUT OF TTAG
+@pytest.fixture(scope="module")
+def ttag_made(tmp_path_factory):
+    """The study of TTAG at tt and ss, each ss search started from its tt figure."""
+    folder = tmp_path_factory.mktemp("ttag")
+    arguments = ttag_study(folder / "extracted")
+    assert study.main(arguments) == 0
+    return json.loads(Path(arguments[-1]).read_text())
+
+
+def output_records(made, corner):
+    return {found["vector"]: found for found in made["corners"][corner]["records"] if found["node"] == "Y"}
+
+
+def test_held_output_search_at_tt(ttag_made):
+    found = output_records(ttag_made, "tt")
+    assert found["A:0 B:1 held 1"]["sense"] == "removed" and found["A:1 B:0 held 1"]["sense"] == "removed"
+    assert found["A:0 B:1 held 0"]["sense"] == "added" and found["A:1 B:0 held 0"]["sense"] == "added"
+    for text in ("A:0 B:1 held 1", "A:1 B:0 held 1"):
+        assert found[text]["output_v"] > 0.9 * TT.vdd
+    held = [found[text] for text in found if "held" in text]
+    driven = [found["A:0 B:0"], found["A:1 B:1"]]
+    assert all(2.0 < record["figure_fc"] < 60.0 for record in held + driven)
+    least = study.summary(ttag_made["corners"]["tt"]["records"])["TTAG"]
+    assert least["node"] == "Y" and least["held"] is not None
+
+
+def test_every_node_in_every_case(ttag_made):
+    for corner in ("tt", "ss"):
+        records = ttag_made["corners"][corner]["records"]
+        assert len(records) == 3 * 6
+        assert {(found["node"], found["vector"]) for found in records} == {
+            (node, text) for node in ("Y", "nmid", "pmid") for text in
+            ("A:0 B:0", "A:1 B:1", "A:0 B:1 held 0", "A:0 B:1 held 1", "A:1 B:0 held 0", "A:1 B:0 held 1")}
+
+
+def test_ss_held_searches_start_from_tt(ttag_made):
+    first, later = output_records(ttag_made, "tt"), output_records(ttag_made, "ss")
+    for text, found in later.items():
+        assert found["start_fc"] == pytest.approx(first[text]["figure_fc"])
+
+
+def test_hold_time_of_ttag_at_tt_and_ss(ttag_made):
+    for corner in ("tt", "ss"):
+        holds = ttag_made["corners"][corner]["holds"]
+        assert [found["vector"] for found in holds] == ["A:0 B:1 held 0", "A:0 B:1 held 1", "A:1 B:0 held 0",
+                                                        "A:1 B:0 held 1"]
+        for found in holds:
+            assert (found["hold_ns"] is None) != (found["outcome"] is None)
+            assert found["hold_ns"] is None or 0 < found["hold_ns"] < hold.WINDOW * 1e9
+    tt = {found["vector"]: found for found in ttag_made["corners"]["tt"]["holds"]}
+    ss = {found["vector"]: found for found in ttag_made["corners"]["ss"]["holds"]}
+    assert ss["A:0 B:1 held 0"]["hold_ns"] < tt["A:0 B:1 held 0"]["hold_ns"]
+
+
+def test_report_sets_the_held_output_beside_the_driven_one(ttag_made):
+    for corner, data in ttag_made["corners"].items():
+        sides, cases = report.held_tables(data["records"], data["holds"])
+        found = output_records(ttag_made, corner)
+        driven = study.least_record([found["A:0 B:0"], found["A:1 B:1"]])
+        held = study.least_record([record for text, record in found.items() if "held" in text])
+        assert sides[2:] == [f"| TTAG | Y | {driven['figure_fc']:.2f} | {driven['vector']} | "
+                             f"{held['figure_fc']:.2f} | {held['vector']} |"]
+        assert len(cases) == 2 + 4
+        assert cases[3].startswith(f"| TTAG | A:0 B:1 held 1 | B rises from A:0 B:0 | {found['A:0 B:1 held 1']['figure_fc']:.2f} |")
+        assert cases[2].startswith("| TTAG | A:0 B:1 held 0 | A falls from A:1 B:1 |")
+        rows = report.node_table(data["records"], ["TTAG"])[2:]
+        assert [rule_study.ROW.fullmatch(row)[2] for row in rows] == ["Y", "nmid", "pmid"]
+
+
+def test_report_without_a_hold_run(ttag_made):
+    data = ttag_made["corners"]["tt"]
+    with pytest.raises(report.ReportError, match="A:1 B:0 held 1 has no hold run"):
+        report.held_tables(data["records"], data["holds"][:-1])
+
+
+def test_bench_starts_held_cases_from_tt(tmp_path, ttag_made):
+    cell, cases = ttag()
+    made = dict(ttag_made, digests={"TTAG": study.digest(cell)})
+    path = tmp_path / "qcrit.json"
+    path.write_text(json.dumps(made))
+    found, _ = bench.starts("ss", [cell], {"TTAG": cases}, path)
+    case = hold.Held((("A", 0), ("B", 0)), "B", 1)
+    assert found[("TTAG", "Y", (("A", 0), ("B", 1)), case)] * 1e15 == pytest.approx(
+        output_records(ttag_made, "tt")["A:0 B:1 held 1"]["figure_fc"])
+    assert len(found) == sum(record["figure_fc"] is not None for record in made["corners"]["tt"]["records"])
+    made["corners"]["tt"]["records"][0]["vector"] = "A:0 B:1 held 2"
+    path.write_text(json.dumps(made))
+    with pytest.raises(bench.BenchError, match="no inputs A:0 B:1 held 2"):
+        bench.starts("ss", [cell], {"TTAG": cases}, path)
+
+
+def test_held_output_not_at_its_level_stops_the_search(tmp_path):
+    cell = netlist.read(CELLS, "TTAG")
+    wrong = hold.Held((("A", 0), ("B", 0)), "B", 0)
+    strike = simulator.Strike(cell, netlist.read(CELLS, "HINV_X1"), "Y", wrong.after(), wrong)
+    with simulator.Session(strike, spice.header(TT), tmp_path) as session:
+        with pytest.raises(simulator.SimulationError, match="not held at 0"):
+            session.trial(10e-15)
+
+
+def test_report_of_a_floating_output_and_of_cells_without_one(tmp_path, ttag_made):
+    plain = report.write(report.read(made_study(tmp_path)))
+    assert "floating" not in plain and "held" not in plain
+    made = json.loads(made_study(tmp_path).read_text())
+    made["corners"]["tt"]["records"] += ttag_made["corners"]["tt"]["records"]
+    made["corners"]["tt"]["holds"] = ttag_made["corners"]["tt"]["holds"]
+    path = tmp_path / "with_ttag.json"
+    path.write_text(json.dumps(made))
+    text = report.write(report.read(path))
+    assert text.count("| TTAG |") == 1 + 4
+    assert "in a run of 1000 us with steps of at most 50 ns" in text
+    del made["corners"]["tt"]["holds"][0]["share"]
+    path.write_text(json.dumps(made))
+    with pytest.raises(report.ReportError, match="unreadable"):
+        report.read(path)
+
+
+def test_bench_prints_hold_times_as_notes(ttag_made):
+    records = [*ttag_made["corners"]["ss"]["records"], record("HINV_X1", "Y", 27.0), *KIT_RECORDS]
+    lines = bench.lines(records, "ss", "a note", ttag_made["corners"]["ss"]["holds"])
+    held = [line for line in lines if line.startswith("# TTAG A:")]
+    assert held[1] == "# TTAG A:0 B:1 held 1: held past 1000 us"
+    assert held[0].startswith("# TTAG A:0 B:1 held 0: leaves 10 % of VDD from its rail ")
+    assert figures(lines)["ttag_fc"] == pytest.approx(study.summary(records)["TTAG"]["figure_fc"], abs=1e-3)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ..views import spice
-from . import netlist, search, simulator, study
+from . import hold, netlist, search, simulator, study
 
 STUDY = Path("build/reports/qcrit.json")
 
@@ -43,8 +43,11 @@ def kit_cells(folder=study.EXTRACTED):
     return [netlist.read(Path(folder) / f"{name}.spice", name) for name in study.KIT]
 
 
-def starts(corner, cells, path=STUDY):
-    """The first corner's figures of the study, for the cells whose netlist it measured unchanged."""
+def starts(corner, cells, found, path=STUDY):
+    """The first corner's figures of the study, for the cells whose netlist it measured unchanged.
+
+    found gives each cell's cases (study.cases), whose text names a record's vector.
+    """
     if corner == study.FIRST or not Path(path).is_file():
         return {}, f"{corner} searches start from the whole bracket"
     try:
@@ -54,19 +57,20 @@ def starts(corner, cells, path=STUDY):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{path}: unreadable study ({error})") from None
     same = {cell.name for cell in cells if digests.get(cell.name) == study.digest(cell)}
-    found = {}
-    by_vector = {cell.name: {study.vector_text(vector): vector for vector in cell.vectors()} for cell in cells}
+    figures = {}
+    by_text = {cell.name: {study.vector_text(vector, case): (vector, case) for vector, case in found[cell.name]}
+               for cell in cells}
     for record in records:
         if record["cell"] in same and record["figure_fc"] is not None:
-            vector = by_vector[record["cell"]].get(record["vector"])
-            if vector is None:
+            case = by_text[record["cell"]].get(record["vector"])
+            if case is None:
                 raise BenchError(f"{path}: {record['cell']} has no inputs {record['vector']}")
-            found[(record["cell"], record["node"], vector)] = record["figure_fc"] * 1e-15
+            figures[(record["cell"], record["node"], *case)] = record["figure_fc"] * 1e-15
     other = sorted(cell.name for cell in cells if cell.name not in same)
     note = f"{corner} searches start from the {study.FIRST} figures of {path}"
     if other:
         note += f", except for {' '.join(other)}, whose netlist it did not measure"
-    return found, note
+    return figures, note
 
 
 def name(cell):
@@ -85,7 +89,7 @@ def margin_lines(figure, ours, theirs):
     return out
 
 
-def lines(records, corner, note):
+def lines(records, corner, note, holds=()):
     """The figures that signoff reads, and a line for each cell on its least node."""
     least = study.summary(records)
     out = [f"# qcrit at {corner}: {len(records)} searches; {note}"]
@@ -109,6 +113,15 @@ def lines(records, corner, note):
             out.append(f"# {ours}: not built; {kit} least {study.figure_text(least[kit])}")
             continue
         out += margin_lines(f"{name(ours)}_over_kit_pct", least[ours], least[kit])
+
+    # HELD OUTPUTS
+    for record in holds:
+        where = f"# {record['cell']} {record['vector']}"
+        if record["outcome"]:
+            out.append(f"{where}: {record['outcome']}")
+        else:
+            out.append(f"{where}: leaves {record['share'] * 100:g} % of VDD from its rail "
+                       f"{record['hold_ns'] / 1e3:.3g} us after the split")
     return out
 
 
@@ -119,17 +132,21 @@ def main():
         ours, load = hlib_cells(env["SIGNOFF_NETLIST"])
         theirs = kit_cells()
         cells = [*ours, *theirs]
-        found, note = starts(corner, cells)
+        found = study.cases(cells)
+        figures, note = starts(corner, cells, found)
         header = [f".include {Path(env['SIGNOFF_HEADER']).resolve()}"]
-        jobs = [study.Job(corner, tuple(header), cell, load, node, vector, found.get((cell.name, node, vector)))
-                for cell in cells for node in cell.nodes for vector in cell.vectors()]
-        records = [record for _, record in study.run_pool(jobs, work_root=str(Path(env["SIGNOFF_DIR"]) / "work"))]
+        jobs = list(study.jobs(cells, load, corner, header, found, figures))
+        done = study.run_pool(jobs, work_root=str(Path(env["SIGNOFF_DIR"]) / "work"))
     except (BenchError, study.StudyError, netlist.NetlistError, spice.SpiceError, search.SearchError,
-            simulator.SimulationError) as error:
+            simulator.SimulationError, hold.HoldError) as error:
         print(f"qcrit bench: {error}", file=sys.stderr)
         return 1
+    records = [record for job, record in done if isinstance(job, study.Job)]
+    holds = sorted((record for job, record in done if isinstance(job, study.HoldJob)),
+                   key=lambda record: (record["cell"], record["vector"]))
     Path(env["SIGNOFF_DIR"], "qcrit.json").write_text(json.dumps(records, indent=1) + "\n")
-    print("\n".join(lines(records, corner, note)))
+    Path(env["SIGNOFF_DIR"], "qcrit_hold.json").write_text(json.dumps(holds, indent=1) + "\n")
+    print("\n".join(lines(records, corner, note, holds)))
     return 0
 
 

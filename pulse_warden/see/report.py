@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import search, study
+from . import hold, search, study
 
 
 class ReportError(RuntimeError):
@@ -20,6 +20,9 @@ def read(path):
         for corner in corners.values():
             for record in corner["records"]:
                 for key in ("cell", "node", "vector", "sense", "figure_fc", "outcome"):
+                    record[key]
+            for record in corner.get("holds", []):
+                for key in ("cell", "vector", "held", "hold_ns", "outcome", "share", "window_ns", "points"):
                     record[key]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{path}: unreadable study ({error})") from None
@@ -84,6 +87,45 @@ def node_table(records, cells):
     return rows
 
 
+def held_tables(records, holds):
+    """For each cell whose output floats, its driven and held output side by side, and each held case's hold time."""
+    cells = sorted({record["cell"] for record in records if record.get("held")})
+    if not cells:
+        return [], []
+    sides = ["| cell | output | driven (fC) | inputs | held (fC) | inputs |", "| --- | --- | --- | --- | --- | --- |"]
+    cases = ["| cell | inputs | set by | output (fC) | held for |", "| --- | --- | --- | --- | --- |"]
+    for cell in cells:
+        outputs = {record.get("output") for record in records if record["cell"] == cell}
+        if len(outputs) != 1 or None in outputs:
+            raise ReportError(f"{cell} has no single output in its records")
+        output = outputs.pop()
+        mine = [record for record in records if record["cell"] == cell and record["node"] == output]
+        driven = [record for record in mine if not record.get("held")]
+        held = sorted((record for record in mine if record.get("held")), key=lambda record: record["vector"])
+        if not driven or not held:
+            raise ReportError(f"{cell} has no record of {output} in a {'held case' if driven else 'driven vector'}")
+        least_driven, least_held = study.least_record(driven), study.least_record(held)
+        sides.append(f"| {cell} | {output} | {study.figure_text(least_driven).replace(' fC', '')} | "
+                     f"{least_driven['vector']} | {study.figure_text(least_held).replace(' fC', '')} | "
+                     f"{least_held['vector']} |")
+
+        # HOLD TIMES
+        runs = {record["vector"]: record for record in holds if record["cell"] == cell}
+        for record in held:
+            run = runs.pop(record["vector"], None)
+            if run is None:
+                raise ReportError(f"{cell} {record['vector']} has no hold run")
+            case = record["held"]
+            before = dict(pair.split(":") for pair in case["from"].split())
+            edge = "falls" if before.get(case["moved"]) == "1" else "rises"
+            kept = run["outcome"] or f"{run['hold_ns'] / 1e3:.3g} us"
+            cases.append(f"| {cell} | {record['vector']} | {case['moved']} {edge} from {case['from']} | "
+                         f"{study.figure_text(record).replace(' fC', '')} | {kept} |")
+        if runs:
+            raise ReportError(f"{cell} has a hold run of {', '.join(sorted(runs))} and no search of {output} there")
+    return sides, cases
+
+
 def before_table(before, least_by_corner):
     rows = ["| cell | corner | before (fC) | node | after (fC) | node |", "| --- | --- | --- | --- | --- | --- |"]
     for corner, cells in before["least"].items():
@@ -121,6 +163,17 @@ def write(made, before=None):
         out += node_table(records, study.HLIB) + [""]
         out += [f"Every node of the kit's cells at {corner}:", ""]
         out += node_table(records, study.KIT) + [""]
+        sides, cases = held_tables(records, data.get("holds", []))
+        if sides:
+            run = data["holds"][0]
+            out += [f"Where the inputs leave an output floating, its level at {corner} is set by a driven vector and "
+                    f"one input edge, and the strike comes {hold.AFTER * 1e12:g} ps after that edge. The least "
+                    f"figure of the output over its driven vectors and over its held cases:", ""]
+            out += sides + [""]
+            out += [f"Each held case, with the time from its edge until the output, with no strike, first moves "
+                    f"more than {run['share'] * 100:g} % of VDD from its rail, in a run of "
+                    f"{run['window_ns'] / 1e3:g} us with steps of at most {run['window_ns'] / run['points']:g} ns:", ""]
+            out += cases + [""]
     if before is not None:
         out += ["## Sizes", "", before["about"], ""]
         out += before_table(before, least_by_corner) + [""]

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..views import spice
+from . import hold
 
 LOADS = 4                    # HINV_X1 inputs on the output
 LOAD_CELL = "HINV_X1"
@@ -35,10 +36,22 @@ class Strike:
     load: object                 # netlist.Cell of LOAD_CELL
     node: str
     vector: tuple                # (input, level) pairs
+    held: object = None          # hold.Held where the output floats at the vector
 
     def label(self):
         levels = " ".join(f"{name}:{level}" for name, level in self.vector)
-        return f"{self.cell.name} node {self.node}" + (f", inputs {levels}" if levels else "")
+        text = f"{self.cell.name} node {self.node}" + (f", inputs {levels}" if levels else "")
+        return text if self.held is None else f"{text} held {self.held.level}"
+
+    @property
+    def time(self):
+        """Start of the strike's current; a held output is struck after its split."""
+        return DELAY if self.held is None else hold.SPLIT + hold.AFTER
+
+    @property
+    def stop(self):
+        """End of a trial's transient, which leaves every strike the same time to settle."""
+        return STOP if self.held is None else STOP - DELAY + self.time
 
 
 def deck(strike, header):
@@ -58,7 +71,13 @@ def deck(strike, header):
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
     levels = dict(strike.vector)
     for name in cell.inputs:
-        lines.append(f"v_{name.lower()} {name.lower()} 0 {{{levels[name]}*vdd}}")
+        if strike.held is not None and name == strike.held.moved:
+            before = dict(strike.held.before)[name]
+            edge = [hold.SPLIT - hold.RAMP / 2, hold.SPLIT + hold.RAMP / 2]
+            lines.append(f"v_{name.lower()} {name.lower()} 0 pwl(0 {{{before}*vdd}} {edge[0]:.6g} {{{before}*vdd}} "
+                         f"{edge[1]:.6g} {{{levels[name]}*vdd}})")
+        else:
+            lines.append(f"v_{name.lower()} {name.lower()} 0 {{{levels[name]}*vdd}}")
     lines.append(f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}")
 
     # LOAD
@@ -70,7 +89,7 @@ def deck(strike, header):
     # STRIKE
     # A top-level net named xdut.NODE is the instance's inner net, so the source reaches it.
     target = output if strike.node == cell.output else f"xdut.{strike.node.lower()}"
-    lines.append(f"istrike 0 strike exp(0 {{amp}} {DELAY:.6g} {RISE:.6g} {DELAY:.6g} {FALL:.6g})")
+    lines.append(f"istrike 0 strike exp(0 {{amp}} {strike.time:.6g} {RISE:.6g} {strike.time:.6g} {FALL:.6g})")
     lines.append(f"vstrike strike {target} 0")
     lines.append(".end")
     return "\n".join(lines) + "\n", target
@@ -167,6 +186,8 @@ class Session:
     # STEPS
     def operating_point(self):
         """Levels at the operating point; the node's level sets the sense of every strike."""
+        if self.strike.held is not None:
+            return self.held_point()
         output = self.strike.cell.output.lower()
         probes = dict.fromkeys((f"v({self.target})", f"v({output})", "v(vdd)"))
         reply = self.command("op", f"print {' '.join(probes)}")
@@ -178,20 +199,38 @@ class Session:
         self.command(f"alterparam sense={self.sense}")
         return self.level, self.output
 
+    def held_point(self):
+        """Levels at the strike's start in a run without charge, since a floating output has no operating point."""
+        output = self.strike.cell.output.lower()
+        at = f"at={self.strike.time:.6g}"
+        reply = self.transient(0, f"meas tran node_at find v({self.target}) {at}",
+                               f"meas tran output_at find v({output}) {at}", f"meas tran vdd_at find v(vdd) {at}")
+        self.level = self.value(reply, "node_at")
+        self.output = self.value(reply, "output_at")
+        self.vdd = self.value(reply, "vdd_at")
+        held = self.strike.held.level
+        if abs(self.output - held * self.vdd) > RAIL_SHARE * self.vdd:
+            self.fail(f"output at {self.output:.4g} V at the strike, not held at {held}")
+        self.command(f"alterparam sense={self.sense}")
+        return self.level, self.output
+
     @property
     def sense(self):
         """-1 removes charge from a node at 1, +1 adds it to a node at 0."""
         return -1 if self.level > self.vdd / 2 else 1
 
     def transient(self, charge, *measures):
-        return self.command(f"alterparam q={charge:.6g}", "reset", f"tran {STEP:.6g} {STOP:.6g}", *measures)
+        stop = self.strike.stop
+        return self.command(f"alterparam q={charge:.6g}", "reset", f"tran {STEP:.6g} {stop:.6g}", *measures)
 
     def trial(self, charge):
-        """True when the charge moves the output across VDD/2."""
+        """True when the charge moves the output across VDD/2 after the strike's start."""
         if self.level is None:
             self.operating_point()
         output = self.strike.cell.output.lower()
-        reply = self.transient(charge, f"meas tran out_min min v({output})", f"meas tran out_max max v({output})")
+        after = "" if self.strike.held is None else f" from={self.strike.time:.6g}"
+        reply = self.transient(charge, f"meas tran out_min min v({output}){after}",
+                               f"meas tran out_max max v({output}){after}")
         low, high = self.value(reply, "out_min"), self.value(reply, "out_max")
         if self.output > self.vdd / 2:
             return low < self.vdd / 2
@@ -201,5 +240,23 @@ class Session:
         """Charge that the source drives into the node over the transient, from its current."""
         if self.level is None:
             self.operating_point()
-        reply = self.transient(charge, f"meas tran injected integ i(vstrike) from=0 to={STOP:.6g}")
+        reply = self.transient(charge, f"meas tran injected integ i(vstrike) from=0 to={self.strike.stop:.6g}")
         return self.value(reply, "injected")
+
+    def held_for(self, window=hold.WINDOW, points=hold.POINTS):
+        """(seconds, outcome) of the held output over a window from the split, with no charge."""
+        if self.strike.held is None:
+            self.fail("a hold run needs a held output")
+        output = self.strike.cell.output.lower()
+        stop, step = hold.SPLIT + window, window / points
+        path = self.folder / "hold.txt"
+        path.unlink(missing_ok=True)
+        reply = self.command("alterparam q=0", "reset", f"tran {step:.6g} {stop:.12g} 0 {step:.6g}",
+                             f"meas tran vdd_at find v(vdd) at={hold.SPLIT:.6g}",
+                             "set wr_singlescale", "set wr_vecnames", f"wrdata {path.name} v({output})")
+        self.vdd = self.value(reply, "vdd_at")
+        try:
+            times, volts = hold.read_waveform(path)
+            return hold.hold_time(times, volts, self.vdd, self.strike.held.level, hold.SPLIT, window)
+        except hold.HoldError as error:
+            self.fail(str(error))

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..views import spice
-from . import netlist, search, simulator
+from . import hold, netlist, search, simulator
 
 HLIB = ("HINV_X1", "HBUF_X2", "HMAJ3_X1", "HNAND2_X1", "HNOR2_X1", "HAOI21_X1", "HINV_X4", "TIEHI", "TIELO")
 PAIRS = (                                # hlib cell and its kit counterpart
@@ -29,6 +29,7 @@ KIT = tuple(kit for _, kit in PAIRS)
 VOTER, REFERENCE = "HMAJ3_X1", "HINV_X1"
 FIRST = "tt"                             # later corners start from this one's figures
 EXTRACTED = Path("build/extracted")
+ROOT = Path(".")                         # holds cells/CELL/CELL.v of every cell that is not the kit's
 WORK_ROOT = "build/qcrit/work"
 
 
@@ -42,10 +43,8 @@ def digest(cell):
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-def vector_text(vector):
-    # A cell with no input has one empty vector. It is written as a word, because an empty column
-    # in the report's node table cannot be read back by the rule study.
-    return " ".join(f"{name}:{level}" for name, level in vector) or "none"
+def vector_text(vector, case=None):
+    return hold.case_text(vector, case)
 
 
 # JOBS
@@ -58,9 +57,20 @@ class Job:
     node: str
     vector: tuple
     start: float | None = None
+    held: hold.Held | None = None
 
     def key(self):
-        return (self.cell.name, self.node, self.vector)
+        return (self.cell.name, self.node, self.vector, self.held)
+
+
+@dataclass(frozen=True)
+class HoldJob:
+    corner: str
+    header: tuple
+    cell: netlist.Cell
+    load: netlist.Cell
+    vector: tuple
+    held: hold.Held
 
 
 def worker_folder():
@@ -74,14 +84,23 @@ def start_worker(work_root):
     WORK_ROOT = work_root
 
 
+def history(case):
+    if case is None:
+        return None
+    return {"from": vector_text(case.before), "moved": case.moved, "level": case.level}
+
+
 def run_job(job):
-    strike = simulator.Strike(job.cell, job.load, job.node, job.vector)
+    if isinstance(job, HoldJob):
+        return run_hold(job)
+    strike = simulator.Strike(job.cell, job.load, job.node, job.vector, job.held)
     with simulator.Session(strike, job.header, worker_folder()) as session:
         result = search.search(session.trial, start=job.start)
         level, output = session.level, session.output
         sense = session.sense
     return {
-        "cell": job.cell.name, "node": job.node, "vector": vector_text(job.vector),
+        "cell": job.cell.name, "node": job.node, "output": job.cell.output,
+        "vector": vector_text(job.vector, job.held), "held": history(job.held),
         "level_v": round(level, 6), "output_v": round(output, 6),
         "sense": "removed" if sense < 0 else "added",
         "figure_fc": None if result.figure is None else result.figure * 1e15,
@@ -91,12 +110,34 @@ def run_job(job):
     }
 
 
-def jobs(cells, load, corner, header, starts=None):
+def run_hold(job):
+    strike = simulator.Strike(job.cell, job.load, job.cell.output, job.vector, job.held)
+    with simulator.Session(strike, job.header, worker_folder()) as session:
+        seconds, outcome = session.held_for()
+    return {
+        "cell": job.cell.name, "vector": vector_text(job.vector, job.held), "held": history(job.held),
+        "hold_ns": None if seconds is None else seconds * 1e9, "outcome": outcome,
+        "window_ns": hold.WINDOW * 1e9, "points": hold.POINTS, "share": hold.SHARE,
+    }
+
+
+def cases(cells, root=ROOT):
+    """{cell: [(vector, Held or None)]}, from each model; a kit cell is driven in every vector."""
+    return {cell.name: hold.cases(cell, hold.model(cell, root, KIT)) for cell in cells}
+
+
+def jobs(cells, load, corner, header, found, starts=None):
+    """A search of every node in every case of found (see cases), and a hold run of every held case."""
     starts = starts or {}
     for cell in cells:
         for node in cell.nodes:
-            for vector in cell.vectors():
-                yield Job(corner, tuple(header), cell, load, node, vector, starts.get((cell.name, node, vector)))
+            for vector, case in found[cell.name]:
+                yield Job(corner, tuple(header), cell, load, node, vector, starts.get((cell.name, node, vector, case)),
+                          case)
+    for cell in cells:
+        for vector, case in found[cell.name]:
+            if case is not None:
+                yield HoldJob(corner, tuple(header), cell, load, vector, case)
 
 
 def workers():
@@ -115,7 +156,8 @@ def run_pool(first_jobs, follow=None, work_root=WORK_ROOT):
                 job = running.pop(future)
                 try:
                     record = future.result()
-                except (simulator.SimulationError, search.SearchError, netlist.NetlistError, spice.SpiceError) as error:
+                except (simulator.SimulationError, search.SearchError, netlist.NetlistError, spice.SpiceError,
+                        hold.HoldError) as error:
                     failures.append(f"{job.corner}: {error}")
                     continue
                 record["corner"] = job.corner
@@ -184,9 +226,10 @@ def read_cells(names, folder=EXTRACTED):
     return cells, load
 
 
-def study(names, corners, folder=EXTRACTED, work_root=WORK_ROOT):
+def study(names, corners, folder=EXTRACTED, work_root=WORK_ROOT, root=ROOT):
     """Every search at the first corner, and each later corner's search started from its result."""
     cells, load = read_cells(names, folder)
+    found = cases(cells, root)
     first, later = corners[0], corners[1:]
     if first.name != FIRST:
         raise StudyError(f"the first corner is {first.name}, not {FIRST}")
@@ -194,17 +237,19 @@ def study(names, corners, folder=EXTRACTED, work_root=WORK_ROOT):
     figures = {}
 
     def follow(job, record):
+        index = [corner.name for corner in corners].index(job.corner)
+        if index + 1 == len(corners):
+            return None
+        corner = corners[index + 1]
+        if isinstance(job, HoldJob):
+            return HoldJob(corner.name, tuple(headers[corner.name]), job.cell, job.load, job.vector, job.held)
         if record["figure_fc"] is not None:
             figures[job.key()] = record["figure_fc"] * 1e-15
-        index = [corner.name for corner in corners].index(job.corner)
-        if index + 1 < len(corners):
-            corner = corners[index + 1]
-            return Job(corner.name, tuple(headers[corner.name]), job.cell, job.load, job.node, job.vector,
-                       figures.get(job.key()) if job.corner == FIRST else job.start)
-        return None
+        return Job(corner.name, tuple(headers[corner.name]), job.cell, job.load, job.node, job.vector,
+                   figures.get(job.key()) if job.corner == FIRST else job.start, job.held)
 
     began = time.monotonic()
-    records = run_pool(list(jobs(cells, load, first.name, headers[first.name])), follow, work_root)
+    records = run_pool(list(jobs(cells, load, first.name, headers[first.name], found)), follow, work_root)
     elapsed = time.monotonic() - began
     result = {
         "load": f"{simulator.LOADS} x {simulator.LOAD_CELL}",
@@ -214,9 +259,12 @@ def study(names, corners, folder=EXTRACTED, work_root=WORK_ROOT):
         "seconds": round(elapsed, 1), "workers": workers(),
     }
     for corner in corners:
-        found = sorted((record for _, record in records if record["corner"] == corner.name),
-                       key=lambda record: (record["cell"], record["node"], record["vector"]))
-        result["corners"][corner.name] = {"vdd": corner.vdd, "temp": corner.temp, "records": found}
+        mine = [(job, record) for job, record in records if record["corner"] == corner.name]
+        strikes = sorted((record for job, record in mine if isinstance(job, Job)),
+                         key=lambda record: (record["cell"], record["node"], record["vector"]))
+        holds = sorted((record for job, record in mine if isinstance(job, HoldJob)),
+                       key=lambda record: (record["cell"], record["vector"]))
+        result["corners"][corner.name] = {"vdd": corner.vdd, "temp": corner.temp, "records": strikes, "holds": holds}
     return result
 
 
@@ -225,18 +273,21 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=[*HLIB, *KIT])
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--out", default="build/reports/qcrit.json")
+    parser.add_argument("--root", default=str(ROOT), help="the folder that holds cells/CELL/CELL.v")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.unlink(missing_ok=True)
     try:
-        result = study(args.cells, spice.corners(), Path(args.extracted))
-    except (StudyError, netlist.NetlistError, spice.SpiceError, search.SearchError) as error:
+        result = study(args.cells, spice.corners(), Path(args.extracted), root=Path(args.root))
+    except (StudyError, netlist.NetlistError, spice.SpiceError, search.SearchError, hold.HoldError) as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
     searches = sum(len(corner["records"]) for corner in result["corners"].values())
-    print(f"qcrit: {searches} searches in {result['seconds']:.0f} s on {result['workers']} workers, into {out}")
+    holds = sum(len(corner["holds"]) for corner in result["corners"].values())
+    print(f"qcrit: {searches} searches and {holds} hold runs in {result['seconds']:.0f} s on {result['workers']} "
+          f"workers, into {out}")
     return 0
 
 

@@ -37,3 +37,9 @@ X1 Y VDD VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 X0 HI n1 VDD VDD sg13_lv_pmos w=1.48u l=0.13u
 X1 n1 HI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends TTIEHI
+.subckt TTAG A B Y VDD VSS
+X0 pmid A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+X1 Y B pmid VDD sg13_lv_pmos w=1.2u l=0.13u
+X2 Y A nmid VSS sg13_lv_nmos w=0.8u l=0.13u
+X3 nmid B VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+.ends TTAG

@@ -33,6 +33,8 @@ Each worker of the pool runs in `build/char/work/worker-PID/`, which keeps the d
 
 The search lives in `pulse_warden/see/`: `netlist.py` finds a cell's nodes, inputs and output in the extracted netlist, `search.py` holds the bracket and bisection over any trial, `simulator.py` drives one ngspice process a search through a pipe, `study.py` runs the pool for `make qcrit`, `bench.py` is signoff's qcrit bench and `report.py` writes `doc/reports/qcrit.md`. A cell joins the study through `QCRIT_CELLS` in the Makefile, `study.HLIB` and the bench's `cell` list in `signoff/hlib.toml`, and it must have exactly one output. After a change to a cell, run `make update-qcrit` as well as the views and documents, and commit the report.
 
+`hold.py` finds the held cases of a three-state output from the cell's model and measures how long a held level lasts. The study and the bench read `cells/CELL/CELL.v` of every cell outside `study.KIT`, so a new cell needs its model before it joins the study, and a cell whose output floats somewhere gets held cases and hold runs without further settings.
+
 The strike's sense is the ngspice parameter `sense`, never `sgn`, which ngspice takes as its sign function and leaves the source at zero without a word. Tests compare charges in fC, because `pytest.approx` allows 1e-12 absolute by default.
 
 ## The routed block

@@ -202,6 +202,23 @@ HMAJ3_X1 meets the voter row. Its least node is xn at tt, at 36.65 fC against HI
 
 The injected charge is checked by integrating the source current in ngspice (10 fC within 1 %, in both senses). The figure of HINV_X1 is checked against a batch run of its own, in which the double exponential is a behavioural source and no bisection is used, at 0.97 and 1.03 times the figure, and against a hand estimate, C times VDD/2 plus the restoring current over the 50 ps fall, with C from four times the committed Liberty's pin capacitance and the current from a DC run with the output held at VDD/2. The estimate comes to 0.69 of the figure on the tests' hand-written netlist and must lie between 0.5 and 0.85, which a doubled or halved figure or a lost load leaves. A rectangular pulse of the same charge does not serve as a second method, because its figure follows its width (15.3 fC against 28.3 fC for the double exponential at 45 ps).
 
+### Held outputs
+
+An output that floats in some input vectors, such as HTAG2_X1's (`assign Y = (A == B) ? ~A : 1'bz;`), has no operating point there. The study therefore reads the model `cells/CELL/CELL.v` of every cell that is not the kit's, and a kit cell, which has none, is driven in every vector. For each vector in which the output floats, and for each level that one input edge from a driven vector leaves on it, the search runs a transient in place of the operating point.
+
+| item | value |
+| --- | --- |
+| start | the driven vector, at its operating point |
+| split | the one input moves with a 20 ps ramp whose midpoint is at 200 ps |
+| strike | starts 200 ps after the split, with the same pulse, bracket and steps |
+| levels | the struck node's level, and so the sense, and the output's held level are read at the strike's start |
+| upset | the output crosses VDD/2 at any time after the strike's start, within 1.45 ns as for a driven vector |
+| hold time | a run with no strike, 1 ms from the split in steps of at most 50 ns (20000), gives the time after the split at which the output first moves more than 10 % of VDD from its held rail, or "held past 1000 us" |
+
+Every node is struck in every held case as well as in every driven vector, and the case is written after the vector (`A:0 B:1 held 1`), so the report's node table and the rule study read it as they read a vector. The level of a case comes from the first input, in port order, whose edge reaches it. The cell's figure stays the least over all its nodes and cases. The hold time is measured on the waveform by `pulse_warden.see.hold.hold_time`, which interpolates between samples, and the study writes it per cell, case and corner under `holds` in `build/reports/qcrit.json`. For each cell with a floating output, the report sets the output's least figure over its driven vectors beside its least over its held cases, and lists each case's hold time, at tt and ss. The `qcrit` bench runs the same held cases and hold runs at signoff's corner, starts their ss searches from the study's tt figures as it does a vector's, and prints each hold time as a comment, which no spec row reads. A held output that is not within 10 % of VDD of its rail at the strike's start, a model that is missing, does not parse or names other ports than the netlist, and a waveform of the hold run that is missing or garbled each stop the run.
+
+On the tests' hand-written TTAG (series PMOS of 1.2 um and NMOS of 0.8 um) the held output upsets at about half the driven figure, 10.36 against 20.06 fC at tt. Its held 1 stays within 10 % of VDD for the whole millisecond at ss, because the leakage of its off NMOS and off PMOS balances near 1.02 V, while a held 0 leaves within 3 to 5 us there.
+
 ## The routed block
 
 tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in a real block. It is the parity of eight inputs in three copies. Each copy buffers the eight inputs through its own HBUF_X2 and builds a tree of seven XOR2 in three levels. Level 1 builds its XOR2 from four HNAND2_X1, levels 2 and 3 from an HNOR2_X1 into the B1 input of an HAOI21_X1 (`!(a&b | !(a|b))`). After level 2 each copy has its own HMAJ3_X1 for each of the two voted nets, which reads all three copies and drives only its own copy, so no single voter feeds all three. Each copy then passes its parity through a configuration stage, an HAOI21_X1 with A2 on the copy's own TIEHI and B1 on its own TIELO, and an HINV_X1 to the last HMAJ3_X1, which drives the output port through HINV_X4, so `dout` is the inverted parity. HTAG2_X1 compares the parity of copies a and b (`cpar_a` and `cpar_b`) and drives the second output port `dtag` through an HBUF_X2, as a TAG output feeds a gate input in the TAG latches, so `dtag` equals `dout` while the copies agree, and where they differ `tag` floats at its last level, which the buffer keeps driving. Every tie cell so has a real load, and none is shared by two copies. TAP and FILL are placed by the flow. The generator stops with a message when its netlist lacks a row cell that `signoff/hlib.toml` names.
