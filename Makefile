@@ -172,7 +172,7 @@ $(SEPARATION_REPORT): $(SEPARATION_DEF) $(BLOCK_RUN)/6_final.gds $(PLATFORM) $(R
 
 # CRITICAL CHARGE
 # The kit's cells are extracted from the kit's own GDS by the same command as hlib's.
-QCRIT_CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 HNAND2_X1 HNOR2_X1 HAOI21_X1 HINV_X4 TIEHI TIELO
+QCRIT_CELLS := HINV_X1 HBUF_X2 HMAJ3_X1 HNAND2_X1 HNOR2_X1 HAOI21_X1 HINV_X4 TIEHI TIELO HTAG2_X1
 QCRIT_KIT := sg13g2_inv_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_inv_4 sg13g2_tiehi sg13g2_tielo
 KIT_EXTRACTED = $(QCRIT_KIT:%=build/extracted/%.spice)
 QCRIT_CODE := $(wildcard pulse_warden/see/*.py) pulse_warden/views/spice.py pulse_warden/views/function.py

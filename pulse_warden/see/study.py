@@ -14,7 +14,8 @@ from pathlib import Path
 from ..views import spice
 from . import hold, netlist, search, simulator
 
-HLIB = ("HINV_X1", "HBUF_X2", "HMAJ3_X1", "HNAND2_X1", "HNOR2_X1", "HAOI21_X1", "HINV_X4", "TIEHI", "TIELO")
+HLIB = ("HINV_X1", "HBUF_X2", "HMAJ3_X1", "HNAND2_X1", "HNOR2_X1", "HAOI21_X1", "HINV_X4", "TIEHI", "TIELO",
+        "HTAG2_X1")
 PAIRS = (                                # hlib cell and its kit counterpart
     ("HINV_X1", "sg13g2_inv_1"),
     ("HBUF_X2", "sg13g2_buf_2"),
