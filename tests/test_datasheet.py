@@ -292,3 +292,14 @@ def test_critical_charge_without_the_counterpart_or_with_a_garbled_study(tmp_pat
     path.write_text('{"corners": {}}')
     with pytest.raises(datasheet.DatasheetError, match="unreadable critical-charge study"):
         datasheet.load_study(path)
+
+
+def test_held_levels_come_from_the_slow_corner():
+    run = {"cell": "HTAG2_X1", "share": 0.1, "window_ns": 1e6, "points": 20000}
+    made = {"corners": {"tt": {"holds": [dict(run, vector="A:0 B:1 held 1", hold_ns=28400.0, outcome=None)]},
+                        "ss": {"holds": [dict(run, vector="A:0 B:1 held 1", hold_ns=None, outcome="held past 1000 us"),
+                                         dict(run, vector="A:1 B:0 held 0", hold_ns=2850.0, outcome=None)]}}}
+    text = "\n".join(datasheet.held_levels("HTAG2_X1", made))
+    assert "at ss and with no strike" in text and "within 10 % of VDD" in text
+    assert "| A:0 B:1 held 1 | held past 1000 us |" in text and "| A:1 B:0 held 0 | 2.85 us |" in text
+    assert datasheet.held_levels("HINV_X1", made) == []

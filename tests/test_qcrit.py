@@ -678,3 +678,21 @@ def test_bench_prints_hold_times_as_notes(ttag_made):
     assert held[1] == "# TTAG A:0 B:1 held 1: held past 1000 us"
     assert held[0].startswith("# TTAG A:0 B:1 held 0: leaves 10 % of VDD from its rail ")
     assert figures(lines)["ttag_fc"] == pytest.approx(study.summary(records)["TTAG"]["figure_fc"], abs=1e-3)
+
+
+# A CELL WITHOUT A KIT COUNTERPART
+def unpaired_record(cell, node, vector, figure, low, held=None):
+    return {"cell": cell, "node": node, "vector": vector, "output": "Y", "held": held, "sense": "removed",
+            "figure_fc": figure, "low_fc": low, "outcome": None, "level_v": 1.2, "output_v": 1.2}
+
+
+def test_driven_output_of_a_cell_without_counterpart_against_its_stand_in():
+    records = [unpaired_record("HTAG2_X1", "Y", "A:0 B:0", 33.38, 33.18),
+               unpaired_record("HTAG2_X1", "Y", "A:0 B:1 held 1", 5.0, 4.9, held={"from": "A:0 B:0", "moved": "B"}),
+               unpaired_record("HNAND2_X1", "Y", "A:1 B:1", 29.52, 29.30)]
+    least = study.summary(records)
+    line, = report.unpaired_lines(records, least)
+    assert "driven output's least figure, 33.38 fC (A:0 B:0), is set against HNAND2_X1's least, 29.52 fC" in line
+    assert line.endswith("a ratio of 1.12.")
+    with pytest.raises(report.ReportError, match="no record of HNAND2_X1"):
+        report.unpaired_lines(records[:2], study.summary(records[:2]))

@@ -87,6 +87,27 @@ def node_table(records, cells):
     return rows
 
 
+def unpaired_lines(records, least):
+    """A cell that the kit has no counterpart of, its driven output set against another hlib cell's least."""
+    lines = []
+    for cell, other in study.UNPAIRED.items():
+        if cell not in least:
+            continue
+        if other not in least:
+            raise ReportError(f"no record of {other}, which {cell} is compared with")
+        driven = [record for record in records if record["cell"] == cell and not record.get("held")
+                  and record["node"] == record.get("output")]
+        if not driven:
+            raise ReportError(f"{cell} has no record of its driven output")
+        ours = study.least_record(driven)
+        value, bound = study.margin(ours, least[other])
+        ratio = "no ratio" if value is None else f"a ratio of {'at least ' if bound else ''}{1 + value / 100:.2f}"
+        lines.append(f"The kit has no counterpart of {cell}, so its driven output's least figure, "
+                     f"{study.figure_text(ours)} ({ours['vector']}), is set against {other}'s least, "
+                     f"{study.figure_text(least[other])}: {ratio}.")
+    return lines
+
+
 def held_tables(records, holds):
     """For each cell whose output floats, its driven and held output side by side, and each held case's hold time."""
     cells = sorted({record["cell"] for record in records if record.get("held")})
@@ -170,6 +191,7 @@ def write(made, before=None):
                     f"one input edge, and the strike comes {hold.AFTER * 1e12:g} ps after that edge. The least "
                     f"figure of the output over its driven vectors and over its held cases:", ""]
             out += sides + [""]
+            out += unpaired_lines(records, least) + [""]
             out += [f"Each held case, with the time from its edge until the output, with no strike, first moves "
                     f"more than {run['share'] * 100:g} % of VDD from its rail, in a run of "
                     f"{run['window_ns'] / 1e3:g} us with steps of at most {run['window_ns'] / run['points']:g} ns:", ""]

@@ -27,6 +27,7 @@ PAIRS = (                                # hlib cell and its kit counterpart
     ("TIELO", "sg13g2_tielo"),
 )
 KIT = tuple(kit for _, kit in PAIRS)
+UNPAIRED = {"HTAG2_X1": "HNAND2_X1"}     # hlib cell without a kit counterpart: the hlib cell its driven output is set against
 VOTER, REFERENCE = "HMAJ3_X1", "HINV_X1"
 FIRST = "tt"                             # later corners start from this one's figures
 EXTRACTED = Path("build/extracted")

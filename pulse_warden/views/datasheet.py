@@ -173,6 +173,10 @@ def critical_charge(name, made):
         rows.append(row)
     if not rows:
         return lines + [f"{name} has no MOS source or drain, so it has no node to strike.", ""]
+    if name in see_study.UNPAIRED:
+        lines.append(f"The kit has no counterpart of {name}. `doc/reports/qcrit.md` sets its driven output against "
+                     f"{see_study.UNPAIRED[name]}'s least figure.")
+        lines.append("")
     lines.append(f"The least charge over every node and input vector of {name} that moves its output across "
                  f"VDD/2, with the output driving {made['load']} (`make qcrit`, doc/reports/qcrit.md).")
     if name == see_study.VOTER:
@@ -181,7 +185,21 @@ def critical_charge(name, made):
     lines.append("")
     lines += markdown_table(["Corner", "Least (fC)", "Node", "Inputs", "Charge", "Against", "Its least (fC)",
                              "Ratio"], rows)
-    return lines + [""]
+    return lines + [""] + held_levels(name, made)
+
+
+def held_levels(name, made):
+    """How long each held level of a floating output stays near its rail at the slowest corner of the study."""
+    corner = "ss" if "ss" in made["corners"] else list(made["corners"])[-1]
+    runs = [run for run in made["corners"][corner].get("holds", []) if run["cell"] == name]
+    if not runs:
+        return []
+    share, window = runs[0]["share"], runs[0]["window_ns"]
+    rows = [[run["vector"], run["outcome"] or f"{run['hold_ns'] / 1e3:.3g} us"] for run in runs]
+    lines = [f"Where the inputs leave the output floating, at {corner} and with no strike, each held level stays within "
+             f"{share * 100:g} % of VDD of its rail for the time below after the edge that sets it, in a run of "
+             f"{window / 1e3:g} us (`make qcrit`).", ""]
+    return lines + markdown_table(["Inputs", "Held for"], rows) + [""]
 
 
 def sheet(name, corners, root, reports=None, qcrit=None):
