@@ -507,9 +507,18 @@ def test_hold_time_just_inside_the_band(level):
     assert hold.hold_time(*waveform(level, 0.119), VDD, level) == (None, "held past 1000 us")
 
 
-def test_hold_time_past_the_far_side_of_the_rail():
-    times, volts = waveform(1, -0.121)
-    assert hold.hold_time(times, volts, VDD, 1)[0] / MICRO == pytest.approx(5 + 0.12 / 0.121, rel=1e-9)
+@pytest.mark.parametrize("level", [1, 0])
+def test_hold_time_past_the_outer_side_of_the_rail(level):
+    """Coupling that pushes the output past its own rail leaves it holding its level."""
+    times, volts = waveform(level, -0.3)
+    assert hold.hold_time(times, volts, VDD, level) == (None, "held past 1000 us")
+
+
+def test_hold_time_from_past_the_rail_back_through_the_band():
+    times = [0.0, hold.SPLIT, hold.SPLIT + 5 * MICRO, hold.SPLIT + 6 * MICRO, hold.SPLIT + hold.WINDOW]
+    volts = [1.33, 1.33, 1.33, 1.0, 1.0]
+    # from 1.33 V down to 1.0 V over 1 us, through 1.08 V at 0.25 / 0.33 of the way
+    assert hold.hold_time(times, volts, VDD, 1)[0] / MICRO == pytest.approx(5 + 0.25 / 0.33, rel=1e-9)
 
 
 def test_hold_time_of_a_level_that_never_moves():

@@ -86,7 +86,8 @@ def outcome(window=WINDOW):
 
 
 def hold_time(times, volts, vdd, level, split=SPLIT, window=WINDOW):
-    """Seconds from the split until the output first leaves SHARE of VDD around its held rail.
+    """Seconds from the split until the output first moves more than SHARE of VDD from its held rail
+    toward the other one. An output pushed past its own rail by the split's coupling still holds its level.
 
     Returns (seconds, None), or (None, outcome) when it stays in the band to the window's end. The
     crossing is interpolated between samples.
@@ -111,14 +112,19 @@ def hold_time(times, volts, vdd, level, split=SPLIT, window=WINDOW):
     share = (split - times[first - 1]) / (times[first] - times[first - 1])
     points = [(split, volts[first - 1] + share * (volts[first] - volts[first - 1]))]
     points += [(times[index], volts[index]) for index in after if times[index] <= stop]
-    if abs(points[0][1] - rail) > band:
+    toward = -1.0 if level else 1.0             # the direction of the other rail
+
+    def lost(value):
+        return toward * (value - rail) - band
+
+    if lost(points[0][1]) > 0:
         return 0.0, None
 
     for (early, inside), (late, value) in zip(points, points[1:]):
-        outside = abs(value - rail) - band
+        outside = lost(value)
         if outside <= 0:
             continue
-        margin = band - abs(inside - rail)
+        margin = -lost(inside)
         return early + (late - early) * margin / (margin + outside) - split, None
     return None, outcome(window)
 

@@ -209,7 +209,9 @@ class Session:
         self.output = self.value(reply, "output_at")
         self.vdd = self.value(reply, "vdd_at")
         held = self.strike.held.level
-        if abs(self.output - held * self.vdd) > RAIL_SHARE * self.vdd:
+        # coupling from the split may push the output past its own rail, which still holds the level
+        toward_other = self.output if held == 0 else self.vdd - self.output
+        if toward_other > RAIL_SHARE * self.vdd:
             self.fail(f"output at {self.output:.4g} V at the strike, not held at {held}")
         self.command(f"alterparam sense={self.sense}")
         return self.level, self.output
