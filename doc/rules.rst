@@ -37,9 +37,9 @@ Inputs
      - Stated by us, the steepest incidence of the heavy-ion tests in SEU Performance of TAG Based Flip
        Flops, Test Procedure and Data, Table 1.
    * - least critical charge of hlib at ss (QCRIT.least)
-     - 16.50 fC (HNOR2_X1, node Y)
-     - ``doc/reports/qcrit.md``, the least figure over every node and input vector of hlib's six cells with
-       logic at 1.08 V and 125 C. ``make rule-study`` stops while the table and the report differ, when
+     - 10.10 fC (HTAG2_X1, node Y)
+     - ``doc/reports/qcrit.md``, the least figure over every node, input vector and held case of hlib's cells
+       with logic at 1.08 V and 125 C, here the transition gate's output floating at 0. ``make rule-study`` stops while the table and the report differ, when
        the report or a cell is missing, or when a node upsets below the bracket's 0.5 fC. A node that does
        not upset up to 200 fC is left out of a cell's least figure.
 
@@ -51,7 +51,7 @@ within the collection depth at the threshold LET
 
    LET_th = Qc / (LET.q x h).
 
-For HNOR2_X1 at ss, 0.01650 pC / (0.0108 pC/um x 2 um) = 0.76 MeV cm2/mg. The table gives each cell's least
+For HTAG2_X1 at ss, 0.01010 pC / (0.0108 pC/um x 2 um) = 0.47 MeV cm2/mg. The table gives each cell's least
 node and whether the strike removed charge from a node at 1, which an NMOS drain collects, or added it to a
 node at 0, which a PMOS drain collects.
 
@@ -89,6 +89,9 @@ node at 0, which a PMOS drain collects.
    * - TIELO
      - 64.28 fC (LO, added), 2.98
      - 40.51 fC (LO, added), 1.88
+   * - HTAG2_X1
+     - 11.92 fC (Y, added), 0.55
+     - 10.10 fC (Y, added), 0.47
    * - sg13g2_inv_1
      - 26.57 fC (Y, removed), 1.23
      - 18.48 fC (Y, removed), 0.86
@@ -116,7 +119,8 @@ node at 0, which a PMOS drain collects.
 
 Section II of the report puts the collection depth of a PMOS drain at about half the well depth, so for the
 nodes marked "added" the same 2 um understates the threshold LET, by up to a factor of 2 for a well about 2 um
-deep. The least figure of hlib, and so every derived limit, comes from an NMOS drain.
+deep. The least figure of hlib, HTAG2_X1's output floating at 0, is collected by a PMOS drain, so a shallower
+depth would raise its threshold LET. The derived limits keep the 2 um, which gives the larger collection radius.
 
 The least node of every single-drive cell of hlib and of the kit upsets at about 1 MeV cm2/mg, as the report's
 section II foresees for 0.18 micron designs ("no higher than 1 MeV-cm2/mg"), and the four-finger inverters
@@ -131,12 +135,12 @@ A junction, taken as a point on the surface, collects all the charge that a trac
 of radius h around it. A node upsets when the length of track inside its hemisphere frees Qc. At the design
 LET that length, the critical track, is
 
-   l_c = Qc / (LET.q x LET_design) = 0.01650 / (0.0108 x 37) = 0.0413 um.
+   l_c = Qc / (LET.q x LET_design) = 0.01010 / (0.0108 x 37) = 0.0253 um.
 
 A track square to the die at a distance r from the junction runs inside the hemisphere from the surface down
 to sqrt(h^2 - r^2), so it upsets the node from up to the collection radius
 
-   r_c = sqrt(h^2 - l_c^2) = sqrt(4 - 0.0413^2) = 1.9996 um.
+   r_c = sqrt(h^2 - l_c^2) = sqrt(4 - 0.0253^2) = 1.9998 um.
 
 The model is generous to the strike where it counts: the whole charge within the hemisphere goes to one
 node, and no other junction, well or recombination takes any of it. It leaves out charge that diffuses from
@@ -154,7 +158,7 @@ junctions up to a spacing of
 which is 2 r_c for a track square to the die. A track closer to the die's plane can reach two junctions at any
 spacing, so no spacing guards every angle. CRIT.a guards tracks up to ANGLE.max, 60 degrees:
 
-   CRIT.a derived = 1.9996 x (1 + 2) = 5.9987 um, rounded up to the 5 nm grid: 6.000 um.
+   CRIT.a derived = 1.9998 x (1 + 2) = 5.9995 um, rounded up to the 5 nm grid: 6.000 um.
 
 A least spacing is rounded up, so the rounding never loosens it. This tightens the stated 2.0 um, which took a
 track square to the die through one junction and the other within the depth, and so CRIT.a is now 6.0 um. The
@@ -168,7 +172,7 @@ COL.a: collinear nodes
 A track grazing the die at a distance d from a junction cuts a chord of 2 sqrt(h^2 - d^2) through its
 hemisphere, so it upsets the node from up to
 
-   sqrt(h^2 - (l_c / 2)^2) = 1.9999 um, rounded up to the 5 nm grid: 2.000 um,
+   sqrt(h^2 - (l_c / 2)^2) = 2.0000 um, rounded up to the 5 nm grid: 2.000 um,
 
 and a line that passes within that distance of a junction of each of three copies upsets all three. COL.a asks
 that every straight line pass farther than the limit from the junctions of at least one copy of a triplicated

@@ -23,7 +23,7 @@ def copy(tmp_path, change):
 
 # FIGURES
 def test_least_of_hlib_at_ss(result):
-    assert result["least"] == (16.50, "HNOR2_X1", "Y")
+    assert result["least"] == (10.10, "HTAG2_X1", "Y")
     assert result["hlib"]["ss"]["HMAJ3_X1"] == (25.71, "X", "added")
 
 
@@ -53,8 +53,8 @@ def test_template_bound(result):
 
 def test_written_study(result):
     text = rule_study.write(result, rules.load(), "doc/reports/qcrit.md")
-    assert "| CRIT.a | 5.9987 | 6 | 2 | 6 |" in text
-    assert "| COL.a | 1.9999 | 2 | 0.5 | 2 |" in text
+    assert "| CRIT.a | 5.9995 | 6 | 2 | 6 |" in text
+    assert "| COL.a | 2.0000 | 2 | 0.5 | 2 |" in text
     assert "| HINV_X1 | 31.48 fC (Y, removed), 1.46 | 21.55 fC (Y, removed), 1.00 |" in text
     assert "| HMAJ3_X1 | 36.65 fC (xn, removed), 1.70 | 25.71 fC (X, added), 1.19 |" in text
 
@@ -84,9 +84,9 @@ def test_broken_report(tmp_path, change, reason):
 def test_table_input_unlike_the_report(tmp_path):
     table = tmp_path / "rule_table.toml"
     text = rules.DEFAULT.read_text()
-    assert text.count("value = 16.50\n") == 1
-    table.write_text(text.replace("value = 16.50\n", "value = 16.55\n"))
-    with pytest.raises(StudyError, match=r"QCRIT.least is 16.55 fC, but the least critical charge of hlib at ss .* is 16.50"):
+    assert text.count("value = 10.10\n") == 1
+    table.write_text(text.replace("value = 10.10\n", "value = 10.15\n"))
+    with pytest.raises(StudyError, match=r"QCRIT.least is 10.15 fC, but the least critical charge of hlib at ss .* is 10.10"):
         rule_study.run(REPORT, GDS, rules.load(table))
 
 

@@ -112,7 +112,8 @@ def arcs(cell):
     for pin in cell.pins():
         for timing in pin.timings():
             when = timing.text("when") if timing.has("when") else ""
-            key = (timing.text("related_pin"), pin.name, when)
+            kind = timing.text("timing_type") if timing.has("timing_type") else "combinational"
+            key = (timing.text("related_pin"), pin.name, when, THREE_STATE.get(kind, ""))
             if key in found:
                 timing.fail("is a second timing group of the same arc")
             found[key] = timing
@@ -132,9 +133,13 @@ def energies(cell):
     return found
 
 
+THREE_STATE = {"three_state_enable": "enable", "three_state_disable": "disable"}
+
+
 def arc_label(key):
-    related, pin, when = key
+    related, pin, when, *kind = key
     label = f"{related} to {pin}" if related else f"{pin} input"
+    label += f" ({kind[0]})" if kind and kind[0] else ""
     return label + (f" when {when}" if when else "")
 
 
@@ -283,7 +288,7 @@ def sheet(name, corners, root, reports=None, qcrit=None):
     for pin in lef_pins:
         row = [pin["name"], pin["direction"].lower(), pin["use"].lower()]
         if logic:
-            if pin["use"] == "SIGNAL" and (tie or liberty_pins[pin["name"]] == "input"):
+            if pin["use"] == "SIGNAL" and cells[0][1].pin(pin["name"]).has("capacitance"):
                 row += [femto(cell.pin(pin["name"]).number("capacitance", "capacitance")) for _, cell in cells]
             else:
                 row += ["-"] * len(cells)
@@ -294,6 +299,10 @@ def sheet(name, corners, root, reports=None, qcrit=None):
     lines += markdown_table(header, rows, numeric_from=3)
     if tie:
         lines += ["", "Capacitance is the Liberty `capacitance` of the output, held at the level that it ties."]
+    elif logic and any(cell.pin(name).has("three_state") for _, cell in cells[:1] for name in liberty_pins
+                       if liberty_pins[name] == "output"):
+        lines += ["", "Capacitance is the Liberty `capacitance` of each input, and of the three-state output with "
+                      "its driver off, held at VDD/2."]
     elif logic:
         lines += ["", "Capacitance is the Liberty `capacitance` of each input."]
     lines.append("")

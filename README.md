@@ -142,7 +142,7 @@ The package also installs the same command as `pulse-warden`. `--cell` limits th
 
 `rules/rule_table.toml` holds every limit of the decks once, each with its derivation or its written reason, and `pulse_warden/rules.py` recomputes every derived value from the inputs in the table. The table refuses to load where a value differs from its recomputation on the stated grid, or where a derived limit with a stated one is not the tighter of the two. A derived value looser than the stated one leaves the stated one in force, with its reason.
 
-The rule study (`doc/rules.rst`) derives CRIT.a and COL.a from LET.q, a collection depth of 2 um, a design LET of 37 MeV cm2/mg and the least critical charge of hlib at ss, HNOR2_X1's 16.50 fC, each a row of the table that the derived rows name. A junction is taken to collect all the charge that a track frees within a hemisphere of the collection depth around it, so a track square to the die at the design LET upsets a node from up to 2.000 um away. A track that leans up to 60 degrees from the die's normal reaches two junctions up to three times that apart, 6.0 um on the 5 nm grid, and a track grazing the die upsets every junction within 2.0 um of its line. Both tighten the stated limits, CRIT.a from 2.0 um and COL.a from 0.5 um. The model has no term for a tap, so TAP.a stays at its stated 1.2 um. `make rule-study` writes the figures that the note uses, the threshold LET of every cell (0.76 MeV cm2/mg for HNOR2_X1 at ss) and the template's own tap distance (0.795 um for NMOS, 1.135 um for PMOS), to `build/reports/rule_study.md`, and signoff's rebuilt check holds the committed `doc/reports/rule_study.md` equal to it. A missing critical-charge report, a cell missing from it, a node that upsets below Qmin, or a table figure unlike the report's least stops the study.
+The rule study (`doc/rules.rst`) derives CRIT.a and COL.a from LET.q, a collection depth of 2 um, a design LET of 37 MeV cm2/mg and the least critical charge of hlib at ss, HTAG2_X1's 10.10 fC at its floating output, each a row of the table that the derived rows name. A junction is taken to collect all the charge that a track frees within a hemisphere of the collection depth around it, so a track square to the die at the design LET upsets a node from up to 2.000 um away. A track that leans up to 60 degrees from the die's normal reaches two junctions up to three times that apart, 6.0 um on the 5 nm grid, and a track grazing the die upsets every junction within 2.0 um of its line. Both tighten the stated limits, CRIT.a from 2.0 um and COL.a from 0.5 um. The model has no term for a tap, so TAP.a stays at its stated 1.2 um. `make rule-study` writes the figures that the note uses, the threshold LET of every cell (0.47 MeV cm2/mg for HTAG2_X1 at ss) and the template's own tap distance (0.795 um for NMOS, 1.135 um for PMOS), to `build/reports/rule_study.md`, and signoff's rebuilt check holds the committed `doc/reports/rule_study.md` equal to it. A missing critical-charge report, a cell missing from it, a node that upsets below Qmin, or a table figure unlike the report's least stops the study.
 
 ### The kit's cells
 

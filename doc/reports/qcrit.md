@@ -52,6 +52,11 @@ Every node of hlib at tt, with the input vector of its least figure:
 | HNAND2_X1 | n2 | 32.99 | A:0 B:1 | removed | 4 |
 | HNOR2_X1 | Y | 22.95 | A:0 B:0 | removed | 4 |
 | HNOR2_X1 | p1 | 35.60 | A:1 B:0 | added | 4 |
+| HTAG2_X1 | Y | 11.92 | A:0 B:1 held 0 | added | 6 |
+| HTAG2_X1 | net_0_98_0_48 | 13.24 | A:1 B:0 held 0 | added | 6 |
+| HTAG2_X1 | net_0_98_3_08 | 11.99 | A:0 B:1 held 0 | added | 6 |
+| HTAG2_X1 | net_2_0_48 | 13.24 | A:1 B:0 held 0 | added | 6 |
+| HTAG2_X1 | net_2_3_08 | 11.99 | A:0 B:1 held 0 | added | 6 |
 | TIEHI | HI | 33.77 | none | removed | 1 |
 | TIEHI | n1 | no upset up to Qmax | none | added | 1 |
 | TIELO | LO | 64.28 | none | added | 1 |
@@ -80,6 +85,23 @@ Every node of the kit's cells at tt:
 | sg13g2_tielo | net1 | no upset up to Qmax | none | removed | 1 |
 | sg13g2_tielo | net2 | no upset up to Qmax | none | removed | 1 |
 | sg13g2_tielo | net3 | no upset up to Qmax | none | added | 1 |
+
+Where the inputs leave an output floating, its level at tt is set by a driven vector and one input edge, and the strike comes 200 ps after that edge. The least figure of the output over its driven vectors and over its held cases:
+
+| cell | output | driven (fC) | inputs | held (fC) | inputs |
+| --- | --- | --- | --- | --- | --- |
+| HTAG2_X1 | Y | 33.38 | A:0 B:0 | 11.92 | A:0 B:1 held 0 |
+
+The kit has no counterpart of HTAG2_X1, so its driven output's least figure, 33.38 fC (A:0 B:0), is set against HNAND2_X1's least, 29.52 fC: a ratio of 1.12.
+
+Each held case, with the time from its edge until the output, with no strike, first moves more than 10 % of VDD from its rail, in a run of 1000 us with steps of at most 50 ns:
+
+| cell | inputs | set by | output (fC) | held for |
+| --- | --- | --- | --- | --- |
+| HTAG2_X1 | A:0 B:1 held 0 | A falls from A:1 B:1 | 11.92 | 13.3 us |
+| HTAG2_X1 | A:0 B:1 held 1 | B rises from A:0 B:0 | 15.15 | 28.6 us |
+| HTAG2_X1 | A:1 B:0 held 0 | B falls from A:1 B:1 | 13.17 | 14.6 us |
+| HTAG2_X1 | A:1 B:0 held 1 | A rises from A:0 B:0 | 13.40 | 34.2 us |
 
 ## ss (1.08 V, 125 C)
 
@@ -127,6 +149,11 @@ Every node of hlib at ss, with the input vector of its least figure:
 | HNAND2_X1 | n2 | 23.04 | A:0 B:1 | removed | 4 |
 | HNOR2_X1 | Y | 16.50 | A:0 B:0 | removed | 4 |
 | HNOR2_X1 | p1 | 24.01 | A:1 B:0 | added | 4 |
+| HTAG2_X1 | Y | 10.10 | A:0 B:1 held 0 | added | 6 |
+| HTAG2_X1 | net_0_98_0_48 | 11.12 | A:1 B:0 held 1 | removed | 6 |
+| HTAG2_X1 | net_0_98_3_08 | 10.23 | A:0 B:1 held 0 | added | 6 |
+| HTAG2_X1 | net_2_0_48 | 11.10 | A:1 B:0 held 1 | removed | 6 |
+| HTAG2_X1 | net_2_3_08 | 10.22 | A:0 B:1 held 0 | added | 6 |
 | TIEHI | HI | 23.59 | none | removed | 1 |
 | TIEHI | n1 | no upset up to Qmax | none | added | 1 |
 | TIELO | LO | 40.51 | none | added | 1 |
@@ -155,6 +182,23 @@ Every node of the kit's cells at ss:
 | sg13g2_tielo | net1 | no upset up to Qmax | none | removed | 1 |
 | sg13g2_tielo | net2 | no upset up to Qmax | none | removed | 1 |
 | sg13g2_tielo | net3 | no upset up to Qmax | none | added | 1 |
+
+Where the inputs leave an output floating, its level at ss is set by a driven vector and one input edge, and the strike comes 200 ps after that edge. The least figure of the output over its driven vectors and over its held cases:
+
+| cell | output | driven (fC) | inputs | held (fC) | inputs |
+| --- | --- | --- | --- | --- | --- |
+| HTAG2_X1 | Y | 23.06 | A:0 B:0 | 10.10 | A:0 B:1 held 0 |
+
+The kit has no counterpart of HTAG2_X1, so its driven output's least figure, 23.06 fC (A:0 B:0), is set against HNAND2_X1's least, 20.10 fC: a ratio of 1.15.
+
+Each held case, with the time from its edge until the output, with no strike, first moves more than 10 % of VDD from its rail, in a run of 1000 us with steps of at most 50 ns:
+
+| cell | inputs | set by | output (fC) | held for |
+| --- | --- | --- | --- | --- |
+| HTAG2_X1 | A:0 B:1 held 0 | A falls from A:1 B:1 | 10.10 | 1.29 us |
+| HTAG2_X1 | A:0 B:1 held 1 | B rises from A:0 B:0 | 12.67 | held past 1000 us |
+| HTAG2_X1 | A:1 B:0 held 0 | B falls from A:1 B:1 | 11.34 | 2.55 us |
+| HTAG2_X1 | A:1 B:0 held 1 | A rises from A:0 B:0 | 10.95 | held past 1000 us |
 
 ## Sizes
 

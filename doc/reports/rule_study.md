@@ -12,7 +12,7 @@ The figures of `doc/rules.rst`, from `doc/reports/qcrit.md`, the rule table `rul
 | collection depth (DEPTH.c) | 2 um |
 | design LET (LET.design) | 37 MeV cm2/mg |
 | steepest track guarded by CRIT.a (ANGLE.max) | 60 deg from the normal |
-| least critical charge of hlib at ss (QCRIT.least) | 16.50 fC (HNOR2_X1, node Y) |
+| least critical charge of hlib at ss (QCRIT.least) | 10.10 fC (HTAG2_X1, node Y) |
 
 ## Threshold LET
 
@@ -29,6 +29,7 @@ Threshold LET = critical charge / (LET.q x 2 um), in MeV cm2/mg.
 | HINV_X4 | 87.14 fC (Y, removed), 4.03 | 55.97 fC (Y, removed), 2.59 |
 | TIEHI | 33.77 fC (HI, removed), 1.56 | 23.59 fC (HI, removed), 1.09 |
 | TIELO | 64.28 fC (LO, added), 2.98 | 40.51 fC (LO, added), 1.88 |
+| HTAG2_X1 | 11.92 fC (Y, added), 0.55 | 10.10 fC (Y, added), 0.47 |
 | sg13g2_inv_1 | 26.57 fC (Y, removed), 1.23 | 18.48 fC (Y, removed), 0.86 |
 | sg13g2_buf_2 | 25.35 fC (net1, removed), 1.17 | 18.25 fC (net1, removed), 0.84 |
 | sg13g2_nand2_1 | 23.50 fC (Y, added), 1.09 | 16.46 fC (Y, added), 0.76 |
@@ -40,12 +41,12 @@ Threshold LET = critical charge / (LET.q x 2 um), in MeV cm2/mg.
 
 ## Derived limits
 
-Critical track at the design LET: 16.50 fC / (LET.q x 37) = 0.0413 um. Collection radius of a track square to the die: sqrt(2^2 - 0.0413^2) = 1.9996 um.
+Critical track at the design LET: 10.10 fC / (LET.q x 37) = 0.0253 um. Collection radius of a track square to the die: sqrt(2^2 - 0.0253^2) = 1.9998 um.
 
 | rule | derived (um) | on the grid | stated (um) | in force (um) |
 | --- | --- | --- | --- | --- |
-| CRIT.a | 5.9987 | 6 | 2 | 6 |
-| COL.a | 1.9999 | 2 | 0.5 | 2 |
+| CRIT.a | 5.9995 | 6 | 2 | 6 |
+| COL.a | 2.0000 | 2 | 0.5 | 2 |
 
 ## The template's own bound on tap distance
 
