@@ -355,21 +355,23 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone of ad05cae on 2026-12-20, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 1862 s). Helpers' runs shared the machine's other cores at times, so the steps may be slower than on an idle machine. The characterisation of the eight cells took 409 s on two processes. The critical-charge study runs 432 searches over the two corners, and signoff's qcrit bench runs the same searches again at each corner inside the test step. The decks step is mostly the collinear deck on tmr_xor, whose 481851 triples take about six minutes of one core. The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
+These are the step times that `.ci/run` printed on a clean clone of 8e5faab on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2500 s). Helpers' runs shared the machine's other cores, so the steps may be slower than on an idle machine. The characterisation of the twelve cells took 668 s on two processes, of which HTAG2_X1's enable and disable decks are about a third. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. The decks step is mostly the collinear deck on tmr_xor, whose 518483 triples take about seven minutes of one core. The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
 
 | step | two cores |
 | --- | --- |
 | setup | 8 s |
-| cells | 6 s |
-| extract | 10 s |
-| characterisation (two corners) | 412 s |
-| views | 8 s |
-| block (platform, region check, flow, net-list check, separation deck) | 69 s |
-| decks (hlib, eight kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 409 s |
-| kit (the decks on 84 kit cells, no LVS) | 2 s |
-| qcrit (the study at tt and ss on hlib's six cells with logic and the kit's five) | 304 s |
+| cells | 8 s |
+| extract | 15 s |
+| characterisation (two corners) | 673 s |
+| views | 10 s |
+| block (platform, region check, flow, net-list check, separation deck) | 76 s |
+| decks (hlib, eleven kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 521 s |
+| kit (the decks on 84 kit cells, no LVS) | 3 s |
+| qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 402 s |
 | docs | 5 s |
-| test (722 unit tests and the whole signoff run, eight faults) | 629 s |
-| total | 1862 s |
+| test (820 unit tests and the whole signoff run, eight faults) | 779 s |
+| total | 2500 s |
 
-The kit LVS of the routed block, which the decks step prints, took 13.1 s.
+Against the plan's budget for release 1 (56 minutes in all), every step is inside its row but the decks step, 521 s against 4 minutes, which stands in `signoff/pending`.
+
+The kit LVS of the routed block, which the decks step prints, took 12.4 s.
