@@ -2,7 +2,7 @@
 
 pulse-warden is a set of KLayout decks, written in Python 3.11, that check what a radiation-hardened cell library needs beyond the kit's DRC and LVS: closed tap rings on the right supply, tap distance, spacing and collinearity of redundant nodes, and separation of redundant nets. The decks are proved on hlib, a guard-ringed library for IHP SG13G2 that we draw, characterise and route ourselves.
 
-This step holds the hlib row template, its first eleven cells with their LEF, Liberty, timed Verilog and datasheets, the rule table with its study, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_xor, a triplicated block that routes every row cell through OpenROAD-flow-scripts. The later cells are not built yet, and `signoff/pending` lists each of them.
+This step holds the hlib row template, its first twelve cells, the whole of release 1, with their LEF, Liberty, timed Verilog and datasheets, the rule table with its study, all six decks, the critical charge of every node of hlib and of the kit's counterparts at tt and ss, and tmr_xor, a triplicated block that routes every row cell through OpenROAD-flow-scripts. The later cells are not built yet, and `signoff/pending` lists each of them.
 
 ## The hlib template
 
@@ -237,7 +237,7 @@ tmr_xor proves that the row cells place, route and pass the kit's DRC and LVS in
 
 `block/tmr_xor/generate.py` writes the structural Verilog, the block's list of instances, nets and rules (`tmr_xor.list.toml`), its list of groups (`tmr_xor.groups.toml`), its side file and CDL, the region file, the SDC, `config.mk` and the two flow hooks. Each written file says that it is generated, and `tests/test_block.py` holds the committed files equal to what the generator writes, checks both XOR2 forms and the whole block against their truth tables through the cells' Verilog models, and checks that each voter reads all three copies and drives only its own. The side file names, for each group, the instances of each copy by pattern (`u_ib*_a`), and the list of groups names the same instances as the generator builds the netlist. The copy regions and the `sep` rule take their copies from that list. The generator sizes each copy's region from the copy's cell area in the committed LEF at the flow's placement density of 0.65 (written into `config.mk` and the region file), with two sites to spare, and places b above the gap between a and c, never over either, so that no straight line comes near all three. The block CDL holds the top and a copy of the CDL of every cell that it uses, so the kit LVS reads one file.
 
-`scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the eleven cells), with TIEHI and TIELO named as its tie cells, Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
+`scripts/platform.py` copies the flow's ihp-sg13g2 platform to `build/platform/hlib` with hlib's LEF (site `hlib_site` and the twelve cells), with TIEHI and TIELO named as its tie cells, Liberty and GDS in place of the kit's cells. Its own `config.mk`, `pdn.tcl` (followpins at 10.08 um, the kit's TopMetal ring and straps), `make_tracks.tcl` (0.42 um horizontal and 0.48 um vertical pitch) and `tapcell.tcl` are written by the same script. Nothing under `$FLOW_HOME` is changed.
 
 The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLIST_FILES`, and `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, `SKIP_INCREMENTAL_REPAIR = 1`, `SKIP_CTS_REPAIR_TIMING = 1` and `SKIP_REPAIR_TIE_FANOUT = 1` keep the later steps from adding, removing or resizing cells. The platform names TIEHI and TIELO as the tie cells, and `SKIP_REPAIR_TIE_FANOUT = 1` stays because the floorplan step's repair would replace the netlist's own tie cells, and its dead-logic pass would remove an unloaded one (design review row 66). The floorplan hook sets dont_touch on every instance and net before the floorplan's timing repair and creates the four placement regions. It joins the supplies first, because `global_connect` skips instances that are already dont_touch. The hook before global routing gives every net of a single copy the `sep` rule.
 
@@ -272,7 +272,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 
 | check | state |
 | --- | --- |
-| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all eleven cells, at tt and ss where a corner applies, but for two energy items of HAOI21_X1's arcs, which stand open in `signoff/pending` as a fault of the tool: with A1 and A2 high no PMOS joins VDD, and signoff counts the charge that a B1 edge couples into VDD and draws back as energy both ways, where the Liberty's signed rise and fall energies sum to almost nothing, as a second ngspice run finds (`tests/test_characterise.py`) |
+| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all twelve cells, at tt and ss where a corner applies, but for two energy items of HAOI21_X1's arcs, which stand open in `signoff/pending` as a fault of the tool: with A1 and A2 high no PMOS joins VDD, and signoff counts the charge that a B1 edge couples into VDD and draws back as energy both ways, where the Liberty's signed rise and fall energies sum to almost nothing, as a second ngspice run finds (`tests/test_characterise.py`) |
 | spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass, and the voter row and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met |
 | routed | pass on tmr_xor: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching (`make test` on the commit that brought tmr_xor) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |
@@ -365,7 +365,7 @@ These are the step times that `.ci/run` printed on a clean clone of 8e5faab on 2
 | characterisation (two corners) | 673 s |
 | views | 10 s |
 | block (platform, region check, flow, net-list check, separation deck) | 76 s |
-| decks (hlib, eleven kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 521 s |
+| decks (hlib, twelve kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 521 s |
 | kit (the decks on 84 kit cells, no LVS) | 3 s |
 | qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 402 s |
 | docs | 5 s |
