@@ -49,6 +49,8 @@ class CellResult:
     findings: list = field(default_factory=list)
     not_checked: dict = field(default_factory=dict)     # rule id: reason
     worst: dict = field(default_factory=dict)           # rule id: worst measured value
+    worst_objects: dict = field(default_factory=dict)   # rule id: the objects of that value
+    outcomes: dict = field(default_factory=dict)        # rule id: why there is no worst value
     notes: list = field(default_factory=list)
     block: bool = False
     groups: dict | None = None      # a block's groups against the generator's list
@@ -92,6 +94,10 @@ def cell_record(result):
               "worst": result.worst,
               "not_checked": result.not_checked,
               "notes": result.notes}
+    if result.worst_objects:
+        record["worst_objects"] = result.worst_objects
+    if result.outcomes:
+        record["outcomes"] = result.outcomes
     if result.block:
         record["block"] = True
         record["groups"] = result.groups
@@ -149,6 +155,10 @@ def summary_lines(record):
             worst = cell["worst"].get(rule)
             limits = record["rules"][rule]
             extra = "" if worst is None else f", {worst_word(limits)} {worst:g} {limits['unit']}"
+            if rule in cell.get("worst_objects", {}):
+                extra += f" [{', '.join(cell['worst_objects'][rule])}]"
+            if rule in cell.get("outcomes", {}):
+                extra += f", no figure: {cell['outcomes'][rule]}"
             lines.append(f"{rule} {cell['cell']}: {cell['findings'][rule]} findings of "
                          f"{cell['checked'].get(rule, 0)} checked{extra}")
         lines += [f"{cell['cell']}: note: {note}" for note in cell.get("notes", [])]
@@ -194,7 +204,7 @@ def figures(decks):
     """Count of findings and of objects checked, per deck, and where a block was checked, its own
     counts and the groups that differ from its generator's list. That last count is left out when
     a block was checked without the list, and the separation counts when no block was read, so
-    that a bench row bound to either fails."""
+    that a bench row bound to either fails. A block's SEP.a margin is given where it has one."""
     values = {}
     for deck, prefix in FIGURES.items():
         if deck not in decks and deck in BLOCK_ONLY:
@@ -219,6 +229,12 @@ def figures(decks):
         listed += [cell["groups"] for cell in blocks]
     if listed and all(groups is not None for groups in listed):
         values["group_mismatch"] = sum(groups["mismatch"] for groups in listed)
+
+    # SEP.a margin, only where a block has a figure rather than an outcome
+    margins = [cell["worst"]["SEP.a"] for cell in decks.get("separation", {}).get("cells", [])
+               if cell.get("block") and "SEP.a" in cell["worst"]]
+    if margins:
+        values["block_separation_margin_um"] = min(margins)
     return values
 
 

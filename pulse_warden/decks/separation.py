@@ -20,6 +20,9 @@ RULE = "SEP.a"
 NET = "net"                 # property names that the DEF reader gives its shapes
 INSTANCE = "instance"
 PIN = "pin"
+REACH = 5                   # the margin is searched up to this many times SEP.a's distance
+OVER_REACH = "over the reach"
+NO_LAYER = "no shared layer"
 
 
 class SeparationError(ValueError):
@@ -236,66 +239,125 @@ def projection(pair):
     return min(pair.first.length(), pair.second.length())
 
 
-def check(design, layout, layers, side, pairs, shared, table, where):
-    result = CellResult.of(design.name, table, [RULE])
+def excess(found, most):
+    """The least distance at which the edge pairs at it or nearer face for more than most, with that
+    summed length, or None where all of found together stay within most."""
+    total = 0
+    for distance, group in itertools.groupby(sorted(found, key=db.EdgePair.distance), key=db.EdgePair.distance):
+        total += sum(projection(edge_pair) for edge_pair in group)
+        if total > most + 1e-6:
+            return distance, total
+    return None
+
+
+def check_manhattan(shapes, where, dbu):
+    """Between Manhattan edges in projection metrics, an edge pair and its facing length do not depend on the
+    check's distance, so one check at the reach gives the summed length at every nearer distance. A slanted
+    edge would be clipped by the distance itself, so such metal stops the deck."""
+    for net in sorted(shapes):
+        for layer, region in sorted(shapes[net].items()):
+            slanted = region.non_rectilinear()
+            if not slanted.is_empty():
+                raise SeparationError(f"{where}: {net} has metal on {layer} that is not Manhattan, at "
+                                      f"{slanted.bbox().to_dtype(dbu)}, so its margin cannot be read from one check")
+
+
+def measure(name, shapes, layers, pairs, table, where, dbu):
+    """The CellResult of SEP.a over the net pairs, from each net's metal per layer (net_shapes)."""
+    result = CellResult.of(name, table, [RULE])
     rule = table.rule(RULE)
     distance = rule.value
     length = table.figure(RULE, "length_um")
-    result.rules[RULE] = {"limit": length, "unit": "um", "distance": distance}
-    dbu = layout.dbu
-    reach = round(distance / dbu)
-    if abs(reach * dbu - distance) > 1e-9:
+    spacing = round(distance / dbu)
+    if abs(spacing * dbu - distance) > 1e-9:
         raise SeparationError(f"{where}: SEP.a's distance {distance:g} um is off the DEF's grid of {dbu:g} um")
+    reach = REACH * spacing
+    result.rules[RULE] = {"limit": length, "unit": "um", "distance": distance, "worst": "least",
+                          "reach": round(reach * dbu, 6)}
     most = length / dbu
-
-    wanted = {net for pair in pairs for net in (pair.first, pair.second)}
-    shapes, routed = net_shapes(layout, design, layers, wanted)
-    unrouted = sorted(wanted - routed)
-    if unrouted:
-        raise SeparationError(f"{where}: the group nets {', '.join(unrouted)} have no routing in the DEF as "
-                              f"KLayout reads it, so their pairs cannot be measured")
+    check_manhattan(shapes, where, dbu)
 
     worst = 0.0
     longest = None
+    margin = None               # distance, summed length, pair, layer
+    outcomes = {OVER_REACH: 0, NO_LAYER: 0}
     for pair in pairs:
-        for layer in layers:
-            first, second = shapes[pair.first].get(layer), shapes[pair.second].get(layer)
-            if first is None or second is None:
-                continue
+        common = [layer for layer in layers if layer in shapes[pair.first] and layer in shapes[pair.second]]
+        measured = False
+        for layer in common:
+            first, second = shapes[pair.first][layer], shapes[pair.second][layer]
             touching = first.interacting(second)
             if not touching.is_empty():
                 overlap = first & second
                 box = (touching if overlap.is_empty() else overlap).bbox()
                 raise SeparationError(f"{where}: {pair.first} and {pair.second} of group {pair.group} touch on {layer} "
                                       f"at {box.to_dtype(dbu)}, which shorts two copies")
+
+            # margin
             found = runs(first, second, reach)
-            if not found:
+            crossing = excess(found, most)
+            if crossing is not None:
+                measured = True
+                if margin is None or crossing[0] < margin[0]:
+                    margin = (*crossing, pair, layer)
+
+            # findings
+            close = [edge_pair for edge_pair in found if edge_pair.distance() < spacing]
+            if not close:
                 continue
-            total = sum(projection(edge_pair) for edge_pair in found)
+            total = sum(projection(edge_pair) for edge_pair in close)
             summed = round(total * dbu, 6)
-            least = min(edge_pair.distance() for edge_pair in found) * dbu
+            least = min(edge_pair.distance() for edge_pair in close) * dbu
             if summed > worst:
                 worst = summed
                 longest = f"{pair.first} / {pair.second} on {layer}, {summed:g} um at {least:g} um or less"
             if total <= most + 1e-6:
                 continue
             box = db.Box()
-            for edge_pair in found:
+            for edge_pair in close:
                 box += edge_pair.bbox()
             result.findings.append(Finding(
-                RULE, design.name, [round(value * dbu, 4) for value in (box.left, box.bottom, box.right, box.top)],
+                RULE, name, [round(value * dbu, 4) for value in (box.left, box.bottom, box.right, box.top)],
                 summed, length, [pair.group, pair.first, pair.second, layer],
                 f"{pair.first} and {pair.second} run {summed:g} um closer than {distance:g} um on {layer}, "
                 f"longer than {length:g} um; least distance {least:g} um",
-                [edge_pair.polygon(0).to_dtype(dbu) for edge_pair in found]))
+                [edge_pair.polygon(0).to_dtype(dbu) for edge_pair in close]))
+        if not measured:
+            outcomes[OVER_REACH if common else NO_LAYER] += 1
+
     result.checked[RULE] = len(pairs)
-    if pairs:
-        result.worst[RULE] = worst
     result.block = True
     if longest:
         result.notes.append(f"{RULE}: the longest close run is {longest}")
     else:
         result.notes.append(f"{RULE}: no two nets of different copies come closer than {distance:g} um on one layer")
+
+    # block margin
+    if margin is not None:
+        at, total, pair, layer = margin
+        result.worst[RULE] = round(at * dbu, 6)
+        result.worst_objects[RULE] = [pair.group, pair.first, pair.second, layer]
+        result.notes.append(f"{RULE}: the margin is {at * dbu:g} um, {pair.first} / {pair.second} on {layer}, "
+                            f"whose runs at that distance or closer face for {round(total * dbu, 6):g} um")
+    elif pairs:
+        outcome = OVER_REACH if outcomes[OVER_REACH] else NO_LAYER
+        result.outcomes[RULE] = outcome
+        result.notes.append(f"{RULE}: no pair's runs on one layer face for more than {length:g} um within "
+                            f"{reach * dbu:g} um, so the margin is the outcome '{outcome}'")
+    if any(outcomes.values()):
+        result.notes.append(f"{RULE}: net pairs without a margin: {outcomes[OVER_REACH]} {OVER_REACH}, "
+                            f"{outcomes[NO_LAYER]} with {NO_LAYER}")
+    return result
+
+
+def check(design, layout, layers, side, pairs, shared, table, where):
+    wanted = {net for pair in pairs for net in (pair.first, pair.second)}
+    shapes, routed = net_shapes(layout, design, layers, wanted)
+    unrouted = sorted(wanted - routed)
+    if unrouted:
+        raise SeparationError(f"{where}: the group nets {', '.join(unrouted)} have no routing in the DEF as "
+                              f"KLayout reads it, so their pairs cannot be measured")
+    result = measure(design.name, shapes, layers, pairs, table, where, layout.dbu)
     for group in side.groups:
         common = sorted(shared.get(group.name, ()))
         if common:

@@ -4,11 +4,14 @@ between the nets of the copies."""
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 DESIGN = "sep_case"
 FOLDER = Path(__file__).resolve().with_name("separation")
 WIDTH = 200                 # Metal2 and Metal3 wires, in DEF units of 1 nm
 HALF = WIDTH // 2           # a wire reaches this far past its end points
 Y = 12000                   # first run of a case
+Y2 = 24000                  # second run, more than five times SEP.a's distance from the first
 GAP = 500                   # edge gap of a close run unless the case is about the gap
 
 
@@ -73,7 +76,56 @@ CASES = {
 
     # the wires of two copies overlap
     "touching": {"wires": beside("x_a", "x_b", *facing(4000), gap=-50)},
+
+    # MARGIN
+    # 2 um at 0.9 um beside 12 um at 1.5 um, and 12 um at 0.95 um
+    "margin_short_near": {"wires": beside("x_a", "x_b", *facing(2000), gap=900)
+                          + beside("x_a", "x_b", *facing(12000), y=Y2, gap=1500)},
+    "margin_long_near": {"wires": beside("x_a", "x_b", *facing(12000), gap=950)},
+
+    # 12 um at 1.3 um and 12 um at 1.7 um, in both orders within a pair, across pairs and across layers
+    "margin_runs_near_far": {"wires": beside("x_a", "x_b", *facing(12000), gap=1300)
+                             + beside("x_a", "x_b", *facing(12000), y=Y2, gap=1700)},
+    "margin_runs_far_near": {"wires": beside("x_a", "x_b", *facing(12000), gap=1700)
+                             + beside("x_a", "x_b", *facing(12000), y=Y2, gap=1300)},
+    "margin_pairs_ab": {"wires": beside("x_a", "x_b", *facing(12000), gap=1300)
+                        + beside("x_a", "x_c", *facing(12000), y=Y2, gap=1700)},
+    "margin_pairs_ac": {"wires": beside("x_a", "x_b", *facing(12000), gap=1700)
+                        + beside("x_a", "x_c", *facing(12000), y=Y2, gap=1300)},
+    "margin_layers_m2": {"wires": beside("x_a", "x_b", *facing(12000), gap=1300)
+                         + beside("x_a", "x_b", *facing(12000), y=Y2, gap=1700, layer="Metal3")},
+    "margin_layers_m3": {"wires": beside("x_a", "x_b", *facing(12000), gap=1700)
+                         + beside("x_a", "x_b", *facing(12000), y=Y2, gap=1300, layer="Metal3")},
+
+    # 12 um one grid step inside, at and outside the reach of five times SEP.a's distance
+    "reach_inside": {"wires": beside("x_a", "x_b", *facing(12000), gap=4999)},
+    "reach_at": {"wires": beside("x_a", "x_b", *facing(12000), gap=5000)},
+    "reach_outside": {"wires": beside("x_a", "x_b", *facing(12000), gap=5001)},
+
+    # x_a on Metal2 and x_b on Metal3, one above the other for 12 um
+    "separate_layers": {"wires": [run("x_a", *facing(12000), Y), run("x_b", *facing(12000), Y, "Metal3")]},
 }
+
+
+# SHAPES
+# Metal of two nets given directly as boxes per layer, in DEF units. A DEF of this block cannot hold
+# nets on separate layers, because every net of a copy reaches a Metal1 pin.
+SHAPES = {
+    "separate_layers": {"x_a": {"Metal2": [(4900, 11900, 16900, 12100)]},
+                        "x_b": {"Metal3": [(4900, 11900, 16900, 12100)]}},
+}
+
+
+def shapes(name):
+    """SHAPES[name] as Regions, as the deck holds each net's metal."""
+    found = {}
+    for net, layers in SHAPES[name].items():
+        for layer, items in layers.items():
+            region = db.Region()
+            for box in items:
+                region.insert(db.Box(*box))
+            found.setdefault(net, {})[layer] = region
+    return found
 
 
 # DEF

@@ -115,7 +115,7 @@ Each deck is a module of `pulse_warden/decks/` that reads a GDS with klayout.db,
 | taps | TAP.a | 1.2 um | the farthest point of each MOS active from contacted tap Activ in its own well, by a branch and bound over the active with exact point-to-edge distances, against the tap edges inside a window of the active's box grown by four times TAP.a (4.8 um); tap pieces that meet only at a corner point stay apart before the contact test |
 | spacing | CRIT.a | 6.0 um | the least edge distance between the junctions of every node of one copy of a critical group and every node of each other copy; a pair closer than the limit is a finding |
 | collinear | COL.a | 2.0 um | for every triple that takes one node from each copy of a triplicated group, the least over all straight lines of the largest distance from the line to the three nodes' junctions; a triple at or below the limit is a finding |
-| separation | SEP.a | 1.0 um for 10 um | on a routed block's DEF, per metal layer, the edges of a net of one copy that face a net of another copy of the same group closer than 1.0 um; their facing lengths are summed per net pair and layer, and a sum over 10 um is a finding |
+| separation | SEP.a | 1.0 um for 10 um | on a routed block's DEF, per metal layer, the edges of a net of one copy that face a net of another copy of the same group closer than 1.0 um; their facing lengths are summed per net pair and layer, and a sum over 10 um is a finding; the block's margin is the least distance at which a pair's runs on one layer face for more than 10 um, searched up to 5.0 um |
 
 The spacing and collinear decks read the side file's groups, where each copy lists every node that it holds between two votes. They run the kit's LVS deck on the cell against its CDL and map each node to its layout net through the LVS cross-reference, never by a label, so an unlabelled inner net is found as surely as a port. A node's junctions are the source and drain Activ on its net (the kit's `nsd_fet` and `psd_fet`). The deck stops when the LVS does not match, when a node has no layout net, or when it is matched only by ambiguity, because a net that LVS could swap may belong to another copy. On a block it also stops on a copy's instance that has the same nets on every pin as another instance of its cell, or a pin on an ambiguous net, because LVS reports such instances as matched although either could be either. A cell whose side file names no group has nothing to check, and its report says so.
 
@@ -253,7 +253,13 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 
 The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din0`, or the voted net `l2_0_a` within the parity group, whose three voters all read it) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give. On tmr_xor they are 2544.
 
-klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, and a stacked via to the net of the via below it. Each pair of nets is measured per layer with KLayout's separation check in projection metrics below 1.0 um. The facing length of each edge pair, the shorter of its two clipped edges, is summed per pair and layer, and a sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs. The markers open over `6_final.gds`. On tmr_xor, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of the commit that brought tmr_xor).
+klayout.db then reads the DEF with the same LEF and keeps each wire's net. A net's metal on a layer is its wires, its block pins, the LEF pins of the cells that it connects (the voter's A, B and C pins among them) and the pads of its vias. The reader gives vias no net, so each via goes to the one net whose metal its pads overlap, and a stacked via to the net of the via below it. Each pair of nets is measured per layer with one KLayout separation check in projection metrics, below 5.0 um. The facing length of each edge pair is the shorter of its two clipped edges. The lengths of the edge pairs closer than 1.0 um are summed per pair and layer, and a sum over 10 um is a finding with both nets, the layer, the sum, the least distance and the box of the runs. The markers open over `6_final.gds`. On tmr_xor, with the `sep` rule, no two nets of different copies come closer than 1.0 um on any layer (`make block` of the commit that brought tmr_xor).
+
+The same edge pairs give the block's margin under SEP.a. For one pair of nets on one layer, it is the least distance d at which the pair's runs at d or closer face for more than 10 um, so it lies under 1.0 um exactly when the pair has a finding. A short run close by does not set it. Runs of 2 um at 0.9 um beside 12 um at 1.5 um give 1.5 um, while 12 um at 0.95 um gives 0.95 um and a finding. The search reaches 5.0 um, five times SEP.a's distance. The block's figure is the least over every pair and layer, and the report names its group, nets and layer. A pair that shares no layer, or whose runs never pass 10 um within the reach, has the outcome `no shared layer` or `over the reach` and no figure. A block in which no pair has a figure reports that outcome in place of a margin, and the decks bench then prints no margin.
+
+The margin is exact with one check a pair and layer. The routed metal is Manhattan (wires, via pads and the cells' pin rectangles), and in projection metrics two Manhattan edges form a pair only when they are parallel and face each other. Such a pair, its distance and its clipped edges are then the same in every check whose distance exceeds theirs, so the summed facing length is a step function of d, and sorting the edge pairs of the check at the reach by distance gives every step. A slanted edge would be clipped by the check's distance, so a net with slanted metal stops the deck. The tests hold the figure of every test block to a bisection that runs a check of its own at each trial distance, and the same bisection over the 2544 pairs of tmr_xor gives the report's figure.
+
+On tmr_xor the margin is 1.06 um, between l2_0_b and l2_0_c of the tree group on Metal3, whose runs at 1.06 um or closer face for 18.53 um. Eight pairs have a figure, and the other 2536 have no runs that pass 10 um within 5.0 um. These figures come from `make cells extract lib update-views` and then `make block` (OR_SEED 1, two cores) on the commit that brings this paragraph.
 
 The deck stops, and writes no report, on any reader error or warning, on a net or net pair unlike the lists, on a group net without routing, and on two copies' nets that touch. KLayout's reader only warns of a cell or via that its LEF lacks and reads on, and it reads a DEF that stops short of `END DESIGN` without complaint, so the deck catches its output and needs OpenDB's read as well.
 
@@ -277,7 +283,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | routed | pass on tmr_xor: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching (`make test` on the commit that brought tmr_xor) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |
 
-The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`) and `group_mismatch`, the groups of the block that differ from the generator's list. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.
+The `decks` bench (`benches/decks.sh`) runs `make decks` on the cells whose extracted netlists signoff passes to it and on the routed block, and prints `ring_findings`, `supply_findings`, `tap_findings`, `spacing_findings`, `collinear_findings` and `separation_findings` with their `_checked` counts (net pairs for SEP.a), the block's own counts (`block_spacing_checked`), `group_mismatch`, the groups of the block that differ from the generator's list, and `block_separation_margin_um`, the block's SEP.a margin, where it has one. No spec row binds the margin, because the findings row is the rule. The locked spec rows bind the findings to zero, and the row `block_groups` of `signoff/hlib.toml` binds `group_mismatch` to zero. The figure is missing, so the row fails, when the block was not checked against the list. The bench takes the routed block and its platform as they stand (`make -o`), so that a fault copy never reruns the flow. The separation figures are missing, so their row fails, when no block was read.
 
 | fault | planted by | caught by |
 | --- | --- | --- |
