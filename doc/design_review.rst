@@ -14,7 +14,8 @@ of that work (G2 is merged into row 43). Rows 50 to 54 come from the review of t
 routed block, rows 50, 52 and 53 being its findings E1, E4 and E5. Rows 55 to 60 are the findings H1 to H6
 of the review of the rule study, and rows 61 to 63 are the findings D1, D4 and D5 of the review of the
 decks' cost, ring closure, the block check and tmr_xor. Row 66 is that review's finding D2, taken up
-when the tie cells were drawn. Where nothing covers a row yet, its key in
+when the tie cells were drawn, and rows 67 and 68 are the findings E2 and E3 of the review of the decks' cost
+on a routed block, taken up when the collinear deck was pruned and the separation margin was added. Where nothing covers a row yet, its key in
 ``signoff/pending`` is named.
 
 .. list-table::
@@ -555,3 +556,16 @@ when the tie cells were drawn. Where nothing covers a row yet, its key in
      - ``tests/test_block.py::test_each_copy_ties_its_own_configuration_stage``;
        ``tests/test_block_netlist.py::test_tie_change_is_found`` (added, removed, moved, fan-out);
        ``make block`` on tmr_xor
+   * - 68
+     - The separation report's figure did not show the margin that SEP.a leaves: nothing within 1.0 um gave 0,
+       and a least distance ranks a block that runs two copies 0.95 um apart for 12 um (a finding) above one
+       that runs them 0.9 um apart for 2 um (no finding) (E3).
+     - serious
+     - The figure is, over every pair of nets and layer, the least distance at which the summed facing length
+       of the pair's runs closer than it exceeds 10 um, found from one check at five times SEP.a's distance,
+       so it lies under 1.0 um exactly when there is a finding. No shared layer, or no excess within the
+       reach, is an outcome. tmr_xor: 1.06 um (``l2_0_b`` and ``l2_0_c`` on Metal3).
+     - ``tests/test_separation.py::test_short_near_run_does_not_set_the_margin``,
+       ``test_long_run_inside_the_distance_is_a_finding``,
+       ``test_margin_takes_the_nearer_of_two_runs_in_either_order``, ``test_reach_one_step_either_side``,
+       ``test_nets_on_separate_layers_have_no_margin``, ``test_block_margin_against_a_bisection``
