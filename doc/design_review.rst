@@ -14,9 +14,9 @@ of that work (G2 is merged into row 43). Rows 50 to 54 come from the review of t
 routed block, rows 50, 52 and 53 being its findings E1, E4 and E5. Rows 55 to 60 are the findings H1 to H6
 of the review of the rule study, and rows 61 to 63 are the findings D1, D4 and D5 of the review of the
 decks' cost, ring closure, the block check and tmr_xor. Row 66 is that review's finding D2, taken up
-when the tie cells were drawn, and rows 67 and 68 are the findings E2 and E3 of the review of the decks' cost
-on a routed block, taken up when the collinear deck was pruned and the separation margin was added. Where nothing covers a row yet, its key in
-``signoff/pending`` is named.
+when the tie cells were drawn, and rows 67 and 68 are the findings E2 and E3 of the review of the decks'
+cost on a routed block, taken up when the collinear deck's search was built and the separation margin was
+added. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -556,6 +556,18 @@ on a routed block, taken up when the collinear deck was pruned and the separatio
      - ``tests/test_block.py::test_each_copy_ties_its_own_configuration_stage``;
        ``tests/test_block_netlist.py::test_tie_change_is_found`` (added, removed, moved, fan-out);
        ``make block`` on tmr_xor
+   * - 67
+     - A prune that skips a triple whenever its hull bound exceeds the least margin found drops failing
+       triples. With triple 1 at 0.10 um, and triple 2 at 0.30 um with a bound of 0.25 um, both under
+       COL.a, the report holds one finding when triple 1 is measured first and two otherwise (E2).
+     - serious
+     - The collinear deck passes over a combination of node sets only when the margin of their hulls,
+       rounded toward a finding, exceeds both COL.a and the least margin measured so far. Every other
+       triple is measured exactly as before, and the findings are reported in the order of the triples.
+     - ``tests/test_collinear.py::test_bound_between_least_and_limit`` (the case of E2 in both orders),
+       ``test_hull_of_a_set_between_least_and_limit``, ``test_passed_over_only_past_both``,
+       ``test_synthetic_group`` and ``test_test_cells_against_every_triple`` (against every triple
+       measured); the block's collinear report before and after the search (README)
    * - 68
      - The separation report's figure did not show the margin that SEP.a leaves: nothing within 1.0 um gave 0,
        and a least distance ranks a block that runs two copies 0.95 um apart for 12 um (a finding) above one

@@ -74,8 +74,8 @@ def test_junctions_lie_in_their_copy_region(database, side):
 
 
 # GROUPS AGAINST THE GENERATOR'S LIST
-# These cases run the spacing deck alone, because the collinear deck takes minutes on tmr_xor's 518483
-# triples; both decks compare their groups with the list through the same code (decks/run.py).
+# These cases run the spacing deck alone. Both decks compare their groups with the list through the
+# same code (decks/run.py).
 def check(out, groups=None, side_file=SOURCE / "tmr_xor.guard.toml"):
     arguments = ["check", str(GDS), "--cell", "tmr_xor", "--decks", "spacing", "--block",
                  "--cdl", str(SOURCE / "tmr_xor.cdl"), "--sidefile", str(side_file), "--out", str(out)]
