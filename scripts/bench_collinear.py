@@ -2,6 +2,8 @@
 """Times the collinear deck's search against every triple measured one by one, on synthetic triplicated groups."""
 
 import argparse
+import importlib.util
+import math
 import sys
 import time
 from pathlib import Path
@@ -17,38 +19,60 @@ SEED = 1
 
 
 def timed(function, *arguments):
-    began, wall = time.process_time(), time.perf_counter()
+    began = time.process_time()
     result = function(*arguments)
-    return result, time.process_time() - began, time.perf_counter() - wall
+    return result, time.process_time() - began
+
+
+def earlier_deck(path, table):
+    """The check of a collinear.py taken from an earlier commit, run over every triple as that deck did."""
+    spec = importlib.util.spec_from_file_location("pulse_warden.decks.collinear_before", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+
+    def measure(groups):
+        result = module.check(groups, "T", table, cases.DBU, cases.box_um)
+        found = [(finding.objects, finding.value, finding.location) for finding in result.findings]
+        return found, result.worst.get("COL.a", math.inf), result.checked["COL.a"]
+
+    return measure
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--counts", type=int, nargs="+", default=list(COUNTS), help="nodes a copy of each group")
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--before", type=Path,
+                        help="collinear.py of an earlier commit to time in place of the triples measured one by one")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "bench" / "bench_collinear.txt")
     options = parser.parse_args(argv)
 
     table = rules.load()
-    lines = [f"synthetic groups of seed {options.seed}, CPU time in s, COL.a {table.limit('COL.a'):g} um",
-             "nodes  triples  measured  findings  least     every triple  search  equal"]
+    before = cases.exhaustive
+    if options.before:
+        if not options.before.is_file():
+            parser.error(f"{options.before}: no such file")
+        before = earlier_deck(options.before, table)
+    lines = [f"synthetic groups of seed {options.seed}, CPU time in s, COL.a {table.limit('COL.a'):g} um, "
+             f"before: {options.before or 'every triple measured one by one'}",
+             "nodes  triples  measured  findings  least     before  search  equal"]
     print("\n".join(lines), flush=True)
     same = True
     for count in options.counts:
         group = cases.synthetic(count, options.seed)
-        (found, worst, checked), before, _ = timed(cases.exhaustive, [group])
-        (pruned, least, covered, notes), after, _ = timed(cases.pruned, [group], table)
+        (found, worst, checked), earlier = timed(before, [group])
+        (pruned, least, covered, notes), after = timed(cases.pruned, [group], table)
         equal = (pruned, least, covered) == (found, worst, checked)
         same = same and equal
         measured = int(notes[0].split()[1])
         lines.append(f"{count:5d}  {checked:7d}  {measured:8d}  {len(found):8d}  {worst:<8g}  "
-                     f"{before:12.2f}  {after:6.2f}  {'yes' if equal else 'NO'}")
+                     f"{earlier:6.2f}  {after:6.2f}  {'yes' if equal else 'NO'}")
         print(lines[-1], flush=True)
 
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text("".join(line + "\n" for line in lines))
     if not same:
-        print("bench_collinear: the search and the triples measured one by one differ", file=sys.stderr)
+        print("bench_collinear: the search and the earlier measurement differ", file=sys.stderr)
         return 1
     return 0
 
