@@ -126,6 +126,7 @@ Notes on the methods:
 - The kit's LVS deck purges every circuit that holds no device, so its database has no nets for TAP and FILL. For such a cell the supply deck extracts the tap nets with klayout.db itself (taps, wells, contacts, metals and their labels, connected as the kit connects them), and the report says so in a note.
 - The spacing is measured between polygons, so two junctions corner to corner are as far apart as their nearest corners. A finding gives the box between the two junctions and both nodes with their copies.
 - The collinear margin is exact. For three convex junctions and one direction of the line, the best line lies halfway between the largest lower end and the least upper end of their projections on the line's normal. Between two directions at which a pair of vertices lines up along the normal, that gap is one sinusoid whose least value lies at an end, so the deck evaluates every such direction and needs no sweep or error bound. A node with several junctions takes the one nearest the line. The figure is rounded down to 1e-6 um, and a finding is taken at or below the limit with 1e-9 um allowed for float error, so the deck errs toward reporting.
+- The collinear deck does not measure every triple. Each copy's nodes are halved by the position of their centres, across the wider spread, down to single nodes, and each set keeps the hull of all its junctions. A line comes no closer to a junction than to the hull of a set that holds it, so the margin of three hulls is a lower bound for every triple drawn from the three sets. The search takes the combination of sets with the least bound first and halves its widest set. It passes over a combination only when the bound, less 1e-9 um and rounded as a figure is, exceeds both COL.a and the least margin measured so far, so neither a finding nor the least margin can lie among the triples passed over, whatever the order of the search (design review row 67). Every other triple is measured exactly as above. The report counts every triple as checked, a note gives how many were measured, and the findings keep the order of the triples.
 - Each cell is checked flat. Only the kit LVS runs in deep mode.
 - A deck that cannot read its GDS, CDL, side file or rule table, or that meets a layer the kit does not know, stops with exit 2 and leaves no report.
 
@@ -158,6 +159,28 @@ The bench was run on 2026-12-20 as `make bench-decks` on the commit that brings 
 | gcd, routed by the flow (186.2 x 186.2 um) | 3804 | 1.1 s | 1.7 s | 89.1 s | 0.032 |
 
 Before the branch and bound, the taps deck measured each active by a bisection over Minkowski sums with a 64-point circle. The review of the decks' cost measured 111.7 s for it on gcd against 83.5 s for the kit DRC (1.35), and 0.40 on the flat layout. On this machine the same deck (the taps.py of 32abaea, run once outside the bench on one core, on the final GDS of an earlier run of the same flow) took 92 s of CPU, and gave the same 2059 findings of 3804 actives as the new deck on that GDS, with figures within 0.1 nm of the new ones. The taps deck of f55d443, before the window of the cap, took 575 s of CPU on the flat layout.
+
+### Timing of the collinear search
+
+The collinear deck was timed before its search (the `collinear.py` of 8e5faab) and with it (f7d5dbf), each run held to one core with `taskset -c 2`, on 2026-12-20 and 2026-12-21. `scripts/bench_collinear.py` makes one triplicated group of each size, seed 1, in three regions placed as tmr_xor's copies (a and c side by side, b above the gap). Each node has one to three random junction rectangles, the last three nodes of each copy lie in rows under the regions, where many of their triples fail COL.a, and one triple sits exactly at COL.a. The script times the deck's search, and with `--before` the check of an earlier `collinear.py` on the same group, in CPU seconds. It fails when the findings, the least margin or the count differ.
+
+```
+git show 8e5faab:pulse_warden/decks/collinear.py > build/bench_before_collinear.py
+taskset -c 2 python scripts/bench_collinear.py --before build/bench_before_collinear.py
+```
+
+The block was timed by the command of the Makefile's `BLOCK_REPORTS` rule under `taskset -c 2 /usr/bin/time`, once from a worktree of 8e5faab and once from f7d5dbf, on the same `build/block/tmr_xor/6_final.gds` from `make block` in this clone. Its times are the wall time of the whole command, which also runs the kit LVS (13.2 s and 12.0 s) and the spacing deck.
+
+| layout | triples | measured | findings | least margin | before | search |
+| --- | --- | --- | --- | --- | --- | --- |
+| synthetic, 10 nodes a copy | 1000 | 94 | 94 | 0 um | 0.59 s | 0.19 s |
+| synthetic, 20 nodes a copy | 8000 | 171 | 171 | 0 um | 9.38 s | 0.42 s |
+| synthetic, 40 nodes a copy | 64000 | 380 | 380 | 0 um | 80.24 s | 1.49 s |
+| tmr_xor, spacing and collinear decks | 518483 | 81 | 0 | 8.04 um | 455.0 s | 23.0 s |
+
+On the block's groups alone the search took 0.55 s of CPU, against 419.7 s to measure every triple. The block's two collinear reports are the same but for the search's note, and each synthetic group gave the same findings, least margin and count both ways. A separate run, not committed, measured all 518483 triples of the block and compared them with the search at limits of 2.0, 8.04, 8.5, 9.0, 10.0 and 12.0 um, which are not rules and only stand in for a block with findings. The search gave the same 0, 81, 869, 1842, 5531 and 21694 findings with the same values.
+
+In every run above the search measured only the triples at or below the larger of the limit and the least margin. A bound above zero has equalled the least margin of the triples in its three sets, as expected, because the best line for three hulls that no line crosses keeps outside all of them and comes nearest each at a vertex, which is a corner of one of its junctions. Sets whose hulls one line crosses have a bound of zero and are halved until they part.
 
 ## Critical charge
 
@@ -249,7 +272,7 @@ The flow takes the netlist as written. Synthesis is skipped through `SYNTH_NETLI
 
 4. The separation deck reads the final DEF and writes `build/reports/block/tmr_xor/separation.json` beside the spacing and collinear reports (see below).
 
-`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inner NAND2 nodes are measured against copy b's buffers as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_xor holds 76 nodes in the tree and 43 in the parity stage, so the spacing deck checks 22875 node pairs and the collinear deck 518483 triples, the latter in about seven minutes on one core. Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
+`make decks` then runs the spacing and collinear decks on the routed GDS (`--block`). The kit's LVS compares it with the block CDL, and every diffusion net of a copy's instances is taken from the cross-reference, nets inside the cells included, so copy a's inner NAND2 nodes are measured against copy b's buffers as well as against its outputs. A net that reaches a pin is named by the block net on that pin, and supplies (nets that hold a tap) are left out. Each copy of tmr_xor holds 76 nodes in the tree and 43 in the parity stage, so the spacing deck checks 22875 node pairs and the collinear deck 518483 triples, of which its search measures 81 (see Timing of the collinear search). Each deck then compares the groups it checked, with every copy's instances, against the generator's list, and reports the groups that differ. The decks step prints the time of the block's kit LVS (see Build times).
 
 The separation deck reads the final DEF twice. OpenDB (`openroad -python`) reads it over the platform's technology and cell LEF and gives the block's nets with their connections, which must match the generator's list exactly as in the net-list check above. The nets of a copy are the signal nets of its instances, from the side file's patterns. A net that reaches every copy of a group (`din0`, or the voted net `l2_0_a` within the parity group, whose three voters all read it) is left out and named in a note, and a net that joins some copies but not all stops the deck. The net pairs so found must equal those that the generator's lists of groups and nets give. On tmr_xor they are 2544.
 
@@ -361,7 +384,7 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone of 8e5faab on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2500 s). Helpers' runs shared the machine's other cores, so the steps may be slower than on an idle machine. The characterisation of the twelve cells took 668 s on two processes, of which HTAG2_X1's enable and disable decks are about a third. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. The decks step is mostly the collinear deck on tmr_xor, whose 518483 triples take about seven minutes of one core. The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
+These are the step times that `.ci/run` printed on a clean clone of 8e5faab on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2500 s). Helpers' runs shared the machine's other cores, so the steps may be slower than on an idle machine. The characterisation of the twelve cells took 668 s on two processes, of which HTAG2_X1's enable and disable decks are about a third. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. In that run the decks step was mostly the collinear deck on tmr_xor, which then measured every one of its 518483 triples in about seven minutes of one core. The search has since brought the block's spacing and collinear command down to about 23 s of one core, most of it the kit LVS (see Timing of the collinear search). The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
 
 | step | two cores |
 | --- | --- |
