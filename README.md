@@ -401,6 +401,6 @@ These are the step times that `.ci/run` printed on a clean clone of 8e5faab on 2
 | test (820 unit tests and the whole signoff run, eight faults) | 779 s |
 | total | 2500 s |
 
-Against the plan's budget for release 1 (56 minutes in all), every step is inside its row but the decks step, 521 s against 4 minutes, which stands in `signoff/pending`.
+Against the plan's budget for release 1 (56 minutes in all), every step of that run is inside its row but the decks step, 521 s against 4 minutes, which the collinear search has since cut (see Timing of the collinear search).
 
 The kit LVS of the routed block, which the decks step prints, took 12.4 s.
