@@ -291,17 +291,8 @@ def enable_tables(kind, pin, output, states, slews, loads, edges):
         wanted = [index for index, (_, level, _) in enumerate(states) if (level == (sense == "rise")) == (side == "enable")]
         if not wanted:
             raise measure.MeasureError(f"{pin} to {output}: no state gives a {sense} edge of {side}")
-        delay, transition, energy, chosen = [], [], [], []
-        for slew_index in range(len(slews)):
-            rows = [[], [], [], []]
-            for load_index in range(len(loads)):
-                candidates = [(index, edges[(index, slew_index, load_index)][side]) for index in wanted]
-                index, edge = measure.slowest(candidates)
-                for row, value in zip(rows, (edge.delay, edge.transition, edge.energy, index)):
-                    row.append(value)
-            for table, row in zip((delay, transition, energy, chosen), rows):
-                table.append(row)
-        found[sense] = {"delay": delay, "transition": transition, "energy": energy, "state": chosen}
+        found[sense] = slowest_grid(slews, loads, lambda slew_index, load_index: [
+            (index, edges[(index, slew_index, load_index)][side]) for index in wanted])
     found["sense"] = three_state_sense(states, side)
 
     # PIN CAPACITANCE
@@ -360,18 +351,8 @@ def tables(arc, slews, loads, edges):
              "states": [{name: int(value) for name, value in state.items()} for state in arc.states],
              "slews": slews, "loads": loads}
     for sense in ("rise", "fall"):
-        delay, transition, energy, chosen = [], [], [], []
-        for slew_index in range(len(slews)):
-            rows = [[], [], [], []]
-            for load_index in range(len(loads)):
-                candidates = [(state_index, edges[(state_index, slew_index, load_index)][sense])
-                              for state_index in range(len(arc.states))]
-                state_index, edge = measure.slowest(candidates)
-                for row, value in zip(rows, (edge.delay, edge.transition, edge.energy, state_index)):
-                    row.append(value)
-            for table, row in zip((delay, transition, energy, chosen), rows):
-                table.append(row)
-        found[sense] = {"delay": delay, "transition": transition, "energy": energy, "state": chosen}
+        found[sense] = slowest_grid(slews, loads, lambda slew_index, load_index: [
+            (state_index, edges[(state_index, slew_index, load_index)][sense]) for state_index in range(len(arc.states))])
 
     # PIN CAPACITANCE
     slew_index, load_index = len(slews) // 2, 0
@@ -384,6 +365,20 @@ def tables(arc, slews, loads, edges):
     found["grid_slews"] = bends([found["rise"]["delay"], found["fall"]["delay"]], slews, axis=0)
     found["grid_loads"] = bends([found["rise"]["delay"], found["fall"]["delay"]], loads, axis=1)
     return found
+
+
+def slowest_grid(slews, loads, candidates):
+    """Delay, transition, energy and the state chosen at every point: the slowest of candidates(slew, load)."""
+    tables = {"delay": [], "transition": [], "energy": [], "state": []}
+    for slew_index in range(len(slews)):
+        rows = {key: [] for key in tables}
+        for load_index in range(len(loads)):
+            state, edge = measure.slowest(candidates(slew_index, load_index))
+            for key, value in zip(tables, (edge.delay, edge.transition, edge.energy, state)):
+                rows[key].append(value)
+        for key in tables:
+            tables[key].append(rows[key])
+    return tables
 
 
 def bends(tables, index, axis):
