@@ -16,13 +16,14 @@ CELL = "TINV_X1"
 POINT = (1, 1)               # fine indices of the 3 x 3 test grid: 100 ps and 10 fF
 
 
-def make_root(path):
-    (path / "cells" / CELL).mkdir(parents=True)
-    shutil.copy(CASES / f"{CELL}.v", path / "cells" / CELL)
-    (path / "signoff").mkdir()
+def make_root(path, cell=CELL, width=1.92):
+    """A project root that holds one test cell's model, a LEF of its size and the test limits."""
+    (path / "cells" / cell).mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / f"{cell}.v", path / "cells" / cell)
+    (path / "signoff").mkdir(exist_ok=True)
     shutil.copy(CASES / "limits.toml", path / spice.LIMITS)
-    (path / "build" / "lef").mkdir(parents=True)
-    (path / "build" / "lef" / f"{CELL}.lef").write_text(f"MACRO {CELL}\n  SIZE 1.92 BY 5.04 ;\nEND {CELL}\n")
+    (path / "build" / "lef").mkdir(parents=True, exist_ok=True)
+    (path / "build" / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE {width:g} BY 5.04 ;\nEND {cell}\n")
     return path
 
 
@@ -361,12 +362,7 @@ TIE = "TTIEHI"
 
 
 def characterise_tie(root, netlist):
-    (root / "cells" / TIE).mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / f"{TIE}.v", root / "cells" / TIE)
-    (root / "signoff").mkdir(exist_ok=True)
-    shutil.copy(CASES / "limits.toml", root / spice.LIMITS)
-    (root / "build" / "lef").mkdir(parents=True, exist_ok=True)
-    (root / "build" / "lef" / f"{TIE}.lef").write_text(f"MACRO {TIE}\n  SIZE 1.92 BY 5.04 ;\nEND {TIE}\n")
+    make_root(root, TIE)
     written, = characterise.characterise([TIE], root, root / "build" / "char", str(netlist), processes=1, fine=3)
     return json.loads(written.read_text())
 
@@ -513,13 +509,7 @@ def floating_capacitance_by_hand(path, cell, output, off_vectors, vdd):
 
 @pytest.fixture(scope="module")
 def three_state(tmp_path_factory):
-    root = tmp_path_factory.mktemp("three")
-    (root / "cells" / THREE).mkdir(parents=True)
-    shutil.copy(CASES / f"{THREE}.v", root / "cells" / THREE)
-    (root / "signoff").mkdir()
-    shutil.copy(CASES / "limits.toml", root / spice.LIMITS)
-    (root / "build" / "lef").mkdir(parents=True)
-    (root / "build" / "lef" / f"{THREE}.lef").write_text(f"MACRO {THREE}\n  SIZE 2.88 BY 5.04 ;\nEND {THREE}\n")
+    root = make_root(tmp_path_factory.mktemp("three"), THREE, 2.88)
     written, = characterise.characterise([THREE], root, root / "build" / "char", str(CASES / "{cell}.spice"),
                                          processes=2, fine=3)
     return root, json.loads(written.read_text())
