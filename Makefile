@@ -23,6 +23,7 @@ CELL_REPORTS = $(foreach deck,rings supply taps spacing collinear,$(DECK_CELLS:%
 DECK_REPORTS = $(CELL_REPORTS) $(BLOCK_REPORTS) $(SEPARATION_REPORT)
 CHECK = $(PYTHON) -m pulse_warden.cli check
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_IO := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_io
 
 .SECONDEXPANSION:
 .PHONY: all cells extract lib views update-views docs update-docs decks kit-report update-kit-report bench-decks block qcrit update-qcrit rule-study update-rule-study signoff test pending clean
@@ -111,7 +112,7 @@ build/reports/cells/%/taps.json: build/gds/%.gds $(RULES) $(DECK_CODE)
 build/reports/cells/%/spacing.json build/reports/cells/%/collinear.json: build/gds/%.gds cells/$$*/$$*.cdl cells/$$*/$$*.guard.toml $(RULES) $(DECK_CODE)
 	$(CHECK) $< --decks spacing,collinear --cdl cells/$*/$*.cdl --sidefile cells/$*/$*.guard.toml --jobs 1 --out $(@D)
 
-kit-report: build/reports/kit/sg13g2_stdcell.txt
+kit-report: build/reports/kit/sg13g2_stdcell.txt build/reports/kit/sg13g2_io.txt
 
 build/reports/kit/sg13g2_stdcell.txt: $(RULES) $(DECK_CODE)
 	$(CHECK) $(KIT_CELLS)/gds/sg13g2_stdcell.gds --decks rings,supply,taps --cdl $(KIT_CELLS)/cdl/sg13g2_stdcell.cdl \
@@ -121,8 +122,31 @@ build/reports/kit/sg13g2_stdcell.txt: $(RULES) $(DECK_CODE)
 	  echo "Each entry gives findings of objects checked, and TAP.a also the greatest distance."; echo; \
 	  $(PYTHON) -m pulse_warden.cli table $(@D)/rings.json $(@D)/supply.json $(@D)/taps.json; } > $@
 
+# The IO library is checked on the cells of the kit's cell list, which leaves out its gallery of the
+# other cells. The rings deck reads the kit's CDL and then its SPICE netlist, and the two must agree.
+IO_RUN := build/reports/kit/sg13g2_io
+IO_CHECK = $(CHECK) $(KIT_IO)/gds/sg13g2_io.gds --cell-list $(KIT_IO)/doc/sg13g2_io.celllist
+
+build/reports/kit/sg13g2_io.txt: $(RULES) $(DECK_CODE)
+	$(IO_CHECK) --decks rings,taps --cdl $(KIT_IO)/cdl/sg13g2_io.cdl --out $(IO_RUN)/cdl
+	$(IO_CHECK) --decks rings --cdl $(KIT_IO)/spice/sg13g2_io.spi --out $(IO_RUN)/spice
+	$(PYTHON) -m pulse_warden.cli table $(IO_RUN)/cdl/rings.json > $(IO_RUN)/cdl/rings.table
+	$(PYTHON) -m pulse_warden.cli table $(IO_RUN)/spice/rings.json > $(IO_RUN)/spice/rings.table
+	diff $(IO_RUN)/cdl/rings.table $(IO_RUN)/spice/rings.table
+	{ echo "The pulse-warden decks on the kit's sg13g2_io library, made by make kit-report:"; \
+	  echo "pulse-warden check --decks rings,taps on its GDS and CDL with the cells of its sg13g2_io.celllist,"; \
+	  echo "then pulse-warden table. The cell list leaves out sg12g2_Gallery, which places the other cells."; \
+	  echo "The rings deck gives the same RING.a and RING.b with the kit's SPICE netlist in place of the CDL."; \
+	  echo "Each entry gives findings of objects checked, and TAP.a also the greatest distance, which leaves"; \
+	  echo "out the actives that reach past the deck's cap (an entry with no distance has only those)."; \
+	  echo "RING.c is not checked in any cell, because the supply deck does not run on this library yet:"; \
+	  echo "the kit's LVS stops at the first rppd resistor of the CDL, and reports the SPICE netlist as not"; \
+	  echo "matching the layouts (plan:kit:io_supply in signoff/pending)."; echo; \
+	  $(PYTHON) -m pulse_warden.cli table $(IO_RUN)/cdl/rings.json $(IO_RUN)/cdl/taps.json; } > $@.part
+	mv $@.part $@
+
 update-kit-report: kit-report
-	cp build/reports/kit/sg13g2_stdcell.txt doc/reports/
+	cp build/reports/kit/sg13g2_stdcell.txt build/reports/kit/sg13g2_io.txt doc/reports/
 
 # BENCH OF THE DECKS
 bench-decks:

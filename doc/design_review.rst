@@ -16,7 +16,9 @@ of the review of the rule study, and rows 61 to 63 are the findings D1, D4 and D
 decks' cost, ring closure, the block check and tmr_xor. Row 66 is that review's finding D2, taken up
 when the tie cells were drawn, and rows 67 and 68 are the findings E2 and E3 of the review of the decks'
 cost on a routed block, taken up when the collinear deck's search was built and the separation margin was
-added. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
+added. Row 69 is the finding F5 of the review of the decks on the kit's IO library, and row 70 the refusal
+of the kit's IO netlists that the same review measured, both taken up when the netlist reader was repaired.
+Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -581,3 +583,32 @@ added. Where nothing covers a row yet, its key in ``signoff/pending`` is named.
        ``test_long_run_inside_the_distance_is_a_finding``,
        ``test_margin_takes_the_nearer_of_two_runs_in_either_order``, ``test_reach_one_step_either_side``,
        ``test_nets_on_separate_layers_have_no_margin``, ``test_block_margin_against_a_bisection``
+   * - 69
+     - OpenROAD's ``write_cdl`` takes the masters' CDL for pin order only and writes calls of masters that it
+       does not define (``Xi1 ... sg13g2_inv_1``), so a reader of one file stops on a routed block's netlist,
+       the gcd bench's and a user's alike (F5).
+     - medium
+     - ``--cdl`` may be given more than once, and the reader takes its files as one netlist, so a block's
+       netlist is read with its masters' CDL. Only a call of a name that is a subcircuit of none of the files
+       and no device of the kit stops it, with the file and line, and a subcircuit defined in two files stops
+       it too. The decks that run the kit's LVS join the files into one schematic.
+     - ``tests/test_cdl.py::test_routed_netlist_with_its_masters`` (in either order),
+       ``test_routed_netlist_alone_stops_at_its_first_call``,
+       ``test_unknown_call_in_the_second_file_names_its_line``, ``test_subcircuit_in_two_files_fails``;
+       ``tests/test_check.py::test_routed_cell_read_with_its_masters`` and
+       ``test_routed_cell_without_its_masters_fails``
+   * - 70
+     - The reader refused both netlists of the kit's sg13g2_io: its CDL with "no .SUBCKT ptap1", because taps
+       are calls (``XR0 vss sub! / ptap1 ...``), and its SPICE netlist with "no .SUBCKT dantenna", so no deck
+       ran on the one kit library whose cells carry drawn guard rings.
+     - serious
+     - A call may name a device class that the kit's LVS rule decks extract, read from ``$PDK_ROOT``, and a
+       MOS called so counts by its well terminal. A ``/`` may stand before a call's model, and a resistor
+       line may carry ``$SUB=`` and ``$[model]``; a garbled tag stops the read. ``make kit-report`` runs the
+       rings and taps decks on the kit's cell list of sg13g2_io with its CDL, and the rings deck again with
+       its SPICE netlist, which must give the same table, into ``doc/reports/sg13g2_io.txt``. RING.c stays
+       unchecked there.
+     - ``tests/test_cdl.py::test_io_netlists_of_the_kit`` (MOS, taps and diodes of three cells in both
+       netlists against their text), ``test_io_netlists_read_whole``, ``test_cdl_forms``, ``test_spice_forms``,
+       ``test_garbled_dialect``, ``test_garbled_kit_classes_fail``; the rebuilt check of
+       ``doc/reports/sg13g2_io.txt``; ``plan:kit:io_supply`` for RING.c

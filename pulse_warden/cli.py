@@ -30,12 +30,16 @@ def parser():
     check = commands.add_parser("check", help="run decks on the cells of a GDS")
     check.add_argument("gds", help="layout, one GDS file that may hold many cells")
     check.add_argument("--cell", action="append", dest="cells", help="cell to check (default: every top cell)")
+    check.add_argument("--cell-list", help="file of the cells to check, one a line; every other cell of the GDS "
+                                           "is reported as not checked")
     check.add_argument("--decks", default=",".join(run.DECKS), help="comma-separated, from: " + ", ".join(run.DECKS))
-    check.add_argument("--cdl", help="schematic; {cell} stands for the cell name")
+    check.add_argument("--cdl", action="append",
+                       help="schematic, CDL or SPICE; {cell} stands for the cell name; repeat it to read several "
+                            "files as one, such as a block's netlist and its masters'")
     side = check.add_mutually_exclusive_group()
     side.add_argument("--sidefile", help="side file; {cell} stands for the cell name")
     side.add_argument("--default-sidefiles", action="store_true",
-                      help="ptap1 ring on VSS and ntap1 ring on VDD, for cells with no side file of their own")
+                      help="ptap1 ring on VSS and ntap1 ring on VDD, case aside, for cells with no side file")
     check.add_argument("--block", action="store_true",
                        help="the cell is a routed block whose side file names the instances of each copy")
     check.add_argument("--groups", help="the block generator's list of groups, compared with the groups checked")
@@ -72,7 +76,8 @@ def main(argv=None):
             decks = [deck for deck in args.decks.split(",") if deck]
             records = run.check(args.gds, args.out, decks, cells=args.cells, cdl=args.cdl,
                                 sidefile_pattern=args.sidefile, default_sidefiles=args.default_sidefiles,
-                                rule_table=args.rules, jobs=args.jobs, block=args.block, groups=args.groups)
+                                rule_table=args.rules, jobs=args.jobs, block=args.block, groups=args.groups,
+                                cell_list=args.cell_list)
             found = sum(len(record["findings"]) for record in records.values())
             for deck, record in records.items():
                 print(f"{deck}: {len(record['findings'])} findings in {len(record['cells'])} cells, report {args.out}/{deck}.json")

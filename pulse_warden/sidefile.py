@@ -230,7 +230,8 @@ def format_copies(copies):
 
 
 def default(netlist, cell):
-    """Side file of a kit cell that has none of its own: rings on VSS and VDD, no groups."""
+    """Side file of a kit cell that has none of its own: rings on its VSS and VDD ports, found with
+    case aside, and no groups."""
     try:
         subckt = netlist.subckt(cell)
     except cdl.CdlError as error:
@@ -239,6 +240,10 @@ def default(netlist, cell):
     for tap, supply in DEFAULT_RINGS.items():
         ports = [port for port in subckt.ports if port.upper() == supply]
         if not ports:
-            raise SideFileError(f"{cell}: has no side file and no {supply} port in {netlist.path} for its {tap} ring")
+            raise SideFileError(f"{cell}: has no side file and no {supply} port, in any case, in {netlist.path} "
+                                f"for its {tap} ring (its ports: {' '.join(subckt.ports) or 'none'})")
+        if len(ports) > 1:
+            raise SideFileError(f"{cell}: has no side file, and its ports {' and '.join(ports)} differ only in "
+                                f"case, so its {tap} ring has no one supply")
         rings[tap] = ports[0]
     return SideFile(None, cell, rings, ())

@@ -140,3 +140,80 @@ def test_console_script():
 
     script, = [entry for entry in entry_points(group="console_scripts") if entry.name == "pulse-warden"]
     assert script.load() is cli.main
+
+
+# CELL LIST
+@pytest.fixture(scope="module")
+def listed_cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("listed")
+    return layouts.write(["diagonal", "supply_vdd"], folder / "cells.gds")
+
+
+def test_cell_list_reports_the_others_as_not_checked(listed_cells, tmp_path):
+    cell_list = tmp_path / "cells.txt"
+    cell_list.write_text("# checked here\nDIAGONAL\n\n")
+    assert cli.main(["check", str(listed_cells), "--decks", "rings,taps", "--cdl", str(CASES / "supply.cdl"),
+                     "--cell-list", str(cell_list), "--out", str(tmp_path)]) == 0
+    for deck, rules in (("rings", ["RING.a", "RING.b"]), ("taps", ["TAP.a"])):
+        cells = {cell["cell"]: cell for cell in run.report.read(tmp_path / f"{deck}.json")["cells"]}
+        assert sorted(cells) == ["DIAGONAL", "SUPPLY_VDD"]
+        assert cells["DIAGONAL"]["not_checked"] == {}
+        assert cells["SUPPLY_VDD"]["not_checked"] == {rule: "not in the cell list cells.txt" for rule in rules}
+    lines = run.table([tmp_path / "rings.json", tmp_path / "taps.json"]).splitlines()
+    assert "TAP.a: not checked in 1 cells, not in the cell list cells.txt" in lines
+    assert [line.split()[:2] for line in lines if line.startswith("SUPPLY_VDD")] == [["SUPPLY_VDD", "not"]]
+
+
+@pytest.mark.parametrize("text, extra, reason", [
+    (None, [], "no such cell list"),
+    ("# nothing\n", [], "names no cell"),
+    ("DIAGONAL\nDIAGONAL\n", [], "line 2: DIAGONAL is listed twice"),
+    ("DIAGONAL SUPPLY_VDD\n", [], "line 1: one cell name a line"),
+    ("NOCELL\n", [], "no cell NOCELL"),
+    ("DIAGONAL\n", ["--cell", "DIAGONAL"], "takes the place of --cell"),
+])
+def test_bad_cell_list(listed_cells, tmp_path, capsys, text, extra, reason):
+    cell_list = tmp_path / "cells.txt"
+    if text is not None:
+        cell_list.write_text(text)
+    out = tmp_path / "reports"
+    stale(out)
+    assert cli.main(["check", str(listed_cells), "--decks", "taps", "--cell-list", str(cell_list),
+                     "--out", str(out), *extra]) == 2
+    assert reason in capsys.readouterr().err
+    assert not any(name.startswith("taps.") for name in reports(out))
+
+
+# SEVERAL NETLISTS
+@pytest.fixture(scope="module")
+def routed_pair(tmp_path_factory):
+    """HNAND2_X1 and two HINV_X1 abutted in one cell, as tests/cases/netlists/pair_routed.cdl connects them."""
+    layout = db.Layout()
+    for cell in ("HNAND2_X1", "HINV_X1"):
+        layout.read(str(REPO / "build" / "gds" / f"{cell}.gds"))
+    top = layout.create_cell("pair")
+    x = 0
+    for name in ("HNAND2_X1", "HINV_X1", "HINV_X1"):
+        cell = layout.cell(name)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
+        x += cell.bbox().width()
+    path = tmp_path_factory.mktemp("pair") / "pair.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_routed_cell_read_with_its_masters(routed_pair, tmp_path):
+    netlists = [CASES / "netlists" / "pair_routed.cdl", HINV / "HINV_X1.cdl",
+                REPO / "cells" / "HNAND2_X1" / "HNAND2_X1.cdl"]
+    arguments = ["check", str(routed_pair), "--cell", "pair", "--decks", "rings", "--out", str(tmp_path)]
+    assert cli.main(arguments + [item for path in netlists for item in ("--cdl", str(path))]) == 0
+    cell, = run.report.read(tmp_path / "rings.json")["cells"]
+    assert (cell["checked"], cell["findings"]) == ({"RING.a": 3, "RING.b": 3}, {"RING.a": 0, "RING.b": 0})
+
+
+def test_routed_cell_without_its_masters_fails(routed_pair, tmp_path, capsys):
+    routed = CASES / "netlists" / "pair_routed.cdl"
+    assert cli.main(["check", str(routed_pair), "--cell", "pair", "--decks", "rings", "--cdl", str(routed),
+                     "--cdl", str(HINV / "HINV_X1.cdl"), "--out", str(tmp_path)]) == 2
+    assert f"{routed}: line 3: Xu1 calls HNAND2_X1" in capsys.readouterr().err
+    assert reports(tmp_path) == []

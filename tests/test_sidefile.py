@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -141,6 +142,35 @@ def test_default_without_supplies(tmp_path):
     path.write_text(".SUBCKT inv_1 A Y VPWR VGND\nMN0 Y A VGND VGND sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
     with pytest.raises(SideFileError, match=re.escape("inv_1: has no side file and no VSS port")):
         sidefile.default(cdl.read(path), "inv_1")
+
+
+def test_default_of_lower_case_supplies(tmp_path):
+    path = tmp_path / "kit.cdl"
+    path.write_text(".SUBCKT io_inv i nq vdd vss\nMN0 nq i vss sub! sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    side = sidefile.default(cdl.read(path), "io_inv")
+    assert (side.path, side.rings, side.groups) == (None, {"ptap1": "vss", "ntap1": "vdd"}, ())
+
+
+IO_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
+
+
+def test_default_of_a_kit_io_cell():
+    side = sidefile.default(cdl.read(IO_CDL), "sg13g2_io_inv_x1")
+    assert side.rings == {"ptap1": "vss", "ntap1": "vdd"}
+
+
+def test_default_of_a_kit_clamp_fails():
+    with pytest.raises(SideFileError) as error:
+        sidefile.default(cdl.read(IO_CDL), "sg13g2_Clamp_N15N15D")
+    assert str(error.value) == (f"sg13g2_Clamp_N15N15D: has no side file and no VSS port, in any case, in {IO_CDL} "
+                                "for its ptap1 ring (its ports: gate iovss pad)")
+
+
+def test_default_with_supplies_that_differ_in_case(tmp_path):
+    path = tmp_path / "kit.cdl"
+    path.write_text(".SUBCKT two A VDD VSS vss\nMN0 A A VSS vss sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+    with pytest.raises(SideFileError, match=re.escape("its ports VSS and vss differ only in case")):
+        sidefile.default(cdl.read(path), "two")
 
 
 # GENERATOR'S LIST OF GROUPS

@@ -80,3 +80,15 @@ def test_lost_circuit_of_cell_with_devices(tmp_path, monkeypatch):
         run.check(REPO / "build" / "gds" / "HINV_X1.gds", tmp_path, ["supply"], cdl=cells / "HINV_X1.cdl",
                   sidefile_pattern=cells / "HINV_X1.guard.toml")
     assert not (tmp_path / "supply.json").exists()
+
+
+# SEVERAL NETLISTS
+def test_kit_lvs_reads_the_netlists_joined(tmp_path):
+    cells = REPO / "cells"
+    netlists = [cells / "HNAND2_X1" / "HNAND2_X1.cdl", cells / "HINV_X1" / "HINV_X1.cdl"]
+    report = run.check(REPO / "build" / "gds" / "HINV_X1.gds", tmp_path, ["supply"], cdl=netlists,
+                       sidefile_pattern=cells / "HINV_X1" / "HINV_X1.guard.toml", jobs=1)["supply"]
+    assert report["findings"] == []
+    assert entry(report, "HINV_X1")["checked"] == {"RING.c": 2}
+    joined = (tmp_path / "lvs" / "HINV_X1" / "HINV_X1.joined.cdl").read_text()
+    assert joined.index(".SUBCKT HNAND2_X1") < joined.index(".SUBCKT HINV_X1")

@@ -13,6 +13,8 @@ from . import lvs as kit_lvs
 
 DECKS = ("rings", "supply", "taps", "spacing", "collinear")
 GROUP_DECKS = {"spacing": spacing, "collinear": collinear}
+DECK_RULES = {"rings": [rule for rule, *_ in rings.KINDS], "supply": [supply.RULE], "taps": [taps.RULE],
+              "spacing": [spacing.RULE], "collinear": [collinear.RULE]}
 ERRORS = (ly.LayoutError, cdl_reader.CdlError, sidefile.SideFileError, rules.RuleTableError,
           kit_lvs.LvsError, report.ReportError, separation.SeparationError, block_netlist.NetlistError)
 
@@ -23,6 +25,38 @@ def expand(pattern, cell):
 
 def top_cells(layout):
     return sorted(cell.name for cell in layout.top_cells())
+
+
+def read_cell_list(path):
+    """Cell names, one a line; blank lines and lines from # on are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise report.ReportError(f"{path}: no such cell list")
+    names = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.partition("#")[0].split()
+        if len(words) > 1:
+            raise report.ReportError(f"{path}: line {number}: one cell name a line, not {line.strip()!r}")
+        if words and words[0] in names:
+            raise report.ReportError(f"{path}: line {number}: {words[0]} is listed twice")
+        names += words
+    if not names:
+        raise report.ReportError(f"{path}: names no cell")
+    return names
+
+
+def left_out(layout, names, cell_list, decks, table):
+    """A result that lists each cell of the layout outside the cell list as not checked, per deck."""
+    reason = f"not in the cell list {Path(cell_list).name}"
+    results = {deck: [] for deck in decks}
+    for name in sorted(cell.name for cell in layout.each_cell() if cell.name not in names):
+        for deck in decks:
+            result = report.CellResult.of(name, table, DECK_RULES[deck], least=deck in GROUP_DECKS)
+            for rule in DECK_RULES[deck]:
+                result.checked[rule] = 0
+                result.not_checked[rule] = reason
+            results[deck].append(result)
+    return results
 
 
 class Job:
@@ -36,11 +70,11 @@ class Job:
         if {"rings", "supply", "taps"} & set(decks):
             self.layers = ly.Layers(layout, layout.cell(cell))
         self.netlist = None
-        self.cdl = None
+        self.cdl = []
         if {"rings", "supply", *GROUP_DECKS} & set(decks):
-            if cdl is None:
+            if not cdl:
                 raise cdl_reader.CdlError(f"{cell}: the {', '.join(decks)} decks need a CDL (--cdl)")
-            self.cdl = expand(cdl, cell)
+            self.cdl = [expand(pattern, cell) for pattern in cdl]
             self.netlist = cdl_reader.read(self.cdl)
             self.netlist.subckt(cell)
         self.side = None
@@ -54,6 +88,17 @@ class Job:
                 self.side = sidefile.read_block(expand(sidefile_pattern, cell), self.netlist, cell)
             else:
                 self.side = sidefile.read_cell(expand(sidefile_pattern, cell), self.netlist, cell)
+
+
+    def schematic(self, folder):
+        """The one CDL file that the kit's LVS reads: the file given, or the files given joined in order."""
+        if len(self.cdl) == 1:
+            return self.cdl[0]
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        joined = folder / f"{self.cell}.joined.cdl"
+        joined.write_text("".join(path.read_text().rstrip("\n") + "\n\n" for path in self.cdl))
+        return joined
 
 
 def checked_groups(groups, copies):
@@ -74,7 +119,7 @@ def group_decks(job, decks, table, folder, listed):
             results[deck].notes.append(f"{rule}: the side file names no critical group")
         return results
 
-    done = kit_lvs.run(job.gds, job.cell, job.cdl, folder)
+    done = kit_lvs.run(job.gds, job.cell, job.schematic(folder), folder)
     print(f"{job.cell}: the kit LVS took {done.seconds:.1f} s", flush=True)
     database = junctions.Database(done.database, done.layer_names)
     if job.block:
@@ -104,11 +149,13 @@ def group_decks(job, decks, table, folder, listed):
 
 
 def check(gds, out, decks=DECKS, cells=None, cdl=None, sidefile_pattern=None, default_sidefiles=False,
-          rule_table=rules.DEFAULT, jobs=None, block=False, groups=None):
+          rule_table=rules.DEFAULT, jobs=None, block=False, groups=None, cell_list=None):
     """Every deck asked for on every cell; an error raises before any report is written.
 
     With block, each cell is a routed block whose side file names instances, and groups is the
     generator's list of groups that the spacing and collinear decks compare with what they checked.
+    With cell_list, the cells that it names are checked, and every other cell of the layout is
+    reported as not checked.
     """
     out = Path(out)
     unknown = set(decks) - set(DECKS)
@@ -120,14 +167,21 @@ def check(gds, out, decks=DECKS, cells=None, cdl=None, sidefile_pattern=None, de
         raise report.ReportError("a list of groups (--groups) is a block's, so it needs --block")
     for deck in decks:
         report.remove(out, deck)
+    if cell_list is not None and (cells or block):
+        raise report.ReportError("a cell list (--cell-list) takes the place of --cell, and a block has no cell list")
 
+    if isinstance(cdl, (str, Path)):
+        cdl = [cdl]
     table = rules.load(rule_table)
     listed = None if groups is None else (groups, sidefile.read_list(groups))
     layout = ly.read_gds(gds)
     names = cells or top_cells(layout)
+    results = {deck: [] for deck in decks}
+    if cell_list is not None:
+        names = read_cell_list(cell_list)
+        results = left_out(layout, names, cell_list, decks, table)
     work = [Job(gds, layout, name, cdl, sidefile_pattern, default_sidefiles, decks, block) for name in names]
 
-    results = {deck: [] for deck in decks}
     for job in work:
         if "rings" in decks:
             results["rings"].append(rings.check(job.layers, job.netlist, job.cell, table))
@@ -135,10 +189,11 @@ def check(gds, out, decks=DECKS, cells=None, cdl=None, sidefile_pattern=None, de
             results["taps"].append(taps.check(job.layers, job.cell, table))
     if "supply" in decks:
         def one(job):
-            return supply.check(job.gds, job.cdl, job.side, job.layers, job.cell, table,
-                                out / "lvs" / job.cell, rings.has_rings(job.layers))
+            folder = out / "lvs" / job.cell
+            return supply.check(job.gds, job.schematic(folder), job.side, job.layers, job.cell, table,
+                                folder, rings.has_rings(job.layers))
         with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-            results["supply"] = list(pool.map(one, work))
+            results["supply"] += list(pool.map(one, work))
     if set(GROUP_DECKS) & set(decks):
         def grouped(job):
             return group_decks(job, decks, table, out / "lvs" / job.cell, listed)

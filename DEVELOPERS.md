@@ -55,6 +55,8 @@ An input of a derivation may name another rule (`let_q = "LET.q"`), which lends 
 
 A cell's side file `cells/CELL/CELL.guard.toml` names the supply of each ring and, once a cell has them, its critical groups as lists of copies. `pulse_warden/sidefile.py` refuses a missing or unknown key, a supply that is not a port, a node that the CDL does not have, a node in two copies, and a group with the wrong number of copies.
 
+The netlist reader `pulse_warden/cdl.py` learns the kit's device classes from the `extract_devices` calls of the rule decks that the kit's `sg13g2.lvs` includes, so a class that the kit adds needs no change here. A new dialect form gets a line in `tests/cases/netlists/dialects.cdl` and a garbled variant in `tests/test_cdl.py::test_garbled_dialect`. After a change to the reader, run `make kit-report` and compare both kit reports with the committed ones, because the rings deck counts MOS through it.
+
 A deck module takes the derived layers of one cell (`decks/layers.py`) and returns a `CellResult` with its findings and its count of objects checked. A finding that has no figure gives its outcome instead (`no contacted tap`, `over the cap`), and never a value that was not measured. `decks/run.py` runs the decks asked for, writes nothing until every cell has been read, and removes a stale report first. A new deck gets a prefix in `report.FIGURES`, so the bench prints its `_findings` and `_checked`.
 
 The spacing and collinear decks need the kit's LVS to match, so their test cells in `tests/cases/critical.py` are drawn LVS-clean against `tests/cases/critical.cdl`. Each node junction is the drain or inner diffusion of an NMOS stack whose source is butted to a ptap, gates float, and only the port nodes and one VSS tap carry a contact and a label. `critical.JUNCTIONS` gives every junction box for the tests. `decks/lvs.py` runs the kit's deck as it is and records the layer names of the taps and junctions, and `decks/junctions.py` maps the side file's nodes, or a block's instances, to junctions through the cross-reference. The nets handed out by the cross-reference have lost their circuit, so they are looked up again in the layout netlist before their shapes are read.

@@ -137,7 +137,18 @@ python -m pulse_warden.cli check my_lib.gds --cdl my_lib.cdl --sidefile 'sides/{
 python -m pulse_warden.cli check my_lib.gds --cdl my_lib.cdl --default-sidefiles --decks rings,taps
 ```
 
-The package also installs the same command as `pulse-warden`. `--cell` limits the run to some cells, `{cell}` in a path stands for the cell name, and `--fail-on-findings` turns any finding into exit 1. `--default-sidefiles` puts the ptap1 ring on VSS and the ntap1 ring on VDD of every cell, and a cell with no closed ring is then listed for RING.c as not checked, with no LVS run.
+The package also installs the same command as `pulse-warden`. `--cell` limits the run to some cells, `--cell-list` takes them from a file (one name a line) and lists every other cell of the GDS as not checked, `{cell}` in a path stands for the cell name, and `--fail-on-findings` turns any finding into exit 1. `--default-sidefiles` puts the ptap1 ring on VSS and the ntap1 ring on VDD of every cell, with case aside (vss and vdd in the kit's IO cells), and stops with the cell's ports where it has neither. A cell with no closed ring is then listed for RING.c as not checked, with no LVS run.
+
+### Netlists
+
+The netlist reader (`pulse_warden/cdl.py`) takes our own CDL and the kit's CDL and SPICE dialects.
+
+- A call (an X line) names a subcircuit or a device of the kit, such as a tap (`XR0 vss sub! / ptap1 r=22.472 ...`), a diode, a resistor (`XR pad core sub! rppd ...`) or a MOS (`Xnmos vss i nq vss sg13_lv_nmos ...`). A MOS called through an X line counts for the rings deck as an M line does, ng times m.
+- The kit's devices are the classes that its LVS rule decks extract (the `*_extraction.lvs` files that `sg13g2.lvs` includes), read from `$PDK_ROOT` when a call or an M line needs them. A MOS class is NMOS or PMOS by the well of its bulk terminal. A run that needs them and cannot read them stops.
+- A `/` may stand between a call's nets and its model name, and nowhere else.
+- A resistor line may carry `$SUB=net`, which becomes its third net, and `$[model]` (`RR29 net15 net16 5.239K $SUB=sub! $[res_rppd] m=1 ...`). A tag that does not close, is empty or is given twice stops the read.
+
+`--cdl` may be given more than once, and its files are then read as one. A routed block's netlist from OpenROAD's `write_cdl` calls its masters without defining them, so it is read with the masters' CDL (`--cdl block.cdl --cdl masters.cdl`). A call of a name that is neither a subcircuit of the files nor a kit device, and a subcircuit defined in two files, stop the deck with the file and line. The supply, spacing and collinear decks hand the kit's LVS one schematic, so they join several files, in the order given, into `CELL.joined.cdl` in the cell's LVS folder.
 
 ### The rule table
 
@@ -148,6 +159,16 @@ The rule study (`doc/rules.rst`) derives CRIT.a and COL.a from LET.q, a collecti
 ### The kit's cells
 
 `make kit-report` runs the rings, supply and taps decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1). The kit names no critical groups, so the spacing and collinear decks are not run on it. The taps deck's branch and bound leaves every figure of that report as it was (`make kit-report` on 2026-12-20 wrote the same file), so the report was not made again.
+
+The same target runs the rings and taps decks on the kit's IO library, sg13g2_io, whose ESD clamps carry drawn guard rings. It reads the library's GDS and CDL from `$PDK_ROOT` and checks the 45 cells of the kit's cell list (`sg13g2_io.celllist`). The GDS also holds sg12g2_Gallery, which places the other cells, and the report lists it as not checked for that reason. The rings deck then runs again on the kit's SPICE netlist of the library, and the report is written only when both netlists give the same RING.a and RING.b table. Neither deck reads a side file. The committed copy is `doc/reports/sg13g2_io.txt`, made by `make kit-report` on 2026-12-21, and signoff's rebuilt check holds it equal to the one that each CI run builds. On cores 6 and 7 of the development machine, `make kit-report` took 22 s for both libraries.
+
+| rule | findings | objects checked |
+| --- | --- | --- |
+| RING.a | 106 | 138 NMOS actives |
+| RING.b | 106 | 137 PMOS actives |
+| TAP.a | 275 | 275 MOS actives, 168 of them measured from 2.48 to 4.735 um and 107 past the cap |
+
+Every clamp holds its MOS inside closed rings, the NMOS of sg13g2_Clamp_N2N2D, N8N8D, N15N15D, N20N0D and N43N43D4R in ptap1 rings and the PMOS of the four P clamps in ntap1 rings, and so does sg13g2_RCClampInverter. The output pads and sg13g2_IOPadAnalog place those clamps, and the supply pads sg13g2_IOPadVdd and sg13g2_IOPadIOVdd place sg13g2_Clamp_N43N43D4R and sg13g2_RCClampInverter. The level shifters, the gate decoders and the core cells (sg13g2_io_inv_x1, sg13g2_io_nand2_x1 and sg13g2_io_nor2_x1) have no rings, and every pad that places them has findings for them. Every MOS active of the library is a TAP.a finding. The NMOS of four of the N clamps reach 2.81 um from contacted tap inside their rings, the core cells' actives 4.735 um, and the actives of the P clamps, sg13g2_Clamp_N43N43D4R and sg13g2_RCClampInverter reach past the cap. RING.c is not checked on the IO library. The kit's LVS stops at the first rppd resistor of its CDL (`Can't find a value for a R, C or L device`, line 242), and it reports the SPICE netlist as not matching the layout of sg13g2_Clamp_N15N15D (both runs of the kit's deck on that cell, on 2026-12-21). The supply deck on the IO library stands in `signoff/pending` as `plan:kit:io_supply`.
 
 `make bench-decks` (`scripts/bench_decks.py`) weighs the cost of the decks against the kit's DRC on the same shapes, on two layouts that we did not draw. The first is every top cell of the kit's sg13g2_stdcell GDS placed once, 5 um from its neighbours, in one flat cell `sg13g2_stdcell_flat`, whose CDL holds a copy of the kit's CDL and a top subcircuit with one instance of each cell. The second is the flow's own example design for ihp-sg13g2, gcd, which the bench runs from `$FLOW_HOME` as the flow ships it into `build/bench/gcd/flow/`, on every core. OpenROAD's `write_cdl -include_fillers` then writes its CDL from the final ODB over the kit's CDL, because the flow's decap fillers hold MOS devices that the rings deck counts, and the bench puts the kit's CDL before it. Nothing of either layout is committed. On each layout the rings deck, the taps deck and the kit's `run_drc.py` run one after the other, each held to core 0 by `taskset`. `run_drc.py` keeps its default rule set and gets one fixed command line, `--run_mode=deep --mp=1 --density_thr=1`, which the bench prints, because its defaults use every core and its time changes severalfold with its options. The bench prints the wall and CPU time of each run (child processes included), the deck counts and the DRC markers, and the ratio of the rings and taps CPU time to the kit DRC's for each layout, and writes the same lines to `build/bench/bench_decks.txt`. We take the ratio in CPU time because other jobs may share the core. The target is a ratio of at most 0.5 on each layout. On the flat layout the deck counts must equal the totals of the committed kit report. A failed flow run, a missing tool or `write_cdl` output, a deck that stops on an error, a device-count finding of the rings deck, or a failed DRC run stops the bench with no ratio. The bench is not part of `make test`.
 
@@ -370,8 +391,8 @@ Both commands do all the set-up on a fresh machine of this kind (Magic, ngspice,
 | `docs` | the datasheets into `build/datasheets/` and the kit comparison into `build/reports/` |
 | `update-docs` | copies them over `doc/datasheets/` and `doc/reports/kit_compare.md` |
 | `decks` | every deck on every cell, and the spacing, collinear and separation decks on the routed block, into `build/reports/` |
-| `kit-report` | the decks on the kit's cells, into `build/reports/kit/` |
-| `update-kit-report` | copies the kit report over `doc/reports/sg13g2_stdcell.txt` |
+| `kit-report` | the decks on the kit's standard and IO cells, into `build/reports/kit/` |
+| `update-kit-report` | copies the kit reports over `doc/reports/sg13g2_stdcell.txt` and `doc/reports/sg13g2_io.txt` |
 | `bench-decks` | times the rings and taps decks against the kit's DRC on the kit's cells placed flat, into `build/bench/` (`BENCH_GAP` sets the space between the cells, 5 um by default) |
 | `signoff` | the whole sign-off run |
 | `block` | the platform, the region check, the flow on tmr_xor and the net-list check, into `build/block/tmr_xor/`, and the separation deck |
