@@ -127,16 +127,17 @@ class Subckt:
 class Netlist:
     paths: tuple
     subckts: dict
+    by_name: dict = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.by_name = {key.upper(): subckt for key, subckt in self.subckts.items()}
 
     @property
     def path(self):
         return self.paths[0] if len(self.paths) == 1 else " + ".join(str(path) for path in self.paths)
 
     def find(self, name):
-        for key, subckt in self.subckts.items():
-            if key.upper() == name.upper():
-                return subckt
-        return None
+        return self.by_name.get(name.upper())
 
     def subckt(self, name):
         subckt = self.find(name)
@@ -258,7 +259,7 @@ def parse_device(number, words):
 
 
 def parse_into(subckts, text, path):
-    """Adds the subcircuits of one file to subckts, which may hold those of earlier files."""
+    """Adds the subcircuits of one file to subckts, by upper-case name, which may hold those of earlier files."""
     current = None
     found = 0
     try:
@@ -277,11 +278,11 @@ def parse_into(subckts, text, path):
                     raise CdlError(f"line {number}: .ENDS with no .SUBCKT")
                 if len(words) > 1 and words[1].upper() != current.name.upper():
                     raise CdlError(f"line {number}: .ENDS {words[1]} closes {current.name}")
-                earlier = next((subckt for key, subckt in subckts.items() if key.upper() == current.name.upper()), None)
+                earlier = subckts.get(current.name.upper())
                 if earlier is not None:
                     where = "" if earlier.path == path else f", first in {earlier.path}"
                     raise CdlError(f"line {number}: {current.name} is defined twice{where}")
-                subckts[current.name] = current
+                subckts[current.name.upper()] = current
                 current = None
                 found += 1
             elif head == "*.PININFO":
@@ -334,7 +335,7 @@ def resolve(netlist):
 def parse(text, path="<cdl>"):
     subckts = {}
     parse_into(subckts, text, Path(path))
-    return resolve(Netlist((Path(path),), subckts))
+    return resolve(netlist_of((Path(path),), subckts))
 
 
 def read(paths):
@@ -351,4 +352,8 @@ def read(paths):
         except (OSError, UnicodeDecodeError) as error:
             raise CdlError(f"{path}: cannot be read: {error}") from error
         parse_into(subckts, text, path)
-    return resolve(Netlist(tuple(paths), subckts))
+    return resolve(netlist_of(tuple(paths), subckts))
+
+
+def netlist_of(paths, subckts):
+    return Netlist(paths, {subckt.name: subckt for subckt in subckts.values()})

@@ -160,7 +160,7 @@ The rule study (`doc/rules.rst`) derives CRIT.a and COL.a from LET.q, a collecti
 
 `make kit-report` runs the rings, supply and taps decks on the kit's sg13g2_stdcell GDS and CDL, read from `$PDK_ROOT`, with default side files, and writes one row a cell. The committed copy is `doc/reports/sg13g2_stdcell.txt`, and signoff's rebuilt check holds it equal to the one that each CI run builds. In the committed report, made by `make kit-report` on 2026-12-19, no kit cell has a closed ring. Every MOS active of the kit (174 NMOS and 153 PMOS) is therefore a finding for RING.a or RING.b, and no cell is checked for RING.c. 207 of the 327 MOS actives lie farther than TAP.a from a contacted tap, the farthest 1.725 um (sg13g2_dlhq_1). The kit names no critical groups, so the spacing and collinear decks are not run on it. The taps deck's branch and bound leaves every figure of that report as it was (`make kit-report` on 2026-12-20 wrote the same file), so the report was not made again.
 
-The same target runs the rings and taps decks on the kit's IO library, sg13g2_io, whose ESD clamps carry drawn guard rings. It reads the library's GDS and CDL from `$PDK_ROOT` and checks the 45 cells of the kit's cell list (`sg13g2_io.celllist`). The GDS also holds sg12g2_Gallery, which places the other cells, and the report lists it as not checked for that reason. The rings deck then runs again on the kit's SPICE netlist of the library, and the report is written only when both netlists give the same RING.a and RING.b table. Neither deck reads a side file. The committed copy is `doc/reports/sg13g2_io.txt`, made by `make kit-report` on 2026-12-21, and signoff's rebuilt check holds it equal to the one that each CI run builds. On cores 6 and 7 of the development machine, `make kit-report` took 22 s for both libraries.
+The same target runs the rings and taps decks on the kit's IO library, sg13g2_io, whose ESD clamps carry drawn guard rings. It reads the library's GDS and CDL from `$PDK_ROOT` and checks the 45 cells of the kit's cell list (`sg13g2_io.celllist`). The GDS also holds sg12g2_Gallery, which places the other cells and is not in the list, so the report lists it as not checked. The rings deck then runs again on the kit's SPICE netlist of the library, and the report is written only when both netlists give the same RING.a and RING.b table. Neither deck reads a side file. The committed copy is `doc/reports/sg13g2_io.txt`, made by `make kit-report` on 2026-12-21, and signoff's rebuilt check holds it equal to the one that each CI run builds. On cores 6 and 7 of the development machine, `make kit-report` took 22 s for both libraries.
 
 | rule | findings | objects checked |
 | --- | --- | --- |
