@@ -405,23 +405,23 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone of 8e5faab on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2500 s). Helpers' runs shared the machine's other cores, so the steps may be slower than on an idle machine. The characterisation of the twelve cells took 668 s on two processes, of which HTAG2_X1's enable and disable decks are about a third. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. In that run the decks step was mostly the collinear deck on tmr_xor, which then measured every one of its 518483 triples in about seven minutes of one core. The search has since brought the block's spacing and collinear command down to about 23 s of one core, most of it the kit LVS (see Timing of the collinear search). The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
+These are the step times that `.ci/run` printed on a clean clone of 398abee on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2147 s). Helpers' runs shared the machine's other cores, so the steps may be slower than on an idle machine; the test step took 779 s in the run of 8e5faab and 921 s here for much the same work. The characterisation of the twelve cells took 605 s on two processes, of which HTAG2_X1's enable and disable decks are about a third. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. The collinear search measures 81 of tmr_xor's 518483 triples (see Timing of the collinear search), so the decks step fell from 521 s in the run of 8e5faab to 69 s. The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
 
 | step | two cores |
 | --- | --- |
-| setup | 8 s |
+| setup | 7 s |
 | cells | 8 s |
 | extract | 15 s |
-| characterisation (two corners) | 673 s |
-| views | 10 s |
-| block (platform, region check, flow, net-list check, separation deck) | 76 s |
-| decks (hlib, twelve kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 521 s |
+| characterisation (two corners) | 611 s |
+| views | 11 s |
+| block (platform, region check, flow, net-list check, separation deck) | 81 s |
+| decks (hlib, twelve kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 69 s |
 | kit (the decks on 84 kit cells, no LVS) | 3 s |
-| qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 402 s |
-| docs | 5 s |
-| test (820 unit tests and the whole signoff run, eight faults) | 779 s |
-| total | 2500 s |
+| qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 414 s |
+| docs | 7 s |
+| test (857 unit tests and the whole signoff run, eight faults) | 921 s |
+| total | 2147 s |
 
-Against the plan's budget for release 1 (56 minutes in all), every step of that run is inside its row but the decks step, 521 s against 4 minutes, which the collinear search has since cut (see Timing of the collinear search).
+Every step is inside its row of the plan's budget for release 1, and the run inside its 56 minutes. The kit step has since grown by the rings and taps decks on the kit's IO library, about 22 s on two cores.
 
-The kit LVS of the routed block, which the decks step prints, took 12.4 s.
+The kit LVS of the routed block, which the decks step prints, took 13.2 s.
