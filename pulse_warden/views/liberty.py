@@ -9,6 +9,7 @@ from liberty.types import Attribute, EscapedString, Group
 
 from ..layout import lef
 from . import function, spice
+from .function import when
 
 
 class LibertyError(ValueError):
@@ -36,10 +37,6 @@ def table(kind, template, index_1, index_2, values, scale):
                          Attribute("index_2", [text(row(index_2, PF))]),
                          Attribute("values", [text(row(line, scale)) for line in values])]
     return group
-
-
-def when(vector):
-    return "&".join(name if value else f"!{name}" for name, value in vector.items())
 
 
 def area(cell, path):
