@@ -18,6 +18,7 @@ when the tie cells were drawn, and rows 67 and 68 are the findings E2 and E3 of 
 cost on a routed block, taken up when the collinear deck's search was built and the separation margin was
 added. Row 69 is the finding F5 of the review of the decks on the kit's IO library, and row 70 the refusal
 of the kit's IO netlists that the same review measured, both taken up when the netlist reader was repaired.
+Row 71 was found by simulating the committed Liberty's tables again from rest.
 Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
@@ -535,17 +536,17 @@ Where nothing covers a row yet, its key in ``signoff/pending`` is named.
        state. In HAOI21_X1, an A1 rise with B1 high leaves net2 at 1.2 to 1.37 V, and a B1 fall after it
        moves Y by 14.9 % of VDD at ss, which no run sees.
      - minor
-     - None yet; the cell's settled quiet edges stay under 10 % of VDD (8.9 % at most), and the case is open.
-     - ``plan:char:quiet_history``
+     - None yet, and the case is open. From rest, a B1 fall with A1 and A2 high already moves Y by 12.2 %
+       of VDD at ss.
+     - ``plan:char:quiet_history``; ``char:quiet:HAOI21_X1/B1/fall``, held by ``tests/test_quiet_edges.py``
    * - 65
-     - With A1 and A2 high, HAOI21_X1 has no path from VDD, so a B1 edge only couples charge into VDD on its
-       rise and draws it back on its fall. signoff's arcs check counts both as energy (1.575 fJ at tt),
-       where the Liberty's signed rise and fall energies sum to almost nothing.
+     - With A1 and A2 high, HAOI21_X1 has no path from VDD. signoff's arcs check measured 1.575 fJ for a B1
+       rise and fall at tt, where the Liberty's signed rise and fall energies summed to almost nothing.
      - minor
-     - None in the cell: the Liberty keeps the signed energies, and the two arcs items stand in
-       ``signoff/pending`` as a fault of the tool. A second ngspice run stands in.
-     - ``tests/test_characterise.py::test_quiet_energy_of_an_edge_with_no_path_from_vdd``;
-       ``hlib:arcs:HAOI21_X1/tt/energy/B1``
+     - The Liberty was at fault (row 71): its B1 fall followed the rise in one run. From rest the fall also
+       feeds net2's junction from the NWell, rise and fall come to 1.44 fJ at tt, and the arcs items pass.
+     - ``tests/test_characterise.py::test_quiet_energy_of_an_edge_with_no_path_from_vdd``; signoff's arcs
+       check
    * - 66
      - The tie cells had nothing to drive: an eight-input parity has no constant input, the floorplan
        step's dead-logic pass removed an unloaded tie pair, and its tie repair replaced a loaded TIELO
@@ -612,3 +613,9 @@ Where nothing covers a row yet, its key in ``signoff/pending`` is named.
        netlists against their text), ``test_io_netlists_read_whole``, ``test_cdl_forms``, ``test_spice_forms``,
        ``test_garbled_dialect``, ``test_garbled_kit_classes_fail``; the rebuilt check of
        ``doc/reports/sg13g2_io.txt``; ``plan:kit:io_supply`` for RING.c
+   * - 71
+     - Edges after a run's first kept the earlier edge's inner charge, so HAOI21_X1, HMAJ3_X1 and HTAG2_X1
+       tables missed re-simulation from rest by up to 17.2 ps.
+     - serious
+     - One transient an edge, from its vector's operating point.
+     - ``tests/test_from_rest.py``

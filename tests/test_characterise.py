@@ -306,10 +306,12 @@ def test_slowest_of_unequal_side_states_in_any_order(delays):
     assert edge.delay == 45e-12 and state == states[delays.index(45e-12)]
 
 
-# A QUIET EDGE WITH NO PATH FROM VDD
-# With A1 and A2 high, HAOI21_X1's PMOS to VDD are off, so a B1 edge only couples charge into VDD on its
-# rise and draws it back on its fall. The Liberty gives each edge's signed energy, which sum to almost
-# nothing; a second ngspice run of the extracted cell integrates the supply current over both edges.
+# QUIET EDGES WITH NO PATH FROM VDD
+# With A1 and A2 high, HAOI21_X1's PMOS to VDD are off. A B1 rise couples charge into VDD, and a B1 fall
+# soon after it draws the same charge back. From rest the fall draws more, because net2 leaks up to
+# about 1.17 V while B1 is high, and as B1's PMOS let it down toward their threshold, the NWell feeds
+# net2's junction. The Liberty takes each edge from rest, and a second ngspice run of the extracted
+# cell integrates the supply current over the characteriser's window, less leakage taken as it does.
 QUIET_DECK = """* B1 quiet edges of HAOI21_X1, A1 = A2 = 1
 .lib {models} mos_tt
 .temp 25
@@ -319,42 +321,66 @@ vvdd vdd 0 1.2
 vvss vss 0 0
 va1 a1 0 1.2
 va2 a2 0 1.2
-vb1 b1 0 pwl(0 0 1n 0 1.01n 1.2 3n 1.2 3.01n 0 5n 0)
+vb1 b1 0 pwl({edges})
 cload y 0 1f
 .control
-tran 1p 5n
-meas tran rise integ i(vvdd) from=0.9n to=2.9n
-meas tran fall integ i(vvdd) from=2.9n to=4.9n
+tran 0.25p 4n
+{measures}
 quit
 .endc
 .end
 """
+RAMP = 10e-12 / 0.6                   # s, the 10 ps slew of the Liberty's first point
+WINDOW = 2 * RAMP + 400e-12 + 1e-15 * 40e3
+
+
+def quiet_energies(tmp_path, name, edges, starts):
+    """Energy from VDD of each edge that starts at one of starts, over the window that follows it, less
+    the current at its start until the input's midpoint and the current at its end after that, and
+    net2's level at the first start."""
+    import subprocess
+
+    folder = tmp_path / name
+    folder.mkdir()
+    netlist = REPO / "build" / "extracted" / "HAOI21_X1.spice"
+    models = spice.pdk_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    measures = [f"meas tran rest find v(xdut.net2) at={starts[0]:.6g}"]
+    for index, begin in enumerate(starts):
+        measures += [f"meas tran q{index} integ i(vvdd) from={begin:.6g} to={begin + WINDOW:.6g}",
+                     f"meas tran before{index} find i(vvdd) at={begin:.6g}",
+                     f"meas tran after{index} find i(vvdd) at={begin + WINDOW:.6g}"]
+    (folder / "b1.sp").write_text(QUIET_DECK.format(models=models, netlist=netlist, edges=edges,
+                                                    measures="\n".join(measures)))
+    (folder / ".spiceinit").write_text(spice.spiceinit())
+    out = subprocess.run(["ngspice", "-b", "b1.sp"], cwd=folder, capture_output=True, text=True, check=True).stdout
+    energies = []
+    for index, begin in enumerate(starts):
+        charge, before, after = (float(re.search(rf"^{key}{index}\s*=\s*(\S+)", out, re.M)[1])
+                                 for key in ("q", "before", "after"))
+        leakage = before * RAMP / 2 + after * (WINDOW - RAMP / 2)
+        energies.append(-(charge - leakage) * 1.2)
+    return energies, float(re.search(r"^rest\s*=\s*(\S+)", out, re.M)[1])
 
 
 def test_quiet_energy_of_an_edge_with_no_path_from_vdd(tmp_path):
-    import subprocess
+    (rise,), _ = quiet_energies(tmp_path, "rise", f"0 0 1n 0 {1e-9 + RAMP:.6g} 1.2", [1e-9])
+    (fall,), rest = quiet_energies(tmp_path, "fall", f"0 1.2 1n 1.2 {1e-9 + RAMP:.6g} 0", [1e-9])
+    both, _ = quiet_energies(tmp_path, "both", f"0 0 1n 0 {1e-9 + RAMP:.6g} 1.2 2n 1.2 {2e-9 + RAMP:.6g} 0",
+                             [1e-9, 2e-9])
+    assert 1.1 < rest < 1.2
 
-    from liberty.parser import parse_liberty
+    # a fall 1 ns after the rise draws back what the rise pushed in, to within 5 %
+    assert both[0] < -0.3e-15 and both[1] > 0.3e-15
+    assert abs(both[0] + both[1]) < 0.05 * abs(both[0])
+    # from rest the fall also feeds net2's junction, over 1 fJ more
+    assert 1e-15 < fall + rise < 2e-15
 
-    netlist = REPO / "build" / "extracted" / "HAOI21_X1.spice"
-    (tmp_path / "b1.sp").write_text(QUIET_DECK.format(models=spice.pdk_root() / "libs.tech" / "ngspice" / "models" /
-                                                      "cornerMOSlv.lib", netlist=netlist))
-    (tmp_path / ".spiceinit").write_text(spice.spiceinit())
-    out = subprocess.run(["ngspice", "-b", "b1.sp"], cwd=tmp_path, capture_output=True, text=True, check=True).stdout
-    charges = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", out, re.M)[1]) for name in ("rise", "fall")}
-    # the charge moves both ways, about 0.65 fC each, and its sum is under 1 % of either
-    assert charges["rise"] > 0.3e-15 and charges["fall"] < -0.3e-15
-    net = -(charges["rise"] + charges["fall"]) * 1.2
-    assert abs(net) < 0.01 * abs(charges["rise"]) * 1.2
-
-    library = parse_liberty((REPO / "lib" / "hlib_tt_1p20V_25C.lib").read_text())
-    cell, = [group for group in library.get_groups("cell") if group.args[0].strip('"') == "HAOI21_X1"]
-    pin, = [group for group in cell.get_groups("pin") if group.args[0].strip('"') == "B1"]
-    power, = [group for group in pin.get_groups("internal_power") if group.get("when")]
-    rise = [float(value) for value in str(power.get_groups("rise_power")[0].get_array("values")[0][0]).split()]
-    fall = [float(value) for value in str(power.get_groups("fall_power")[0].get_array("values")[0][0]).split()]
-    # pJ in the Liberty: the first point's rise and fall come to less than 0.05 fJ together, as ngspice's do
-    assert abs(rise[0] + fall[0]) * 1e-12 < 0.05e-15
+    cell = libtables.load(REPO / "lib" / "hlib_tt_1p20V_25C.lib").cell("HAOI21_X1")
+    power, = cell.pin("B1").internal_power()
+    for kind, energy in (("rise_power", rise), ("fall_power", fall)):
+        table = power.table(kind, "energy")
+        assert table.index_1[0] == pytest.approx(10e-12)
+        assert float(table.values[0]) == pytest.approx(energy, rel=0.03, abs=0.03e-15)
 
 
 # A TIE CELL

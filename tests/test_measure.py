@@ -121,14 +121,26 @@ def test_integral_by_hand():
 def test_quiet_edge_by_hand():
     wave = inverter_wave(peak=0.0)
     # 1 uA over 100 ps from VDD, less 0.1 nA of leakage over the whole window
-    energy = measure.quiet_energy(wave, "v(a)", ["v(y)"], VDD, 50e-12, 1e-9, input_rising=True)
+    energy = measure.input_energy(wave, "v(a)", VDD, 50e-12, 1e-9, input_rising=True)
     assert energy == pytest.approx((1e-6 - 1e-10) * PULSE * VDD, rel=1e-3, abs=0)
 
 
-def test_quiet_edge_must_hold():
-    wave = inverter_wave()
-    with pytest.raises(MeasureError, match="should hold"):
-        measure.quiet_energy(wave, "v(a)", ["v(y)"], VDD, 50e-12, 1e-9, input_rising=True)
+@pytest.mark.parametrize("end, move", [(0.0, VDD), (0.9, 0.3), (VDD, 0.0)])
+def test_quiet_move_by_hand(end, move):
+    wave = inverter_wave(output_end=end)
+    assert measure.quiet_move(wave, ["v(y)"], 50e-12, 1e-9) == pytest.approx(move)
+
+
+def test_quiet_move_takes_the_greater_output_in_either_order():
+    wave = inverter_wave(output_end=0.9)
+    wave["v(z)"] = wave["v(y)"] * 0.5
+    assert measure.quiet_move(wave, ["v(y)", "v(z)"], 50e-12, 1e-9) == pytest.approx(0.3)
+    assert measure.quiet_move(wave, ["v(z)", "v(y)"], 50e-12, 1e-9) == pytest.approx(0.3)
+
+
+def test_quiet_move_of_an_empty_window_fails():
+    with pytest.raises(MeasureError, match="no sample"):
+        measure.quiet_move(inverter_wave(), ["v(y)"], 2e-9, 3e-9)
 
 
 # SIDE STATES

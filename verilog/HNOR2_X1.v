@@ -9,7 +9,7 @@ module HNOR2_X1 (A, B, Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.1609, 0.1287);
+    (A => Y) = (0.1625, 0.1287);
     (B => Y) = (0.1651, 0.1255);
   endspecify
 endmodule

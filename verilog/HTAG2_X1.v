@@ -9,6 +9,6 @@ module HTAG2_X1 (A, B, Y);
 
   specify
     (A => Y) = (0.1215, 0.1199);
-    (B => Y) = (0.1101, 0.1103);
+    (B => Y) = (0.1124, 0.1103);
   endspecify
 endmodule

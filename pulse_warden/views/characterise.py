@@ -22,7 +22,7 @@ BEND = (0.02, 1e-12)         # a midpoint joins the grid when interpolation miss
 SETTLE = 40e3                # ohm for a drive of 1; sets the window after each edge
 START = 50e-12               # s, first input edge
 PROBE = 100e6                # Hz, where a tie cell's output capacitance is read
-PRECHARGE = (2e-3, 1e-9, 100e-12)   # S for a drive of 1, release time, release to edge: a floating output's start
+PRECHARGE = (2e-3, 100e-12)        # S for a drive of 1, and release to edge: a floating output's start
 
 class CharacteriseError(RuntimeError):
     pass
@@ -53,12 +53,17 @@ def window(slew, load, strength):
     return ramp, half, step
 
 
-def transient(slew, load, strength, state, file, key):
-    """Parameters of one transient: the input rises at START and falls half a window later."""
+def transient(slew, load, strength, state, file, key, rising=True):
+    """Parameters of one transient of one input edge at START, which ends a window later.
+
+    ngspice starts every transient at the operating point of its first input vector, so each
+    measured edge starts from the cell at rest. An edge that follows another within one run would
+    find inner nodes still charged by it and read a different delay.
+    """
     ramp, half, step = window(slew, load, strength)
-    params = {"ramp": ramp, "cload": load, "t1": START, "half": half}
+    params = {"ramp": ramp, "cload": load, "t1": START, "p0": int(not rising)}
     params.update({f"v_{name}": int(value) for name, value in state.items()})
-    return {"params": params, "step": step, "stop": START + 2 * half, "file": file, "key": key}
+    return {"params": params, "half": half, "step": step, "stop": START + half, "file": file, "key": key}
 
 
 def probes(pin, logic):
@@ -174,8 +179,9 @@ def run_arcs(job):
         for state_index, state in enumerate(arc.states):
             for slew_index, slew in enumerate(slews):
                 for load_index, load in enumerate(loads):
-                    points.append(transient(slew, load, strength, state, f"p{len(points)}.txt",
-                                            (state_index, slew_index, load_index)))
+                    for rising in (True, False):
+                        points.append(transient(slew, load, strength, state, f"p{len(points)}.txt",
+                                                (state_index, slew_index, load_index), rising))
         deck = spice.transient_deck(job.cell, job.netlist, job.corner, job.pin, logic.inputs, list(logic.outputs),
                                     points, vectors)
         spice.run(deck, folder, f"{job.pin}_{arc.output}")
@@ -183,24 +189,22 @@ def run_arcs(job):
         # MEASURE EVERY POINT
         vdd = job.corner.vdd
         edges = {}
+        output = f"v({arc.output.lower()})"
         for point in points:
-            state_index = point["key"][0]
-            state = arc.states[state_index]
-            rises_with_input = logic.value(arc.output, {**state, job.pin: True})
+            state = arc.states[point["key"][0]]
+            rising = not point["params"]["p0"]
+            output_rising = logic.value(arc.output, {**state, job.pin: rising})
             wave = measure.read_wave(folder / point["file"], vectors)
-            half, load = point["params"]["half"], point["params"]["cload"]
-            common = dict(vdd=vdd, load=load, source_current=vectors[-1])
-            output = f"v({arc.output.lower()})"
+            half, load = point["half"], point["params"]["cload"]
             try:
-                first = measure.edge(wave, vectors[0], output, start=START, stop=START + half,
-                                     output_rising=rises_with_input, input_rising=True, **common)
-                second = measure.edge(wave, vectors[0], output, start=START + half, stop=START + 2 * half,
-                                      output_rising=not rises_with_input, input_rising=False, **common)
+                found = measure.edge(wave, vectors[0], output, vdd=vdd, start=START, stop=START + half, load=load,
+                                     output_rising=output_rising, input_rising=rising, source_current=vectors[-1])
             except measure.MeasureError as error:
-                raise measure.MeasureError(f"state {state}, slew {point['params']['ramp']:.3g} s ramp, "
-                                           f"load {load:.3g} F: {error}") from None
-            rise, fall = (first, second) if rises_with_input else (second, first)
-            edges[point["key"]] = {"rise": rise, "fall": fall, "input_rise": first, "input_fall": second}
+                raise measure.MeasureError(f"state {state}, input {'rise' if rising else 'fall'}, slew "
+                                           f"{point['params']['ramp']:.3g} s ramp, load {load:.3g} F: {error}") from None
+            point_edges = edges.setdefault(point["key"], {})
+            point_edges["rise" if output_rising else "fall"] = found
+            point_edges["input_rise" if rising else "input_fall"] = found
         results.append(tables(arc, slews, loads, edges))
         shutil.rmtree(folder)
     return {"kind": "arcs", "pin": job.pin, "arcs": results, "quiet": run_quiet(job, logic, slews, loads[0])}
@@ -210,9 +214,11 @@ def run_enables(job, logic, enables):
     """Three-state arcs of one pin: the edge that turns the driver on, with the output starting at the
     other rail, and the edge that turns it off, each in every side state that does so.
 
-    The enable deck's second edge turns the driver off again and gives that edge's energy and input
-    charge. The delay of turning off is taken from a second deck, in which a resistor of SETTLE / drive
-    pulls the output toward the other rail, as the time until the output has moved 10 % of VDD.
+    The enable deck holds the floating output at the other rail from the operating point until
+    PRECHARGE before the edge, so inner nodes that the driver's off devices cut from the supplies
+    have settled against that rail. The edge that turns the driver off runs in a second deck, in which
+    a resistor of SETTLE / drive pulls the output toward the other rail. Its delay is the time until
+    the output has moved 10 % of VDD, and the same run gives that edge's energy and input charge.
     """
     strength = drive(job.cell)
     slews = geometric(*SLEWS, job.fine)
@@ -228,16 +234,17 @@ def run_enables(job, logic, enables):
             for slew_index, slew in enumerate(slews):
                 for load_index, load in enumerate(loads):
                     key = (state_index, slew_index, load_index)
-                    on = transient(slew, load, strength, state, f"e{len(decks['enable'])}.txt", key)
-                    conductance, release, wait = PRECHARGE
-                    on["params"].update({"p0": int(not enabled_at), f"yic_{output}": int(not level),
-                                         "gpre": conductance * strength, "tpre": release, "t1": release + wait})
-                    on["stop"] += release + wait - START
-                    off = transient(slew, load, strength, state, f"d{len(decks['disable'])}.txt", key)
+                    on = transient(slew, load, strength, state, f"e{len(decks['enable'])}.txt", key, enabled_at)
+                    conductance, wait = PRECHARGE
+                    on["params"].update({f"yic_{output}": int(not level), "gpre": conductance * strength,
+                                         "tpre": START, "t1": START + wait})
+                    on["stop"] += wait
+                    off = transient(slew, load, strength, state, f"d{len(decks['disable'])}.txt", key,
+                                    not enabled_at)
                     # the pulled output must get past the far slew threshold within the window
-                    off["params"].update({"p0": int(enabled_at), f"ypull_{output}": int(not level),
-                                          "rpull": SETTLE / strength, "half": 3 * off["params"]["half"]})
-                    off["stop"] = START + 2 * off["params"]["half"]
+                    off["params"].update({f"ypull_{output}": int(not level), "rpull": SETTLE / strength})
+                    off["half"] *= 3
+                    off["stop"] = START + off["half"]
                     decks["enable"].append(on)
                     decks["disable"].append(off)
         for kind, points in decks.items():
@@ -250,17 +257,18 @@ def run_enables(job, logic, enables):
         edges = {}
         for on_point, off_point in zip(decks["enable"], decks["disable"]):
             state, level, enabled_at = states[on_point["key"][0]]
-            half, load, begin = on_point["params"]["half"], on_point["params"]["cload"], on_point["params"]["t1"]
+            half, load, begin = on_point["half"], on_point["params"]["cload"], on_point["params"]["t1"]
+            pulled_half = off_point["half"]
             try:
                 wave = measure.read_wave(folder / on_point["file"], vectors)
                 on = measure.edge(wave, vectors[0], net, vdd=vdd, load=load, start=begin, stop=begin + half,
                                   output_rising=level, input_rising=enabled_at, source_current=vectors[-1])
-                # the floating output may move on its input's coupling, so this is no quiet edge
-                energy = measure.input_energy(wave, vectors[0], vdd, begin + half, begin + 2 * half, not enabled_at)
-                charge = -measure.integral(wave["time"], wave[vectors[-1]], begin + half, begin + 2 * half)
                 pulled = measure.read_wave(folder / off_point["file"], vectors)
-                delay, transition = measure.disable(pulled, vectors[0], net, vdd, START, START + 3 * half, level,
+                delay, transition = measure.disable(pulled, vectors[0], net, vdd, START, START + pulled_half, level,
                                                     not enabled_at)
+                # the output leaves its rail on the pull, so this is no quiet edge
+                energy = measure.input_energy(pulled, vectors[0], vdd, START, START + pulled_half, not enabled_at)
+                charge = -measure.integral(pulled["time"], pulled[vectors[-1]], START, START + pulled_half)
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{pin} to {output} in state {state}, slew {on_point['params']['ramp']:.3g} s "
                                            f"ramp, load {load:.3g} F: {error}") from None
@@ -316,22 +324,29 @@ def run_quiet(job, logic, slews, load):
     points = []
     for state_index, state in enumerate(states):
         for slew_index, slew in enumerate(slews):
-            points.append(transient(slew, load, strength, state, f"q{len(points)}.txt", (state_index, slew_index)))
+            for rising in (True, False):
+                points.append(transient(slew, load, strength, state, f"q{len(points)}.txt", (state_index, slew_index),
+                                        rising))
     deck = spice.transient_deck(job.cell, job.netlist, job.corner, job.pin, logic.inputs, list(logic.outputs),
                                 points, vectors)
     spice.run(deck, folder, f"{job.pin}_quiet")
 
     energies = {}
+    moves = [{"rise": 0.0, "fall": 0.0} for _ in states]
     outputs = [f"v({name.lower()})" for name in logic.outputs]
     for point in points:
         wave = measure.read_wave(folder / point["file"], vectors)
-        half = point["params"]["half"]
+        half = point["half"]
+        rising = not point["params"]["p0"]
+        edge = "rise" if rising else "fall"
         try:
-            rise = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START, START + half, True)
-            fall = measure.quiet_energy(wave, vectors[0], outputs, job.corner.vdd, START + half, START + 2 * half, False)
+            energy = measure.input_energy(wave, vectors[0], job.corner.vdd, START, START + half, rising)
+            move = measure.quiet_move(wave, outputs, START, START + half) / job.corner.vdd
         except measure.MeasureError as error:
-            raise measure.MeasureError(f"quiet state {states[point['key'][0]]}: {error}") from None
-        energies[point["key"]] = (rise, fall)
+            raise measure.MeasureError(f"quiet state {states[point['key'][0]]}, input {edge}: {error}") from None
+        energies.setdefault(point["key"], [None, None])[0 if rising else 1] = energy
+        state_moves = moves[point["key"][0]]
+        state_moves[edge] = max(state_moves[edge], move)
     shutil.rmtree(folder)
 
     # COSTLIEST STATE PER SLEW
@@ -342,7 +357,21 @@ def run_quiet(job, logic, slews, load):
         rise.append(worst[0])
         fall.append(worst[1])
     return {"states": [{name: int(value) for name, value in state.items()} for state in states],
-            "slews": slews, "load": load, "rise": rise, "fall": fall}
+            "slews": slews, "load": load, "rise": rise, "fall": fall, "moves": moves}
+
+
+def quiet_misses(record):
+    """(pin, edge, state, share of VDD) of every quiet edge of a record that moves an output by more
+    than measure.QUIET, the greatest over the slews at the least load."""
+    found = []
+    for pin, quiet in sorted(record["quiet"].items()):
+        if len(quiet.get("moves", [])) != len(quiet["states"]):
+            raise CharacteriseError(f"{record['cell']} {pin}: the record has no output move for each quiet state")
+        for state, moves in zip(quiet["states"], quiet["moves"]):
+            for edge in ("rise", "fall"):
+                if moves[edge] > measure.QUIET:
+                    found.append((pin, edge, state, moves[edge]))
+    return found
 
 
 def tables(arc, slews, loads, edges):
@@ -491,6 +520,11 @@ def main(argv=None):
         return 1
     for path in written:
         print(path)
+        record = json.loads(path.read_text())
+        for pin, edge, state, move in quiet_misses(record):
+            print(f"{record['cell']} {pin} {edge} with {function.when(state)} at {record['corner']['name']}: "
+                  f"an output moves {move:.1%} of VDD, over the {measure.QUIET:.0%} that an edge switching "
+                  "no output may move it")
     print(f"characterisation took {time.monotonic() - began:.0f} s on {args.jobs or workers()} processes")
     return 0
 

@@ -26,6 +26,7 @@ class Thresholds:
 
 THRESHOLDS = Thresholds()
 SETTLED = 0.01                                   # share of the swing left at the end of a window
+QUIET = 0.1                                      # share of VDD that an edge switching no output may move one
 
 
 # WAVEFORMS
@@ -149,16 +150,13 @@ def disable(wave, source, output, vdd, start, stop, level, input_rising, move=0.
     return t_out - t_in, end - begin
 
 
-def quiet_energy(wave, source, outputs, vdd, start, stop, input_rising, supply="i(vdd)"):
-    """Energy from VDD of an input edge that leaves every output where it was."""
+def quiet_move(wave, outputs, start, stop):
+    """Greatest swing in V of any output over a window, for an input edge that should leave them all."""
     time = wave["time"]
-    for output in outputs:
-        level = wave[output]
-        inside = (time >= start) & (time <= stop)
-        swing = float(np.max(level[inside]) - np.min(level[inside]))
-        if swing > 0.1 * vdd:
-            raise MeasureError(f"{output} moves {swing:.3g} V while it should hold")
-    return input_energy(wave, source, vdd, start, stop, input_rising, supply)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds no sample")
+    return max(float(np.max(wave[output][inside]) - np.min(wave[output][inside])) for output in outputs)
 
 
 def input_energy(wave, source, vdd, start, stop, input_rising, supply="i(vdd)"):

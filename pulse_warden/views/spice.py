@@ -102,21 +102,20 @@ def number(value):
 def transient_deck(cell, netlist, corner, pin, inputs, outputs, points, vectors, held=(), pulled=()):
     """One deck that runs every point; a point sets the input ramp, load, window and side levels.
 
-    The switching pin rises at t1 and falls at t1 + half, or with p0=1 falls first and rises after.
-    Each held output is pulled by a conductance gpre toward the level that yic_NAME gives until tpre,
-    before t1, and so floats at that level if its driver is off. Each pulled output has rpull to the
-    level that ypull_NAME gives throughout.
+    The switching pin rises at t1, or with p0=1 falls there, and every point starts from its own
+    operating point. Each held output is pulled by a conductance gpre toward the level that yic_NAME
+    gives, from the operating point until tpre, before t1, and so floats at that level if its driver
+    is off. Each pulled output has rpull to the level that ypull_NAME gives throughout.
     """
     order = ports(netlist, cell)
     lines = [f"* {cell} {pin} at {corner.name}", *header(corner), f".include {Path(netlist).resolve()}"]
-    params = {"ramp": 1e-11, "cload": 1e-15, "t1": 5e-11, "half": 1e-9, "p0": 0}
+    params = {"ramp": 1e-11, "cload": 1e-15, "t1": 5e-11, "p0": 0}
     params.update({f"v_{name}": 0.0 for name in inputs if name != pin})
     params.update({"gpre": 1e-3, "tpre": 1e-9, **{f"yic_{name}": 0 for name in held}} if held else {})
     params.update({"rpull": 1e5, **{f"ypull_{name}": 0 for name in pulled}} if pulled else {})
     lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in params.items()))
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
-    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{p0*vdd}} {{t1}} {{p0*vdd}} {{t1+ramp}} {{(1-p0)*vdd}} "
-                 f"{{t1+half}} {{(1-p0)*vdd}} {{t1+half+ramp}} {{p0*vdd}})")
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{p0*vdd}} {{t1}} {{p0*vdd}} {{t1+ramp}} {{(1-p0)*vdd}})")
     for name in inputs:
         if name != pin:
             lines.append(f"v{name.lower()} {name.lower()} 0 {{v_{name}*vdd}}")
@@ -124,7 +123,7 @@ def transient_deck(cell, netlist, corner, pin, inputs, outputs, points, vectors,
     for name in outputs:
         lines.append(f"c{name.lower()} {name.lower()} 0 {{cload}}")
     if held:
-        lines.append("vgpre gpre 0 pwl(0 0 20e-12 0 50e-12 {gpre} {tpre-30e-12} {gpre} {tpre} 0)")
+        lines.append("vgpre gpre 0 pwl(0 {gpre} {tpre-30e-12} {gpre} {tpre} 0)")
     for name in held:
         lines.append(f"bpre_{name.lower()} {name.lower()} 0 i=v(gpre)*(v({name.lower()})-yic_{name}*vdd)")
     for name in pulled:

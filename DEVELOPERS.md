@@ -45,7 +45,7 @@ A flow setting that could touch the netlist belongs in the generator's `config.m
 
 ## Open items
 
-`signoff/pending` is the single list of what is not met. A row keyed `hlib:CHECK` or `hlib:CHECK:ITEM` covers a signoff item that fails today, and must go once nothing fails under it. A row keyed `plan:...` is the project's own and names a part of the plan that is not built yet.
+`signoff/pending` is the single list of what is not met. A row keyed `hlib:CHECK` or `hlib:CHECK:ITEM` covers a signoff item that fails today, and must go once nothing fails under it. A row keyed `plan:...` is the project's own and names a part of the plan that is not built yet. A row keyed `char:quiet:CELL/PIN/EDGE` is a quiet edge that moves an output by more than 10 % of VDD at some corner, and `tests/test_quiet_edges.py` fails on such an edge without a row and on a row whose edge no longer misses.
 
 ## Rules and decks
 

@@ -50,7 +50,7 @@ HNAND2_X1, HNOR2_X1 and HAOI21_X1 must hold more charge than their kit counterpa
 - sg13g2_nand2_1 is weakest with its output low, held by its NMOS stack, and one stack of 0.80 um came to about 6 % over it on a hand-written netlist, so HNAND2_X1 puts two stacks in parallel. With A next to Y in both, an edge on A with B low shared Y with both inner nodes and moved it by 10.3 % of VDD at tt, so each stack puts a different input next to Y. The two A gates then meet in a GatPoly bar under the NMOS row, which raises the NMOS and leaves them 0.57 um wide.
 - HNOR2_X1 at the band's limits beats sg13g2_nor2_1 by about 14 %, and a second PMOS finger would have cost two more sites.
 - HINV_X4 has four fingers of the HINV_X1 widths in one device of each kind. Six sites cannot hold the 2.34 um of Activ with its clearance to the rings, so it takes seven.
-- HAOI21_X1's output high is held through one A PMOS and B1. A first draft with B1 of two 1.48 um fingers coupled a quiet B1 edge into Y by 15.7 % of VDD at ss, so B1 has two fingers of 0.80 um, and the NMOS are two A1 and A2 stacks in opposite order beside B1, at 0.57 um for the bar under the row that joins the A1 gates.
+- HAOI21_X1's output high is held through one A PMOS and B1. A first draft with B1 of two 1.48 um fingers coupled a quiet B1 edge into Y by 15.7 % of VDD at ss, so B1 has two fingers of 0.80 um, and the NMOS are two A1 and A2 stacks in opposite order beside B1, at 0.57 um for the bar under the row that joins the A1 gates. From rest, a B1 fall with A1 and A2 high still moves Y by 10.4 % of VDD at tt and 12.2 % at ss (`make lib` of the commit that brings this sentence), past the characteriser's limit. While B1 is high, net2 between the A PMOS and B1 leaks up to about 1.17 V at tt (`tests/test_characterise.py`), and B1's PMOS share that charge with Y as they turn on. The miss stands in `signoff/pending` until the cell is redrawn.
 
 No gate of a tie cell is tied to a rail. Each is a held pair: the output device's gate is the drain of a small device whose gate is the output, so the output holds the pair on, and the inner node has no path to the other rail, so the operating point has no second state. `tests/cases/ties/ties_dc.sp` forces each output to the wrong rail for 1 ns and checks that it returns. The output device is sized for critical charge, because the output is the node that a strike can move. TIELO's NMOS has two fingers, since one finger of 0.80 um came to only 3 % over sg13g2_tielo at tt on a hand-written netlist.
 
@@ -84,15 +84,15 @@ The Liberty of each corner of the locked limits file, `lib/hlib_tt_1p20V_25C.lib
 | load index | 1 fF to 100 fF times the drive that the name ends in (X2: 2 to 200 fF, X4: 4 to 400 fF), geometric; a cell with arcs whose name has no `_Xn` stops the run |
 | grid | 9 points an axis are simulated; every other one, the ends included, forms the 5 x 5 grid, and a midpoint joins it where linear interpolation of its neighbours misses its delay by more than 2 % and 1 ps |
 | side state | at each point and edge, the slowest of the states that sensitise the arc, because the arcs carry no `when` |
-| window | each edge is followed by 2 ramps + 400 ps + load x 40 kOhm / drive, and the output must end within 1 % of its rail |
+| window | every measured edge has a transient of its own, which starts from the operating point of the edge's first input vector, so the cell is at rest when the input starts to move at 50 ps; the run ends 2 ramps + 400 ps + load x 40 kOhm / drive later, and the output must end within 1 % of its rail |
 | pin capacitance | charge from the input source over a whole edge divided by VDD, at 100 ps and the least load, the greatest over the side states; `capacitance` is the mean of rise and fall |
 | leakage | power of every source at the operating point of each input vector, VDD and the held inputs, because gate leakage is fed through the inputs; `cell_leakage_power` is the mean |
 | internal energy | energy from VDD over the edge's window, less leakage and, for a rising output, the load's C V^2 |
-| quiet energy | an input edge that switches no output (HMAJ3_X1 with the other two inputs equal), in the costliest such state, as the input pin's `internal_power` with its `when` |
-| three-state outputs | a model that assigns `(cond) ? value : 1'bz` gives the output `three_state` where cond is false, and every edge that turns the driver on or off is an arc: `three_state_enable` from the other rail (the floating output is pulled there through 2 mS x drive until 100 ps before the edge), `three_state_disable` against a pull of 40 kOhm / drive toward the other rail, its delay to a move of 10 % of VDD and its transition over 20 to 80 % of the swing from there; the sense is that of the driver turning on or off against the pin's edge, so non_unate where both edges of a pin do it; the output's `capacitance` is read with the driver off and the output held at VDD/2, the mean over the vectors that float it; the energy of an edge that turns the driver off is kept in the record but not written to Liberty |
+| quiet energy | an input edge that switches no output (HMAJ3_X1 with the other two inputs equal), in the costliest such state, as the input pin's `internal_power` with its `when`; the record keeps each state's greatest move of an output at the least load, `make lib` prints every move of more than 10 % of VDD, and `tests/test_quiet_edges.py` fails on such a move unless `signoff/pending` lists it |
+| three-state outputs | a model that assigns `(cond) ? value : 1'bz` gives the output `three_state` where cond is false, and every edge that turns the driver on or off is an arc: `three_state_enable` from the other rail (the floating output is held there through 2 mS x drive from the operating point of the floating vector until 100 ps before the edge, so an inner node that the off devices cut from both supplies has settled against that rail), `three_state_disable` from the operating point of the driven vector against a pull of 40 kOhm / drive toward the other rail, its delay to a move of 10 % of VDD and its transition over 20 to 80 % of the swing from there; the sense is that of the driver turning on or off against the pin's edge, so non_unate where both edges of a pin do it; the output's `capacitance` is read with the driver off and the output held at VDD/2, the mean over the vectors that float it; the energy of an edge that turns the driver off is measured in the pulled run and kept in the record, but not written to Liberty |
 | tie cells | a model that assigns `1'b1` or `1'b0` has no arc; its Liberty has the function (`1` or `0`), area, `cell_leakage_power` of its one state and the output's `capacitance`, the imaginary part of the admittance at 100 MHz with the output held at its own level, so the driver's conductance does not enter |
 
-Leakage is split at the input's 50 % point, the old state's current before it and the new state's after. The energy of an edge counts VDD alone, so the charge that a rising input pushes into VDD through the PMOS gate shows up as a small negative fall energy of HINV_X1 (about -0.5 fJ). Rise plus fall is the energy of a whole cycle, and that sum is what signoff's arcs check compares.
+Leakage is split at the input's 50 % point, the old state's current before it and the new state's after. The energy of an edge counts VDD alone, so the charge that a rising input pushes into VDD through the PMOS gate shows up as a small negative fall energy of HINV_X1 (about -0.5 fJ). Rise plus fall is the energy of a whole cycle whose edges lie far enough apart for the cell to come to rest, and that sum is what signoff's arcs check compares.
 
 Every failure stops the run with a message that names the cell, pin, corner and point: a missing or garbled netlist, an ngspice error line or exit code, a waveform that is missing or garbled, an output that does not cross a threshold or does not settle in its window, and a charge of the wrong sign. No table is written with a missing point.
 
@@ -234,14 +234,14 @@ The `qcrit` bench of `signoff/hlib.toml` runs the same searches at each of signo
 | `hnor2_over_kit` | HNOR2_X1's least node over sg13g2_nor2_1's | at least 0 % | no (stretch) |
 | `haoi21_over_kit` | HAOI21_X1's least node over sg13g2_a21oi_1's | at least 0 % | no (stretch) |
 
-HMAJ3_X1 meets the voter row. Its least node is xn at tt, at 36.65 fC against HINV_X1's 31.48 fC (+15.8 %), and its output X at ss, at 25.71 fC against 21.55 fC (+19.2 %) (`doc/reports/qcrit.md`, `make qcrit` of the commit that holds it). The AOI222 of 0.42 / 0.80 um that it replaces upset at 14.37 and 11.37 fC on xn, because its pull-up was three PMOS deep. The redraw costs area and input load and buys speed. From the committed Liberty before and after, at 50 ps input slew and 10 fF load:
+HMAJ3_X1 meets the voter row. Its least node is xn at tt, at 36.65 fC against HINV_X1's 31.48 fC (+15.8 %), and its output X at ss, at 25.71 fC against 21.55 fC (+19.2 %) (`doc/reports/qcrit.md`, `make qcrit` of the commit that holds it). The AOI222 of 0.42 / 0.80 um that it replaces upset at 14.37 and 11.37 fC on xn, because its pull-up was three PMOS deep. The redraw costs area and input load and buys speed. The figures are read from the Liberty committed with each, at 50 ps input slew and 10 fF load, and the AOI222's was characterised before every edge started from rest:
 
 | HMAJ3_X1 | AOI222 (14 sites) | series pairs (18 sites) |
 | --- | --- | --- |
 | area | 33.87 um2 | 43.55 um2 |
-| slowest arc at tt (rise / fall) | 191.0 / 212.8 ps from A | 157.9 / 150.7 ps from A |
-| slowest arc at ss (rise / fall) | 308.9 / 330.9 ps from A | 251.9 / 232.8 ps from A |
-| input capacitance at tt | 4.2 to 5.8 fF | 12.2 to 13.0 fF |
+| slowest arc at tt (rise / fall) | 191.0 / 212.8 ps from A | 157.9 / 155.9 ps from A |
+| slowest arc at ss (rise / fall) | 308.9 / 330.9 ps from A | 251.9 / 240.9 ps from A |
+| input capacitance at tt | 4.2 to 5.8 fF | 12.3 to 13.0 fF |
 | leakage at tt | 161 pW | 397 pW |
 
 The injected charge is checked by integrating the source current in ngspice (10 fC within 1 %, in both senses). The figure of HINV_X1 is checked against a batch run of its own, in which the double exponential is a behavioural source and no bisection is used, at 0.97 and 1.03 times the figure, and against a hand estimate, C times VDD/2 plus the restoring current over the 50 ps fall, with C from four times the committed Liberty's pin capacitance and the current from a DC run with the output held at VDD/2. The estimate comes to 0.69 of the figure on the tests' hand-written netlist and must lie between 0.5 and 0.85, which a doubled or halved figure or a lost load leaves. A rectangular pulse of the same charge does not serve as a second method, because its figure follows its width (15.3 fC against 28.3 fC for the double exponential at 45 ps).
@@ -318,11 +318,11 @@ signoff's routed check reads the final ODB and GDS named under `[routed]` in `si
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/hlib.toml` configures it for the library and includes the locked specification `signoff/hlib.limits.toml`. Everything that fails today is listed in `signoff/pending`, so the run ends in `SIGNOFF OPEN`. The same file lists every cell, rule, fault and figure of the plan that is not built yet, and no release is cut while it holds a row.
+The project needs the machine's `signoff` command. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/hlib.toml` configures it for the library and includes the locked specification `signoff/hlib.limits.toml`. Everything that fails today is listed in `signoff/pending`. No item that signoff checks fails now, so the run ends in `SIGNOFF PASS`. The same file lists every cell, rule, fault and figure of the plan that is not built yet and the quiet edge of HAOI21_X1 over the characteriser's limit, and no release is cut while it holds a row.
 
 | check | state |
 | --- | --- |
-| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all twelve cells, at tt and ss where a corner applies, but for two energy items of HAOI21_X1's arcs, which stand open in `signoff/pending` as a fault of the tool: with A1 and A2 high no PMOS joins VDD, and signoff counts the charge that a B1 edge couples into VDD and draws back as energy both ways, where the Liberty's signed rise and fall energies sum to almost nothing, as a second ngspice run finds (`tests/test_characterise.py`) |
+| lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | pass for all twelve cells, at tt and ss where a corner applies |
 | spec | the two supply-capacitance rows of TAP and FILL, the ring, supply, tap, spacing, collinear and separation rows and the block's group row pass, and the voter row and the stretch rows of HINV_X1 and HBUF_X2 over their kit counterparts are met |
 | routed | pass on tmr_xor: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching (`make test` on the commit that brought tmr_xor) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |

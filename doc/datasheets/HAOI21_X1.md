@@ -13,8 +13,8 @@ HAOI21_X1 drives Y = !((A1&A2)|B1). Its ptap1 ring is tied to VSS and its ntap1 
 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
-| A1 | input | signal | 4.89 | 4.70 |
-| A2 | input | signal | 4.80 | 4.60 |
+| A1 | input | signal | 4.96 | 4.77 |
+| A2 | input | signal | 4.88 | 4.69 |
 | B1 | input | signal | 3.74 | 3.61 |
 | Y | output | signal | - | - |
 | VDD | inout | power | - | - |
@@ -54,10 +54,10 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| A1 to Y | tt | 97.2 | 73.3 | 82.7 | 57.8 |
-| A1 to Y | ss | 144 | 110 | 128 | 94.3 |
-| A2 to Y | tt | 97.7 | 73.8 | 82.4 | 57.8 |
-| A2 to Y | ss | 145 | 111 | 127 | 94.3 |
+| A1 to Y | tt | 101 | 73.3 | 82.5 | 57.8 |
+| A1 to Y | ss | 149 | 110 | 128 | 94.3 |
+| A2 to Y | tt | 101 | 73.8 | 82.3 | 57.8 |
+| A2 to Y | ss | 150 | 111 | 127 | 94.3 |
 | B1 to Y | tt | 83.0 | 66.7 | 82.2 | 56.2 |
 | B1 to Y | ss | 121 | 97.4 | 128 | 93.7 |
 
@@ -67,16 +67,16 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | ---: | ---: |
-| A1 input when (!A2&!B1)\|(!A2&B1)\|(A2&B1) | tt | -2.63 | 3.01 |
-| A1 input when (!A2&!B1)\|(!A2&B1)\|(A2&B1) | ss | -2.06 | 2.35 |
-| A2 input when (!A1&!B1)\|(!A1&B1)\|(A1&B1) | tt | -2.84 | 3.21 |
-| A2 input when (!A1&!B1)\|(!A1&B1)\|(A1&B1) | ss | -2.22 | 2.51 |
-| B1 input when (A1&A2) | tt | -0.780 | 0.781 |
-| B1 input when (A1&A2) | ss | -0.640 | 0.641 |
-| A1 to Y | tt | 10.4 | 0.838 |
-| A1 to Y | ss | 8.18 | 0.907 |
-| A2 to Y | tt | 10.5 | 0.795 |
-| A2 to Y | ss | 8.28 | 0.880 |
+| A1 input when (!A2&!B1)\|(!A2&B1)\|(A2&B1) | tt | -2.14 | 2.66 |
+| A1 input when (!A2&!B1)\|(!A2&B1)\|(A2&B1) | ss | -1.64 | 2.06 |
+| A2 input when (!A1&!B1)\|(!A1&B1)\|(A1&B1) | tt | -2.22 | 2.78 |
+| A2 input when (!A1&!B1)\|(!A1&B1)\|(A1&B1) | ss | -1.71 | 2.16 |
+| B1 input when (A1&A2) | tt | -0.780 | 2.22 |
+| B1 input when (A1&A2) | ss | -0.640 | 1.84 |
+| A1 to Y | tt | 11.0 | 0.838 |
+| A1 to Y | ss | 8.69 | 0.907 |
+| A2 to Y | tt | 11.1 | 0.795 |
+| A2 to Y | ss | 8.79 | 0.880 |
 | B1 to Y | tt | 7.34 | -0.724 |
 | B1 to Y | ss | 5.92 | -0.431 |
 

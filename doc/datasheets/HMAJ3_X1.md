@@ -13,9 +13,9 @@ HMAJ3_X1 drives X = (A&B)|(B&C)|(A&C). Its ptap1 ring is tied to VSS and its nta
 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
-| A | input | signal | 12.8 | 12.3 |
-| B | input | signal | 13.0 | 12.5 |
-| C | input | signal | 12.2 | 11.8 |
+| A | input | signal | 12.8 | 12.4 |
+| B | input | signal | 13.0 | 12.6 |
+| C | input | signal | 12.3 | 11.9 |
 | X | output | signal | - | - |
 | VDD | inout | power | - | - |
 | VSS | inout | ground | - | - |
@@ -54,12 +54,12 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| A to X | tt | 158 | 151 | 42.4 | 48.6 |
-| A to X | ss | 252 | 233 | 67.5 | 78.6 |
-| B to X | tt | 149 | 148 | 43.2 | 48.6 |
-| B to X | ss | 238 | 227 | 68.9 | 78.6 |
-| C to X | tt | 148 | 143 | 42.4 | 45.3 |
-| C to X | ss | 236 | 222 | 67.4 | 73.2 |
+| A to X | tt | 158 | 156 | 42.4 | 49.7 |
+| A to X | ss | 252 | 241 | 67.5 | 80.1 |
+| B to X | tt | 149 | 152 | 43.2 | 49.7 |
+| B to X | ss | 238 | 233 | 68.9 | 80.1 |
+| C to X | tt | 148 | 147 | 42.4 | 46.3 |
+| C to X | ss | 236 | 227 | 67.4 | 74.8 |
 
 ## Internal energy
 
@@ -67,18 +67,18 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | ---: | ---: |
-| A input when (!B&!C)\|(B&C) | tt | -8.19 | 8.55 |
-| A input when (!B&!C)\|(B&C) | ss | -6.38 | 6.66 |
-| B input when (!A&!C)\|(A&C) | tt | -8.02 | 8.66 |
-| B input when (!A&!C)\|(A&C) | ss | -6.26 | 6.75 |
-| C input when (!A&!B)\|(A&B) | tt | -8.36 | 9.27 |
-| C input when (!A&!B)\|(A&B) | ss | -6.55 | 7.24 |
-| A to X | tt | 7.52 | 33.3 |
-| A to X | ss | 6.60 | 26.4 |
-| B to X | tt | 7.38 | 30.8 |
-| B to X | ss | 6.45 | 24.5 |
-| C to X | tt | 5.98 | 31.9 |
-| C to X | ss | 5.42 | 25.3 |
+| A input when (!B&!C)\|(B&C) | tt | -4.04 | 5.12 |
+| A input when (!B&!C)\|(B&C) | ss | -3.16 | 4.06 |
+| B input when (!A&!C)\|(A&C) | tt | -1.59 | 2.70 |
+| B input when (!A&!C)\|(A&C) | ss | -1.31 | 2.27 |
+| C input when (!A&!B)\|(A&B) | tt | -6.45 | 7.49 |
+| C input when (!A&!B)\|(A&B) | ss | -4.43 | 5.29 |
+| A to X | tt | 7.52 | 34.3 |
+| A to X | ss | 6.60 | 27.2 |
+| B to X | tt | 7.38 | 31.4 |
+| B to X | ss | 6.45 | 25.0 |
+| C to X | tt | 5.98 | 32.8 |
+| C to X | ss | 5.42 | 26.0 |
 
 ## Leakage
 

@@ -65,7 +65,7 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | ---: | ---: |
 | A input when (!B) | tt | -2.38 | 2.76 |
-| A input when (!B) | ss | -1.85 | 2.14 |
+| A input when (!B) | ss | -1.85 | 2.15 |
 | B input when (!A) | tt | -2.73 | 3.07 |
 | B input when (!A) | ss | -2.14 | 2.40 |
 | A to Y | tt | 7.07 | -0.246 |

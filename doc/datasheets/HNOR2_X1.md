@@ -13,7 +13,7 @@ HNOR2_X1 drives Y = !(A|B). Its ptap1 ring is tied to VSS and its ntap1 ring to 
 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
-| A | input | signal | 3.77 | 3.62 |
+| A | input | signal | 3.81 | 3.66 |
 | B | input | signal | 4.37 | 4.23 |
 | Y | output | signal | - | - |
 | VDD | inout | power | - | - |
@@ -53,8 +53,8 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| A to Y | tt | 86.6 | 56.2 | 80.9 | 39.7 |
-| A to Y | ss | 128 | 79.4 | 126 | 65.0 |
+| A to Y | tt | 88.2 | 56.2 | 80.9 | 39.7 |
+| A to Y | ss | 130 | 79.4 | 126 | 65.0 |
 | B to Y | tt | 84.2 | 54.2 | 80.9 | 36.7 |
 | B to Y | ss | 124 | 76.1 | 126 | 59.5 |
 
@@ -64,12 +64,12 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 
 | Arc | Corner | Rise (fJ) | Fall (fJ) |
 | --- | --- | ---: | ---: |
-| A input when (B) | tt | -1.99 | 1.99 |
-| A input when (B) | ss | -1.51 | 1.53 |
-| B input when (A) | tt | -0.581 | 0.582 |
-| B input when (A) | ss | -0.480 | 0.480 |
-| A to Y | tt | 7.56 | -0.157 |
-| A to Y | ss | 6.05 | 0.0921 |
+| A input when (B) | tt | -1.99 | 2.31 |
+| A input when (B) | ss | -1.51 | 1.79 |
+| B input when (A) | tt | -0.581 | 0.935 |
+| B input when (A) | ss | -0.480 | 0.787 |
+| A to Y | tt | 7.83 | -0.157 |
+| A to Y | ss | 6.26 | 0.0921 |
 | B to Y | tt | 6.24 | -0.402 |
 | B to Y | ss | 5.08 | -0.120 |
 

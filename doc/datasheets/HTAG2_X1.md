@@ -13,8 +13,8 @@ HTAG2_X1 drives Y = !A. Its ptap1 ring is tied to VSS and its ntap1 ring to VDD.
 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
-| A | input | signal | 7.82 | 7.50 |
-| B | input | signal | 7.13 | 6.85 |
+| A | input | signal | 7.87 | 7.55 |
+| B | input | signal | 7.25 | 6.96 |
 | Y | output | signal | 6.97 | 6.91 |
 | VDD | inout | power | - | - |
 | VSS | inout | ground | - | - |
@@ -57,8 +57,8 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 | A to Y (enable) | ss | 83.1 | 79.3 | 66.8 | 57.0 |
 | A to Y (disable) | tt | 84.8 | 105 | 934 | 888 |
 | A to Y (disable) | ss | 90.2 | 111 | 932 | 887 |
-| B to Y (enable) | tt | 56.4 | 52.9 | 43.6 | 35.1 |
-| B to Y (enable) | ss | 80.3 | 75.8 | 66.4 | 56.6 |
+| B to Y (enable) | tt | 58.0 | 52.9 | 43.3 | 35.1 |
+| B to Y (enable) | ss | 82.4 | 75.8 | 66.3 | 56.6 |
 | B to Y (disable) | tt | 93.7 | 114 | 844 | 877 |
 | B to Y (disable) | ss | 94.2 | 117 | 842 | 876 |
 
@@ -70,8 +70,8 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 | --- | --- | ---: | ---: |
 | A to Y | tt | 10.5 | 0.184 |
 | A to Y | ss | 8.22 | 0.147 |
-| B to Y | tt | 11.4 | -2.97 |
-| B to Y | ss | 8.88 | -2.12 |
+| B to Y | tt | 11.9 | -2.97 |
+| B to Y | ss | 9.29 | -2.12 |
 
 ## Leakage
 

@@ -110,16 +110,16 @@ The arc is A to Y in both cells.
 | --- | --- | ---: | ---: | ---: |
 | Area (um²) | tt | 12.096 | 7.2576 | 1.67 |
 | Area (um²) | ss | 12.096 | 7.2576 | 1.67 |
-| Worse delay (ps) | tt | 86.6 (rise) | 105 (rise) | 0.82 |
-| Worse delay (ps) | ss | 128 (rise) | 157 (rise) | 0.82 |
-| Rise delay (ps) | tt | 86.6 | 105 | 0.82 |
-| Rise delay (ps) | ss | 128 | 157 | 0.82 |
+| Worse delay (ps) | tt | 88.2 (rise) | 105 (rise) | 0.84 |
+| Worse delay (ps) | ss | 130 (rise) | 157 (rise) | 0.83 |
+| Rise delay (ps) | tt | 88.2 | 105 | 0.84 |
+| Rise delay (ps) | ss | 130 | 157 | 0.83 |
 | Fall delay (ps) | tt | 56.2 | 59.7 | 0.94 |
 | Fall delay (ps) | ss | 79.4 | 85.6 | 0.93 |
 | Leakage (pW) | tt | 91.4 | 82.9 | 1.10 |
 | Leakage (pW) | ss | 519 | 409 | 1.27 |
-| Internal energy (fJ) | tt | 3.70 | 3.16 | 1.17 |
-| Internal energy (fJ) | ss | 3.07 | 2.57 | 1.20 |
+| Internal energy (fJ) | tt | 3.84 | 3.16 | 1.21 |
+| Internal energy (fJ) | ss | 3.17 | 2.57 | 1.24 |
 | Least critical charge (fC) | tt | 22.95 | 19.95 | 1.14 |
 | Least critical charge (fC) | ss | 16.50 | 14.47 | 1.14 |
 
@@ -140,16 +140,16 @@ The arc is A1 to Y in both cells.
 | --- | --- | ---: | ---: | ---: |
 | Area (um²) | tt | 21.7728 | 9.072 | 2.40 |
 | Area (um²) | ss | 21.7728 | 9.072 | 2.40 |
-| Worse delay (ps) | tt | 97.2 (rise) | 111 (rise) | 0.87 |
-| Worse delay (ps) | ss | 144 (rise) | 166 (rise) | 0.87 |
-| Rise delay (ps) | tt | 97.2 | 111 | 0.87 |
-| Rise delay (ps) | ss | 144 | 166 | 0.87 |
+| Worse delay (ps) | tt | 101 (rise) | 111 (rise) | 0.91 |
+| Worse delay (ps) | ss | 149 (rise) | 166 (rise) | 0.90 |
+| Rise delay (ps) | tt | 101 | 111 | 0.91 |
+| Rise delay (ps) | ss | 149 | 166 | 0.90 |
 | Fall delay (ps) | tt | 73.3 | 91.4 | 0.80 |
 | Fall delay (ps) | ss | 110 | 138 | 0.80 |
 | Leakage (pW) | tt | 134 | 114 | 1.17 |
 | Leakage (pW) | ss | 569 | 439 | 1.30 |
-| Internal energy (fJ) | tt | 5.60 | 3.76 | 1.49 |
-| Internal energy (fJ) | ss | 4.54 | 3.09 | 1.47 |
+| Internal energy (fJ) | tt | 5.93 | 3.76 | 1.58 |
+| Internal energy (fJ) | ss | 4.80 | 3.09 | 1.55 |
 | Least critical charge (fC) | tt | 23.91 | 19.95 | 1.19 |
 | Least critical charge (fC) | ss | 17.14 | 14.53 | 1.18 |
 
