@@ -405,23 +405,23 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone of 398abee on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2147 s). Helpers' runs shared the machine's other cores, so the steps may be slower than on an idle machine; the test step took 779 s in the run of 8e5faab and 921 s here for much the same work. The characterisation of the twelve cells took 605 s on two processes, of which HTAG2_X1's enable and disable decks are about a third. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. The collinear search measures 81 of tmr_xor's 518483 triples (see Timing of the collinear search), so the decks step fell from 521 s in the run of 8e5faab to 69 s. The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute.
+These are the step times that `.ci/run` printed on a clean clone of 02d99be on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2717 s). Other runs shared the machine's other cores during the qcrit and test steps, so those steps may be slower than on an idle machine. The characterisation of the twelve cells took 829 s on two processes. Each grid point now runs two transients, one an input edge, which costs about what one run of both edges did, because HTAG2_X1's enable and disable runs became shorter: side by side on the same machine, two cores each, the characteriser of 28d3612 took 800 s and that of 02d99be 803 s. The same step took 605 s in the clean-clone run of 398abee on an earlier day. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. The collinear search measures 81 of tmr_xor's 518483 triples (see Timing of the collinear search). The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute and a half.
 
 | step | two cores |
 | --- | --- |
-| setup | 7 s |
-| cells | 8 s |
-| extract | 15 s |
-| characterisation (two corners) | 611 s |
-| views | 11 s |
-| block (platform, region check, flow, net-list check, separation deck) | 81 s |
-| decks (hlib, twelve kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 69 s |
-| kit (the decks on 84 kit cells, no LVS) | 3 s |
-| qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 414 s |
-| docs | 7 s |
-| test (857 unit tests and the whole signoff run, eight faults) | 921 s |
-| total | 2147 s |
+| setup | 8 s |
+| cells | 10 s |
+| extract | 20 s |
+| characterisation (two corners) | 835 s |
+| views | 15 s |
+| block (platform, region check, flow, net-list check, separation deck) | 108 s |
+| decks (hlib, twelve kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 77 s |
+| kit (the decks on the kit's 84 standard cells and 45 IO cells, no LVS) | 23 s |
+| qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 462 s |
+| docs | 9 s |
+| test (939 unit tests and the whole signoff run, eight faults) | 1150 s |
+| total | 2717 s |
 
-Every step is inside its row of the plan's budget for release 1, and the run inside its 56 minutes. The kit step has since grown by the rings and taps decks on the kit's IO library, about 22 s on two cores.
+The run is inside the 56 minutes of the plan's budget for release 1, and every step inside its row but characterisation, which is over its 12 minutes (`plan:budget:characterisation` in `signoff/pending`). Of the test step, the unit tests took 532 s and the signoff run with its make prerequisites the other 618 s, inside the 18 minutes of its row.
 
-The kit LVS of the routed block, which the decks step prints, took 13.2 s.
+The kit LVS of the routed block, which the decks step prints, took 13.5 s.
