@@ -18,7 +18,8 @@ when the tie cells were drawn, and rows 67 and 68 are the findings E2 and E3 of 
 cost on a routed block, taken up when the collinear deck's search was built and the separation margin was
 added. Row 69 is the finding F5 of the review of the decks on the kit's IO library, and row 70 the refusal
 of the kit's IO netlists that the same review measured, both taken up when the netlist reader was repaired.
-Row 71 was found by simulating the committed Liberty's tables again from rest.
+Row 71 was found by simulating the committed Liberty's tables again from rest, and row 72 concerns the
+wording of the datasheets and the README.
 Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
@@ -619,3 +620,9 @@ Where nothing covers a row yet, its key in ``signoff/pending`` is named.
      - serious
      - One transient an edge, from its vector's operating point.
      - ``tests/test_from_rest.py``
+   * - 72
+     - HTAG2_X1's datasheet gave Y = !A and its held-level times without load or start state, and the voter
+       sentence named no pulse shape, so each read wider than what was measured.
+     - minor
+     - Each names its condition.
+     - ``tests/test_datasheet.py``

@@ -296,10 +296,38 @@ def test_critical_charge_without_the_counterpart_or_with_a_garbled_study(tmp_pat
 
 def test_held_levels_come_from_the_slow_corner():
     run = {"cell": "HTAG2_X1", "share": 0.1, "window_ns": 1e6, "points": 20000}
-    made = {"corners": {"tt": {"holds": [dict(run, vector="A:0 B:1 held 1", hold_ns=28400.0, outcome=None)]},
+    made = {"load": "4 x HINV_X1",
+            "corners": {"tt": {"holds": [dict(run, vector="A:0 B:1 held 1", hold_ns=28400.0, outcome=None)]},
                         "ss": {"holds": [dict(run, vector="A:0 B:1 held 1", hold_ns=None, outcome="held past 1000 us"),
                                          dict(run, vector="A:1 B:0 held 0", hold_ns=2850.0, outcome=None)]}}}
     text = "\n".join(datasheet.held_levels("HTAG2_X1", made))
     assert "at ss and with no strike" in text and "within 10 % of VDD" in text
+    assert "with the output driving 4 x HINV_X1, from the driven vector at its operating point" in text
+    assert "A lighter load, or inner nodes charged by earlier edges, holds the level for less time." in text
     assert "| A:0 B:1 held 1 | held past 1000 us |" in text and "| A:1 B:0 held 0 | 2.85 us |" in text
     assert datasheet.held_levels("HINV_X1", made) == []
+
+
+# THREE-STATE OUTPUTS
+@pytest.mark.parametrize("condition", ["(!A&B)|(A&!B)", "(A&!B)|(!A&B)", "A^B"])
+def test_output_floating_where_two_inputs_differ(condition):
+    assert datasheet.floating_words("Y", condition, ["A", "B"]) == (
+        "where A equals B", "where they differ", f"where A and B differ (`{condition}`)")
+
+
+def test_output_floating_under_another_condition():
+    driven, floats, table = datasheet.floating_words("Y", "!EN", ["A", "EN"])
+    assert (driven, floats, table) == ("where `!EN` is false", "where it is true", "where `!EN` is true")
+
+
+@pytest.mark.parametrize("condition, words", [("(A&", "does not parse"), ("A&Q", "not an input")])
+def test_garbled_three_state_fails(condition, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.floating_words("Y", condition, ["A", "B"])
+
+
+def test_datasheet_of_htag2_gives_where_its_output_floats():
+    text = (Path(__file__).resolve().parents[1] / "doc" / "datasheets" / "HTAG2_X1.md").read_text()
+    assert "HTAG2_X1 drives Y = !A where A equals B, and Y floats where they differ." in text
+    assert "| Y | `!A` | where A and B differ (`(!A&B)\\|(A&!B)`) |" in text
+

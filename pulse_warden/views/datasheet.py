@@ -1,6 +1,7 @@
 """One-page datasheets of the hlib cells, from their Liberty, LEF, side file, deck reports and layout."""
 
 import argparse
+import itertools
 import json
 import os
 import sys
@@ -10,6 +11,7 @@ from .. import cdl, sidefile
 from ..layout import lef
 from ..decks import report
 from ..see import study as see_study
+from . import function
 from . import libtables as lt
 from . import render
 
@@ -42,6 +44,22 @@ def femto(value):
 def listing(words):
     words = list(words)
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def floating_words(output, condition, inputs):
+    """Where a three-state output is driven, where it floats, and the same for the function table, from
+    its Liberty three_state."""
+    try:
+        expression = function.translate(condition, inputs, f"three_state of {output}")
+    except function.FunctionError as error:
+        raise DatasheetError(str(error)) from None
+    vectors = [dict(zip(inputs, bits)) for bits in itertools.product((False, True), repeat=len(inputs))]
+    floats = [bool(eval(expression, {"__builtins__": {}}, vector)) for vector in vectors]
+    for first, second in itertools.combinations(inputs, 2):
+        if floats == [vector[first] != vector[second] for vector in vectors]:
+            return (f"where {first} equals {second}", "where they differ",
+                    f"where {first} and {second} differ (`{condition}`)")
+    return f"where `{condition}` is false", "where it is true", f"where `{condition}` is true"
 
 
 def rules_named(rules):
@@ -202,8 +220,10 @@ def held_levels(name, made):
     share, window = runs[0]["share"], runs[0]["window_ns"]
     rows = [[run["vector"], run["outcome"] or f"{run['hold_ns'] / 1e3:.3g} us"] for run in runs]
     lines = [f"Where the inputs leave the output floating, at {corner} and with no strike, each held level stays within "
-             f"{share * 100:g} % of VDD of its rail for the time below after the edge that sets it, in a run of "
-             f"{window / 1e3:g} us (`make qcrit`).", ""]
+             f"{share * 100:g} % of VDD of its rail for the time below after the edge that sets it, with the output "
+             f"driving {made['load']}, from the driven vector at its operating point, in a run of {window / 1e3:g} us "
+             "(`make qcrit`). A lighter load, or inner nodes charged by earlier edges, holds the level for less time.",
+             ""]
     return lines + markdown_table(["Inputs", "Held for"], rows) + [""]
 
 
@@ -267,8 +287,18 @@ def sheet(name, corners, root, reports=None, qcrit=None):
             functions[pin.name] = texts.pop()
     if logic and not functions:
         raise DatasheetError(f"{corners[0][1].path}: cell {name} has pins but no output")
+    inputs = [pin for pin, direction in liberty_pins.items() if direction == "input"]
+    three_states = {}
+    for pin in functions:
+        texts = {cell.pin(pin).text("three_state") if cell.pin(pin).has("three_state") else None for _, cell in cells}
+        if len(texts) > 1:
+            raise DatasheetError(f"{name}: the corners differ in the three_state of {pin}")
+        condition = texts.pop()
+        if condition is not None:
+            three_states[pin] = floating_words(pin, condition, inputs)
     if logic:
-        drives = listing(f"{pin} = {function}" for pin, function in functions.items())
+        drives = listing(f"{pin} = {logic_text} {three_states[pin][0]}, and {pin} floats {three_states[pin][1]}"
+                         if pin in three_states else f"{pin} = {logic_text}" for pin, logic_text in functions.items())
         lines.append(f"{name} drives {drives}. {rings}")
     else:
         lines.append(f"{name} has no logic. {rings}")
@@ -279,7 +309,12 @@ def sheet(name, corners, root, reports=None, qcrit=None):
     # FUNCTION
     if logic:
         lines += ["## Function", ""]
-        lines += markdown_table(["Output", "Function"], [[pin, f"`{function}`"] for pin, function in functions.items()])
+        if three_states:
+            rows = [[pin, f"`{logic_text}`", three_states[pin][2] if pin in three_states else "never"]
+                    for pin, logic_text in functions.items()]
+            lines += markdown_table(["Output", "Function", "Floats"], rows)
+        else:
+            lines += markdown_table(["Output", "Function"], [[pin, f"`{logic_text}`"] for pin, logic_text in functions.items()])
         lines.append("")
 
     # PORTS

@@ -43,7 +43,7 @@ GatPoly cannot cross a ring, because poly over tap Activ would be a gate. Each t
 
 HINV_X1 and HBUF_X2 are at least as wide as sg13g2_inv_1 (0.74 / 1.12 um) and the output stage of sg13g2_buf_2 (two fingers of 0.74 / 1.12 um). Their PMOS fill the band's 1.48 um, because a strike that pulls their output down against the PMOS is their weaker sense, and the wider PMOS costs no site. It lifts HINV_X1's least critical charge from 27.04 to 31.48 fC at tt and HBUF_X2's from 28.50 to 33.18 fC (`doc/reports/qcrit.md`). The areas are those that signoff's lvs check reports.
 
-HMAJ3_X1 votes three copies of a net, so a strike on any of its nodes must take at least the charge that upsets HINV_X1. Its inner node xn is pulled down through two copies of the series pairs of A and B, B and C, and C and A, and pulled up through the same pairs of PMOS, so every input vector holds xn through at least two stacks of two. A two-finger inverter drives X. Each NMOS column of xn rises through the channel to a Metal1 track under the PMOS and so forms a wall across it. The NMOS gates of B hang from a GatPoly bar under the NMOS row, A runs along the channel in a GatPoly jumper, and C passes the middle wall in the bar of its two NMOS gates there. A gate contact next to a wall has Metal1 0.16 um wide and sits 0.34 um from it. The A, B and C pins lie at least 1.18 um apart.
+HMAJ3_X1 votes three copies of a net, so a strike of QCRIT.pulse on any of its nodes must take at least the charge that upsets HINV_X1. Its inner node xn is pulled down through two copies of the series pairs of A and B, B and C, and C and A, and pulled up through the same pairs of PMOS, so every input vector holds xn through at least two stacks of two. A two-finger inverter drives X. Each NMOS column of xn rises through the channel to a Metal1 track under the PMOS and so forms a wall across it. The NMOS gates of B hang from a GatPoly bar under the NMOS row, A runs along the channel in a GatPoly jumper, and C passes the middle wall in the bar of its two NMOS gates there. A gate contact next to a wall has Metal1 0.16 um wide and sits 0.34 um from it. The A, B and C pins lie at least 1.18 um apart.
 
 HNAND2_X1, HNOR2_X1 and HAOI21_X1 must hold more charge than their kit counterparts (sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1) at tt and ss. Every device starts at the band's limits, 0.80 um of NMOS and 1.48 um of PMOS, and a finger or a second stack is added where the weakest node and vector of the extracted cell needed one. Two limits of the characteriser also shaped them: an input edge that leaves the output where it is may move it by no more than 10 % of VDD, and a wide inner node or a wide device next to the output breaks that.
 
