@@ -84,7 +84,7 @@ The Liberty of each corner of the locked limits file, `lib/hlib_tt_1p20V_25C.lib
 | load index | 1 fF to 100 fF times the drive that the name ends in (X2: 2 to 200 fF, X4: 4 to 400 fF), geometric; a cell with arcs whose name has no `_Xn` stops the run |
 | grid | 9 points an axis are simulated; every other one, the ends included, forms the 5 x 5 grid, and a midpoint joins it where linear interpolation of its neighbours misses its delay by more than 2 % and 1 ps |
 | side state | at each point and edge, the slowest of the states that sensitise the arc, because the arcs carry no `when` |
-| window | every measured edge has a transient of its own, which starts from the operating point of the edge's first input vector, so the cell is at rest when the input starts to move at 50 ps; the run ends 2 ramps + 400 ps + load x 40 kOhm / drive later, and the output must end within 1 % of its rail |
+| window | every measured edge has a transient of its own, which starts from the operating point of the edge's first input vector, so the cell is at rest when the input starts to move (at 50 ps, or at 150 ps for an enable edge, whose output is first held); the run ends 2 ramps + 400 ps + load x 40 kOhm / drive later, and the output must end within 1 % of its rail |
 | pin capacitance | charge from the input source over a whole edge divided by VDD, at 100 ps and the least load, the greatest over the side states; `capacitance` is the mean of rise and fall |
 | leakage | power of every source at the operating point of each input vector, VDD and the held inputs, because gate leakage is fed through the inputs; `cell_leakage_power` is the mean |
 | internal energy | energy from VDD over the edge's window, less leakage and, for a rising output, the load's C V^2 |
