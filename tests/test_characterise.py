@@ -369,9 +369,9 @@ def test_quiet_energy_of_an_edge_with_no_path_from_vdd(tmp_path):
                              [1e-9, 2e-9])
     assert 1.1 < rest < 1.2
 
-    # a fall 1 ns after the rise draws back what the rise pushed in, to within 5 %
-    assert both[0] < -0.3e-15 and both[1] > 0.3e-15
-    assert abs(both[0] + both[1]) < 0.05 * abs(both[0])
+    # a fall 1 ns after the rise draws back what the rise pushed in, over 0.3 fC each, to within 1 %
+    assert both[0] < -0.3e-15 * 1.2 and both[1] > 0.3e-15 * 1.2
+    assert abs(both[0] + both[1]) < 0.01 * abs(both[0])
     # from rest the fall also feeds net2's junction, over 1 fJ more
     assert 1e-15 < fall + rise < 2e-15
 

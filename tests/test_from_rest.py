@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from pulse_warden.views import function, libtables, spice
+from pulse_warden.views import characterise, function, libtables, spice
 
 # Every combinational and enable arc of the library is simulated again from rest at the least load
 # of its table, from an ngspice deck of this file's own, and held to the committed Liberty.
@@ -18,15 +18,10 @@ SLEWS = (10e-12, 100e-12, 1e-9)
 TOLERANCE = (0.05, 2e-12)            # share of the table entry, or s, whichever is larger
 EDGE_AT = 200e-12                    # s, start of the input ramp
 HOLD = (2e-3, 100e-12)               # S for a drive of 1, and how long before the ramp the hold lets go
-SETTLE = 40e3                        # ohm for a drive of 1, as the characteriser's window
 
 
 class FromRestError(ValueError):
     pass
-
-
-def drive(cell):
-    return int(re.search(r"_X(\d+)$", cell).group(1))
 
 
 def cases(logic):
@@ -49,7 +44,7 @@ def deck(cell, corner, logic, netlist, load, points):
     """One ngspice deck that runs every point from the operating point of its first input vector;
     a held output is tied to the other rail through a switch until HOLD[1] before the ramp."""
     order = spice.ports(netlist, cell)
-    strength = drive(cell)
+    strength = characterise.drive(cell)
     held = list(logic.enables)
     lines = [f"* {cell} from rest at {corner.name}", *spice.header(corner), f".include {netlist}"]
     params = {"ramp": 1e-11, "stop": 1e-9, "hold": 0}
@@ -81,7 +76,7 @@ def deck(cell, corner, logic, netlist, load, points):
             first = start if name == pin else state[name]
             values.update({f"a0_{name}": int(first), f"a1_{name}": int(not first if name == pin else first)})
         values.update({f"rail_{name}": int(not level) for name in held})
-        stop = EDGE_AT + 2 * ramp + 400e-12 + load * SETTLE / strength
+        stop = EDGE_AT + 2 * ramp + 400e-12 + load * characterise.SETTLE / strength
         step = min(2e-12, max(0.2e-12, ramp / 100))
         lines += [f"alterparam {name}={value:g}" for name, value in values.items()]
         sense = "rise" if level else "fall"
@@ -144,9 +139,8 @@ def simulate(cell, corner):
     logic = function.read(cell, REPO)
     netlist = (REPO / "build" / "extracted" / f"{cell}.spice").resolve()
     library = libtables.load(REPO / "lib" / f"{corner.library}.lib", [cell])
-    timing = library.cell(cell).pins()
-    loads = {timing_item.table("cell_rise", "time").index_2[0]
-             for pin in timing for timing_item in pin.timings()}
+    loads = {timing.table("cell_rise", "time").index_2[0]
+             for pin in library.cell(cell).pins() for timing in pin.timings()}
     if len(loads) != 1:
         raise FromRestError(f"{cell}: the tables' least loads differ ({sorted(loads)})")
     load = loads.pop()
@@ -159,13 +153,22 @@ def simulate(cell, corner):
     return measured, load
 
 
+def timing_type(item):
+    return item.text("timing_type") if item.has("timing_type") else "combinational"
+
+
 def compare(cell, corner, measured, load):
-    """Each table entry against the slowest side state from rest: a line for every miss."""
+    """Each table entry against the slowest side state from rest: a line for every miss, and one for
+    every combinational or enable arc of the Liberty that was not simulated."""
     library = libtables.load(REPO / "lib" / f"{corner.library}.lib", [cell])
     misses, checked = [], 0
+    arcs = {(timing.text("related_pin"), pin.name, timing_type(timing)) for pin in library.cell(cell).pins()
+            for timing in pin.timings() if timing_type(timing) != "three_state_disable"}
+    simulated_arcs = {(pin, output, kind) for pin, output, kind, _, _ in measured}
+    misses += [f"{cell} {pin} to {output} {kind} is in the Liberty but was not simulated"
+               for pin, output, kind in sorted(arcs - simulated_arcs)]
     for (pin, output, kind, rises, slew), states in sorted(measured.items()):
-        timings = [item for item in library.cell(cell).pin(output).timings(pin) if item.text("timing_type") == kind
-                   or (kind == "combinational" and not item.has("timing_type"))]
+        timings = [item for item in library.cell(cell).pin(output).timings(pin) if timing_type(item) == kind]
         if len(timings) != 1:
             raise FromRestError(f"{cell} {pin} to {output}: {len(timings)} {kind} timing groups")
         delay, transition = slowest(states)
@@ -211,6 +214,12 @@ def test_garbled_measure_fails():
 def test_slew_off_the_grid_fails():
     with pytest.raises(FromRestError, match="not a point"):
         grid_point([10e-12, 31.6e-12, 100e-12], 50e-12, "slew")
+
+
+def test_arc_of_the_liberty_left_unsimulated_fails():
+    corner = spice.corners(REPO / spice.LIMITS)[0]
+    misses, checked = compare("HINV_X1", corner, {}, 1e-15)
+    assert checked == 0 and misses == ["HINV_X1 A to Y combinational is in the Liberty but was not simulated"]
 
 
 # EVERY CELL AT EVERY CORNER

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pulse_warden.views import characterise, spice
+from pulse_warden.views import characterise, function, spice
 
 # An edge that switches no output may move one by at most measure.QUIET of VDD. A cell that misses
 # this stands in signoff/pending as char:quiet:CELL/PIN/EDGE until it is redrawn.
@@ -79,5 +79,8 @@ def test_quiet_edges_of_the_library():
             path = REPO / "build" / "char" / corner.name / f"{cell}.json"
             assert path.is_file(), f"{path} is missing; run make lib"
             records.append(json.loads(path.read_text()))
+            logic = function.read(cell, REPO)
+            quiet = [pin for pin in logic.inputs if logic.quiet(pin)]
+            assert sorted(records[-1]["quiet"]) == sorted(quiet), f"{path}: quiet edges of {quiet} expected"
     lines = judge(records, rows((REPO / "signoff" / "pending").read_text()))
     assert not lines, "\n".join(lines)

@@ -515,16 +515,16 @@ def main(argv=None):
     began = time.monotonic()
     try:
         written = characterise(args.cells, args.root, args.out, args.netlists, processes=args.jobs)
+        for path in written:
+            print(path)
+            record = json.loads(path.read_text())
+            for pin, edge, state, move in quiet_misses(record):
+                print(f"{record['cell']} {pin} {edge} with {function.when(state)} at {record['corner']['name']}: "
+                      f"an output moves {move:.1%} of VDD, over the {measure.QUIET:.0%} that an edge switching "
+                      "no output may move it")
     except (CharacteriseError, spice.SpiceError, function.FunctionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for path in written:
-        print(path)
-        record = json.loads(path.read_text())
-        for pin, edge, state, move in quiet_misses(record):
-            print(f"{record['cell']} {pin} {edge} with {function.when(state)} at {record['corner']['name']}: "
-                  f"an output moves {move:.1%} of VDD, over the {measure.QUIET:.0%} that an edge switching "
-                  "no output may move it")
     print(f"characterisation took {time.monotonic() - began:.0f} s on {args.jobs or workers()} processes")
     return 0
 
