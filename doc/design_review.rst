@@ -18,8 +18,8 @@ when the tie cells were drawn, and rows 67 and 68 are the findings E2 and E3 of 
 cost on a routed block, taken up when the collinear deck's search was built and the separation margin was
 added. Row 69 is the finding F5 of the review of the decks on the kit's IO library, and row 70 the refusal
 of the kit's IO netlists that the same review measured, both taken up when the netlist reader was repaired.
-Row 71 was found by simulating the committed Liberty's tables again from rest, and row 72 concerns the
-wording of the datasheets and the README.
+Row 71 was found by simulating the committed Liberty's tables again from rest, row 72 concerns the
+wording of the datasheets and the README, and row 73 is a Metal1 space reported against a clean checkout.
 Where nothing covers a row yet, its key in ``signoff/pending`` is named.
 
 .. list-table::
@@ -626,3 +626,9 @@ Where nothing covers a row yet, its key in ``signoff/pending`` is named.
      - minor
      - Each names its condition.
      - ``tests/test_datasheet.py``
+   * - 73
+     - HNOR2_X1's Y pin and wire merged into Metal1 0.315 um wide, 0.18 um from pin B over 1.3 um, against
+       M1.e, in the cell, every abutted pair and tmr_xor. The kit's deck judges each edge pair's run alone.
+     - serious
+     - Y pin 0.24 um wide; our own check joins the runs.
+     - ``tests/test_wide_space.py``

@@ -9,7 +9,7 @@ module HNOR2_X1 (A, B, Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.1625, 0.1287);
-    (B => Y) = (0.1651, 0.1255);
+    (A => Y) = (0.1625, 0.1286);
+    (B => Y) = (0.1649, 0.1254);
   endspecify
 endmodule

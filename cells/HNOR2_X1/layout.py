@@ -27,5 +27,5 @@ WIRES = [
 PINS = [
     Pin("A", 0.48, 1.39, 2.97),
     Pin("B", 1.92, 1.39, 2.97, width=0.26),     # 0.18 um from the Y wire
-    Pin("Y", 1.44, 1.60, 2.90),
+    Pin("Y", 1.44, 1.60, 2.90, width=0.24),     # 0.29 um with the Y wire, under the 0.3 um of M1.e
 ]

@@ -17,7 +17,7 @@ A cell is a folder under `cells/` with its CDL, its recipe, its side file and it
 
 Contact columns lie 0.255 um either side of a gate and gates of one strip 0.51 um apart, so two devices of equal width placed 0.51 um apart share a column. The net names in `WIRES` are for the reader; LVS is what proves the wiring.
 
-The builder refuses a device or gate contact that would reach its tap ring (pSD.c, pSD.d, pSD.i, pSD.j, Gat.d), with the rule's limit in the message. It also refuses a bar of its own band that would reach a ring, or that comes within 0.36 um (Gat.c and Gat.b) of the Activ of a device that it does not join. Everything else is left to the kit's DRC, which signoff runs on every cell.
+The builder refuses a device or gate contact that would reach its tap ring (pSD.c, pSD.d, pSD.i, pSD.j, Gat.d), with the rule's limit in the message. It also refuses a bar of its own band that would reach a ring, or that comes within 0.36 um (Gat.c and Gat.b) of the Activ of a device that it does not join. Everything else is left to the kit's DRC, which signoff runs on every cell. `tests/test_wide_space.py` also holds M1.e over whole runs, on every cell, every abutted pair and the routed block (see the README's Sign-off section). A pin laid over a wire merges with it, so the two together count toward M1.e's 0.3 um of a wide line.
 
 After a change, run `make update-views` and `make update-docs`, commit `lef/`, `lib/`, `verilog/`, `doc/datasheets/` and `doc/reports/kit_compare.md` with the sources, then run `make test`.
 

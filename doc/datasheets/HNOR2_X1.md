@@ -14,7 +14,7 @@ HNOR2_X1 drives Y = !(A|B). Its ptap1 ring is tied to VSS and its ntap1 ring to 
 | Port | Direction | Use | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | ---: | ---: |
 | A | input | signal | 3.81 | 3.66 |
-| B | input | signal | 4.37 | 4.23 |
+| B | input | signal | 4.34 | 4.20 |
 | Y | output | signal | - | - |
 | VDD | inout | power | - | - |
 | VSS | inout | ground | - | - |
@@ -53,10 +53,10 @@ Every figure is read at an input transition of 50 ps and a load of 10 fF, interp
 
 | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) |
 | --- | --- | ---: | ---: | ---: | ---: |
-| A to Y | tt | 88.2 | 56.2 | 80.9 | 39.7 |
-| A to Y | ss | 130 | 79.4 | 126 | 65.0 |
-| B to Y | tt | 84.2 | 54.2 | 80.9 | 36.7 |
-| B to Y | ss | 124 | 76.1 | 126 | 59.5 |
+| A to Y | tt | 88.1 | 56.2 | 80.8 | 39.7 |
+| A to Y | ss | 130 | 79.4 | 126 | 64.9 |
+| B to Y | tt | 84.0 | 54.2 | 80.8 | 36.7 |
+| B to Y | ss | 124 | 76.0 | 126 | 59.4 |
 
 ## Internal energy
 
@@ -68,10 +68,10 @@ Energy per edge from the rise_power and fall_power tables, at an input transitio
 | A input when (B) | ss | -1.51 | 1.79 |
 | B input when (A) | tt | -0.581 | 0.935 |
 | B input when (A) | ss | -0.480 | 0.787 |
-| A to Y | tt | 7.83 | -0.157 |
-| A to Y | ss | 6.26 | 0.0921 |
-| B to Y | tt | 6.24 | -0.402 |
-| B to Y | ss | 5.08 | -0.120 |
+| A to Y | tt | 7.80 | -0.157 |
+| A to Y | ss | 6.24 | 0.0918 |
+| B to Y | tt | 6.20 | -0.398 |
+| B to Y | ss | 5.04 | -0.118 |
 
 ## Leakage
 

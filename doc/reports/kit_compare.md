@@ -110,16 +110,16 @@ The arc is A to Y in both cells.
 | --- | --- | ---: | ---: | ---: |
 | Area (um²) | tt | 12.096 | 7.2576 | 1.67 |
 | Area (um²) | ss | 12.096 | 7.2576 | 1.67 |
-| Worse delay (ps) | tt | 88.2 (rise) | 105 (rise) | 0.84 |
+| Worse delay (ps) | tt | 88.1 (rise) | 105 (rise) | 0.84 |
 | Worse delay (ps) | ss | 130 (rise) | 157 (rise) | 0.83 |
-| Rise delay (ps) | tt | 88.2 | 105 | 0.84 |
+| Rise delay (ps) | tt | 88.1 | 105 | 0.84 |
 | Rise delay (ps) | ss | 130 | 157 | 0.83 |
 | Fall delay (ps) | tt | 56.2 | 59.7 | 0.94 |
 | Fall delay (ps) | ss | 79.4 | 85.6 | 0.93 |
 | Leakage (pW) | tt | 91.4 | 82.9 | 1.10 |
 | Leakage (pW) | ss | 519 | 409 | 1.27 |
-| Internal energy (fJ) | tt | 3.84 | 3.16 | 1.21 |
-| Internal energy (fJ) | ss | 3.17 | 2.57 | 1.24 |
+| Internal energy (fJ) | tt | 3.82 | 3.16 | 1.21 |
+| Internal energy (fJ) | ss | 3.16 | 2.57 | 1.23 |
 | Least critical charge (fC) | tt | 22.95 | 19.95 | 1.14 |
 | Least critical charge (fC) | ss | 16.50 | 14.47 | 1.14 |
 
@@ -128,7 +128,7 @@ The least critical charge of each node, over its input vectors:
 | Cell | Node | tt (fC) | ss (fC) |
 | --- | --- | ---: | ---: |
 | HNOR2_X1 | Y | 22.95 | 16.50 |
-| HNOR2_X1 | p1 | 35.60 | 24.01 |
+| HNOR2_X1 | p1 | 35.60 | 23.97 |
 | sg13g2_nor2_1 | Y | 19.95 | 14.47 |
 | sg13g2_nor2_1 | net1 | 32.80 | 22.09 |
 

@@ -148,7 +148,7 @@ Every node of hlib at ss, with the input vector of its least figure:
 | HNAND2_X1 | n1 | 22.97 | A:1 B:0 | removed | 4 |
 | HNAND2_X1 | n2 | 23.04 | A:0 B:1 | removed | 4 |
 | HNOR2_X1 | Y | 16.50 | A:0 B:0 | removed | 4 |
-| HNOR2_X1 | p1 | 24.01 | A:1 B:0 | added | 4 |
+| HNOR2_X1 | p1 | 23.97 | A:1 B:0 | added | 4 |
 | HTAG2_X1 | Y | 10.10 | A:0 B:1 held 0 | added | 6 |
 | HTAG2_X1 | net_0_98_0_48 | 11.12 | A:1 B:0 held 1 | removed | 6 |
 | HTAG2_X1 | net_0_98_3_08 | 10.23 | A:0 B:1 held 0 | added | 6 |
