@@ -15,6 +15,7 @@ from . import template
 RULE = "M1.e"
 METAL1 = (8, 0)
 KEYS = {"space": "M1_e", "width": "M1_e_w", "run": "M1_e_cr"}
+FLIPS = list(itertools.product((False, True), repeat=2))      # left and right cell mirrored about their y axis
 
 
 class WideSpaceError(ValueError):
@@ -142,8 +143,7 @@ def check_abutment(paths, limits):
     if len({cell[3] for cell in cells}) != 1:
         raise WideSpaceError("the cells do not share one database unit")
     found = []
-    for (left, right), flips in itertools.product(itertools.product(cells, repeat=2),
-                                                  itertools.product((False, True), repeat=2)):
+    for (left, right), flips in itertools.product(itertools.product(cells, repeat=2), FLIPS):
         placed = db.Region()
         x = 0
         for (name, metal, width, dbu), flip in zip((left, right), flips):
@@ -161,7 +161,7 @@ def main(argv=None):
                                      description=f"{RULE} over whole parallel runs, on layouts or abutted row cells")
     parser.add_argument("gds", nargs="+", help="layouts, one top cell each")
     parser.add_argument("--abut", action="store_true",
-                        help="also place every ordered pair of the cells side by side, in both flips each")
+                        help="also place every ordered pair of the cells side by side, each as drawn and mirrored")
     args = parser.parse_args(argv)
     try:
         limits = read_limits()
@@ -173,7 +173,7 @@ def main(argv=None):
         return 2
     for finding in found:
         print(finding.line(limits))
-    checked = len(args.gds) + (4 * len(args.gds) ** 2 if args.abut else 0)
+    checked = len(args.gds) + (len(FLIPS) * len(args.gds) ** 2 if args.abut else 0)
     print(f"{RULE}: {len(found)} findings in {checked} layouts ({limits.space:g} um beside lines wider than "
           f"{limits.width:g} um over runs of more than {limits.run:g} um, from {limits.source})")
     return 1 if found else 0

@@ -327,7 +327,7 @@ The project needs the machine's `signoff` command. It is the project's sign-off,
 | routed | pass on tmr_xor: every row cell used as drawn, the kit's KLayout DRC clean, and LVS matching (`make test` on the commit that brought tmr_xor) |
 | faults | ring_gap, ring_supply, tap_distance, critical_pair, collinear, parallel_nets, tap_untied and rail_cut are caught |
 
-The kit's KLayout deck, which signoff's drc, abutment and routed checks run, holds M1.e (0.22 um of space beside Metal1 wider than 0.3 um, over a parallel run of more than 1.0 um) to the run of each edge pair alone. A line that faces two wide parts of one polygon in turn, such as a pin beside the wire it sits on, then passes however long the two runs are together. `pulse_warden.layout.wide_space` joins the edge pairs that touch and holds the longest run on either side to the rule. It takes the rule's three values from the kit's DRC value file that the kit's `run_drc.py` reads. `tests/test_wide_space.py` runs it on every cell, on every ordered pair of cells abutted in each of the four flips, and on tmr_xor's final GDS, and fails on any finding. All three have none (`make test` of the commit that brings this paragraph).
+The kit's KLayout deck holds M1.e (0.22 um of space beside Metal1 wider than 0.3 um, over a parallel run of more than 1.0 um) to the projection of each edge pair alone. A line that faces two wide parts of one polygon in turn, such as a pin beside the wire it sits on, then passes however long the two runs are together, and signoff's drc, abutment and routed checks do not report it. `pulse_warden.layout.wide_space` joins the edge pairs that touch and holds the longest run on either side to the rule. It takes the rule's three values from the kit's DRC value file that the kit's `run_drc.py` reads. `tests/test_wide_space.py` runs it on every cell, on every ordered pair of cells abutted in each of the four flips, and on tmr_xor's final GDS, and fails on any finding. All three have none (`make test` of the commit that brings this paragraph).
 
 ```
 python -m pulse_warden.layout.wide_space build/gds/*.gds --abut
