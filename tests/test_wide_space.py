@@ -106,7 +106,7 @@ def write(path, boxes, boundary=True):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(path.stem)
-    shapes = cell.shapes(layout.layer(*wide_space.METAL1))
+    shapes = cell.shapes(layout.layer(*template.METAL1))
     for box in boxes:
         shapes.insert(db.Box(*(um(value) for value in box)))
     if boundary:
@@ -153,14 +153,27 @@ def test_command_line(tmp_path, capsys):
     assert wide_space.main([str(tmp_path / "nokit.gds")]) == 2
 
 
+def test_wide_lines():
+    assert wide_space.wide_lines(beside(), 0.001, LIMITS).area() == um(0.31) * um(2.0)
+    assert wide_space.wide_lines(beside(width=0.30), 0.001, LIMITS).is_empty()
+
+
 # HLIB
 def test_every_cell_and_every_abutted_pair():
+    """Each cell's two rails are wide lines, so every cell has something to measure."""
     paths = [REPO / "build" / "gds" / f"{cell}.gds" for cell in CELLS]
     assert len(set(paths)) == len(CELLS) > 1
+    for path in paths:
+        cell = wide_space.row_cell(path)
+        assert wide_space.wide_lines(cell.metal, cell.dbu, wide_space.read_limits()).count() >= 2, cell.name
     findings = [finding for path in paths for finding in wide_space.check_layout(path, wide_space.read_limits())]
     findings += wide_space.check_abutment(paths, wide_space.read_limits())
     assert [finding.line(LIMITS) for finding in findings] == []
 
 
 def test_routed_block():
+    """The block's rails are wide lines, so there is something to measure."""
+    layout, top = wide_space.read(BLOCK)
+    metal = wide_space.metal1(layout, top, top.name)
+    assert wide_space.wide_lines(metal, layout.dbu, wide_space.read_limits()).count() >= 19
     assert [finding.line(LIMITS) for finding in wide_space.check_layout(BLOCK, wide_space.read_limits())] == []

@@ -5,6 +5,7 @@ import itertools
 import json
 import sys
 from dataclasses import dataclass
+from typing import NamedTuple
 from pathlib import Path
 
 import klayout.db as db
@@ -13,7 +14,6 @@ from ..decks import layers
 from . import template
 
 RULE = "M1.e"
-METAL1 = (8, 0)
 KEYS = {"space": "M1_e", "width": "M1_e_w", "run": "M1_e_cr"}
 FLIPS = list(itertools.product((False, True), repeat=2))      # left and right cell mirrored about their y axis
 
@@ -28,6 +28,13 @@ class Limits:
     width: float                  # um, a line wider than this is wide
     run: float                    # um, a parallel run longer than this is held to space
     source: str
+
+
+class RowCell(NamedTuple):
+    name: str
+    metal: db.Region              # boundary's lower left corner at the origin
+    width: int                    # database units
+    dbu: float
 
 
 @dataclass(frozen=True)
@@ -69,6 +76,11 @@ def read_limits(paths=None):
 
 
 # MEASUREMENT
+def wide_lines(metal, dbu, limits):
+    half = round(limits.width / 2 / dbu)
+    return metal.merged().sized(-half).sized(half)
+
+
 def findings(metal, dbu, limits, where):
     """Edge pairs closer than the space to a wide part, joined where they touch, over the longest run on either side.
 
@@ -76,8 +88,7 @@ def findings(metal, dbu, limits, where):
     of one polygon in turn (a pin beside a wire) passes there however long the two runs are together.
     """
     metal = metal.merged()
-    half = round(limits.width / 2 / dbu)
-    wide = metal.sized(-half).sized(half)
+    wide = wide_lines(metal, dbu, limits)
     pairs = [(pair, pair.polygon(0)) for pair in
              metal.separation_check(wide, round(limits.space / dbu), False, db.Region.Projection, None, 1, None).each()]
 
@@ -99,7 +110,7 @@ def findings(metal, dbu, limits, where):
 
 
 def metal1(layout, cell, name):
-    index = layout.find_layer(*METAL1)
+    index = layout.find_layer(*template.METAL1)
     region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
     if region.is_empty():
         raise WideSpaceError(f"{name}: no Metal1 to check")
@@ -124,7 +135,6 @@ def check_layout(path, limits):
 
 
 def row_cell(path):
-    """A row cell's Metal1 with its boundary's lower left corner at the origin, and the boundary's width."""
     layout, top = read(path)
     boundary_index = layout.find_layer(*template.BOUNDARY)
     boundary = db.Region() if boundary_index is None else db.Region(top.begin_shapes_rec(boundary_index))
@@ -132,7 +142,7 @@ def row_cell(path):
         raise WideSpaceError(f"{path}: {top.name} has no boundary shape, so it cannot be abutted")
     box = boundary.bbox()
     metal = metal1(layout, top, top.name).moved(-box.left, -box.bottom)
-    return top.name, metal, box.width(), layout.dbu
+    return RowCell(top.name, metal, box.width(), layout.dbu)
 
 
 def check_abutment(paths, limits):
@@ -140,18 +150,18 @@ def check_abutment(paths, limits):
     if not paths:
         raise WideSpaceError("no row cell to abut")
     cells = [row_cell(path) for path in paths]
-    if len({cell[3] for cell in cells}) != 1:
+    if len({cell.dbu for cell in cells}) != 1:
         raise WideSpaceError("the cells do not share one database unit")
     found = []
     for (left, right), flips in itertools.product(itertools.product(cells, repeat=2), FLIPS):
         placed = db.Region()
         x = 0
-        for (name, metal, width, dbu), flip in zip((left, right), flips):
-            shape = metal.transformed(db.Trans(db.Trans.M90, width, 0)) if flip else metal
+        for cell, flip in zip((left, right), flips):
+            shape = cell.metal.transformed(db.Trans(db.Trans.M90, cell.width, 0)) if flip else cell.metal
             placed += shape.moved(x, 0)
-            x += width
-        where = " | ".join(f"{cell[0]}{' FN' if flip else ''}" for cell, flip in zip((left, right), flips))
-        found += findings(placed, left[3], limits, where)
+            x += cell.width
+        where = " | ".join(f"{cell.name}{' FN' if flip else ''}" for cell, flip in zip((left, right), flips))
+        found += findings(placed, left.dbu, limits, where)
     return found
 
 
