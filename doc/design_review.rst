@@ -100,7 +100,7 @@ Where nothing covers a row yet, its key in ``signoff/pending`` is named.
      - serious
      - One ngspice process per search and table, faults that rebuild only their own cell, a measured
        release-1 budget before release 2. CI prints each step's time.
-     - ``.ci/run`` timing lines; the step over its row: ``plan:budget:characterisation``
+     - ``.ci/run`` timing lines; the README's build table
    * - 9
      - A ring wholly inside the cell puts its contacts beyond a 0.44 um rail.
      - minor
@@ -530,8 +530,8 @@ Where nothing covers a row yet, its key in ``signoff/pending`` is named.
      - Characterisation was under-budgeted: 16 of release 1's 44 arcs took 256 s on two cores (D5).
      - medium
      - ``.ci/run`` prints each step's time, and the README's build table is measured again on two cores
-       with the new cells. The characterisation step is over its 12 minutes and stands open.
-     - the README's build table; ``plan:budget:characterisation``
+       with the new cells. The characterisation step is inside its 12 minutes on the machine of that table.
+     - the README's build table
    * - 64
      - The characteriser's check that a quiet edge leaves the output where it is starts from a settled
        state. In HAOI21_X1, an A1 rise with B1 high leaves net2 at 1.2 to 1.37 V, and a B1 fall after it

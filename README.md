@@ -412,23 +412,23 @@ After a change to a cell, run `make update-views`, then `make update-docs`, and 
 
 ## Build times
 
-These are the step times that `.ci/run` printed on a clean clone of 02d99be on 2026-12-21, held to two cores of the development machine with `taskset -c 0,1` (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 2717 s). Other runs shared the machine's other cores during the qcrit and test steps, so those steps may be slower than on an idle machine. The characterisation of the twelve cells took 829 s on two processes. Each grid point now runs two transients, one an input edge, which costs about what one run of both edges did, because HTAG2_X1's enable and disable runs became shorter: side by side on the same machine, two cores each, the characteriser of 28d3612 took 800 s and that of 02d99be 803 s. The same step took 605 s in the clean-clone run of 398abee on an earlier day. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. The collinear search measures 81 of tmr_xor's 518483 triples (see Timing of the collinear search). The flow on tmr_xor runs nearly all of its steps on one core and takes about a minute and a half.
+These are the step times that `.ci/run` printed on a clean clone of 446fd7d on 2026-12-24, held to two cores of the development machine with `taskset -c 0,1` while nothing else ran on it (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, exit 0 in 1528 s). The characterisation of the twelve cells took 427 s on two processes. The same step took 835 s in the clean-clone run of 02d99be and 605 s in that of 398abee, on earlier days, so its time varies between machines and days by up to a factor of two. The critical-charge study runs 524 searches and 8 hold runs over the two corners, and signoff's qcrit bench runs the same again at each corner inside the test step. The collinear search measures 81 of tmr_xor's 518483 triples (see Timing of the collinear search). The flow on tmr_xor runs nearly all of its steps on one core and took 53 s.
 
 | step | two cores |
 | --- | --- |
-| setup | 8 s |
-| cells | 10 s |
-| extract | 20 s |
-| characterisation (two corners) | 835 s |
-| views | 15 s |
-| block (platform, region check, flow, net-list check, separation deck) | 108 s |
-| decks (hlib, twelve kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 77 s |
-| kit (the decks on the kit's 84 standard cells and 45 IO cells, no LVS) | 23 s |
-| qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 462 s |
-| docs | 9 s |
-| test (939 unit tests and the whole signoff run, eight faults) | 1150 s |
-| total | 2717 s |
+| setup | 5 s |
+| cells | 6 s |
+| extract | 12 s |
+| characterisation (two corners) | 432 s |
+| views | 7 s |
+| block (platform, region check, flow, net-list check, separation deck) | 56 s |
+| decks (hlib, twelve kit LVS runs for the cells and one for the block, and the block's spacing and collinear decks) | 48 s |
+| kit (the decks on the kit's 84 standard cells and 45 IO cells, no LVS) | 16 s |
+| qcrit (the study at tt and ss on hlib's ten cells with logic and the kit's eight) | 274 s |
+| docs | 4 s |
+| test (965 unit tests and the whole signoff run, eight faults) | 667 s |
+| total | 1528 s |
 
-The run is inside the 56 minutes of the plan's budget for release 1, and every step inside its row but characterisation, which is over its 12 minutes (`plan:budget:characterisation` in `signoff/pending`). Of the test step, the unit tests took 532 s and the signoff run with its make prerequisites the other 618 s, inside the 18 minutes of its row.
+The run is inside the 56 minutes of the plan's budget for release 1, and every step is inside its row. Of the test step, the unit tests took 281 s and the signoff run with its make prerequisites the other 386 s, inside the 18 minutes of its row.
 
-The kit LVS of the routed block, which the decks step prints, took 13.5 s.
+The kit LVS of the routed block, which the decks step prints, took 10.4 s.
